@@ -1,0 +1,290 @@
+import math
+
+import pytest
+
+from umsel.grid import RefineError, bilinear, bound, curvature_estimate, refine
+
+DELAY = (0.025, 0.001)
+CONSTRAINT = (0.015, 0.0015)
+
+SLEW = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+LOAD = [0.0005, 0.0515, 0.1025]
+
+
+class Recorder:
+    """Measure callback that evaluates f and keeps every batch."""
+
+    def __init__(self, function):
+        self.function = function
+        self.batches = []
+
+    def __call__(self, points):
+        self.batches.append(list(points))
+        return [self.function(x, y) for x, y in points]
+
+
+def midpoints(index):
+    return [(a + b) / 2 for a, b in zip(index, index[1:])]
+
+
+# bilinear
+
+TABLE_1 = [1.0, 2.0, 4.0]
+TABLE_2 = [10.0, 20.0, 40.0]
+TABLE = [[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [4.0, 9.0, 11.0]]
+
+
+def test_bilinear_exact_at_grid_points():
+    for i, x in enumerate(TABLE_1):
+        for j, y in enumerate(TABLE_2):
+            assert bilinear(TABLE_1, TABLE_2, TABLE, x, y) == TABLE[i][j]
+
+
+def test_bilinear_inside_last_interval_of_both_axes():
+    # corners 5, 8, 9, 11 with both weights 1/2
+    assert bilinear(TABLE_1, TABLE_2, TABLE, 3.0, 30.0) == pytest.approx(8.25, abs=1e-12)
+
+
+def test_bilinear_extrapolates_past_both_upper_ends():
+    # x = 5 on the rows x = 2, 4 gives 11 at y = 20 and 12.5 at y = 40, then y = 50
+    assert bilinear(TABLE_1, TABLE_2, TABLE, 5.0, 50.0) == pytest.approx(13.25, abs=1e-12)
+
+
+def test_bilinear_extrapolates_below_both_lower_ends():
+    # y = 0 gives 0 on x = 1 and 1 on x = 2, then x = 0
+    assert bilinear(TABLE_1, TABLE_2, TABLE, 0.0, 0.0) == pytest.approx(-1.0, abs=1e-12)
+
+
+def test_bilinear_single_point_axis():
+    assert bilinear([0.5], [1.0, 2.0, 3.0], [[1.0, 3.0, 4.0]], 7.0, 2.5) == pytest.approx(3.5)
+    assert bilinear([0.5], [1.0, 2.0, 3.0], [[1.0, 3.0, 4.0]], 0.0, 4.0) == pytest.approx(5.0)
+
+
+def test_bilinear_shape_mismatch_raises():
+    with pytest.raises(ValueError, match="shape"):
+        bilinear(TABLE_1, TABLE_2[:2], TABLE, 1.0, 10.0)
+    with pytest.raises(ValueError, match="rectangular"):
+        bilinear(TABLE_1, TABLE_2, [[1.0, 2.0, 4.0], [3.0, 5.0], [4.0, 9.0, 11.0]], 1.0, 10.0)
+
+
+def test_bilinear_non_increasing_index_raises():
+    with pytest.raises(ValueError, match="index_1 is not strictly increasing"):
+        bilinear([1.0, 2.0, 2.0], TABLE_2, TABLE, 1.0, 10.0)
+    with pytest.raises(ValueError, match="index_2 is not strictly increasing"):
+        bilinear(TABLE_1, [10.0, 40.0, 20.0], TABLE, 1.0, 10.0)
+
+
+def test_bilinear_garbled_input_raises():
+    with pytest.raises(ValueError, match="non-empty"):
+        bilinear([], TABLE_2, [], 1.0, 10.0)
+    with pytest.raises(ValueError, match="non-finite"):
+        bilinear(TABLE_1, TABLE_2, [[1.0, 2.0, 4.0], [3.0, math.nan, 8.0], [4.0, 9.0, 11.0]], 1.0, 10.0)
+    with pytest.raises(ValueError, match="x is not finite"):
+        bilinear(TABLE_1, TABLE_2, TABLE, math.inf, 10.0)
+
+
+# bound
+
+@pytest.mark.parametrize(
+    "value, rel_abs, expected",
+    [
+        (0.0401, DELAY, 0.0010025),  # just into the relative part
+        (0.0399, DELAY, 0.001),  # just inside the absolute part
+        (-0.0401, DELAY, 0.0010025),
+        (0.1001, CONSTRAINT, 0.0015015),
+        (0.0999, CONSTRAINT, 0.0015),
+    ],
+)
+def test_bound_relative_and_absolute_parts(value, rel_abs, expected):
+    assert bound(value, *rel_abs) == pytest.approx(expected, rel=1e-12)
+
+
+def test_bound_rejects_bad_arguments():
+    with pytest.raises(ValueError, match="negative"):
+        bound(1.0, -0.025, 0.001)
+    with pytest.raises(ValueError, match="value is not finite"):
+        bound(math.nan, *DELAY)
+
+
+# curvature_estimate
+
+@pytest.mark.parametrize("a", [3.0, -3.0])
+def test_curvature_estimate_of_parabola(a):
+    index = [0.0, 0.5, 1.5, 2.0, 4.0]
+    column = [a * x * x + 2.0 * x + 1.0 for x in index]
+    expected = [abs(2 * a) * (b - l) ** 2 / 8 for l, b in zip(index, index[1:])]
+    assert curvature_estimate(index, column) == pytest.approx(expected, rel=1e-12)
+
+
+def test_curvature_estimate_takes_larger_end_point_in_both_orders():
+    index = [0.0, 1.0, 2.0, 3.0]
+    assert curvature_estimate(index, [0.0, 0.0, 0.0, 1.0]) == [0.0, 0.125, 0.125]
+    assert curvature_estimate(index, [1.0, 0.0, 0.0, 0.0]) == [0.125, 0.125, 0.0]
+
+
+def test_curvature_estimate_short_axes():
+    assert curvature_estimate([0.0, 1.0], [0.0, 5.0]) == [0.0]
+    assert curvature_estimate([0.0], [2.0]) == []
+
+
+def test_curvature_estimate_garbled_input_raises():
+    with pytest.raises(ValueError, match="column has 2 values"):
+        curvature_estimate([0.0, 1.0, 2.0], [0.0, 1.0])
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        curvature_estimate([0.0, 2.0, 1.0], [0.0, 1.0, 2.0])
+
+
+# refine on small hand cases
+
+def square(x, y):
+    return x * x
+
+
+def test_refine_hand_case():
+    # f'' = 2 and h = 1 give an estimate of 0.25 against half the bound 0.05,
+    # and the midpoints miss by 0.25. After the split the estimate is 0.0625
+    # and the midpoints miss by 0.0625, which is inside 0.1.
+    measure = Recorder(square)
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], measure, 0.0, 0.1)
+    assert result.index_1 == [0.0, 0.5, 1.0, 1.5, 2.0]
+    assert result.index_2 == [0.0, 1.0]
+    assert result.values == [[x * x] * 2 for x in result.index_1]
+    assert result.passes == 1
+    assert [len(batch) for batch in measure.batches] == [6, 4, 8]
+    assert result.measured_count == 18
+    assert [probe.missed for probe in result.probes] == [True] * 4 + [False] * 8
+    first = result.probes[0]
+    assert (first.x, first.y, first.measured, first.interpolated) == (0.5, 0.0, 0.25, 0.5)
+
+
+def test_refine_probes_only_past_half_the_bound():
+    # estimate 0.25 is exactly half of 0.5, so nothing is probed
+    measure = Recorder(square)
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], measure, 0.0, 0.5)
+    assert result.probes == []
+    assert len(measure.batches) == 1
+
+    # just past: probed, and the 0.25 miss is inside the bound
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), 0.0, 0.4999)
+    assert len(result.probes) == 4
+    assert not any(probe.missed for probe in result.probes)
+    assert result.index_1 == [0.0, 1.0, 2.0]
+
+
+def test_refine_miss_is_past_the_bound():
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), 0.0, 0.25)
+    assert result.index_1 == [0.0, 1.0, 2.0]
+    assert len(result.probes) == 4
+
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), 0.0, 0.2499)
+    assert result.index_1 == [0.0, 0.5, 1.0, 1.5, 2.0]
+
+
+def test_refine_both_axes_measures_crossings():
+    measure = Recorder(lambda x, y: x * x + y * y)
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], measure, 0.0, 0.1)
+    assert result.index_1 == [0.0, 0.5, 1.0, 1.5, 2.0]
+    assert result.index_2 == [0.0, 0.5, 1.0, 1.5, 2.0]
+    assert [len(batch) for batch in measure.batches] == [9, 12, 4, 40]
+    assert sorted(measure.batches[2]) == [(0.5, 0.5), (0.5, 1.5), (1.5, 0.5), (1.5, 1.5)]
+    assert result.measured_count == 65
+
+
+@pytest.mark.parametrize("function", [lambda x, y: y * x * x, lambda x, y: (1 - y) * x * x])
+def test_refine_curvature_on_one_line_only(function):
+    # the flat line must not hide the curved one, and each midpoint joins once
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(function), 0.0, 0.1)
+    assert result.index_1 == [0.0, 0.5, 1.0, 1.5, 2.0]
+    assert [probe.missed for probe in result.probes[:4]].count(True) == 2
+
+
+@pytest.mark.parametrize(
+    "function, probed",
+    [(lambda x, y: x * x + 2.0, 0.5), (lambda x, y: (2.0 - x) ** 2 + 2.0, 1.5)],
+)
+def test_refine_half_bound_from_larger_end_value(function, probed):
+    # both intervals estimate 0.25, half bounds are 0.15 (ends 2, 3) and 0.3 (ends 3, 6)
+    measure = Recorder(function)
+    refine([0.0, 1.0, 2.0], [0.0, 1.0], measure, 0.1, 0.0)
+    assert {x for x, y in measure.batches[1]} == {probed}
+
+
+def test_refine_starting_values_are_not_measured_again():
+    measure = Recorder(square)
+    values = [[0.0, 0.0], [1.0, 1.0], [4.0, 4.0]]
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], measure, 0.0, 0.1, values=values)
+    assert [len(batch) for batch in measure.batches] == [4, 8]
+    assert result.measured_count == 12
+
+
+def test_refine_garbled_input_raises():
+    with pytest.raises(ValueError, match="shape"):
+        refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), 0.0, 0.1, values=[[0.0, 0.0]])
+    with pytest.raises(RefineError, match="returned 1 values for 6 points"):
+        refine([0.0, 1.0, 2.0], [0.0, 1.0], lambda points: [0.0], 0.0, 0.1)
+    with pytest.raises(RefineError, match="returned nan"):
+        refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(lambda x, y: math.nan), 0.0, 0.1)
+    with pytest.raises(ValueError, match="negative"):
+        refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), -0.1, 0.1)
+
+
+# limits
+
+def test_refine_max_points():
+    # abs_ = 0.1 grows the 3-point axis to 5
+    refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), 0.0, 0.1, max_points=5)
+    with pytest.raises(RefineError, match="index_1 would grow to 5 points, above the limit of 4"):
+        refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), 0.0, 0.1, max_points=4)
+
+
+def test_refine_max_passes():
+    # abs_ = 0.05 needs two passes: the h = 0.5 midpoints miss by 0.0625
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), 0.0, 0.05, max_passes=2)
+    assert result.passes == 2
+    assert len(result.index_1) == 9
+    with pytest.raises(RefineError, match="after 1 passes"):
+        refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), 0.0, 0.05, max_passes=1)
+
+
+# finding 8 of the design review
+
+def parabola(x, y):
+    return 0.05 * x * x + 0.3 * y
+
+
+@pytest.mark.parametrize("rel_abs", [DELAY, CONSTRAINT])
+def test_refine_adds_only_missed_probes(rel_abs):
+    measure = Recorder(parabola)
+    result = refine(SLEW, LOAD, measure, *rel_abs)
+
+    added_1 = set(result.index_1) - set(SLEW)
+    added_2 = set(result.index_2) - set(LOAD)
+    missed = {probe.x for probe in result.probes if probe.missed}
+    kept = [probe for probe in result.probes if not probe.missed]
+    assert added_1
+    assert added_1 == missed
+    assert not added_2
+
+    # probes that held are reported, and only added when another probe
+    # at the same midpoint missed
+    assert kept
+    for probe in kept:
+        assert abs(probe.measured - probe.interpolated) <= bound(probe.measured, *rel_abs)
+        assert (probe.x in result.index_1) == (probe.x in missed)
+
+    # final table holds the bound on every line and cell centre
+    for x in result.index_1 + midpoints(result.index_1):
+        for y in result.index_2 + midpoints(result.index_2):
+            error = abs(bilinear(result.index_1, result.index_2, result.values, x, y) - parabola(x, y))
+            assert error <= bound(parabola(x, y), *rel_abs)
+
+
+def test_refine_bilinear_function_adds_and_probes_nothing():
+    measure = Recorder(lambda x, y: 0.02 + 0.3 * x + 0.5 * y + 0.7 * x * y)
+    result = refine(SLEW, LOAD, measure, *DELAY)
+    assert result.index_1 == SLEW
+    assert result.index_2 == LOAD
+    assert result.probes == []
+    assert result.passes == 0
+    assert len(measure.batches) == 1
+    assert result.measured_count == len(SLEW) * len(LOAD)
