@@ -1,0 +1,162 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from umsel import kit
+from umsel.kit import KitError, cell_area, kit_liberty, kit_path, read_header
+
+CASES = Path(__file__).parent / "cases" / "readers"
+SMALL_HEADER = CASES / "header_small.lib"
+
+CONSTRAINT_INDEX = [0.0186, 0.51636, 1.263, 2.5074]
+
+
+# kit location
+
+def test_kit_path_points_into_pdk_root(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit_path() == tmp_path / "ihp-sg13g2"
+
+
+def test_made_up_kit_name_fails():
+    with pytest.raises(KitError, match=r"kit 'nokit' is not supported, umsel only handles ihp-sg13g2"):
+        kit_path("nokit")
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        kit_path()
+
+
+def test_missing_kit_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="kit folder .* does not exist"):
+        kit_path()
+    with pytest.raises(KitError, match="does not exist"):
+        kit_liberty("tt")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_corner_files():
+    assert kit_liberty("tt").name == "sg13g2_stdcell_typ_1p20V_25C.lib"
+    assert kit_liberty("ss").name == "sg13g2_stdcell_slow_1p08V_125C.lib"
+    assert kit_liberty("ff").name == "sg13g2_stdcell_fast_1p32V_m40C.lib"
+    with pytest.raises(KitError, match="unknown corner 'sf'"):
+        kit_liberty("sf")
+
+
+# Liberty header
+
+def test_typical_header_from_kit():
+    header = read_header(kit_liberty("tt"))
+    delay = header.pop("templates")["TIMING_DELAY_7x7ds1"]
+    assert header == {
+        "library": "sg13g2_stdcell_typ_1p20V_25C",
+        "time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1uA", "leakage_power_unit": "1pW",
+        "pulling_resistance_unit": "1kohm", "capacitive_load_unit": [1.0, "pf"],
+        "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+        "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+        "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+        "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+        "slew_derate_from_library": 1.0,
+        "nom_process": 1.0, "nom_voltage": 1.2, "nom_temperature": 25.0,
+    }
+    assert delay["variable_1"] == "input_net_transition"
+    assert delay["variable_2"] == "total_output_net_capacitance"
+    assert len(delay["index_1"]) == 7 and len(delay["index_2"]) == 7
+
+
+def test_typical_constraint_template_from_kit():
+    template = read_header(kit_liberty("tt"))["templates"]["CONSTRAINT_4x4"]
+    assert template == {
+        "variable_1": "constrained_pin_transition",
+        "variable_2": "related_pin_transition",
+        "index_1": CONSTRAINT_INDEX,
+        "index_2": CONSTRAINT_INDEX,
+    }
+
+
+@pytest.mark.parametrize("corner, library, voltage, temperature", [
+    ("ss", "sg13g2_stdcell_slow_1p08V_125C", 1.08, 125.0),
+    ("ff", "sg13g2_stdcell_fast_1p32V_m40C", 1.32, -40.0),
+])
+def test_other_corner_headers(corner, library, voltage, temperature):
+    header = read_header(kit_liberty(corner))
+    assert (header["library"], header["nom_voltage"], header["nom_temperature"]) == (library, voltage, temperature)
+
+
+def test_small_header_is_cut_before_cells():
+    header = read_header(SMALL_HEADER)
+    assert header["library"] == "demo_typ"
+    assert header["templates"]["CONSTRAINT_4x4"]["index_1"] == [0.01, 0.1, 0.5, 2.0]
+    assert header["templates"]["TIMING_DELAY_7x7ds1"]["index_2"][-1] == 0.1
+
+
+def test_header_without_slew_upper_rise_fails():
+    with pytest.raises(KitError, match="missing attribute slew_upper_threshold_pct_rise"):
+        read_header(CASES / "header_no_slew_upper_rise.lib")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("nom_voltage : 1.2;", "nom_voltage : high;", "nom_voltage is not a number: 'high'"),
+    ('time_unit : "1ns";', 'time_unit : "ns";', "time_unit is not a unit"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (pf);", "capacitive_load_unit is not (number, unit)"),
+    ("nom_process : 1;", "nom_process : 1;\n  nom_process : 2;", "attribute nom_process is given twice"),
+    ("lu_table_template (TIMING_DELAY_7x7ds1)", "lu_table_template (TIMING_DELAY_5x5)", "missing lu_table_template TIMING_DELAY_7x7ds1"),
+    ("    variable_2 : related_pin_transition;\n", "", "CONSTRAINT_4x4: missing attribute variable_2"),
+    ('index_1 ("0.01, 0.1, 0.5, 2");', 'index_1 ("0.01, 0.1, 0.1, 2");', "index_1 is not strictly increasing"),
+    ('index_1 ("0.01, 0.1, 0.5, 2");', 'index_1 ("0.01, 0.1, 0.5, 0.4");', "index_1 is not strictly increasing"),
+    ('index_1 ("0.01, 0.1, 0.5, 2");', 'index_1 ("0.01, 0.1, x, 2");', "index_1 is not a list of numbers"),
+    ("library (demo_typ) {", "library (demo_typ) {{", "does not parse"),
+])
+def test_garbled_header_fails(tmp_path, old, new, words):
+    text = SMALL_HEADER.read_text()
+    assert text.count(old) == 1
+    broken = tmp_path / "header.lib"
+    broken.write_text(text.replace(old, new))
+    with pytest.raises(KitError) as caught:
+        read_header(broken)
+    assert words in str(caught.value)
+
+
+def test_missing_liberty_file(tmp_path):
+    with pytest.raises(KitError, match="Liberty file not found"):
+        read_header(tmp_path / "absent.lib")
+
+
+# LEF area
+
+def test_inv_1_area_matches_lef_size():
+    lef = kit.kit_lef().read_text()
+    macro = lef[lef.index("MACRO sg13g2_inv_1\n"):]
+    width, height = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", macro).groups()
+    assert cell_area("sg13g2_inv_1") == round(float(width) * float(height), 4)
+    assert cell_area("sg13g2_inv_1") > 0
+
+
+def test_small_lef():
+    lef = CASES / "small.lef"
+    assert cell_area("demo_inv", lef) == 6.0
+    with pytest.raises(KitError, match="cell demo_site not found"):
+        cell_area("demo_site", lef)
+    with pytest.raises(KitError, match="cell demo_inverter not found"):
+        cell_area("demo_inverter", lef)
+    with pytest.raises(KitError, match="demo_no_size has 0 SIZE statements"):
+        cell_area("demo_no_size", lef)
+    with pytest.raises(KitError, match="demo_two_sizes has 2 SIZE statements"):
+        cell_area("demo_two_sizes", lef)
+    with pytest.raises(KitError, match="demo_text_size SIZE is not numeric"):
+        cell_area("demo_text_size", lef)
+
+
+def test_unknown_cell_area_fails():
+    with pytest.raises(KitError, match="cell sg13g2_nope_1 not found"):
+        cell_area("sg13g2_nope_1")
+
+
+def test_missing_lef_file(tmp_path):
+    with pytest.raises(KitError, match="LEF file not found"):
+        cell_area("demo_inv", tmp_path / "absent.lef")
