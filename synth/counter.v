@@ -1,0 +1,16 @@
+// 4-bit up counter used to check that our library maps a small design
+module counter (
+    input  wire       clk,
+    input  wire       rst_n,
+    input  wire       en,
+    output reg  [3:0] count
+);
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            count <= 4'd0;
+        else if (en)
+            count <= count + 4'd1;
+    end
+
+endmodule
