@@ -1,0 +1,438 @@
+import copy
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from umsel import liberty
+from umsel.liberty import LibertyError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "liberty"
+
+
+def load(name):
+    return json.loads((CASES / f"{name}.json").read_text())
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH, so the library cannot be checked with it")
+    return path
+
+
+@pytest.fixture
+def library(tmp_path):
+    header = tmp_path / "parts" / "header.lib"
+    cells = [tmp_path / "parts" / "case_inv.lib", tmp_path / "parts" / "case_dfrbp.lib"]
+    liberty.write_header(load("header"), load("corner"), "umsel_tt", header, "make lib")
+    liberty.write_cell(load("inv"), cells[0])
+    liberty.write_cell(load("dfrbp"), cells[1])
+    merged = tmp_path / "umsel_tt.lib"
+    liberty.merge(header, cells, merged)
+    return merged
+
+
+def table_of(library_group, cell, pin, timing_type, kind):
+    pin_group = library_group.get_group("cell", cell).get_group("pin", pin)
+    arcs = [arc for arc in pin_group.get_groups("timing") if arc["timing_type"] == timing_type]
+    assert len(arcs) == 1
+    return arcs[0].get_group(kind)
+
+
+# readers
+
+def test_opensta_reads_library(library, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_liberty {library}\n"
+        'puts "cells [llength [get_lib_cells umsel_tt/*]]"\n')
+    run = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert "cells 2" in output, output
+
+
+@pytest.mark.parametrize("options", ["-lib", ""])
+def test_yosys_reads_library(library, options):
+    run = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty {options} {library}"],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "ERROR" not in run.stdout + run.stderr
+
+
+def test_parse_back(library):
+    parsed = parse_liberty(library.read_text())
+    assert parsed.args == ["umsel_tt"]
+    assert [cell.args[0] for cell in parsed.get_groups("cell")] == ["case_inv", "case_dfrbp"]
+
+    rise = table_of(parsed, "case_dfrbp", "Q", "rising_edge", "cell_rise")
+    assert rise.get_array("index_1").ravel().tolist() == [0.02, 0.05, 0.2, 1.0]
+    assert rise.get_array("values")[1, 2] == pytest.approx(0.51, abs=0)
+
+    setup = table_of(parsed, "case_dfrbp", "D", "setup_rising", "rise_constraint")
+    assert setup.get_array("values")[0, 2] == pytest.approx(-0.02, abs=0)
+    assert "timing_sense" not in [a.name for a in
+                                  parsed.get_group("cell", "case_dfrbp").get_group("pin", "D")
+                                  .get_groups("timing")[0].attributes]
+
+    ff = parsed.get_group("cell", "case_dfrbp").get_group("ff")
+    assert ff.args == ["IQ", "IQN"]
+    assert ff["clear"].value == "!RESET_B"
+
+
+def test_header_contents(library):
+    lines = library.read_text().splitlines()
+    assert lines[0].startswith("/*") and "umsel" in lines[0] and "make lib" in lines[0]
+    text = library.read_text()
+    for expected in ("delay_model : table_lookup;", "voltage_map (VDD, 1.2);", "voltage_map (VSS, 0);",
+                     "operating_conditions (tt_1p20V_25C)",
+                     "default_operating_conditions : tt_1p20V_25C;",
+                     "in_place_swap_mode : match_footprint;", "capacitive_load_unit (1, pf);"):
+        assert expected in text
+    assert lines[-1] == "}"
+
+
+def test_header_takes_conditions_from_corner(tmp_path):
+    path = tmp_path / "header.lib"
+    liberty.write_header(load("header"), {"name": "ff", "process": "ff", "vdd": 1.32, "temperature": -40},
+                         "umsel_ff", path, "make lib")
+    text = path.read_text()
+    assert "operating_conditions (ff_1p32V_m40C)" in text
+    assert "voltage_map (VDD, 1.32);" in text
+    assert "nom_temperature : -40;" in text
+
+
+def test_cli_merge(tmp_path):
+    parts = tmp_path / "parts"
+    liberty.write_header(load("header"), load("corner"), "umsel_tt", parts / "header.lib", "make lib")
+    liberty.write_cell(load("inv"), parts / "case_inv.lib")
+    liberty.write_cell(load("dfrbp"), parts / "case_dfrbp.lib")
+    out = tmp_path / "out.lib"
+    command = [sys.executable, "-m", "umsel.liberty", "merge", "--header", str(parts / "header.lib"),
+               "--out", str(out), str(parts / "case_dfrbp.lib"), str(parts / "case_inv.lib")]
+    environment = {**os.environ, "PYTHONPATH": str(ROOT)}
+    run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment)
+    assert run.returncode == 0, run.stderr
+    text = out.read_text()
+    assert text.index("cell (case_dfrbp)") < text.index("cell (case_inv)")
+
+    command[-2:] = [str(parts / "case_dfrbp.lib"), str(parts / "missing.lib")]
+    run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment)
+    assert run.returncode == 1
+    assert "missing.lib: cannot read" in run.stderr
+
+
+# number format
+
+@pytest.mark.parametrize("value, written", [
+    (0.123456789, "0.123457"),
+    (1234567.0, "1.23457e+06"),
+    (-0.0, "0"),
+    (512.0, "512"),
+    (-0.02000004, "-0.02"),
+])
+def test_six_significant_digits(value, written):
+    assert liberty.fmt(value) == written
+
+
+# rejected input
+
+def inverter_rise():
+    cell = load("inv")
+    return cell, cell["timing"][0]["tables"]["cell_rise"]
+
+
+def assert_cell_rejected(cell, tmp_path, message):
+    path = tmp_path / "cells" / "case.lib"
+    with pytest.raises(LibertyError, match=message):
+        liberty.write_cell(cell, path)
+    assert not path.exists()
+    assert not path.parent.exists() or not any(path.parent.iterdir())
+
+
+def test_rejected_cell_leaves_old_file(tmp_path):
+    path = tmp_path / "case.lib"
+    liberty.write_cell(load("inv"), path)
+    before = path.read_text()
+    cell, rise = inverter_rise()
+    rise["values"][1][1] = float("nan")
+    with pytest.raises(LibertyError, match="non-finite"):
+        liberty.write_cell(cell, path)
+    assert path.read_text() == before
+    assert [entry.name for entry in tmp_path.iterdir()] == ["case.lib"]
+
+
+def test_wrong_shape_row_missing(tmp_path):
+    cell, rise = inverter_rise()
+    del rise["values"][-1]
+    assert_cell_rejected(cell, tmp_path, r"shape \(2, 3\) does not match the index lengths \(3, 3\)")
+
+
+def test_wrong_shape_column_extra(tmp_path):
+    cell, rise = inverter_rise()
+    for row in rise["values"]:
+        row.append(0.5)
+    assert_cell_rejected(cell, tmp_path, r"shape \(3, 4\)")
+
+
+def test_wrong_shape_transposed(tmp_path):
+    cell = load("dfrbp")
+    rise = cell["timing"][0]["tables"]["cell_rise"]
+    rise["values"] = np.array(rise["values"]).T.tolist()
+    assert_cell_rejected(cell, tmp_path, r"shape \(3, 4\) does not match the index lengths \(4, 3\)")
+
+
+def test_ragged_values(tmp_path):
+    cell, rise = inverter_rise()
+    rise["values"][0] = rise["values"][0][:2]
+    assert_cell_rejected(cell, tmp_path, "ragged")
+
+
+def test_one_dimensional_shape(tmp_path):
+    cell = load("dfrbp")
+    cell["timing"][-1]["tables"]["rise_constraint"]["values"].append(0.3)
+    assert_cell_rejected(cell, tmp_path, r"shape \(4,\) does not match the index lengths \(3,\)")
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+def test_non_finite_value(tmp_path, bad):
+    cell, rise = inverter_rise()
+    rise["values"][2][0] = bad
+    assert_cell_rejected(cell, tmp_path, r"non-finite value at \(2, 0\)")
+
+
+@pytest.mark.parametrize("index, entries", [
+    ("index_1", [0.02, 0.2, 0.2]),
+    ("index_1", [0.2, 0.02, 1.0]),
+    ("index_2", [0.001, 0.1, 0.01]),
+])
+def test_non_increasing_index(tmp_path, index, entries):
+    cell, rise = inverter_rise()
+    rise[index] = entries
+    assert_cell_rejected(cell, tmp_path, f"{index}: index must be strictly increasing")
+
+
+def test_non_finite_index(tmp_path):
+    cell, rise = inverter_rise()
+    rise["index_2"] = [0.001, float("nan"), 0.1]
+    assert_cell_rejected(cell, tmp_path, "index_2: non-finite")
+
+
+def test_text_in_values(tmp_path):
+    cell, rise = inverter_rise()
+    rise["values"][0][0] = "0.02"
+    assert_cell_rejected(cell, tmp_path, "expected numbers only")
+
+
+def missing(path):
+    def remove(cell):
+        target = cell
+        for key in path[:-1]:
+            target = target[key]
+        del target[path[-1]]
+    return remove
+
+
+def setter(path, value):
+    def change(cell):
+        target = cell
+        for key in path[:-1]:
+            target = target[key]
+        target[path[-1]] = value
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (missing(["area"]), "missing required field 'area'"),
+    (missing(["name"]), "missing required field 'name'"),
+    (missing(["pins", 4, "function"]), r"pins\[4\] \(Q_N\): missing required field 'function'"),
+    (missing(["pins", 1, "capacitance"]), "missing required field 'capacitance'"),
+    (missing(["pins", 1, "fall_capacitance"]), "missing required field 'fall_capacitance'"),
+    (missing(["timing", 0, "timing_sense"]), "missing required field 'timing_sense'"),
+    (missing(["timing", 0, "template"]), "missing required field 'template'"),
+    (missing(["timing", 4, "tables", "rise_constraint", "index_2"]), r"shape \(3, 3\) does not match"),
+    (missing(["timing", 4, "tables", "rise_constraint", "values"]), "missing required field 'values'"),
+    (missing(["ff", "next_state"]), "missing required field 'next_state'"),
+    (missing(["leakage", "cell_leakage_power"]), "missing required field 'cell_leakage_power'"),
+], ids=lambda item: item if isinstance(item, str) else "")
+def test_missing_field(tmp_path, change, message):
+    cell = load("dfrbp")
+    change(cell)
+    assert_cell_rejected(cell, tmp_path, message)
+
+
+@pytest.mark.parametrize("change, message", [
+    (setter(["area"], 0.0), "area: must be greater than 0"),
+    (setter(["area"], True), "expected a number"),
+    (setter(["pins", 1, "capacitance"], -0.001), "capacitance: must be greater than 0"),
+    (setter(["pins", 0, "clock"], "yes"), "clock: expected true or false"),
+    (setter(["pins", 1, "direction"], "inout"), "expected input or output"),
+    (setter(["pins", 3, "clock"], True), "only written for input pins"),
+    (setter(["pins", 3, "function"], 'I"Q'), "not a usable expression"),
+    (setter(["pins", 1, "function"], "D"), "an input pin has no function"),
+    (setter(["pins", 1, "name"], "CLK"), "pin CLK is given twice"),
+    (setter(["pins", 1, "name"], "D 1"), "not a valid Liberty name"),
+    (setter(["pins", 1, "slew"], 0.1), r"unknown field\(s\) slew"),
+    (setter(["timing", 0, "timing_type"], "rising"), "unknown timing type 'rising'"),
+    (setter(["timing", 0, "timing_sense"], "unate"), "unknown sense 'unate'"),
+    (setter(["timing", 4, "timing_sense"], "non_unate"), "constraint arc carries no timing_sense"),
+    (setter(["timing", 0, "related_pin"], "EN"), "related pin 'EN' is not a pin"),
+    (setter(["timing", 0, "related_pin"], "Q_N"), "related pin 'Q_N' is not an input"),
+    (setter(["timing", 0, "pin"], "D"), "delay arc must end on an output pin"),
+    (setter(["timing", 4, "pin"], "Q"), "constraint arc must end on an input pin"),
+    (setter(["timing", 0, "tables"], {}), "no tables given"),
+    (missing(["timing", 0, "tables", "rise_transition"]), "cell_rise and rise_transition must be given together"),
+    (missing(["timing", 1, "tables", "cell_fall"]), "cell_fall and fall_transition must be given together"),
+    (setter(["timing", 4, "tables", "cell_rise"], {}), r"unknown field\(s\) cell_rise"),
+    (setter(["ff", "state"], ["IQ"]), "expected two state variables"),
+    (setter(["ff", "enable"], "CLK"), r"unknown field\(s\) enable"),
+    (setter(["pins", 2], "RESET_B"), r"pins\[2\]: expected a mapping, got str"),
+    (setter(["timing", 1], ["Q", "RESET_B"]), r"timing\[1\]: expected a mapping, got list"),
+    (setter(["timing", 1, "pin"], ["Q"]), "not a valid Liberty name"),
+    (setter(["timing", 0, "tables", "cell_fall", "index_1"], [[0.02, 0.2], [1.0]]),
+     "cell_fall.index_1: expected a non-empty list of numbers"),
+    (setter(["timing", 0, "tables", "cell_fall", "index_2"], []),
+     "cell_fall.index_2: expected a non-empty list of numbers"),
+    (setter(["leakage", "states"], {"when": "D", "value": 1.0}), "expected a list of states"),
+    (setter(["leakage", "cell_leakage_power"], -1.0), "must not be negative"),
+    (setter(["leakage", "states"], [{"when": "D", "value": float("nan")}]), "non-finite value"),
+], ids=lambda item: item if isinstance(item, str) else "")
+def test_garbled_cell(tmp_path, change, message):
+    cell = load("dfrbp")
+    change(cell)
+    assert_cell_rejected(cell, tmp_path, message)
+
+
+def test_latch_group(tmp_path):
+    cell = load("dfrbp")
+    del cell["ff"]
+    cell["latch"] = {"state": ["IQ", "IQN"], "enable": "CLK", "data_in": "D", "clear": "!RESET_B"}
+    path = tmp_path / "latch.lib"
+    liberty.write_cell(cell, path)
+    assert 'latch (IQ, IQN) {\n      enable : "CLK";\n      data_in : "D";\n      clear : "!RESET_B";' \
+        in path.read_text()
+
+    del cell["latch"]["data_in"]
+    assert_cell_rejected(cell, tmp_path, "missing required field 'data_in'")
+
+
+# rejected header
+
+def assert_header_rejected(header, corner, tmp_path, message, generator="make lib"):
+    path = tmp_path / "header.lib"
+    with pytest.raises(LibertyError, match=message):
+        liberty.write_header(header, corner, "umsel_tt", path, generator)
+    assert not path.exists()
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("input_threshold_pct_rise", 0.0, "must lie between 0 and 100"),
+    ("slew_upper_threshold_pct_fall", 100.0, "must lie between 0 and 100"),
+    ("slew_derate_from_library", 0.0, "must be greater than 0"),
+    ("time_unit", "ns", "not a Liberty unit"),
+    ("capacitive_load_unit", [1.0, "nf"], "capacitive_load_unit"),
+    ("current_unit", None, "missing required field 'current_unit'"),
+])
+def test_garbled_header(tmp_path, key, value, message):
+    header = load("header")
+    header[key] = value
+    assert_header_rejected(header, load("corner"), tmp_path, message)
+
+
+def test_header_templates_not_a_mapping(tmp_path):
+    header = load("header")
+    header["templates"] = list(header["templates"].values())
+    assert_header_rejected(header, load("corner"), tmp_path, "templates: expected a mapping")
+
+
+def test_header_template_not_increasing(tmp_path):
+    header = load("header")
+    header["templates"]["DELAY_3x3"]["index_2"] = [0.001, 0.001, 0.1]
+    assert_header_rejected(header, load("corner"), tmp_path, "DELAY_3x3.index_2: index must be strictly")
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("vdd", 0.0, "vdd: must be greater than 0"),
+    ("temperature", float("nan"), "temperature: non-finite"),
+    ("process", None, "missing required field 'process'"),
+])
+def test_garbled_corner(tmp_path, key, value, message):
+    corner = load("corner")
+    corner[key] = value
+    assert_header_rejected(load("header"), corner, tmp_path, message)
+
+
+def test_generator_must_fit_comment(tmp_path):
+    assert_header_rejected(load("header"), load("corner"), tmp_path, "generator", generator="make */ lib")
+
+
+# rejected merge
+
+@pytest.fixture
+def parts(tmp_path):
+    directory = tmp_path / "parts"
+    liberty.write_header(load("header"), load("corner"), "umsel_tt", directory / "header.lib", "make lib")
+    liberty.write_cell(load("inv"), directory / "case_inv.lib")
+    liberty.write_cell(load("dfrbp"), directory / "case_dfrbp.lib")
+    return directory
+
+
+def assert_merge_rejected(parts, cells, message, header=None):
+    out = parts.parent / "out.lib"
+    with pytest.raises(LibertyError, match=message):
+        liberty.merge(header or parts / "header.lib", [parts / cell for cell in cells], out)
+    assert not out.exists()
+    assert [entry.name for entry in parts.parent.iterdir()] == ["parts"]
+
+
+def test_merge_missing_cell(parts):
+    assert_merge_rejected(parts, ["case_inv.lib", "nothere.lib"], "nothere.lib: cannot read")
+
+
+def test_merge_empty_cell(parts):
+    (parts / "empty.lib").write_text("\n")
+    assert_merge_rejected(parts, ["empty.lib"], "file is empty")
+
+
+def test_merge_duplicate_cell(parts):
+    shutil.copy(parts / "case_inv.lib", parts / "copy.lib")
+    assert_merge_rejected(parts, ["case_inv.lib", "copy.lib"], "cell case_inv is also in")
+
+
+def test_merge_no_cells(parts):
+    assert_merge_rejected(parts, [], "no cell files")
+
+
+def test_merge_cell_without_closing_brace(parts):
+    text = (parts / "case_inv.lib").read_text()
+    (parts / "cut.lib").write_text(text.rstrip().rstrip("}"))
+    assert_merge_rejected(parts, ["cut.lib"], "unbalanced braces")
+
+
+def test_merge_header_closed(parts):
+    (parts / "closed.lib").write_text((parts / "header.lib").read_text() + "}\n")
+    assert_merge_rejected(parts, ["case_inv.lib"], "exactly the library group open",
+                          header=parts / "closed.lib")
+
+
+def test_merge_header_is_a_cell(parts):
+    assert_merge_rejected(parts, ["case_inv.lib"], "does not open a library group",
+                          header=parts / "case_dfrbp.lib")
+
+
+def test_merge_undefined_template(parts):
+    cell = copy.deepcopy(load("inv"))
+    cell["timing"][0]["template"] = "DELAY_9x9"
+    liberty.write_cell(cell, parts / "other.lib")
+    assert_merge_rejected(parts, ["other.lib"], "template\\(s\\) DELAY_9x9 not defined")

@@ -1,0 +1,497 @@
+"""Liberty writer: library header, one file per cell, and the merge into one library."""
+
+import argparse
+import math
+import numbers
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+
+class LibertyError(Exception):
+    pass
+
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+UNIT = re.compile(r"1(0|00)?[a-zA-Z]+")
+
+DELAY_TYPES = {"combinational", "rising_edge", "falling_edge", "clear", "preset"}
+CONSTRAINT_TYPES = {
+    "setup_rising", "setup_falling", "hold_rising", "hold_falling",
+    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+    "min_pulse_width",
+}
+SENSES = {"positive_unate", "negative_unate", "non_unate"}
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+THRESHOLDS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+)
+UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
+
+PIN_KEYS = {"name", "direction", "clock", "function", "capacitance", "rise_capacitance", "fall_capacitance"}
+INPUT_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+TIMING_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when", "template", "tables"}
+CELL_KEYS = {"name", "area", "pins", "ff", "latch", "timing", "leakage"}
+SEQUENTIAL_KEYS = {
+    "ff": ("clocked_on", "next_state"),
+    "latch": ("enable", "data_in"),
+}
+SEQUENTIAL_OPTIONAL = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
+
+ENVIRONMENT = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+    autoescape=False,
+)
+
+
+# value checks
+
+def require(mapping, key, where):
+    if not isinstance(mapping, dict):
+        raise LibertyError(f"{where}: expected a mapping, got {type(mapping).__name__}")
+    if key not in mapping or mapping[key] is None:
+        raise LibertyError(f"{where}: missing required field '{key}'")
+    return mapping[key]
+
+
+def reject_unknown(mapping, allowed, where):
+    if not isinstance(mapping, dict):
+        raise LibertyError(f"{where}: expected a mapping, got {type(mapping).__name__}")
+    unknown = sorted(set(mapping) - set(allowed))
+    if unknown:
+        raise LibertyError(f"{where}: unknown field(s) {', '.join(unknown)}")
+
+
+def number(value, where, positive=False, nonnegative=False):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise LibertyError(f"{where}: expected a number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise LibertyError(f"{where}: non-finite value {value}")
+    if positive and value <= 0:
+        raise LibertyError(f"{where}: must be greater than 0, got {value}")
+    if nonnegative and value < 0:
+        raise LibertyError(f"{where}: must not be negative, got {value}")
+    return value
+
+
+def name(value, where):
+    if not isinstance(value, str) or not NAME.fullmatch(value):
+        raise LibertyError(f"{where}: not a valid Liberty name: {value!r}")
+    return value
+
+
+def text(value, where):
+    # Expressions go out quoted, so a quote, backslash or newline would break the group.
+    if not isinstance(value, str) or not value.strip() or re.search(r'["\\\n]', value):
+        raise LibertyError(f"{where}: not a usable expression: {value!r}")
+    return value
+
+
+def fmt(value):
+    # Adding 0.0 turns -0.0 into 0.
+    return f"{value + 0.0:.6g}"
+
+
+def vector(values, where):
+    try:
+        array = None if isinstance(values, str) else np.asarray(values)
+    except ValueError:
+        array = None
+    if array is None or array.ndim != 1 or array.size == 0 or array.dtype.kind not in "iuf":
+        raise LibertyError(f"{where}: expected a non-empty list of numbers")
+    array = array.astype(float)
+    if not np.all(np.isfinite(array)):
+        raise LibertyError(f"{where}: non-finite value in {array.tolist()}")
+    steps = np.diff(array)
+    if np.any(steps <= 0):
+        position = int(np.argmax(steps <= 0))
+        raise LibertyError(
+            f"{where}: index must be strictly increasing, "
+            f"entry {position + 1} ({array[position + 1]:g}) follows {array[position]:g}")
+    return array
+
+
+def table(data, where):
+    reject_unknown(data, {"index_1", "index_2", "values"}, where)
+    index_1 = vector(require(data, "index_1", where), f"{where}.index_1")
+    index_2 = None
+    if "index_2" in data:
+        index_2 = vector(data["index_2"], f"{where}.index_2")
+
+    raw = require(data, "values", where)
+    try:
+        values = np.asarray(raw)
+    except ValueError as error:
+        raise LibertyError(f"{where}.values: ragged rows ({error})") from None
+    if values.dtype.kind not in "iuf":
+        raise LibertyError(f"{where}.values: expected numbers only")
+    shape = (len(index_1),) if index_2 is None else (len(index_1), len(index_2))
+    if values.shape != shape:
+        raise LibertyError(
+            f"{where}.values: shape {values.shape} does not match the index lengths {shape}")
+    values = values.astype(float)
+    if not np.all(np.isfinite(values)):
+        bad = tuple(int(i) for i in np.argwhere(~np.isfinite(values))[0])
+        raise LibertyError(f"{where}.values: non-finite value at {bad}")
+
+    rows = values.reshape(1, -1) if index_2 is None else values
+    return {
+        "index_1": ", ".join(fmt(v) for v in index_1),
+        "index_2": None if index_2 is None else ", ".join(fmt(v) for v in index_2),
+        "rows": [", ".join(fmt(v) for v in row) for row in rows],
+    }
+
+
+# header
+
+def operating_conditions_name(corner):
+    vdd = f"{corner['vdd']:.2f}".replace(".", "p")
+    temperature = corner["temperature"]
+    if float(temperature).is_integer():
+        temperature = str(int(temperature))
+    else:
+        temperature = fmt(temperature).replace(".", "p")
+    return f"{corner['process']}_{vdd}V_{temperature.replace('-', 'm')}C"
+
+
+def header_context(header, corner, library_name, generator):
+    where = "header"
+    if not isinstance(generator, str) or not generator.strip() or "*/" in generator or "\n" in generator:
+        raise LibertyError(f"generator: not usable in a comment: {generator!r}")
+    name(library_name, "library_name")
+
+    units = {}
+    for key in UNITS:
+        unit = require(header, key, where)
+        if not isinstance(unit, str) or not UNIT.fullmatch(unit):
+            raise LibertyError(f"{where}.{key}: not a Liberty unit: {unit!r}")
+        units[key] = unit
+    load = require(header, "capacitive_load_unit", where)
+    if not isinstance(load, (list, tuple)) or len(load) != 2 or load[1] not in ("pf", "ff"):
+        raise LibertyError(f"{where}.capacitive_load_unit: expected [scale, 'pf' or 'ff'], got {load!r}")
+    load_scale = number(load[0], f"{where}.capacitive_load_unit", positive=True)
+
+    thresholds = {}
+    for key in THRESHOLDS:
+        value = number(require(header, key, where), f"{where}.{key}")
+        if not 0 < value < 100:
+            raise LibertyError(f"{where}.{key}: must lie between 0 and 100 %, got {value:g}")
+        thresholds[key] = fmt(value)
+    derate = number(require(header, "slew_derate_from_library", where),
+                    f"{where}.slew_derate_from_library", positive=True)
+    nom_process = number(require(header, "nom_process", where), f"{where}.nom_process", positive=True)
+
+    # Take the nominal point and operating conditions from the simulated corner, not from the kit
+    # header, so the library states the conditions its numbers were measured at.
+    where_corner = "corner"
+    process = require(corner, "process", where_corner)
+    name(process, f"{where_corner}.process")
+    vdd = number(require(corner, "vdd", where_corner), f"{where_corner}.vdd", positive=True)
+    temperature = number(require(corner, "temperature", where_corner), f"{where_corner}.temperature")
+
+    templates = []
+    given = require(header, "templates", where)
+    if not isinstance(given, dict):
+        raise LibertyError(f"{where}.templates: expected a mapping of template names")
+    for template_name, template in sorted(given.items()):
+        where_template = f"{where}.templates.{name(template_name, f'{where}.templates')}"
+        reject_unknown(template, {"variable_1", "variable_2", "index_1", "index_2"}, where_template)
+        variables = [name(require(template, "variable_1", where_template), f"{where_template}.variable_1")]
+        indices = [vector(require(template, "index_1", where_template), f"{where_template}.index_1")]
+        if "variable_2" in template or "index_2" in template:
+            variables.append(name(require(template, "variable_2", where_template), f"{where_template}.variable_2"))
+            indices.append(vector(require(template, "index_2", where_template), f"{where_template}.index_2"))
+        templates.append({
+            "name": template_name,
+            "variables": variables,
+            "indices": [", ".join(fmt(v) for v in index) for index in indices],
+        })
+    if not templates:
+        raise LibertyError(f"{where}.templates: no lu_table_template given")
+
+    return {
+        "generator": generator,
+        "library": library_name,
+        "units": units,
+        "load_scale": fmt(load_scale),
+        "load_unit": load[1],
+        "thresholds": thresholds,
+        "slew_derate": fmt(derate),
+        "nom_process": fmt(nom_process),
+        "nom_voltage": fmt(vdd),
+        "nom_temperature": fmt(temperature),
+        "operating_conditions": operating_conditions_name(
+            {"process": process, "vdd": vdd, "temperature": temperature}),
+        "templates": templates,
+    }
+
+
+# cell
+
+def pin_context(pin, where):
+    reject_unknown(pin, PIN_KEYS, where)
+    pin_name = name(require(pin, "name", where), f"{where}.name")
+    where = f"{where} ({pin_name})"
+    direction = require(pin, "direction", where)
+    context = {"name": pin_name, "direction": direction, "clock": False, "function": None,
+               "capacitances": [], "timing": []}
+
+    if direction == "input":
+        if "function" in pin:
+            raise LibertyError(f"{where}: an input pin has no function")
+        clock = pin.get("clock", False)
+        if not isinstance(clock, bool):
+            raise LibertyError(f"{where}.clock: expected true or false, got {clock!r}")
+        context["clock"] = clock
+        for key in INPUT_CAPACITANCES:
+            value = number(require(pin, key, where), f"{where}.{key}", positive=True)
+            context["capacitances"].append((key, fmt(value)))
+    elif direction == "output":
+        for key in ("clock", *INPUT_CAPACITANCES):
+            if key in pin:
+                raise LibertyError(f"{where}: '{key}' is only written for input pins")
+        context["function"] = text(require(pin, "function", where), f"{where}.function")
+    else:
+        raise LibertyError(f"{where}.direction: expected input or output, got {direction!r}")
+    return context
+
+
+def timing_context(arc, pins, where):
+    reject_unknown(arc, TIMING_KEYS, where)
+    pin_name = name(require(arc, "pin", where), f"{where}.pin")
+    related = name(require(arc, "related_pin", where), f"{where}.related_pin")
+    timing_type = name(require(arc, "timing_type", where), f"{where}.timing_type")
+    where = f"{where} ({pin_name} from {related}, {timing_type})"
+    if pin_name not in pins:
+        raise LibertyError(f"{where}: pin {pin_name!r} is not a pin of the cell")
+    if related not in pins:
+        raise LibertyError(f"{where}: related pin {related!r} is not a pin of the cell")
+    if pins[related]["direction"] != "input":
+        raise LibertyError(f"{where}: related pin {related!r} is not an input")
+
+    if timing_type in DELAY_TYPES:
+        allowed = DELAY_TABLES
+        if pins[pin_name]["direction"] != "output":
+            raise LibertyError(f"{where}: a delay arc must end on an output pin")
+        sense = require(arc, "timing_sense", where)
+        if not isinstance(sense, str) or sense not in SENSES:
+            raise LibertyError(f"{where}.timing_sense: unknown sense {sense!r}")
+    elif timing_type in CONSTRAINT_TYPES:
+        allowed = CONSTRAINT_TABLES
+        if pins[pin_name]["direction"] != "input":
+            raise LibertyError(f"{where}: a constraint arc must end on an input pin")
+        if "timing_sense" in arc:
+            raise LibertyError(f"{where}: a constraint arc carries no timing_sense")
+        sense = None
+    else:
+        raise LibertyError(f"{where}.timing_type: unknown timing type {timing_type!r}")
+
+    template = name(require(arc, "template", where), f"{where}.template")
+    tables = require(arc, "tables", where)
+    if not isinstance(tables, dict) or not tables:
+        raise LibertyError(f"{where}.tables: no tables given")
+    reject_unknown(tables, allowed, f"{where}.tables")
+    # STA needs an output slew for every edge it has a delay for, and the other way round.
+    for delay, slew in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        if (delay in tables) != (slew in tables):
+            raise LibertyError(f"{where}.tables: {delay} and {slew} must be given together")
+
+    when = None
+    if "when" in arc:
+        when = text(arc["when"], f"{where}.when")
+
+    return {
+        "related_pin": related,
+        "timing_type": timing_type,
+        "timing_sense": sense,
+        "when": when,
+        "tables": [
+            {"kind": kind, "template": template, **table(tables[kind], f"{where}.{kind}")}
+            for kind in allowed if kind in tables
+        ],
+    }
+
+
+def sequential_context(kind, data, where):
+    required = SEQUENTIAL_KEYS[kind]
+    reject_unknown(data, {"state", *required, *SEQUENTIAL_OPTIONAL}, where)
+    state = require(data, "state", where)
+    if not isinstance(state, (list, tuple)) or len(state) != 2:
+        raise LibertyError(f"{where}.state: expected two state variables, got {state!r}")
+    attributes = [(key, text(require(data, key, where), f"{where}.{key}")) for key in required]
+    attributes += [(key, text(data[key], f"{where}.{key}")) for key in SEQUENTIAL_OPTIONAL if key in data]
+    return {
+        "kind": kind,
+        "state": [name(variable, f"{where}.state") for variable in state],
+        "attributes": attributes,
+    }
+
+
+def cell_context(cell):
+    where = "cell"
+    reject_unknown(cell, CELL_KEYS, where)
+    cell_name = name(require(cell, "name", where), f"{where}.name")
+    where = f"cell {cell_name}"
+    area = number(require(cell, "area", where), f"{where}.area", positive=True)
+
+    pin_list = require(cell, "pins", where)
+    if not isinstance(pin_list, list) or not pin_list:
+        raise LibertyError(f"{where}.pins: no pins given")
+    pins = {}
+    for position, pin in enumerate(pin_list):
+        context = pin_context(pin, f"{where}.pins[{position}]")
+        if context["name"] in pins:
+            raise LibertyError(f"{where}: pin {context['name']} is given twice")
+        pins[context["name"]] = context
+
+    arcs = cell.get("timing", [])
+    if not isinstance(arcs, list):
+        raise LibertyError(f"{where}.timing: expected a list of timing arcs")
+    for position, arc in enumerate(arcs):
+        context = timing_context(arc, pins, f"{where}.timing[{position}]")
+        pins[arc["pin"]]["timing"].append(context)
+
+    sequential = [sequential_context(kind, cell[kind], f"{where}.{kind}")
+                  for kind in ("ff", "latch") if cell.get(kind) is not None]
+
+    leakage = None
+    if cell.get("leakage") is not None:
+        data = cell["leakage"]
+        where_leakage = f"{where}.leakage"
+        reject_unknown(data, {"cell_leakage_power", "states"}, where_leakage)
+        total = number(require(data, "cell_leakage_power", where_leakage),
+                       f"{where_leakage}.cell_leakage_power", nonnegative=True)
+        given = data.get("states", [])
+        if not isinstance(given, list):
+            raise LibertyError(f"{where_leakage}.states: expected a list of states")
+        states = []
+        for position, state in enumerate(given):
+            where_state = f"{where_leakage}.states[{position}]"
+            reject_unknown(state, {"when", "value"}, where_state)
+            states.append({
+                "when": text(require(state, "when", where_state), f"{where_state}.when"),
+                "value": fmt(number(require(state, "value", where_state), f"{where_state}.value",
+                                    nonnegative=True)),
+            })
+        leakage = {"total": fmt(total), "states": states}
+
+    return {
+        "name": cell_name,
+        "area": fmt(area),
+        "leakage": leakage,
+        "pins": list(pins.values()),
+        "sequential": sequential,
+    }
+
+
+# files
+
+def write_atomic(path, content):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    descriptor, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(descriptor, "w") as stream:
+            stream.write(content)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def write_header(header, corner, library_name, path, generator):
+    context = header_context(header, corner, library_name, generator)
+    write_atomic(path, ENVIRONMENT.get_template("header.lib.j2").render(**context))
+
+
+def write_cell(cell, path):
+    context = cell_context(cell)
+    write_atomic(path, ENVIRONMENT.get_template("cell.lib.j2").render(cell=context))
+
+
+# merge
+
+def strip_comments_and_strings(content):
+    return re.sub(r'/\*.*?\*/|"[^"\n]*"', " ", content, flags=re.DOTALL)
+
+
+def read_part(path, what):
+    path = Path(path)
+    try:
+        content = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"{what} {path}: cannot read ({error.strerror})") from None
+    if not content.strip():
+        raise LibertyError(f"{what} {path}: file is empty")
+    if not content.endswith("\n"):
+        content += "\n"
+    return content, strip_comments_and_strings(content)
+
+
+def merge(header_path, cell_paths, out_path):
+    header, header_code = read_part(header_path, "header")
+    if not re.match(r"\s*library\s*\(\s*\w+\s*\)\s*\{", header_code):
+        raise LibertyError(f"header {header_path}: does not open a library group")
+    if header_code.count("{") - header_code.count("}") != 1:
+        raise LibertyError(f"header {header_path}: braces do not leave exactly the library group open")
+    templates = set(re.findall(r"\blu_table_template\s*\(\s*(\w+)\s*\)", header_code))
+
+    if not cell_paths:
+        raise LibertyError("merge: no cell files given")
+    parts = [header]
+    names = {}
+    for cell_path in cell_paths:
+        content, code = read_part(cell_path, "cell")
+        found = re.findall(r"^\s*cell\s*\(\s*(\w+)\s*\)\s*\{", code, flags=re.MULTILINE)
+        if len(found) != 1 or not re.match(r"\s*cell\s*\(", code):
+            raise LibertyError(f"cell {cell_path}: expected exactly one cell group")
+        if code.count("{") != code.count("}"):
+            raise LibertyError(f"cell {cell_path}: unbalanced braces")
+        if found[0] in names:
+            raise LibertyError(f"cell {cell_path}: cell {found[0]} is also in {names[found[0]]}")
+        names[found[0]] = cell_path
+        used = set(re.findall(
+            r"\b(?:%s)\s*\(\s*(\w+)\s*\)" % "|".join(DELAY_TABLES + CONSTRAINT_TABLES), code))
+        missing = sorted(used - templates)
+        if missing:
+            raise LibertyError(
+                f"cell {cell_path}: template(s) {', '.join(missing)} not defined in {header_path}")
+        parts.append(content)
+    parts.append("}\n")
+    write_atomic(out_path, "".join(parts))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m umsel.liberty")
+    commands = parser.add_subparsers(dest="command", required=True)
+    merge_command = commands.add_parser("merge", help="join a header and cell files into one library")
+    merge_command.add_argument("--header", required=True, type=Path)
+    merge_command.add_argument("--out", required=True, type=Path)
+    merge_command.add_argument("cells", nargs="+", type=Path)
+    arguments = parser.parse_args(argv)
+
+    try:
+        merge(arguments.header, arguments.cells, arguments.out)
+    except LibertyError as error:
+        print(f"umsel.liberty: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
