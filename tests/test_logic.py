@@ -1,0 +1,196 @@
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from umsel import cells, kit, netlist
+from umsel.logic import LogicError, check, expected, judge, near_rail, states, waves
+from umsel.spice import SpiceError, parse_values
+
+CASES = Path(__file__).parent / "cases" / "logic"
+CORNER = {"name": "tt", "section": "mos_tt", "vdd": 1.2, "temperature": 25.0}
+VDD = CORNER["vdd"]
+
+
+@pytest.fixture(scope="module")
+def cell_list():
+    return cells.load()
+
+
+def case_values(name: str) -> dict[str, float]:
+    return parse_values((CASES / name).read_text())
+
+
+# rail band
+
+@pytest.mark.parametrize("level, measured, passes", [
+    (1, VDD - 0.121, False),
+    (1, VDD - 0.119, True),
+    (0, 0.121, False),
+    (0, 0.119, True),
+    (0, -0.121, False),
+    (1, VDD + 0.119, True),
+])
+def test_rail_band(level, measured, passes):
+    assert near_rail(measured, level, VDD) is passes
+
+
+@pytest.mark.parametrize("index, measured, passes", [
+    (0, VDD - 0.121, False),
+    (0, VDD - 0.119, True),
+    (3, 0.121, False),
+    (3, 0.119, True),
+])
+def test_judge_band_both_rails(cell_list, index, measured, passes):
+    values = case_values("nand2_pass.log")
+    values[f"out_{index}_y"] = measured
+    if passes:
+        assert len(judge(cell_list["sg13g2_nand2_1"], values, VDD)) == 4
+    else:
+        label = "A=0 B=0" if index == 0 else "A=1 B=1"
+        with pytest.raises(LogicError, match=f"{label}: Y is"):
+            judge(cell_list["sg13g2_nand2_1"], values, VDD)
+
+
+def test_judge_lists_every_mismatch(cell_list):
+    values = case_values("nand2_pass.log")
+    values["out_1_y"] = 0.0
+    values["out_3_y"] = VDD
+    with pytest.raises(LogicError) as caught:
+        judge(cell_list["sg13g2_nand2_1"], values, VDD)
+    message = str(caught.value)
+    assert "2 logic mismatches" in message
+    assert "A=0 B=1: Y is 0 V, expected 1" in message
+    assert "A=1 B=1: Y is 1.2 V, expected 0" in message
+    assert len(caught.value.rows) == 4
+
+
+def test_judge_rows(cell_list):
+    rows = judge(cell_list["sg13g2_nand2_1"], case_values("nand2_pass.log"), VDD)
+    assert [row.state for row in rows] == [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
+    assert [row.expected["Y"] for row in rows] == [1, 1, 1, 0]
+    assert rows[3].measured["Y"] == pytest.approx(2.172178e-07)
+
+
+@pytest.mark.parametrize("name", ["nand2_missing.log", "nand2_garbled.log"])
+def test_missing_figure_raises(cell_list, name):
+    with pytest.raises(LogicError, match="no figure out_2_y for Y at A=1 B=0"):
+        judge(cell_list["sg13g2_nand2_1"], case_values(name), VDD)
+
+
+# flip-flop states
+
+def test_flipflop_expected_levels(cell_list):
+    cell = cell_list["sg13g2_dfrbp_1"]
+    every = states(cell)
+    assert len(every) == 16
+    assert list(every[0]) == ["IQ", "CLK", "D", "RESET_B"]
+    for state in every:
+        got = expected(cell, state)
+        value = state["IQ"] if state["RESET_B"] else 0
+        assert got == {"Q": value, "Q_N": 1 - value}, state
+
+
+def test_flipflop_clock_moves_before_data(cell_list):
+    cell = cell_list["sg13g2_dfrbp_1"]
+    state = {"IQ": 1, "CLK": 1, "D": 0, "RESET_B": 0}
+    text, held, read, stop = waves(cell, state, VDD)
+
+    def last_change(pin):
+        points = [[float(number) for number in point.split()] for point in text[pin]]
+        return points[-2][0]
+
+    assert text["D"][0] == "0 1.2"
+    assert last_change("CLK") == pytest.approx(held)
+    assert last_change("D") > last_change("CLK")
+    assert last_change("RESET_B") == last_change("D")
+    assert read == pytest.approx(last_change("D") + 1.02e-9)
+    assert stop > read
+
+
+def test_flipflop_judge_rows(cell_list):
+    rows = judge(cell_list["sg13g2_dfrbp_1"], case_values("dfrbp_pass.log"), VDD)
+    assert len(rows) == 16
+    assert rows[13].label == "IQ=1 CLK=1 D=0 RESET_B=1"
+    assert rows[13].measured["Q"] > 0.9 * VDD and rows[13].held["Q"] > 0.9 * VDD
+
+
+@pytest.mark.parametrize("name, level, message", [
+    ("held_9_q", 0.0, "IQ=1 CLK=0 D=0 RESET_B=1: after the preset Q is 0 V, expected 1"),
+    ("out_13_q", 0.0, "IQ=1 CLK=1 D=0 RESET_B=1: Q is 0 V, expected 1"),
+    ("out_4_q_n", 0.0, "IQ=0 CLK=1 D=0 RESET_B=0: Q_N is 0 V, expected 1"),
+])
+def test_flipflop_mismatch_names_the_state(cell_list, name, level, message):
+    values = case_values("dfrbp_pass.log")
+    values[name] = level
+    with pytest.raises(LogicError, match="1 logic mismatches") as caught:
+        judge(cell_list["sg13g2_dfrbp_1"], values, VDD)
+    assert message in str(caught.value)
+
+
+def test_missing_preset_raises(cell_list):
+    cell = cell_list["sg13g2_dfrbp_1"]
+    broken = dataclasses.replace(cell, presets={"Q0": cell.presets["Q0"]})
+    with pytest.raises(LogicError, match="no preset Q1 to store IQ=1"):
+        waves(broken, {"IQ": 1, "CLK": 0, "D": 0, "RESET_B": 1}, VDD)
+
+
+# inputs that stop the check
+
+def test_missing_netlist_raises(cell_list, tmp_path):
+    with pytest.raises(LogicError, match="not found"):
+        check(cell_list["sg13g2_inv_1"], tmp_path / "none.sp", ["Y", "A", "VDD", "VSS"], CORNER, tmp_path, None)
+
+
+def test_ports_without_an_input_raise(cell_list, tmp_path):
+    subcircuit = tmp_path / "inv.sp"
+    subcircuit.write_text("* empty\n")
+    with pytest.raises(LogicError, match="lack A"):
+        check(cell_list["sg13g2_inv_1"], subcircuit, ["Y", "VDD", "VSS"], CORNER, tmp_path, None)
+
+
+def test_corner_without_supply_raises(cell_list, tmp_path):
+    subcircuit = tmp_path / "inv.sp"
+    subcircuit.write_text("* empty\n")
+    corner = {key: value for key, value in CORNER.items() if key != "vdd"}
+    with pytest.raises(LogicError, match="lacks vdd"):
+        check(cell_list["sg13g2_inv_1"], subcircuit, ["Y", "A", "VDD", "VSS"], corner, tmp_path, None)
+
+
+def test_without_ngspice_raises(cell_list, tmp_path, monkeypatch):
+    subcircuit = tmp_path / "inv.sp"
+    subcircuit.write_text("* empty\n")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="cannot start ngspice"):
+        check(cell_list["sg13g2_inv_1"], subcircuit, ["Y", "A", "VDD", "VSS"], CORNER, tmp_path / "runs", None)
+
+
+# kit cells in ngspice
+
+def converted(tmp_path, name):
+    out = tmp_path / f"{name}.sp"
+    return out, netlist.convert(kit.kit_cdl(), name, out)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("name", ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1"])
+def test_kit_cell_passes(cell_list, tmp_path, name):
+    cell = cell_list[name]
+    subcircuit, ports = converted(tmp_path, name)
+    rows = check(cell, subcircuit, ports, CORNER, tmp_path / "runs", None, workers=2)
+    assert len(rows) == len(states(cell))
+    for row in rows:
+        for output, level in row.expected.items():
+            assert near_rail(row.measured[output], level, VDD)
+
+
+@pytest.mark.spice
+def test_wrong_function_fails(cell_list, tmp_path):
+    planted = dataclasses.replace(cell_list["sg13g2_nand2_1"], function={"Y": "A&B"})
+    subcircuit, ports = converted(tmp_path, "sg13g2_nand2_1")
+    with pytest.raises(LogicError) as caught:
+        check(planted, subcircuit, ports, CORNER, tmp_path / "runs", None, workers=2)
+    message = str(caught.value)
+    assert "4 logic mismatches" in message
+    assert "A=0 B=0: Y is 1.2 V, expected 0" in message
+    assert "A=1 B=1: Y is " in message
