@@ -42,7 +42,7 @@ def test_rail_band(level, measured, passes):
     (3, 0.119, True),
 ])
 def test_judge_band_both_rails(cell_list, index, measured, passes):
-    values = case_values("nand2_pass.log")
+    values = case_values("nand2_pass.txt")
     values[f"out_{index}_y"] = measured
     if passes:
         assert len(judge(cell_list["sg13g2_nand2_1"], values, VDD)) == 4
@@ -53,7 +53,7 @@ def test_judge_band_both_rails(cell_list, index, measured, passes):
 
 
 def test_judge_lists_every_mismatch(cell_list):
-    values = case_values("nand2_pass.log")
+    values = case_values("nand2_pass.txt")
     values["out_1_y"] = 0.0
     values["out_3_y"] = VDD
     with pytest.raises(LogicError) as caught:
@@ -66,13 +66,13 @@ def test_judge_lists_every_mismatch(cell_list):
 
 
 def test_judge_rows(cell_list):
-    rows = judge(cell_list["sg13g2_nand2_1"], case_values("nand2_pass.log"), VDD)
+    rows = judge(cell_list["sg13g2_nand2_1"], case_values("nand2_pass.txt"), VDD)
     assert [row.state for row in rows] == [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
     assert [row.expected["Y"] for row in rows] == [1, 1, 1, 0]
     assert rows[3].measured["Y"] == pytest.approx(2.172178e-07)
 
 
-@pytest.mark.parametrize("name", ["nand2_missing.log", "nand2_garbled.log"])
+@pytest.mark.parametrize("name", ["nand2_missing.txt", "nand2_garbled.txt"])
 def test_missing_figure_raises(cell_list, name):
     with pytest.raises(LogicError, match="no figure out_2_y for Y at A=1 B=0"):
         judge(cell_list["sg13g2_nand2_1"], case_values(name), VDD)
@@ -109,7 +109,7 @@ def test_flipflop_clock_moves_before_data(cell_list):
 
 
 def test_flipflop_judge_rows(cell_list):
-    rows = judge(cell_list["sg13g2_dfrbp_1"], case_values("dfrbp_pass.log"), VDD)
+    rows = judge(cell_list["sg13g2_dfrbp_1"], case_values("dfrbp_pass.txt"), VDD)
     assert len(rows) == 16
     assert rows[13].label == "IQ=1 CLK=1 D=0 RESET_B=1"
     assert rows[13].measured["Q"] > 0.9 * VDD and rows[13].held["Q"] > 0.9 * VDD
@@ -121,7 +121,7 @@ def test_flipflop_judge_rows(cell_list):
     ("out_4_q_n", 0.0, "IQ=0 CLK=1 D=0 RESET_B=0: Q_N is 0 V, expected 1"),
 ])
 def test_flipflop_mismatch_names_the_state(cell_list, name, level, message):
-    values = case_values("dfrbp_pass.log")
+    values = case_values("dfrbp_pass.txt")
     values[name] = level
     with pytest.raises(LogicError, match="1 logic mismatches") as caught:
         judge(cell_list["sg13g2_dfrbp_1"], values, VDD)
