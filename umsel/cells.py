@@ -1,0 +1,159 @@
+"""The cell list and the arcs and states it implies."""
+
+from __future__ import annotations
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CELL_LIST = Path("cells/sg13g2.toml")
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass
+class Constraint:
+    pin: str
+    related: str
+    edge: str
+    side: dict[str, int]
+
+
+@dataclass
+class Async:
+    pin: str
+    active: int
+    sets: dict[str, int]
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    inputs: list[str]
+    outputs: list[str]
+    function: dict[str, str]
+    clock: str | None = None
+    ff: dict | None = None
+    asyncs: list[Async] = field(default_factory=list)
+    constraints: list[Constraint] = field(default_factory=list)
+    presets: dict[str, list[dict[str, int]]] = field(default_factory=dict)
+
+    @property
+    def storing(self) -> bool:
+        return self.kind == "flipflop"
+
+
+@dataclass
+class Arc:
+    """One delay arc: a related input edge pair seen at one output, in one side state."""
+    cell: str
+    related: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    side: dict[str, int]
+    edges: list[str]
+
+    @property
+    def label(self) -> str:
+        side = "_".join(f"{pin}{level}" for pin, level in sorted(self.side.items()))
+        return f"{self.cell}.{self.related}.{self.output}.{side or 'none'}"
+
+
+def _python(expression: str) -> str:
+    text = expression.replace("!", " not ").replace("&", " and ").replace("*", " and ")
+    text = text.replace("|", " or ").replace("+", " or ")
+    if re.search(r"[^A-Za-z0-9_() ]", text):
+        raise CellError(f"cannot read function {expression!r}")
+    return text
+
+
+def evaluate(expression: str, levels: dict[str, int]) -> int:
+    try:
+        return int(bool(eval(_python(expression), {"__builtins__": {}}, dict(levels))))
+    except NameError as error:
+        raise CellError(f"function {expression!r} names an unknown pin: {error}") from None
+
+
+def load(path: Path = CELL_LIST) -> dict[str, Cell]:
+    if not Path(path).exists():
+        raise CellError(f"cell list {path} not found")
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    cells = {}
+    for name, entry in data.get("cell", {}).items():
+        try:
+            cell = Cell(
+                name=name,
+                kind=entry["kind"],
+                inputs=list(entry["inputs"]),
+                outputs=list(entry["outputs"]),
+                function=dict(entry["function"]),
+                clock=entry.get("clock"),
+                ff=entry.get("ff"),
+                asyncs=[Async(**item) for item in entry.get("async", [])],
+                constraints=[Constraint(**item) for item in entry.get("constraint", [])],
+                presets=dict(entry.get("preset", {})),
+            )
+        except (KeyError, TypeError) as error:
+            raise CellError(f"{path}: cell {name}: bad or missing entry {error}") from None
+        if cell.kind not in ("combinational", "flipflop"):
+            raise CellError(f"{path}: cell {name}: unknown kind {cell.kind!r}")
+        if set(cell.function) != set(cell.outputs):
+            raise CellError(f"{path}: cell {name}: every output needs a function")
+        cells[name] = cell
+    if not cells:
+        raise CellError(f"{path}: no cells")
+    return cells
+
+
+def combinational_arcs(cell: Cell) -> list[Arc]:
+    arcs = []
+    for output in cell.outputs:
+        function = cell.function[output]
+        for related in cell.inputs:
+            others = [pin for pin in cell.inputs if pin != related]
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                low = evaluate(function, {**side, related: 0})
+                high = evaluate(function, {**side, related: 1})
+                if low == high:
+                    continue
+                sense = "positive_unate" if high else "negative_unate"
+                edges = ["rise", "fall"] if high else ["fall", "rise"]
+                arcs.append(Arc(cell.name, related, output, "combinational", sense, side, edges))
+    return arcs
+
+
+def flipflop_arcs(cell: Cell) -> list[Arc]:
+    arcs = []
+    side = {item.pin: 1 - item.active for item in cell.asyncs}
+    for output in cell.outputs:
+        # Q rises at the first measured clock edge, Q_N falls
+        edges = ["rise", "fall"] if cell.function[output] == cell.ff["state"][0] else ["fall", "rise"]
+        arcs.append(Arc(cell.name, cell.clock, output, "rising_edge", "non_unate", side, edges))
+    for item in cell.asyncs:
+        free = [pin for pin in cell.inputs if pin != item.pin]
+        for output, level in item.sets.items():
+            timing_type = "clear" if level == 0 else "preset"
+            if cell.function[output] != cell.ff["state"][0]:
+                timing_type = "preset" if level == 1 else "clear"
+            sense = "positive_unate" if item.active == 0 and level == 0 else "negative_unate"
+            if item.active == 1:
+                sense = "negative_unate" if level == 0 else "positive_unate"
+            for levels in itertools.product((0, 1), repeat=len(free)):
+                state = dict(zip(free, levels))
+                arcs.append(Arc(cell.name, item.pin, output, timing_type, sense, state, [
+                    "rise" if level else "fall"]))
+    return arcs
+
+
+def arcs(cell: Cell) -> list[Arc]:
+    if cell.kind == "combinational":
+        return combinational_arcs(cell)
+    return flipflop_arcs(cell)
