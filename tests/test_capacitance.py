@@ -1,0 +1,242 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from umsel import capacitance, cells, kit, netlist
+from umsel.capacitance import CapacitanceError, deck, measure, plan, read, states, worst
+from umsel.spice import Job, run
+
+CASES = Path(__file__).parent / "cases" / "capacitance"
+CELL_LIST = Path(__file__).parent.parent / "cells" / "sg13g2.toml"
+CORNER = {"name": "tt", "section": "mos_tt", "vdd": 1.2, "temperature": 25.0}
+VDD = CORNER["vdd"]
+SWEEP_STEPS = 48
+
+
+@pytest.fixture(scope="module")
+def cell_list():
+    return cells.load(CELL_LIST)
+
+
+def good_values(runs, vdd=VDD, capacitance_pf=0.002):
+    """Values as ngspice would print them for a well-behaved cell."""
+    values = {}
+    for item in runs:
+        charge = capacitance_pf * 1e-12 * vdd
+        values[f"charge_{item.index}"] = -charge if item.edge == "rise" else charge
+        for output, level in item.before.items():
+            values[f"before_{item.index}_{output.lower()}"] = level * vdd
+        for output, level in item.after.items():
+            values[f"after_{item.index}_{output.lower()}"] = level * vdd
+    return values
+
+
+# worst state
+
+@pytest.mark.parametrize("order", [["low", "high"], ["high", "low"]])
+def test_worst_takes_largest_rise_and_fall_separately(order):
+    figures = {"low": {"rise": 0.0030, "fall": 0.0021}, "high": {"rise": 0.0031, "fall": 0.0020}}
+    result = worst({label: figures[label] for label in order})
+    assert result["rise_capacitance"] == 0.0031
+    assert result["fall_capacitance"] == 0.0021
+    assert result["capacitance"] == pytest.approx(0.0026)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_worst_picks_larger_of_two_in_either_order(order):
+    values = [0.0015, 0.0016]
+    pin_states = {f"s{index}": {"rise": values[index], "fall": values[index]} for index in order}
+    result = worst(pin_states)
+    assert result["rise_capacitance"] == 0.0016
+    assert result["fall_capacitance"] == 0.0016
+
+
+def test_worst_without_a_fall_figure_raises():
+    with pytest.raises(CapacitanceError, match="state B1: no fall figure"):
+        worst({"B0": {"rise": 0.002, "fall": 0.002}, "B1": {"rise": 0.002}})
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(CapacitanceError, match="no states"):
+        worst({})
+
+
+# reading figures
+
+def test_read_converts_charge_to_pf(cell_list):
+    runs = plan(cell_list["sg13g2_inv_1"], VDD)
+    figures = read(good_values(runs), runs, VDD, "sg13g2_inv_1")
+    assert figures == {"A": {"none": {"rise": pytest.approx(0.002), "fall": pytest.approx(0.002)}}}
+
+
+def test_missing_charge_raises(cell_list):
+    runs = plan(cell_list["sg13g2_inv_1"], VDD)
+    values = good_values(runs)
+    del values["charge_1"]
+    with pytest.raises(CapacitanceError, match="A fall in state none: no figure charge_1"):
+        read(values, runs, VDD, "sg13g2_inv_1")
+
+
+def test_missing_output_level_raises(cell_list):
+    runs = plan(cell_list["sg13g2_inv_1"], VDD)
+    values = good_values(runs)
+    del values["after_0_y"]
+    with pytest.raises(CapacitanceError, match="no figure after_0_y"):
+        read(values, runs, VDD, "sg13g2_inv_1")
+
+
+@pytest.mark.parametrize("edge_index", [0, 1])
+def test_negative_figure_raises(cell_list, edge_index):
+    runs = plan(cell_list["sg13g2_inv_1"], VDD)
+    values = good_values(runs)
+
+    # just past zero
+    values[f"charge_{edge_index}"] = -values[f"charge_{edge_index}"] * 1e-6
+    with pytest.raises(CapacitanceError, match=r"gives -[0-9.e-]+ pF"):
+        read(values, runs, VDD, "sg13g2_inv_1")
+
+    # just inside
+    values[f"charge_{edge_index}"] = -values[f"charge_{edge_index}"]
+    assert read(values, runs, VDD, "sg13g2_inv_1")["A"]["none"][runs[edge_index].edge] > 0
+
+
+def test_non_finite_figure_raises(cell_list):
+    runs = plan(cell_list["sg13g2_inv_1"], VDD)
+    values = good_values(runs)
+    values["charge_0"] = math.nan
+    with pytest.raises(CapacitanceError, match="charge_0 gives nan pF"):
+        read(values, runs, VDD, "sg13g2_inv_1")
+
+
+def test_output_off_its_rail_raises(cell_list):
+    runs = plan(cell_list["sg13g2_inv_1"], VDD)
+    values = good_values(runs)
+    band = capacitance.RAIL_BAND * VDD
+
+    # run 0 is the rising edge, so Y starts high and ends low
+    values["before_0_y"] = VDD - band + 1e-3
+    values["after_0_y"] = band - 1e-3
+    read(values, runs, VDD, "sg13g2_inv_1")
+
+    values["after_0_y"] = band + 1e-3
+    with pytest.raises(CapacitanceError, match="after the edge: after_0_y = 0.121 V, expected 0 V"):
+        read(values, runs, VDD, "sg13g2_inv_1")
+
+    values["after_0_y"] = 0.0
+    values["before_0_y"] = VDD - band - 1e-3
+    with pytest.raises(CapacitanceError, match="before the edge: before_0_y"):
+        read(values, runs, VDD, "sg13g2_inv_1")
+
+
+# states and stimulus
+
+def test_flipflop_states(cell_list):
+    dfrbp = cell_list["sg13g2_dfrbp_1"]
+    labels = {pin: [label for label, _, _ in states(dfrbp, pin)] for pin in dfrbp.inputs}
+
+    # an asserted RESET_B leaves only the cleared value
+    assert labels["D"] == [
+        "CLK0_RESET_B0_Q0", "CLK0_RESET_B1_Q0", "CLK0_RESET_B1_Q1",
+        "CLK1_RESET_B0_Q0", "CLK1_RESET_B1_Q0", "CLK1_RESET_B1_Q1",
+    ]
+    assert len(labels["CLK"]) == 6
+    assert len(labels["RESET_B"]) == 8
+
+
+def test_flipflop_expected_outputs(cell_list):
+    dfrbp = cell_list["sg13g2_dfrbp_1"]
+    runs = {(item.pin, item.edge, item.state): item for item in plan(dfrbp, VDD)}
+
+    # the clock stores a new value only where D differs from Q
+    changing = runs[("CLK", "rise", "D1_RESET_B1_Q0")]
+    assert changing.before == {"Q": 0, "Q_N": 1}
+    assert changing.after == {"Q": 1, "Q_N": 0}
+    holding = runs[("CLK", "rise", "D1_RESET_B1_Q1")]
+    assert holding.before == holding.after == {"Q": 1, "Q_N": 0}
+
+    clearing = runs[("RESET_B", "fall", "CLK1_D1_Q1")]
+    assert clearing.before == {"Q": 1, "Q_N": 0}
+    assert clearing.after == {"Q": 0, "Q_N": 1}
+    released = runs[("RESET_B", "rise", "CLK1_D1_Q1")]
+    assert released.before == released.after == {"Q": 0, "Q_N": 1}
+
+
+def test_flipflop_clock_moves_before_data(cell_list):
+    dfrbp = cell_list["sg13g2_dfrbp_1"]
+    item = next(run for run in plan(dfrbp, VDD) if (run.pin, run.edge, run.state) == ("D", "rise", "CLK1_RESET_B1_Q1"))
+    clock_high = float(item.waves["CLK"][-2])
+    data = item.waves["D"]
+
+    # D holds the preset 1 until the clock is high, then drops to 0 for the measured rise
+    assert data[1] == data[3] == "1.2" and data[5] == "0"
+    assert clock_high < float(data[2]) < float(item.start) == float(data[6])
+    assert data[-1] == "1.2"
+
+
+def test_deck_layout(cell_list, tmp_path):
+    inv = cell_list["sg13g2_inv_1"]
+    runs = plan(inv, VDD)
+    text, expected = deck(inv, tmp_path / "sg13g2_inv_1.sp", ["Y", "A", "VDD", "VSS"], CORNER, runs)
+    lines = text.splitlines()
+    assert lines[0] == "umsel capacitance deck sg13g2_inv_1 tt"
+    assert ".lib cornerMOSlv.lib mos_tt" in lines
+    assert "xdut y a vdd vss sg13g2_inv_1" in lines
+    assert "cl_y y 0 0.001p" in lines
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    assert expected == ["charge_0", "before_0_y", "after_0_y", "charge_1", "before_1_y", "after_1_y"]
+    assert not any(">" in line or "<" in line for line in lines)
+
+
+def test_deck_with_missing_port_raises(cell_list, tmp_path):
+    inv = cell_list["sg13g2_inv_1"]
+    with pytest.raises(CapacitanceError, match="lack A"):
+        deck(inv, tmp_path / "sg13g2_inv_1.sp", ["Y", "VDD", "VSS"], CORNER, plan(inv, VDD))
+
+
+# against AC admittance
+#
+# Charge over swing counts the mid-swing inversion charge and the Miller charge
+# of the switching stage, while the AC capacitance at 0 V and at VDD sees
+# neither. The average of those two bias points comes out about 30 % low for
+# both pins here, so we sweep the bias over the whole swing in 25 mV steps and
+# average the AC capacitance over it. The two methods must then agree within
+# 25 %, which still catches a figure off by a factor of 2.
+
+def ac_capacitance(case: str, cell: str, folder: Path) -> float:
+    netlist.convert(kit.kit_cdl(), cell, folder / f"{cell}.sp")
+    names = [f"c_{point}" for point in range(SWEEP_STEPS + 1)]
+    result = run(Job(case, (CASES / f"{case}.sp").read_text(), names), folder)
+    sweep = [result.values[name] for name in names]
+    for name, value in zip(names, sweep):
+        assert value > 0, f"{case}: {name} = {value} F"
+    return (sum(sweep) - (sweep[0] + sweep[-1]) / 2) / SWEEP_STEPS / 1e-12
+
+
+def transient(cell_list, cell: str, folder: Path) -> dict:
+    path = folder / "netlist" / f"{cell}.sp"
+    ports = netlist.convert(kit.kit_cdl(), cell, path)
+    return measure(cell_list[cell], path, ports, CORNER, folder / "runs", None)
+
+
+@pytest.mark.spice
+def test_dfrbp_d_matches_ac_admittance(cell_list, tmp_path):
+    figures = transient(cell_list, "sg13g2_dfrbp_1", tmp_path)
+    assert set(figures) == {"CLK", "D", "RESET_B"}
+    for pin, result in figures.items():
+        assert result["rise_capacitance"] == max(state["rise"] for state in result["states"].values())
+        assert result["fall_capacitance"] == max(state["fall"] for state in result["states"].values())
+
+    reference = ac_capacitance("ac_dfrbp_d", "sg13g2_dfrbp_1", tmp_path / "ac")
+    for label in ("CLK0_RESET_B1_Q0", "CLK0_RESET_B1_Q1"):
+        state = figures["D"]["states"][label]
+        mean = (state["rise"] + state["fall"]) / 2
+        assert abs(mean - reference) <= 0.25 * reference, f"D in {label}: {mean:.5f} pF, AC {reference:.5f} pF"
+
+
+@pytest.mark.spice
+def test_inv_a_matches_ac_admittance(cell_list, tmp_path):
+    figures = transient(cell_list, "sg13g2_inv_1", tmp_path)
+    reference = ac_capacitance("ac_inv_a", "sg13g2_inv_1", tmp_path / "ac")
+    mean = figures["A"]["capacitance"]
+    assert abs(mean - reference) <= 0.25 * reference, f"A: {mean:.5f} pF, AC {reference:.5f} pF"
