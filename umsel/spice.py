@@ -8,6 +8,7 @@ import os
 import queue
 import re
 import subprocess
+import threading
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
@@ -22,6 +23,19 @@ _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 _NOT_FINITE = re.compile(r"[+-]?(?:nan|inf(?:inity)?)", re.IGNORECASE)
 _FAILURE = re.compile(r"error|timestep too small|singular matrix|no convergence", re.IGNORECASE)
 _JOB_NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.+-]*")
+
+# every ngspice process of this program holds one slot, however the jobs are grouped
+_slots: threading.BoundedSemaphore | None = None
+_slots_lock = threading.Lock()
+
+
+def _slot() -> threading.BoundedSemaphore:
+    global _slots
+    with _slots_lock:
+        if _slots is None:
+            _slots = threading.BoundedSemaphore(worker_count())
+        return _slots
+
 
 # echo prints six significant digits and meas prints seven, so one figure
 # printed both ways differs in the last place
@@ -58,13 +72,19 @@ class Result:
 
 
 def parse_values(text: str) -> dict[str, float]:
-    """Figures printed as `name = number`. Text after the number (meas targ/trig) is ignored."""
+    """Figures printed as `name = number`. Text after the number (meas targ/trig) is ignored.
+
+    Names that start with `m_` are scratch measures that a search loop repeats at every
+    step, so they are not figures.
+    """
     values: dict[str, float] = {}
     for line in text.splitlines():
         match = _FIGURE.match(line)
         if not match:
             continue
         name, word = match.groups()
+        if name.startswith("m_"):
+            continue
         if _NOT_FINITE.fullmatch(word):
             raise ValueError(f"{name} is not finite: {line.strip()}")
         if not _NUMBER.fullmatch(word):
@@ -135,7 +155,8 @@ def run(job: Job, workdir: Path, cache: Cache | None = None) -> Result:
     # simulation
     environment = dict(os.environ, PDK=PDK)
     try:
-        with log.open("w") as output:
+        with _slot(), log.open("w") as output:
+            began = time.perf_counter()
             done = subprocess.run(
                 ["ngspice", "-b", deck.name],
                 cwd=workdir,
@@ -144,6 +165,7 @@ def run(job: Job, workdir: Path, cache: Cache | None = None) -> Result:
                 stdout=output,
                 stderr=subprocess.STDOUT,
             )
+            spent = time.perf_counter() - began
     except OSError as exc:
         raise SpiceError(f"cannot start ngspice: {exc}", deck) from None
 
@@ -163,7 +185,7 @@ def run(job: Job, workdir: Path, cache: Cache | None = None) -> Result:
 
     if cache is not None:
         cache.put(key, values)
-    return Result(values, time.perf_counter() - start, cached=False)
+    return Result(values, spent, cached=False)
 
 
 def worker_count(workers: int | None = None) -> int:

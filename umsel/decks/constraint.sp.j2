@@ -41,7 +41,7 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   end
   let tend = tend + 10 * refmax
   let tlast = tend - 1e-12
-  alter @vclk[pwl] = [ 0 0 $&pa 0 $&pb $&vdd $&pc $&vdd $&pd 0 $&ca 0 $&cb $&vdd ]
+  alter @vclk[pwl] = [ 0 0 $&pa 0 $&pb $&supply $&pc $&supply $&pd 0 $&ca 0 $&cb $&supply ]
 {% if kind == 'setup' %}
   alter @vdat[pwl] = [ 0 {{ old_level }} $&da {{ old_level }} $&db {{ new_level }} ]
 {% else %}
@@ -54,13 +54,13 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
 {% for out in outputs %}
   let lim = tc + 1.1 * ref_{{ out.key }}
   let safe = tc + 2 * ref_{{ out.key }}
-  meas tran lvl_{{ out.key }} find v({{ out.node }}) at=$&lim
-  meas tran top_{{ out.key }} max v({{ out.node }}) from=$&safe to=$&tlast
-  meas tran bot_{{ out.key }} min v({{ out.node }}) from=$&safe to=$&tlast
+  meas tran m_lvl_{{ out.key }} find v({{ out.node }}) at=$&lim
+  meas tran m_top_{{ out.key }} max v({{ out.node }}) from=$&safe to=$&tlast
+  meas tran m_bot_{{ out.key }} min v({{ out.node }}) from=$&safe to=$&tlast
 {% if out.final %}
-  let okv = (lvl_{{ out.key }} gt half) & (bot_{{ out.key }} gt vdd - band)
+  let okv = (m_lvl_{{ out.key }} gt half) & (m_bot_{{ out.key }} gt supply - band)
 {% else %}
-  let okv = (lvl_{{ out.key }} lt half) & (top_{{ out.key }} lt band)
+  let okv = (m_lvl_{{ out.key }} lt half) & (m_top_{{ out.key }} lt band)
 {% endif %}
   let ok = ok & okv
 {% endfor %}
@@ -72,8 +72,8 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   let refmax = 2e-9
 {{ step() }}
 {% for out in outputs %}
-  meas tran cross_{{ out.key }} when v({{ out.node }})=$&half {{ 'rise' if out.final else 'fall' }}=1 td=$&ca
-  let ref_{{ out.key }} = cross_{{ out.key }} - tc
+  meas tran m_cross_{{ out.key }} when v({{ out.node }})=$&half {{ 'rise' if out.final else 'fall' }}=1 td=$&ca
+  let ref_{{ out.key }} = m_cross_{{ out.key }} - tc
   if ref_{{ out.key }} le 0
     let status = 3
   end
@@ -88,9 +88,9 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
 
 .control
 * loop state lives in the const plot so that destroy all keeps it
-let vdd = {{ corner.vdd }}
-let half = vdd / 2
-let band = 0.1 * vdd
+let supply = {{ corner.vdd }}
+let half = supply / 2
+let band = 0.1 * supply
 let rf = {{ fast_ramp }}
 let tsettle = {{ settle_gap }}
 let tmax = {{ max_step }}
@@ -126,36 +126,34 @@ let cb = 0
 let ma = 0
 let mb = 0
 let refmax = 0
+let previous = 0
 {% for out in outputs %}
 let ref_{{ out.key }} = 0
 {% endfor %}
 {% for clock in clocks %}
+{% set ci = loop.index0 %}
+{% if clock.known %}
+* reference at clock slew {{ clock.slew }} ns, from an earlier deck
 {% for out in outputs %}
-let refc{{ loop.index0 }}_{{ out.key }} = 0
+let refc{{ ci }}_{{ out.key }} = {{ clock.known[out.key] }}
 {% endfor %}
-{% endfor %}
-
-{% for clock in clocks %}
+{% else %}
 * reference at clock slew {{ clock.slew }} ns
 let rc = {{ clock.slew }}e-9 / 0.6
 let rd = {{ clock.data_slew }}e-9 / 0.6
-{% if kind == 'setup' %}
 let off = rd / 2 + rc / 2 + {{ settled_gap }}
 {{ reference() }}
   destroy all
-{% else %}
-let off = rd / 2 + rc / 2 + {{ settled_gap }}
-{{ reference() }}
-  destroy all
+{% if kind == 'hold' %}
 let off = 10 * refmax
 {{ reference() }}
   destroy all
 {% endif %}
-{% set ci = loop.index0 %}
 {% for out in outputs %}
 let refc{{ ci }}_{{ out.key }} = ref_{{ out.key }}
 echo "ref_{{ ci }}_{{ out.key }} = $&ref_{{ out.key }}"
 {% endfor %}
+{% endif %}
 {% endfor %}
 echo "refstatus = $&status"
 
@@ -241,6 +239,7 @@ while phase lt 3
     let phase = 3
   end
 end
+let previous = hi
 echo "value_{{ loop.index0 }} = $&hi"
 echo "failing_{{ loop.index0 }} = $&lo"
 echo "runs_{{ loop.index0 }} = $&runs"

@@ -1,0 +1,182 @@
+import re
+
+import pytest
+
+from umsel import cells, constraint, grid, kit, netlist
+from umsel.constraint import Check, ConstraintError
+from umsel.spice import SpiceError
+
+CORNER = {"name": "tt", "process": "tt", "section": "mos_tt", "vdd": 1.2, "temperature": 25.0}
+SIDE = (("RESET_B", 1),)
+
+
+@pytest.fixture(scope="module")
+def dfrbp():
+    return cells.load()["sg13g2_dfrbp_1"]
+
+
+@pytest.fixture(scope="module")
+def converted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlists")
+    ports = netlist.convert(kit.kit_cdl(), "sg13g2_dfrbp_1", folder / "sg13g2_dfrbp_1.sp")
+    return folder, ports
+
+
+def make_setup(converted, root):
+    folder, ports = converted
+    return constraint.Setup(corner=CORNER, netlists={"sg13g2_dfrbp_1": str(folder / "sg13g2_dfrbp_1.sp")},
+                            ports={"sg13g2_dfrbp_1": ports}, preset_slew=0.0186, slowest_data_slew=2.5074,
+                            root=root, workers=2)
+
+
+def control(text):
+    return text[text.index(".control"):]
+
+
+# deck content
+
+def test_hold_reference_times_the_same_output_edge_as_the_hold_search(dfrbp, converted, tmp_path):
+    """Design review finding 1: the hold reference captures the old value on the searched edge."""
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "hold", "rise", SIDE)
+    text, _ = constraint.deck(dfrbp, check, [(0.0186, 0.0186)], setup)
+    body = control(text)
+    # D rises after the clock, so the old value 0 is captured: Q falls and Q_N rises
+    assert re.search(r"meas tran m_cross_q when v\(q\)=\$&half fall=1", body)
+    assert re.search(r"meas tran m_cross_q_n when v\(q_n\)=\$&half rise=1", body)
+    assert "(m_lvl_q lt half)" in body and "(m_lvl_q_n gt half)" in body
+    # the reference moves the data ten reference delays after the clock
+    assert "let off = 10 * refmax" in body
+
+
+def test_setup_captures_the_new_value(dfrbp, converted, tmp_path):
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "fall", SIDE)
+    body = control(constraint.deck(dfrbp, check, [(0.0186, 0.0186)], setup)[0])
+    assert re.search(r"m_cross_q when v\(q\)=\$&half fall=1", body)
+    assert "let off = 10 * refmax" not in body
+
+
+def test_every_loop_is_limited_by_count(dfrbp, converted, tmp_path):
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)
+    body = control(constraint.deck(dfrbp, check, [(0.0186, 0.0186)], setup)[0])
+    assert f"halve ge {constraint.MAX_HALVINGS}" in body
+    assert f"widen gt {constraint.MAX_WIDENINGS}" in body
+
+
+# reading results
+
+def values_for(points, status=0, value=1e-10, failing=0.9e-10):
+    values = {"refstatus": 0}
+    for number, _ in enumerate(points):
+        values.update({f"value_{number}": value, f"failing_{number}": failing, f"runs_{number}": 2,
+                       f"status_{number}": status, f"offset_{number}_1": 3e-10, f"pass_{number}_1": 1,
+                       f"offset_{number}_2": 0.0, f"pass_{number}_2": 0})
+    return values
+
+
+def test_read_gives_nanoseconds_and_trace():
+    check = Check("c", "D", "CLK", "setup", "rise", ())
+    found = constraint.read(values_for([(1, 1)]), check, [(1, 1)])
+    assert found[0].value == pytest.approx(0.1)
+    assert found[0].trace == [(0.3, True), (0.0, False)]
+
+
+@pytest.mark.parametrize("status", [1, 2, 7])
+def test_a_search_that_hit_its_limit_fails(status):
+    check = Check("c", "D", "CLK", "setup", "rise", ())
+    with pytest.raises(ConstraintError):
+        constraint.read(values_for([(1, 1)], status=status), check, [(1, 1)])
+
+
+def test_a_reference_that_did_not_switch_fails():
+    check = Check("c", "D", "CLK", "setup", "rise", ())
+    values = values_for([(1, 1)])
+    values["refstatus"] = 3
+    with pytest.raises(ConstraintError):
+        constraint.read(values, check, [(1, 1)])
+
+
+def test_a_missing_figure_fails():
+    check = Check("c", "D", "CLK", "setup", "rise", ())
+    values = values_for([(1, 1)])
+    del values["value_0"]
+    with pytest.raises(KeyError):
+        constraint.read(values, check, [(1, 1)])
+
+
+def test_failing_end_above_passing_end_fails():
+    check = Check("c", "D", "CLK", "setup", "rise", ())
+    with pytest.raises(ConstraintError):
+        constraint.read(values_for([(1, 1)], value=1e-10, failing=2e-10), check, [(1, 1)])
+
+
+# fold over side states
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_fold_takes_the_elementwise_maximum_in_both_orders(order):
+    first = grid.Refined([0.1, 0.2], [0.1, 0.2], [[0.1, 0.5], [0.3, 0.2]])
+    second = grid.Refined([0.1, 0.2], [0.1, 0.2], [[0.2, 0.4], [0.1, 0.6]])
+    tables = {"a": first, "b": second} if order == 0 else {"b": second, "a": first}
+    folded, origin = constraint.fold(tables)
+    assert folded.values == [[0.2, 0.5], [0.3, 0.6]]
+    assert origin == [["b", "a"], ["a", "b"]]
+
+
+def test_fold_refuses_different_grids_and_nothing():
+    first = grid.Refined([0.1, 0.2], [0.1, 0.2], [[0.1, 0.5], [0.3, 0.2]])
+    second = grid.Refined([0.1, 0.3], [0.1, 0.2], [[0.1, 0.5], [0.3, 0.2]])
+    with pytest.raises(ConstraintError):
+        constraint.fold({"a": first, "b": second})
+    with pytest.raises(ConstraintError):
+        constraint.fold({})
+
+
+def test_snake_order_keeps_neighbours_together():
+    points = [(x, y) for x in (1, 2) for y in (3, 4, 5)]
+    assert constraint.order(points) == [(1, 3), (1, 4), (1, 5), (2, 5), (2, 4), (2, 3)]
+
+
+# simulations
+
+@pytest.mark.spice
+def test_a_bracket_end_that_does_not_capture_is_an_outcome(dfrbp, converted, tmp_path):
+    """Design review finding 6: at (18.6 ps, 18.6 ps) the 0 ps end does not capture; the search goes on."""
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)
+    search = constraint.Table(dfrbp, check, setup).simulate([(0.0186, 0.0186)], neighbour=False)[0]
+    assert (0.0, False) in search.trace
+    assert search.failing < search.value
+    assert search.value - search.failing <= 1e-4 + 1e-9
+    assert 0.05 < search.value < 0.3
+
+
+@pytest.mark.spice
+def test_a_reference_whose_output_never_switches_is_an_error(dfrbp, converted, tmp_path):
+    """Design review finding 6: a failed meas where a capture was expected raises, never a default."""
+    setup = make_setup(converted, tmp_path)
+    # with RESET_B low the flop is held clear, so the reference capture of a 1 never happens
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", (("RESET_B", 0),))
+    with pytest.raises(SpiceError):
+        constraint.Table(dfrbp, check, setup).simulate([(0.0186, 0.0186)], neighbour=False)
+
+
+@pytest.mark.spice
+def test_unequal_outputs_in_both_orders_give_the_worse_answer(dfrbp, converted, tmp_path, monkeypatch):
+    """The search passes only when every output passes, whatever their order."""
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "fall", SIDE)
+    point = [(0.0186, 0.0186)]
+    original = constraint.observed
+    answers = {}
+    for name, pick in {"q": ["Q"], "q_n": ["Q_N"], "both": ["Q", "Q_N"], "swapped": ["Q_N", "Q"]}.items():
+        def observed(cell, check, pick=pick):
+            outputs = {out["name"]: out for out in original(cell, check)}
+            return [outputs[pin] for pin in pick]
+        monkeypatch.setattr(constraint, "observed", observed)
+        answers[name] = constraint.Table(dfrbp, check, setup).simulate(point, neighbour=False)[0].value
+    monkeypatch.setattr(constraint, "observed", original)
+    assert answers["q"] != pytest.approx(answers["q_n"], abs=0.5e-3)
+    assert answers["both"] == pytest.approx(max(answers["q"], answers["q_n"]), abs=0.15e-3)
+    assert answers["swapped"] == pytest.approx(answers["both"], abs=0.15e-3)

@@ -1,0 +1,40 @@
+"""Command line: python -m umsel SUBCOMMAND."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m umsel")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("characterise", help="characterise cells and write per-cell Liberty")
+    run.add_argument("--corner", default="tt")
+    run.add_argument("--no-refine", action="store_true", help="keep the kit's index points")
+    run.add_argument("--library", default=None)
+    run.add_argument("--generator", default="make lib")
+    run.add_argument("cells", nargs="+")
+
+    validate = commands.add_parser("validate", help="own checks on a written library")
+    validate.add_argument("--corner", default="tt")
+    validate.add_argument("--seed", type=int, default=20261219)
+    validate.add_argument("--report", default=None)
+    validate.add_argument("liberty")
+    validate.add_argument("cells", nargs="+")
+
+    arguments = parser.parse_args(argv)
+    if arguments.command == "characterise":
+        from umsel.characterise import Options, characterise
+        characterise(arguments.cells, Options(corner=arguments.corner, refine=not arguments.no_refine),
+                     library=arguments.library, generator=arguments.generator)
+        return 0
+    if arguments.command == "validate":
+        from umsel.validate import main as validate_main
+        return validate_main(arguments)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,199 @@
+"""Characterise cells at one corner and write one Liberty file per cell."""
+
+from __future__ import annotations
+
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from umsel import capacitance, cells, constraint, delay, kit, liberty, logic, netlist
+from umsel.cache import Cache
+
+CORNERS = {
+    "tt": {"name": "tt", "process": "tt", "section": "mos_tt", "vdd": 1.2, "temperature": 25.0},
+    "ss": {"name": "ss", "process": "ss", "section": "mos_ss", "vdd": 1.08, "temperature": 125.0},
+    "ff": {"name": "ff", "process": "ff", "section": "mos_ff", "vdd": 1.32, "temperature": -40.0},
+}
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+BUILD = Path("build")
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass
+class Options:
+    corner: str = "tt"
+    refine: bool = True
+    workers: int | None = None
+    step_scale: float = 1.0
+    reltol: float = 1e-4
+
+
+def table_dict(refined) -> dict:
+    return {"index_1": list(refined.index_1), "index_2": list(refined.index_2),
+            "values": [list(row) for row in refined.values]}
+
+
+def report_dict(refined) -> dict:
+    return {**table_dict(refined), "passes": refined.passes, "measured": refined.measured_count,
+            "probes": [list(probe) for probe in refined.probes]}
+
+
+def prepare(names: list[str], corner: str) -> tuple[dict, dict[str, cells.Cell], dict[str, list[str]]]:
+    if corner not in CORNERS:
+        raise CharacteriseError(f"unknown corner {corner}")
+    header = kit.read_header(kit.kit_liberty("tt"))
+    cell_list = cells.load()
+    unknown = [name for name in names if name not in cell_list]
+    if unknown:
+        raise CharacteriseError(f"not in the cell list: {', '.join(unknown)}")
+    ports = {}
+    for name in names:
+        ports[name] = netlist.convert(kit.kit_cdl(), name, BUILD / "netlists" / f"{name}.sp")
+    return header, {name: cell_list[name] for name in names}, ports
+
+
+def delay_groups(cell: cells.Cell) -> list[list[cells.Arc]]:
+    groups: dict[tuple[str, str, str], list[cells.Arc]] = {}
+    for arc in cells.arcs(cell):
+        groups.setdefault((arc.related, arc.output, arc.timing_type), []).append(arc)
+    return list(groups.values())
+
+
+def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Options, cache: Cache) -> dict:
+    corner = CORNERS[options.corner]
+    started = time.perf_counter()
+    runs_root = BUILD / "runs" / options.corner / cell.name
+    relative = {name: f"../../../../../netlists/{name}.sp" for name in ports}
+    netlist_path = BUILD / "netlists" / f"{cell.name}.sp"
+
+    # logic and pin capacitance
+    logic.check(cell, netlist_path, ports[cell.name], corner, runs_root / "logic", cache)
+    pins = capacitance.measure(cell, netlist_path, ports[cell.name], corner, runs_root / "capacitance", cache)
+
+    delay_template = header["templates"][DELAY_TEMPLATE]
+    constraint_template = header["templates"][CONSTRAINT_TEMPLATE]
+    delay_setup = delay.Setup(corner=corner, netlists=relative, ports=ports,
+                              preset_slew=delay_template["index_1"][0], reltol=options.reltol,
+                              step_scale=options.step_scale, cache=cache, workers=options.workers)
+    constraint_setup = constraint.Setup(corner=corner, netlists=relative, ports=ports,
+                                        preset_slew=constraint_template["index_1"][0],
+                                        slowest_data_slew=constraint_template["index_1"][-1],
+                                        reltol=options.reltol, step_scale=options.step_scale,
+                                        cache=cache, workers=options.workers)
+
+    def run_delay(group):
+        first = group[0]
+        setup = delay.Setup(**{**delay_setup.__dict__, "runs": [],
+                               "root": runs_root / f"delay_{first.related}_{first.output}_{first.timing_type}"})
+        arc_group = delay.ArcGroup(group, cell.inputs, setup)
+        tables = arc_group.tables(delay_template["index_1"], delay_template["index_2"], refine=options.refine)
+        return group, tables, setup.runs
+
+    def run_constraint(check):
+        setup = constraint.Setup(**{**constraint_setup.__dict__, "runs": [],
+                                    "root": runs_root / "constraint"})
+        table = constraint.Table(cell, check, setup)
+        if options.refine:
+            refined = table.refined(constraint_template["index_1"], constraint_template["index_2"])
+        else:
+            table.simulate([(x, y) for x in constraint_template["index_1"] for y in constraint_template["index_2"]])
+            refined = constraint.grid.Refined(
+                list(constraint_template["index_1"]), list(constraint_template["index_2"]),
+                [[table.points[(x, y)].value for y in constraint_template["index_2"]]
+                 for x in constraint_template["index_1"]])
+        return check, refined, table, setup.runs
+
+    tasks = delay_groups(cell)
+    checks = constraint.checks(cell) if cell.storing else []
+    with ThreadPoolExecutor(max_workers=max(1, len(tasks) + len(checks))) as pool:
+        delay_futures = [pool.submit(run_delay, group) for group in tasks]
+        constraint_futures = [pool.submit(run_constraint, check) for check in checks]
+        delay_results = [future.result() for future in delay_futures]
+        constraint_results = [future.result() for future in constraint_futures]
+
+    # pins
+    liberty_pins = []
+    for pin in cell.inputs:
+        entry = {"name": pin, "direction": "input",
+                 "capacitance": pins[pin]["capacitance"],
+                 "rise_capacitance": pins[pin]["rise_capacitance"],
+                 "fall_capacitance": pins[pin]["fall_capacitance"]}
+        if pin == cell.clock:
+            entry["clock"] = True
+        liberty_pins.append(entry)
+    for pin in cell.outputs:
+        liberty_pins.append({"name": pin, "direction": "output", "function": cell.function[pin]})
+
+    # delay arcs
+    timing = []
+    report = {"cell": cell.name, "corner": options.corner, "delay": [], "constraint": [], "runs": {}}
+    for group, tables, runs in delay_results:
+        first = group[0]
+        timing.append({
+            "pin": first.output, "related_pin": first.related, "timing_type": first.timing_type,
+            "timing_sense": first.timing_sense, "template": DELAY_TEMPLATE,
+            "tables": {name: table_dict(table) for name, table in tables.items()},
+        })
+        report["delay"].append({
+            "related": first.related, "output": first.output, "timing_type": first.timing_type,
+            "states": [arc.label for arc in group],
+            "tables": {name: report_dict(table) for name, table in tables.items()},
+        })
+        for name, result in runs:
+            report["runs"][name] = {"seconds": result.seconds, "cached": result.cached}
+
+    # constraints, folded over side states
+    folded: dict[tuple[str, str, str], dict[str, dict]] = {}
+    for check, refined, table, runs in constraint_results:
+        key = (check.pin, check.related, check.timing_type)
+        folded.setdefault(key, {}).setdefault(check.table, {})[check.side] = refined
+        report["constraint"].append({
+            "label": check.label, "pin": check.pin, "related": check.related, "kind": check.kind,
+            "edge": check.edge, "side": dict(check.side), "table": report_dict(refined),
+            "references": table.refs,
+            "searches": {f"{x:.6g},{y:.6g}": {"value": search.value, "failing": search.failing,
+                                               "runs": search.runs}
+                         for (x, y), search in table.points.items()},
+        })
+        for name, result in runs:
+            report["runs"][name] = {"seconds": result.seconds, "cached": result.cached}
+    for (pin, related, timing_type), tables in sorted(folded.items()):
+        written = {}
+        for name, by_state in sorted(tables.items()):
+            table, origin = constraint.fold(by_state)
+            written[name] = table_dict(table)
+        timing.append({"pin": pin, "related_pin": related, "timing_type": timing_type,
+                       "template": CONSTRAINT_TEMPLATE, "tables": written})
+
+    model = {"name": cell.name, "area": kit.cell_area(cell.name), "pins": liberty_pins, "timing": timing}
+    if cell.ff:
+        entry = {key: value for key, value in cell.ff.items()}
+        model["ff"] = entry
+    report["seconds"] = time.perf_counter() - started
+    report["simulated_seconds"] = sum(run["seconds"] for run in report["runs"].values() if not run["cached"])
+    report["capacitance"] = pins
+    return {"model": model, "report": report}
+
+
+def characterise(names: list[str], options: Options, library: str = None, generator: str = "make lib") -> Path:
+    header, cell_map, ports = prepare(names, options.corner)
+    corner = CORNERS[options.corner]
+    out = BUILD / options.corner
+    (out / "cells").mkdir(parents=True, exist_ok=True)
+    (out / "reports").mkdir(parents=True, exist_ok=True)
+    cache = Cache(BUILD / "cache")
+    library = library or f"umsel_{options.corner}"
+    liberty.write_header(header, corner, library, out / "header.lib", generator)
+    for name in names:
+        result = characterise_cell(cell_map[name], header, ports, options, cache)
+        liberty.write_cell(result["model"], out / "cells" / f"{name}.lib")
+        (out / "reports" / f"{name}.json").write_text(json.dumps(result["report"], indent=1))
+        print(f"{name}: {result['report']['seconds']:.0f} s, "
+              f"{result['report']['simulated_seconds']:.0f} s simulated", flush=True)
+    return out

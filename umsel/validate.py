@@ -1,0 +1,186 @@
+"""Own checks on a written library: constraints at unseen slew pairs."""
+
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from umsel import cells, constraint, grid
+
+# unseen constraint points must lie within 5 % or 3 ps of the written table
+UNSEEN_REL = 0.05
+UNSEEN_ABS = 0.003
+
+
+class ValidateError(RuntimeError):
+    pass
+
+
+@dataclass
+class Unseen:
+    label: str
+    x: float
+    y: float
+    table: float
+    measured: float
+
+    @property
+    def error(self) -> float:
+        return abs(self.table - self.measured)
+
+    @property
+    def allowed(self) -> float:
+        return grid.bound(self.measured, UNSEEN_REL, UNSEEN_ABS)
+
+    @property
+    def ok(self) -> bool:
+        return self.error <= self.allowed
+
+
+def unseen_points(index_1, index_2, probes, seed: int, count: int = 2) -> list[tuple[float, float]]:
+    """Slew pairs off every grid line and probe, one in the last interval of each axis."""
+    if count < 2:
+        raise ValidateError("at least two unseen points are needed, one per axis end")
+    index_1, index_2 = list(index_1), list(index_2)
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise ValidateError("a table needs two points on each axis")
+    taken_1 = set(index_1) | {probe[0] for probe in probes}
+    taken_2 = set(index_2) | {probe[1] for probe in probes}
+    generator = np.random.default_rng(seed)
+
+    def draw(low, high, taken):
+        for _ in range(100):
+            value = float(f"{generator.uniform(low, high):.5g}")
+            if low < value < high and value not in taken:
+                return value
+        raise ValidateError(f"no free coordinate between {low} and {high}")
+
+    points = [
+        (draw(index_1[-2], index_1[-1], taken_1), draw(index_2[0], index_2[-1], taken_2)),
+        (draw(index_1[0], index_1[-1], taken_1), draw(index_2[-2], index_2[-1], taken_2)),
+    ]
+    while len(points) < count:
+        points.append((draw(index_1[0], index_1[-1], taken_1), draw(index_2[0], index_2[-1], taken_2)))
+    return points
+
+
+def judge(label: str, table: dict, measured: dict[tuple[float, float], float]) -> list[Unseen]:
+    if not measured:
+        raise ValidateError(f"{label}: no unseen point was measured")
+    rows = []
+    for (x, y), value in measured.items():
+        if value is None or not np.isfinite(value):
+            raise ValidateError(f"{label}: no usable result at ({x}, {y})")
+        interpolated = grid.bilinear(table["index_1"], table["index_2"], table["values"], x, y)
+        rows.append(Unseen(label, x, y, interpolated, value))
+    return rows
+
+
+def worst(rows: list[Unseen]) -> Unseen:
+    if not rows:
+        raise ValidateError("no unseen rows to judge")
+    return max(rows, key=lambda row: row.error / row.allowed)
+
+
+def written_tables(liberty_path: Path, cell: str) -> dict[tuple[str, str, str, str], dict]:
+    """Constraint tables of one cell: (pin, related, timing_type, table) -> index and values."""
+    from liberty.parser import parse_liberty
+
+    if not Path(liberty_path).exists():
+        raise ValidateError(f"library {liberty_path} not found")
+    library = parse_liberty(Path(liberty_path).read_text())
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if not groups:
+        raise ValidateError(f"{liberty_path}: no cell {cell}")
+    tables = {}
+    for pin in groups[0].get_groups("pin"):
+        pin_name = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            timing_type = str(timing["timing_type"]).strip('"')
+            if not timing_type.startswith(("setup", "hold")):
+                continue
+            related = str(timing["related_pin"]).strip('"')
+            for name in ("rise_constraint", "fall_constraint"):
+                found = timing.get_groups(name)
+                if not found:
+                    continue
+                group = found[0]
+                tables[(pin_name, related, timing_type, name)] = {
+                    "index_1": [float(v) for v in group.get_array("index_1")[0]],
+                    "index_2": [float(v) for v in group.get_array("index_2")[0]],
+                    "values": [[float(v) for v in row] for row in group.get_array("values")],
+                }
+    return tables
+
+
+def unseen_constraints(liberty_path: Path, cell: cells.Cell, setup: constraint.Setup, probes: dict,
+                       seed: int) -> list[Unseen]:
+    tables = written_tables(liberty_path, cell.name)
+    by_table: dict[tuple, list[constraint.Check]] = {}
+    for check in constraint.checks(cell):
+        by_table.setdefault((check.pin, check.related, check.timing_type, check.table), []).append(check)
+    rows = []
+    for key, group in sorted(by_table.items()):
+        if key not in tables:
+            raise ValidateError(f"{cell.name}: the library has no {key[2]} {key[3]} table on {key[0]}")
+        table = tables[key]
+        label = f"{cell.name}.{key[0]}.{key[2]}.{key[3]}"
+        points = unseen_points(table["index_1"], table["index_2"], probes.get(label, []), seed)
+        measured = {}
+        for check in group:
+            searches = constraint.Table(cell, check, setup).simulate(points, neighbour=False, tag="_unseen")
+            for point, search in zip(points, searches):
+                measured[point] = max(measured.get(point, search.value), search.value)
+        rows += judge(label, table, measured)
+    return rows
+
+
+def main(arguments) -> int:
+    from umsel.characterise import BUILD, CORNERS, CONSTRAINT_TEMPLATE, prepare
+    from umsel.cache import Cache
+
+    header, cell_map, ports = prepare(arguments.cells, arguments.corner)
+    template = header["templates"][CONSTRAINT_TEMPLATE]
+    setup = constraint.Setup(
+        corner=CORNERS[arguments.corner],
+        netlists={name: f"../../../../../netlists/{name}.sp" for name in ports},
+        ports=ports, preset_slew=template["index_1"][0], slowest_data_slew=template["index_1"][-1],
+        root=BUILD / "runs" / arguments.corner / "validate", cache=Cache(BUILD / "cache"))
+
+    rows = []
+    for name, cell in cell_map.items():
+        if not cell.storing:
+            continue
+        report = BUILD / arguments.corner / "reports" / f"{name}.json"
+        if not report.exists():
+            raise ValidateError(f"{report} not found: characterise {name} first")
+        probes = {}
+        for entry in json.loads(report.read_text())["constraint"]:
+            kind_table = f"{entry['kind']}_rising.{entry['edge']}_constraint"
+            probes.setdefault(f"{name}.{entry['pin']}.{kind_table}", []).extend(entry["table"]["probes"])
+        rows += unseen_constraints(Path(arguments.liberty), cell, setup, probes, arguments.seed)
+
+    lines = ["| table | data slew (ns) | clock slew (ns) | table (ns) | bisection (ns) | error (ps) | allowed (ps) |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.label} | {row.x:g} | {row.y:g} | {row.table:.5f} | {row.measured:.5f} | "
+                     f"{row.error * 1e3:.2f} | {row.allowed * 1e3:.2f} |")
+    text = "\n".join(lines)
+    print(text)
+    if arguments.report:
+        Path(arguments.report).write_text(text + "\n")
+    failed = []
+    tables = sorted({row.label for row in rows})
+    for label in tables:
+        row = worst([item for item in rows if item.label == label])
+        if not row.ok:
+            failed.append(f"{label}: {row.error * 1e3:.2f} ps at ({row.x:g}, {row.y:g}) ns, "
+                          f"allowed {row.allowed * 1e3:.2f} ps")
+    if failed:
+        print("unseen constraint check FAILED:\n  " + "\n  ".join(failed))
+        return 1
+    print(f"unseen constraint check passed on {len(tables)} tables")
+    return 0
