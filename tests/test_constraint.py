@@ -57,6 +57,20 @@ def test_setup_captures_the_new_value(dfrbp, converted, tmp_path):
     assert "let off = 10 * refmax" not in body
 
 
+def test_search_window_sees_a_lost_capture(dfrbp, converted, tmp_path):
+    """Second review case 1: the window runs past both ramps plus ten reference delays, and the
+    captured level must hold from two reference delays after the clock to the end."""
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "hold", "fall", SIDE)
+    body = control(constraint.deck(dfrbp, check, [(2.5074, 2.5074)], setup)[0])
+    assert "let tend = tend + 10 * refmax" in body
+    assert "let safe = tc + 2 * ref_q" in body
+    # hold fall captures 1: Q must not dip below 90 % of the swing up to the end
+    assert "meas tran m_bot_q min v(q) from=$&safe to=$&tlast" in body
+    assert "(m_bot_q gt supply - band)" in body
+    assert "(m_top_q_n lt band)" in body
+
+
 def test_every_loop_is_limited_by_count(dfrbp, converted, tmp_path):
     setup = make_setup(converted, tmp_path)
     check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)

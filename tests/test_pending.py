@@ -19,12 +19,12 @@ def write(tmp_path: Path, *lines: str) -> Path:
 def test_valid_list_passes():
     rows = check(CASES / "valid")
     assert [row.key for row in rows] == [
-        "umsel:spec:latch",
-        "umsel:spec:scan/sdf*",
+        "spec:latch",
+        "spec:scan_flops",
         "umsel:arcs:dfrbp_1/Q_N",
         "umsel:leakage",
     ]
-    assert rows[1].item == "scan/sdf*"
+    assert rows[1].item is None and rows[1].name == "spec"
     assert rows[3].item is None
     assert rows[2].reason.startswith("tool:")
 
@@ -34,8 +34,18 @@ def test_comments_and_blank_lines_only(tmp_path):
 
 
 def test_spec_row_may_mention_median(tmp_path):
-    rows = check(write(tmp_path, "umsel:spec:latch   not built yet, kit median comparison follows"))
-    assert rows[0].check == "spec"
+    rows = check(write(tmp_path, "spec:latch   not built yet, kit median comparison follows"))
+    assert rows[0].name == "spec"
+
+
+def test_part_row_with_an_item_fails(tmp_path):
+    with pytest.raises(PendingError, match="spec:PART"):
+        check(write(tmp_path, "spec:latch:setup   not built yet"))
+
+
+def test_signoff_spec_row_naming_a_gate_fails(tmp_path):
+    with pytest.raises(PendingError, match="accuracy gate"):
+        check(write(tmp_path, "umsel:spec:timed_paths   not built yet"))
 
 
 # accuracy gates
@@ -83,7 +93,7 @@ def test_spec_row_without_not_built_fails():
 
 
 def test_spec_row_with_not_built_passes(tmp_path):
-    assert len(check(write(tmp_path, "umsel:spec:latch   Not built yet"))) == 1
+    assert len(check(write(tmp_path, "spec:latch   Not built yet"))) == 1
 
 
 # garbled and missing input
@@ -105,7 +115,7 @@ def test_malformed_key_fails(tmp_path, key):
 
 
 def test_every_bad_line_is_reported(tmp_path):
-    path = write(tmp_path, "umsel:spec:latch   not built yet", "umsel:unseen:x   tool: sweep", "garbled")
+    path = write(tmp_path, "spec:latch   not built yet", "umsel:unseen:x   tool: sweep", "garbled")
     with pytest.raises(PendingError) as error:
         check(path)
     assert "line 2" in str(error.value)

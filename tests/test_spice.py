@@ -65,6 +65,11 @@ def test_non_finite_value_raises(word):
         parse_values(f"v_out = 0.75\ntcq_q_3 = {word}\n")
 
 
+def test_scratch_measures_repeated_by_a_search_are_not_figures():
+    text = "m_lvl_q = 1.0e-01\nm_lvl_q = 7.0e-01\nvalue_0 = 1.2e-10\n"
+    assert parse_values(text) == {"value_0": 1.2e-10}
+
+
 def test_same_figure_from_meas_and_echo_is_accepted():
     assert parse_values("v_at = 7.563347e-01\nv_at = 0.756335\n") == {"v_at": 0.756335}
 

@@ -97,7 +97,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
 
     def run_constraint(check):
         setup = constraint.Setup(**{**constraint_setup.__dict__, "runs": [],
-                                    "root": runs_root / "constraint"})
+                                    "root": runs_root})
         table = constraint.Table(cell, check, setup)
         if options.refine:
             refined = table.refined(constraint_template["index_1"], constraint_template["index_2"])

@@ -270,7 +270,7 @@ class Table:
                 text, expected = deck(self.cell, self.check, chunk, self.setup, neighbour, guesses, self.refs)
                 digest = hashlib.sha1(text.encode()).hexdigest()[:10]
                 jobs.append(Job(f"constraint_{self.check.label.replace('.', '_')}{tag}_{digest}", text, expected))
-            root = self.setup.root / self.check.label
+            root = self.setup.root / f"constraint_{self.check.label}"
             results = run_all(jobs, workers=len(jobs), root=root, cache=self.setup.cache)
             for job, chunk, result in zip(jobs, chunks, results):
                 self.setup.runs.append((job.name, result))
@@ -286,7 +286,7 @@ class Table:
         text, expected = deck(self.cell, self.check, [], self.setup, references=self.refs, clocks=missing)
         digest = hashlib.sha1(text.encode()).hexdigest()[:10]
         name = f"reference_{self.check.label.replace('.', '_')}_{digest}"
-        result = run_all([Job(name, text, expected)], workers=1, root=self.setup.root / self.check.label,
+        result = run_all([Job(name, text, expected)], workers=1, root=self.setup.root / f"constraint_{self.check.label}",
                          cache=self.setup.cache)[0]
         self.setup.runs.append((name, result))
         read(result.values, self.check, [])

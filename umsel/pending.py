@@ -9,7 +9,7 @@ from pathlib import Path
 
 KEY = re.compile(r"^(?P<name>[\w.-]+):(?P<check>[\w.-]+)(?::(?P<item>[\w./*-]+))?$")
 
-# Accuracy gates always run, so no row outside spec may name one.
+# Accuracy gates always run, so no row but a spec:PART row for an unbuilt part may name one.
 GATE = re.compile(r"median|reference|unseen|timed[\s_-]*paths?", re.IGNORECASE)
 
 
@@ -40,7 +40,10 @@ def parse_line(text: str, number: int) -> Row:
 
 
 def check_row(row: Row) -> None:
-    if row.check == "spec":
+    # spec:PART rows are our own (signoff leaves keys of other names alone) and hold unbuilt parts
+    if row.name == "spec":
+        if row.item is not None:
+            raise PendingError(f"line {row.line}: a part not built is listed as spec:PART, not {row.key}")
         if "not built" not in row.reason.lower():
             raise PendingError(f"line {row.line}: spec row {row.key} does not say the part is not built")
         return

@@ -1,0 +1,77 @@
+Design review findings
+======================
+
+The plan was reviewed before design work started, and a second set of cases came in later from a reading of the plan and the specification. Each finding below carries the case that fails, our fix, and the test or run that covers it. Where the part is not built yet, the finding names the row of ``signoff/pending`` that holds it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 30
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Hold reference on the wrong output edge. With one reference taken with the data settled before the clock, a hold job timed the opposite Q edge, so at a clock slew of 18.6 ps every offset failed the 1.10 criterion (or, for the other edge, the target landed at a 22 % pushout).
+     - high
+     - Every figure has its own reference: the same capture on the same outputs and edges with the data settled. For hold that is the old value captured while the data moves ten reference delays after the clock, so a hold rise_constraint times Q falling and Q_N rising, exactly as its search does.
+     - ``tests/test_constraint.py::test_hold_reference_times_the_same_output_edge_as_the_hold_search``
+   * - 2
+     - Budget several times too small. The plan counted 15 runs at 0.4 s a point and 16 points a table.
+     - high
+     - The budget is kept in counted runs times a unit cost measured in the real control loop at the four corner slew pairs. References are run once a clock slew and shared by every point of a table, data edges move with ``alter``, brackets start from the interpolated neighbours, and batches are split over the free cores.
+     - the budget table in ``doc/method.rst``, with the run that measured it, and the CI wall time on two cores recorded there
+   * - 3
+     - Clock gate modelled as edge-triggered, with no disabled hold case.
+     - high
+     - CLK to GCLK is a combinational, positive_unate arc, and each of the four gating setup and hold cases has its own criterion.
+     - not built: ``umsel:spec:sg13g2_slgcp_1``, ``umsel:spec:clock_gate_entries`` and ``umsel:spec:sta_clock_gate``
+   * - 4
+     - Nelder-Mead on a flat objective: started at 300 ps, it only shrank and returned 300 ps at the (2.5074 ns, 18.6 ps) setup fall point.
+     - high
+     - The simplex starts at the passing end of the bisection's bracket and minimises the distance of the swing share at 1.10 reference delays from one half.
+     - not built: ``umsel:spec:nelder_mead``
+   * - 5
+     - Wrong-edge fault on the latch not caught on a value.
+     - high
+     - A plain GATE-falling testbench in ``tests/cases/`` against the written table, and a geometrically widening bracket.
+     - not built: ``umsel:spec:fault_latch_edge`` and ``umsel:spec:sg13g2_dlhq_1``. The widening bracket is built (12 doublings).
+   * - 6
+     - Runs where the output never switches. At (18.6 ps, 18.6 ps) the 0 ps bracket end does not capture, so a failing ``meas`` failed the whole job.
+     - high
+     - A search step measures only what cannot fail (the output level 1.10 reference delays after the clock, and its least and greatest level from two reference delays to the end of the window) and prints an index-numbered pass flag. Variables live in the const plot and are set afresh every step. A ``meas`` that can fail runs only where a capture must happen (the references), and its failure stops the job.
+     - ``tests/test_constraint.py::test_a_bracket_end_that_does_not_capture_is_an_outcome`` and ``test_a_reference_whose_output_never_switches_is_an_error``
+   * - 7
+     - Cache key misses the model files.
+     - high
+     - The key covers every file the deck reaches through ``.lib``, ``.include`` and ``osdi`` lines, in the deck and in ``.spiceinit``, with ``PDK_ROOT`` and ``PDK`` expanded, plus the ngspice version.
+     - ``tests/test_cache.py::test_changed_model_byte_misses_cache``
+   * - 8
+     - Refinement rule fills the point cap at once.
+     - medium
+     - Probes go only where the second differences predict a miss of more than half the bound, only the coordinates of missed probes join the index, and an axis may grow to 25 points in four passes.
+     - ``tests/test_grid.py::test_refine_adds_only_missed_probes`` and the refined inv_1 tables of every CI run
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - case
+     - outcome
+     - covered by
+   * - 1
+     - Search steps ended 1.2 reference delays after the clock, before a lost capture could show, so a hold step could pass while Q later fell back.
+     - Fixed. Every step now runs until both ramps have ended plus ten reference delays, and it passes only if each output stays within 10 % of the swing of the captured value from two reference delays after the clock to the end of the window.
+     - ``tests/test_constraint.py::test_search_window_sees_a_lost_capture``
+   * - 2
+     - Latch setup shared one D-to-Q reference across data slews, though that delay follows the data slew.
+     - Not built yet. The latch needs one relaxed D-to-Q reference per data slew and data edge, with the 10 % limit timed from the D edge.
+     - ``umsel:spec:sg13g2_dlhq_1``
