@@ -12,16 +12,25 @@ CI_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_dfrbp_1
 LIB := build/$(CORNER)/umsel_$(CORNER).lib
 STAMP := build/.installed
 
-.PHONY: lib ci check test validate mapping pending signoff install clean
+.PHONY: lib ci merge report check test validate mapping pending signoff install clean
 
 lib: $(STAMP)
 	$(PYTHON) -m umsel characterise --corner $(CORNER) --generator "make lib" $(CELLS)
 	$(MAKE) merge MERGE_CELLS="$(CELLS)"
 	cp $(LIB) liberty/umsel_$(CORNER).lib
+	$(MAKE) report REPORTS=reports
 
+# CI runs Nelder-Mead on one setup and one hold table; make lib on all of them
 ci: $(STAMP)
-	$(PYTHON) -m umsel characterise --corner $(CORNER) --generator "make ci" $(CI_CELLS)
+	$(PYTHON) -m umsel characterise --corner $(CORNER) --crosscheck one --generator "make ci" $(CI_CELLS)
 	$(MAKE) merge MERGE_CELLS="$(CI_CELLS)"
+	$(MAKE) report REPORTS=build/$(CORNER)/report
+
+# the study's sweep of sg13g2_dfrbp_1 D and the method report
+REPORTS ?= reports
+report:
+	$(PYTHON) -m umsel sweep --corner $(CORNER) sg13g2_dfrbp_1 D
+	$(PYTHON) -m umsel.report --corner $(CORNER) --build build --out $(REPORTS)
 
 merge:
 	$(PYTHON) -m umsel.liberty merge --header build/$(CORNER)/header.lib --out $(LIB) \

@@ -29,17 +29,17 @@ First review
      - Clock gate modelled as edge-triggered, with no disabled hold case.
      - high
      - CLK to GCLK is a combinational, positive_unate arc, and each of the four gating setup and hold cases has its own criterion.
-     - not built: ``umsel:spec:sg13g2_slgcp_1``, ``umsel:spec:clock_gate_entries`` and ``umsel:spec:sta_clock_gate``
+     - not built: ``spec:sg13g2_slgcp_1``, ``spec:clock_gate_entries`` and ``spec:sta_clock_gate``
    * - 4
      - Nelder-Mead on a flat objective: started at 300 ps, it only shrank and returned 300 ps at the (2.5074 ns, 18.6 ps) setup fall point.
      - high
-     - The simplex starts at the passing end of the bisection's bracket and minimises the distance of the swing share at 1.10 reference delays from one half.
-     - not built: ``umsel:spec:nelder_mead``
+     - The simplex starts at the passing end of the bisection's bracket and minimises the distance of the least swing share at 1.10 reference delays from one half. We found the share flat far from the knee at slow clock slews too, so the start is the bracket once it is 50 ps wide (see ``doc/method.rst``).
+     - ``tests/test_constraint.py::test_nelder_mead_agrees_with_the_bisection_at_the_slow_data_corner``, and the cross-check at the four corners of one setup and one hold table in every CI run
    * - 5
      - Wrong-edge fault on the latch not caught on a value.
      - high
      - A plain GATE-falling testbench in ``tests/cases/`` against the written table, and a geometrically widening bracket.
-     - not built: ``umsel:spec:fault_latch_edge`` and ``umsel:spec:sg13g2_dlhq_1``. The widening bracket is built (12 doublings).
+     - not built: ``spec:fault_latch_edge`` and ``spec:sg13g2_dlhq_1``. The widening bracket is built (12 doublings).
    * - 6
      - Runs where the output never switches. At (18.6 ps, 18.6 ps) the 0 ps bracket end does not capture, so a failing ``meas`` failed the whole job.
      - high
@@ -74,4 +74,4 @@ Second review
    * - 2
      - Latch setup shared one D-to-Q reference across data slews, though that delay follows the data slew.
      - Not built yet. The latch needs one relaxed D-to-Q reference per data slew and data edge, with the 10 % limit timed from the D edge.
-     - ``umsel:spec:sg13g2_dlhq_1``
+     - ``spec:sg13g2_dlhq_1``

@@ -194,3 +194,100 @@ def test_unequal_outputs_in_both_orders_give_the_worse_answer(dfrbp, converted, 
     assert answers["q"] != pytest.approx(answers["q_n"], abs=0.5e-3)
     assert answers["both"] == pytest.approx(max(answers["q"], answers["q_n"]), abs=0.15e-3)
     assert answers["swapped"] == pytest.approx(answers["both"], abs=0.15e-3)
+
+
+@pytest.mark.parametrize("trace, expected", [
+    ([(0.3, True), (0.0, False), (0.15, True)], (0.3, 0.0)),
+    ([(0.3, True), (0.0, True), (-0.3, False), (-0.15, True)], (0.0, -0.3)),
+    ([(0.3, False), (0.6, False), (1.2, True), (0.9, False)], (1.2, 0.6)),
+])
+def test_first_bracket_is_the_bracket_when_it_closed(trace, expected):
+    assert constraint.first_bracket(trace, width=1.0) == expected
+
+
+def test_nelder_mead_bracket_is_the_first_one_of_50_ps_or_less():
+    trace = [(0.3, False), (0.6, True), (0.45, True), (0.375, True), (0.3375, False), (0.35625, True)]
+    # 300 ps, 150 ps, 75 ps wide, then 37.5 ps once 337.5 ps fails
+    assert constraint.first_bracket(trace) == (0.375, 0.3375)
+    # a narrow first bracket from a neighbour is taken as it is
+    assert constraint.first_bracket([(0.13, True), (0.12, False)]) == (0.13, 0.12)
+
+
+@pytest.mark.parametrize("trace", [[], [(0.3, True), (0.0, True)], [(0.3, False)],
+                                   [(0.3, True), (0.0, False)]])
+def test_a_search_that_never_closed_has_no_first_bracket(trace):
+    with pytest.raises(ConstraintError):
+        constraint.first_bracket(trace)
+
+
+# pass-fail point, sweep and Nelder-Mead
+
+def fake_table(dfrbp, converted, tmp_path, monkeypatch, pushout, pass_fail):
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)
+    table = constraint.Table(dfrbp, check, setup)
+    table.points[(0.0186, 0.0186)] = constraint.Search(pushout, pushout - 1e-4, 3, [(0.3, True), (0.0, False)])
+    table.refs[0.0186] = {"q": 1.8e-10, "q_n": 1.4e-10}
+
+    class Result:
+        values, seconds, cached = {}, 0.0, False
+
+    monkeypatch.setattr(constraint, "run_all", lambda jobs, **_: [Result()])
+    monkeypatch.setattr(constraint, "read", lambda values, check, points: [
+        constraint.Search(pass_fail, pass_fail - 1e-4, 5, [])])
+    return table
+
+
+@pytest.mark.parametrize("pushout, pass_fail, wrong", [(0.12, 0.09, False), (0.09, 0.12, True),
+                                                      (0.12, 0.12005, False), (0.12, 0.1202, True)])
+def test_pass_fail_point_must_not_lie_above_the_pushout_point(dfrbp, converted, tmp_path, monkeypatch,
+                                                              pushout, pass_fail, wrong):
+    table = fake_table(dfrbp, converted, tmp_path, monkeypatch, pushout, pass_fail)
+    if wrong:
+        with pytest.raises(ConstraintError, match="above the pushout"):
+            table.pass_fail((0.0186, 0.0186))
+    else:
+        assert table.pass_fail((0.0186, 0.0186)).value == pass_fail
+
+
+def test_sweep_of_a_deck_that_errors_names_the_deck(dfrbp, converted, tmp_path, monkeypatch):
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)
+    table = constraint.Table(dfrbp, check, setup)
+    table.refs[0.0186] = {"q": 1.8e-10, "q_n": 1.4e-10}
+    original = constraint.deck
+
+    def broken(*arguments, **keywords):
+        text, expected = original(*arguments, **keywords)
+        return text.replace("tran 1e-12", "tran -1e-12", 1), expected
+
+    monkeypatch.setattr(constraint, "deck", broken)
+    with pytest.raises(SpiceError, match=r"sweep_sg13g2_dfrbp_1_D_setup_rise_RESET_B1_sweep_\w+\.sp"):
+        table.sweep((0.0186, 0.0186), [0.3])
+
+
+@pytest.mark.spice
+def test_sweep_reports_a_step_that_does_not_capture(dfrbp, converted, tmp_path):
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)
+    steps = constraint.Table(dfrbp, check, setup).sweep((0.0186, 0.0186), [0.3, 0.0])
+    assert steps[0].captured and steps[0].passed
+    assert 0.1 < steps[0].delays["Q"] < 0.3 and 0.1 < steps[0].delays["Q_N"] < 0.3
+    # at 0 ps the new value is not captured: no crossing to time, so no delay, and no error
+    assert not steps[1].captured and not steps[1].passed and steps[1].delays == {}
+    assert steps[1].shares["Q"] < 0.1
+
+
+@pytest.mark.spice
+def test_nelder_mead_agrees_with_the_bisection_at_the_slow_data_corner(dfrbp, converted, tmp_path):
+    """Design review finding 4: setup fall at (2.5074 ns, 18.6 ps), pushout near 630 ps."""
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "fall", SIDE)
+    table = constraint.Table(dfrbp, check, setup)
+    point = (2.5074, 0.0186)
+    search = table.simulate([point], neighbour=False)[0]
+    result, start, step = table.nelder_mead(point)
+    assert start > search.value > start - 4 * step
+    assert result.counted, result.message
+    assert abs(result.value - search.value) <= 5e-4
+    assert result.agrees

@@ -87,7 +87,7 @@ def test_worker_count(monkeypatch):
     assert worker_count() == 3
     assert worker_count(2) == 2
     monkeypatch.delenv("UMSEL_JOBS")
-    assert worker_count() == (os.cpu_count() or 1)
+    assert worker_count() == len(os.sched_getaffinity(0))
 
 
 @pytest.mark.parametrize("setting", ["two", "0", "-1", ""])

@@ -15,7 +15,14 @@ def main(argv=None) -> int:
     run.add_argument("--no-refine", action="store_true", help="keep the kit's index points")
     run.add_argument("--library", default=None)
     run.add_argument("--generator", default="make lib")
+    run.add_argument("--crosscheck", choices=["all", "one"], default="all",
+                     help="Nelder-Mead on every constraint table, or on one setup and one hold table")
     run.add_argument("cells", nargs="+")
+
+    sweep = commands.add_parser("sweep", help="the study's 300 ps to 0 sweep at the smallest slews")
+    sweep.add_argument("--corner", default="tt")
+    sweep.add_argument("cell")
+    sweep.add_argument("pin")
 
     validate = commands.add_parser("validate", help="own checks on a written library")
     validate.add_argument("--corner", default="tt")
@@ -27,8 +34,13 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     if arguments.command == "characterise":
         from umsel.characterise import Options, characterise
-        characterise(arguments.cells, Options(corner=arguments.corner, refine=not arguments.no_refine),
+        characterise(arguments.cells, Options(corner=arguments.corner, refine=not arguments.no_refine,
+                                              crosscheck=arguments.crosscheck),
                      library=arguments.library, generator=arguments.generator)
+        return 0
+    if arguments.command == "sweep":
+        from umsel.characterise import sweep
+        print(sweep(arguments.cell, arguments.pin, arguments.corner))
         return 0
     if arguments.command == "validate":
         from umsel.validate import main as validate_main

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from umsel import capacitance, cells, constraint, delay, kit, liberty, logic, netlist
+from umsel import capacitance, cells, constraint, crosscheck, delay, kit, liberty, logic, netlist
 from umsel.cache import Cache
 
 CORNERS = {
@@ -32,6 +32,8 @@ class Options:
     workers: int | None = None
     step_scale: float = 1.0
     reltol: float = 1e-4
+    # Nelder-Mead on every constraint table ("all"), or on the first setup and hold tables ("one")
+    crosscheck: str = "all"
 
 
 def table_dict(refined) -> dict:
@@ -93,7 +95,19 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                                "root": runs_root / f"delay_{first.related}_{first.output}_{first.timing_type}"})
         arc_group = delay.ArcGroup(group, cell.inputs, setup)
         tables = arc_group.tables(delay_template["index_1"], delay_template["index_2"], refine=options.refine)
-        return group, tables, setup.runs
+
+        # numerical convergence at the fastest slew and smallest load
+        point = (delay_template["index_1"][0], delay_template["index_2"][0])
+        rerun = arc_group.rerun(point)
+        converged = {}
+        for quantity in arc_group.quantities:
+            found = crosscheck.convergence(arc_group.points[point][quantity], rerun[quantity])
+            if not found.ok:
+                raise CharacteriseError(
+                    f"{first.label} {quantity} at {point}: the tighter rerun moved {found.moved * 1e3:.2f} ps, "
+                    f"more than the allowed {found.allowed * 1e3:.2f} ps")
+            converged[quantity] = {"point": list(point), **found.__dict__}
+        return group, tables, setup.runs, converged
 
     def run_constraint(check):
         setup = constraint.Setup(**{**constraint_setup.__dict__, "runs": [],
@@ -107,7 +121,31 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                 list(constraint_template["index_1"]), list(constraint_template["index_2"]),
                 [[table.points[(x, y)].value for y in constraint_template["index_2"]]
                  for x in constraint_template["index_1"]])
-        return check, refined, table, setup.runs
+
+        # pass-fail points, and Nelder-Mead where asked, at the four corners
+        nelder = options.crosscheck == "all" or check.edge == "rise"
+        found = {}
+        for point in constraint.corners(refined.index_1, refined.index_2):
+            pushout = table.points[point]
+            pass_fail = table.pass_fail(point)
+            entry = {"pushout": {"value": pushout.value, "runs": pushout.runs},
+                     "pass_fail": {"value": pass_fail.value, "runs": pass_fail.runs}}
+            if nelder:
+                result, start, step = table.nelder_mead(point)
+                entry["nelder_mead"] = {"value": result.value, "evaluations": result.evaluations,
+                                        "figure": result.figure, "counted": result.counted,
+                                        "agrees": result.agrees, "start": start, "step": step,
+                                        "message": result.message}
+                if not result.agrees:
+                    raise CharacteriseError(
+                        f"{check.label} at {point}: Nelder-Mead {result.value:.5f} ns (figure {result.figure:.4f}, "
+                        f"{result.evaluations} runs) does not confirm the bisection {pushout.value:.5f} ns")
+            found[f"{point[0]:.6g},{point[1]:.6g}"] = entry
+
+        # numerical convergence at the fastest corner
+        converged = table.convergence((refined.index_1[0], refined.index_2[0]))
+        convergence = {"point": [refined.index_1[0], refined.index_2[0]], **converged.__dict__}
+        return check, refined, table, setup.runs, found, convergence
 
     tasks = delay_groups(cell)
     checks = constraint.checks(cell) if cell.storing else []
@@ -133,7 +171,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
     # delay arcs
     timing = []
     report = {"cell": cell.name, "corner": options.corner, "delay": [], "constraint": [], "runs": {}}
-    for group, tables, runs in delay_results:
+    for group, tables, runs, converged in delay_results:
         first = group[0]
         timing.append({
             "pin": first.output, "related_pin": first.related, "timing_type": first.timing_type,
@@ -144,19 +182,22 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
             "related": first.related, "output": first.output, "timing_type": first.timing_type,
             "states": [arc.label for arc in group],
             "tables": {name: report_dict(table) for name, table in tables.items()},
+            "convergence": converged,
         })
         for name, result in runs:
             report["runs"][name] = {"seconds": result.seconds, "cached": result.cached}
 
     # constraints, folded over side states
     folded: dict[tuple[str, str, str], dict[str, dict]] = {}
-    for check, refined, table, runs in constraint_results:
+    for check, refined, table, runs, corners, convergence in constraint_results:
         key = (check.pin, check.related, check.timing_type)
         folded.setdefault(key, {}).setdefault(check.table, {})[check.side] = refined
         report["constraint"].append({
             "label": check.label, "pin": check.pin, "related": check.related, "kind": check.kind,
             "edge": check.edge, "side": dict(check.side), "table": report_dict(refined),
-            "references": table.refs,
+            "references": {f"{slew:.6g}": delays for slew, delays in table.refs.items()},
+            "corners": corners,
+            "convergence": convergence,
             "searches": {f"{x:.6g},{y:.6g}": {"value": search.value, "failing": search.failing,
                                                "runs": search.runs}
                          for (x, y), search in table.points.items()},
@@ -196,4 +237,39 @@ def characterise(names: list[str], options: Options, library: str = None, genera
         (out / "reports" / f"{name}.json").write_text(json.dumps(result["report"], indent=1))
         print(f"{name}: {result['report']['seconds']:.0f} s, "
               f"{result['report']['simulated_seconds']:.0f} s simulated", flush=True)
+    return out
+
+
+def sweep(cell_name: str, pin: str, corner: str = "tt") -> Path:
+    """The study's sweep, 300 ps down to 0 in 10 ps steps, at the smallest slews, for each data edge."""
+    header, cell_map, ports = prepare([cell_name], corner)
+    cell = cell_map[cell_name]
+    template = header["templates"][CONSTRAINT_TEMPLATE]
+    point = (template["index_1"][0], template["index_2"][0])
+    setup = constraint.Setup(corner=CORNERS[corner], netlists={cell_name: f"../../../../../netlists/{cell_name}.sp"},
+                             ports=ports, preset_slew=template["index_1"][0],
+                             slowest_data_slew=template["index_1"][-1],
+                             root=BUILD / "runs" / corner / cell_name, cache=Cache(BUILD / "cache"))
+    offsets = [step / 1000 for step in range(300, -1, -10)]
+    edges = {}
+    for check in constraint.checks(cell):
+        if check.pin != pin or check.kind != "setup":
+            continue
+        table = constraint.Table(cell, check, setup)
+        steps = table.sweep(point, offsets)
+        pushout = table.simulate([point], neighbour=False)[0]
+        pass_fail = table.pass_fail(point)
+        edges[check.edge] = {
+            "runs": len(steps),
+            "estimate": crosscheck.sweep_estimate([(step.offset, step.passed) for step in steps]),
+            "pushout": pushout.value,
+            "pass_fail": pass_fail.value,
+            "steps": [step.__dict__ for step in steps],
+        }
+    if not edges:
+        raise CharacteriseError(f"{cell_name} has no setup check on {pin}")
+    out = BUILD / corner / f"sweep_{cell_name}_{pin}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"cell": cell_name, "pin": pin, "related": cell.clock, "kind": "setup",
+                               "point": list(point), "edges": edges}, indent=1))
     return out

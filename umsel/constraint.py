@@ -10,7 +10,7 @@ import numpy as np
 from scipy.interpolate import LinearNDInterpolator
 from scipy.spatial import QhullError
 
-from umsel import grid
+from umsel import crosscheck, grid
 from umsel.cells import Cell, Constraint
 from umsel.decks import render
 from umsel.spice import Job, run_all, worker_count
@@ -24,6 +24,10 @@ CONSTRAINT_ABS = 0.0015
 FIRST_BRACKET = (0.0, 300e-12)
 NEIGHBOUR_BRACKET = 25e-12
 GUESS_BRACKET = 5e-12
+# Nelder-Mead starts from the bisection's bracket once it is this narrow (ns), because the
+# share objective is flat far from the knee at slow clock slews
+NELDER_MEAD_BRACKET = 0.05
+NELDER_MEAD_RESOLUTION = 1e-5
 RESOLUTION = 0.1e-12
 MAX_HALVINGS = 40
 MAX_WIDENINGS = 12
@@ -33,9 +37,18 @@ PRESET_WIDTH = 0.5e-9
 PRESET_REST = 0.3e-9
 SETTLE_GAP = 1e-9
 SETTLED_GAP = 1e-9
-MAX_STEP = 10e-12
+# a 10 ps step moved the hold point at (18.6 ps, 18.6 ps) by 0.59 ps against a quarter of it
+MAX_STEP = 5e-12
 OBSERVED_LOAD = 0.001
 POINTS_PER_JOB = 4
+
+
+# pushout: every output switches within 1.10 reference delays and then holds its value;
+# pass-fail: every output reaches its value within ten reference delays and holds it
+CRITERIA = {
+    "pushout": {"limit": 1.1, "hold_from": 2, "tail": 10},
+    "passfail": {"limit": 10, "hold_from": 10, "tail": 12},
+}
 
 
 class ConstraintError(RuntimeError):
@@ -124,15 +137,26 @@ def order(points: list[tuple[float, float]]) -> list[tuple[float, float]]:
 
 def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Setup,
          neighbour: bool = True, guesses: dict | None = None, references: dict | None = None,
-         clocks: list[float] | None = None) -> tuple[str, list[str]]:
-    """One constraint job. `references` maps a clock slew to its reference delays (s) by output."""
+         clocks: list[float] | None = None, criterion: str = "pushout", brackets: dict | None = None,
+         sweep: list[float] | None = None) -> tuple[str, list[str]]:
+    """One constraint job. `references` maps a clock slew to its reference delays (s) by output.
+
+    `brackets` sets (low, high, width, start phase) of a point in ns, where phase 1 means that the
+    high end is known to pass. `sweep` runs those offsets (ns) at every point instead of a search.
+    """
+    if criterion not in CRITERIA:
+        raise ConstraintError(f"unknown criterion {criterion}")
     references = references or {}
     clocks = sorted(set(clocks or []) | {y for _, y in points})
     entries = []
     expected = []
     for number, (data_slew, clock_slew) in enumerate(points):
         guess = (guesses or {}).get((data_slew, clock_slew))
-        if neighbour and guess is not None:
+        start_phase = 0
+        if brackets and (data_slew, clock_slew) in brackets:
+            low, high, width, start_phase = brackets[(data_slew, clock_slew)]
+            bracket = (f"{low * NS:.6g}", f"{high * NS:.6g}", f"{width * NS:.6g}")
+        elif neighbour and guess is not None:
             value, half_width = guess
             bracket = (f"{value * NS - half_width:.6g}", f"{value * NS + half_width:.6g}", f"{half_width:g}")
         elif number == 0 or not neighbour:
@@ -148,8 +172,14 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
             "low": bracket[0],
             "high": bracket[1],
             "width": bracket[2],
+            "start_phase": start_phase,
+            "offsets": [f"{offset * NS:.6g}" for offset in sweep or []],
         })
-        expected += [f"value_{number}", f"failing_{number}", f"runs_{number}", f"status_{number}"]
+        if sweep is None:
+            expected += [f"value_{number}", f"failing_{number}", f"runs_{number}", f"status_{number}"]
+        else:
+            expected += [f"runs_{number}"] + [f"{name}_{number}_{index}" for index in range(1, len(sweep) + 1)
+                                              for name in ("offset", "pass", "captured")]
     outputs = observed(cell, check)
     expected += ["refstatus"] + [f"ref_{number}_{out['key']}" for number, slew in enumerate(clocks)
                                  if slew not in references for out in outputs]
@@ -188,6 +218,9 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
         max_widenings=MAX_WIDENINGS,
         old_level=f"{vdd - new_level:g}",
         new_level=f"{new_level:g}",
+        mode="search" if sweep is None else "sweep",
+        criterion=criterion,
+        **CRITERIA[criterion],
     )
     return text, expected
 
@@ -222,6 +255,53 @@ def read(values: dict[str, float], check: Check, points: list[tuple[float, float
             raise ConstraintError(f"{check.label} at {point}: failing end {failing} is not below {value}")
         found.append(Search(value, failing, runs, trace))
     return found
+
+
+@dataclass
+class SweepStep:
+    """One fixed-offset run: the pushout verdict, the capture, shares at 1.10 references, delays (ns)."""
+    offset: float
+    passed: bool
+    captured: bool
+    shares: dict[str, float]
+    delays: dict[str, float]
+
+
+def read_sweep(values: dict[str, float], check: Check, outputs: list[dict], number: int) -> list[SweepStep]:
+    if values["refstatus"] != 0:
+        raise ConstraintError(f"{check.label}: a reference capture did not switch after the clock")
+    steps = []
+    for index in range(1, int(values[f"runs_{number}"]) + 1):
+        captured = bool(values[f"captured_{number}_{index}"])
+        shares = {out["name"]: values[f"share_{number}_{index}_{out['key']}"] for out in outputs}
+        delays = {}
+        if captured:
+            for out in outputs:
+                name = f"delay_{number}_{index}_{out['key']}"
+                if name not in values:
+                    raise ConstraintError(f"{check.label}: step {index} captured but printed no {name}")
+                delays[out["name"]] = values[name] / NS
+        steps.append(SweepStep(values[f"offset_{number}_{index}"] / NS, bool(values[f"pass_{number}_{index}"]),
+                               captured, shares, delays))
+    return steps
+
+
+def first_bracket(trace: list[tuple[float, bool]], width: float = NELDER_MEAD_BRACKET) -> tuple[float, float]:
+    """The passing and failing ends of a search's bracket when it first closed to `width` (ns) or less.
+
+    The bracket is replayed from the trace: the least passing offset so far and the greatest
+    failing offset below it.
+    """
+    for number in range(len(trace)):
+        seen = trace[:number + 1]
+        passes = [offset for offset, passed in seen if passed]
+        if not passes:
+            continue
+        passing = min(passes)
+        fails = [offset for offset, passed in seen if not passed and offset < passing]
+        if fails and passing - max(fails) <= width + 1e-12:
+            return passing, max(fails)
+    raise ConstraintError(f"the search never closed a bracket of {width * 1e3:g} ps")
 
 
 class Table:
@@ -278,6 +358,88 @@ class Table:
                     self.points[point] = search
         return [self.points[point] for point in points]
 
+    def sweep(self, point: tuple[float, float], offsets: list[float], tag: str = "_sweep") -> list[SweepStep]:
+        """Fixed offsets (ns) at one point, in one deck."""
+        self.reference([point[1]])
+        text, expected = deck(self.cell, self.check, [point], self.setup, references=self.refs, sweep=offsets)
+        digest = hashlib.sha1(text.encode()).hexdigest()[:10]
+        name = f"sweep_{self.check.label.replace('.', '_')}{tag}_{digest}"
+        result = run_all([Job(name, text, expected)], workers=1,
+                         root=self.setup.root / f"constraint_{self.check.label}", cache=self.setup.cache)[0]
+        self.setup.runs.append((name, result))
+        return read_sweep(result.values, self.check, observed(self.cell, self.check), 0)
+
+    def pass_fail(self, point: tuple[float, float]) -> Search:
+        """The smallest offset at which every output still reaches its value within ten references.
+
+        The bracket comes from the pushout search's own runs: its answer passes the weaker
+        criterion, and its lowest offset is the first guess for the failing end.
+        """
+        if point not in self.points:
+            self.simulate([point])
+        pushout = self.points[point]
+        low = min(offset for offset, _ in pushout.trace)
+        if low >= pushout.value:
+            low = pushout.value - NEIGHBOUR_BRACKET / NS
+        width = pushout.value - low
+        self.reference([point[1]])
+        text, expected = deck(self.cell, self.check, [point], self.setup, references=self.refs,
+                              criterion="passfail", brackets={point: (low, pushout.value, width, 0)})
+        digest = hashlib.sha1(text.encode()).hexdigest()[:10]
+        name = f"passfail_{self.check.label.replace('.', '_')}_{digest}"
+        result = run_all([Job(name, text, expected)], workers=1,
+                         root=self.setup.root / f"constraint_{self.check.label}", cache=self.setup.cache)[0]
+        self.setup.runs.append((name, result))
+        found = read(result.values, self.check, [point])[0]
+        if found.value > pushout.value + RESOLUTION / NS:
+            raise ConstraintError(
+                f"{self.check.label} at {point}: pass-fail point {found.value:.5f} ns lies above the "
+                f"pushout point {pushout.value:.5f} ns")
+        return found
+
+    def rerun(self, point: tuple[float, float]) -> float:
+        """The same search at reltol/10 and a quarter of the maximum step, from a narrow bracket."""
+        if point not in self.points:
+            self.simulate([point])
+        value = self.points[point].value
+        tight = Setup(**{**self.setup.__dict__, "reltol": self.setup.reltol / 10,
+                         "step_scale": self.setup.step_scale / 4, "runs": []})
+        table = Table(self.cell, self.check, tight)
+        table.reference([point[1]])
+        half = GUESS_BRACKET / NS
+        text, expected = deck(self.cell, self.check, [point], tight, references=table.refs,
+                              brackets={point: (value - half, value + half, half, 0)})
+        digest = hashlib.sha1(text.encode()).hexdigest()[:10]
+        name = f"rerun_{self.check.label.replace('.', '_')}_{digest}"
+        result = run_all([Job(name, text, expected)], workers=1,
+                         root=self.setup.root / f"constraint_{self.check.label}", cache=self.setup.cache)[0]
+        self.setup.runs += tight.runs + [(name, result)]
+        return read(result.values, self.check, [point])[0].value
+
+    def convergence(self, point: tuple[float, float]) -> crosscheck.Convergence:
+        found = crosscheck.convergence(self.points[point].value, self.rerun(point))
+        if not found.ok:
+            raise ConstraintError(
+                f"{self.check.label} at {point}: the tighter rerun moved {found.moved * 1e3:.2f} ps, "
+                f"more than the allowed {found.allowed * 1e3:.2f} ps")
+        return found
+
+    def nelder_mead(self, point: tuple[float, float]) -> tuple[crosscheck.NelderMead, float, float]:
+        """scipy's Nelder-Mead on the least share at 1.10 references, from the bisection's first bracket."""
+        if point not in self.points:
+            self.simulate([point])
+        search = self.points[point]
+        start, failing = first_bracket(search.trace)
+        step = (start - failing) / 4
+
+        def evaluate(offset):
+            return self.sweep(point, [offset], tag="_nm")[0].shares
+
+        # the simplex closes to 0.01 ps: near the knee at slow clock slews the share moves by about
+        # 0.025 a ps, so a 0.1 ps simplex can leave the figure further than 0.002 from one half
+        return crosscheck.nelder_mead(evaluate, start, step, search.value, resolution=NELDER_MEAD_RESOLUTION), \
+            start, step
+
     def reference(self, clocks: list[float]) -> None:
         """Reference delays at every clock slew not yet known, in one deck of their own."""
         missing = [slew for slew in clocks if slew not in self.refs]
@@ -301,6 +463,10 @@ class Table:
         self.simulate([(x, y) for x in index_1 for y in index_2])
         values = [[self.points[(x, y)].value for y in index_2] for x in index_1]
         return grid.refine(index_1, index_2, self.measure, CONSTRAINT_REL, CONSTRAINT_ABS, values=values)
+
+
+def corners(index_1: list[float], index_2: list[float]) -> list[tuple[float, float]]:
+    return [(index_1[0], index_2[0]), (index_1[0], index_2[-1]), (index_1[-1], index_2[0]), (index_1[-1], index_2[-1])]
 
 
 def fold(tables: dict[tuple[str, ...], grid.Refined]) -> tuple[grid.Refined, list[list[str]]]:

@@ -246,6 +246,15 @@ class ArcGroup:
         self.points.update(found)
         self.worst.update(origin)
 
+    def rerun(self, point: tuple[float, float]) -> dict[str, float]:
+        """The same point at reltol/10 and a quarter of the maximum step."""
+        tight = Setup(**{**self.setup.__dict__, "reltol": self.setup.reltol / 10,
+                         "step_scale": self.setup.step_scale / 4, "runs": []})
+        group = ArcGroup(self.arcs, self.inputs, tight)
+        group.simulate([point])
+        self.setup.runs += tight.runs
+        return group.points[point]
+
     def measure(self, quantity: str):
         def batch(points):
             self.simulate(points)

@@ -192,7 +192,8 @@ def worker_count(workers: int | None = None) -> int:
     if workers is None:
         setting = os.environ.get("UMSEL_JOBS")
         if setting is None:
-            workers = os.cpu_count() or 1
+            # the cores this process may use, which taskset or a batch system can narrow
+            workers = len(os.sched_getaffinity(0)) or 1
         else:
             try:
                 workers = int(setting)

@@ -39,7 +39,7 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   if db gt tend
     let tend = db
   end
-  let tend = tend + 10 * refmax
+  let tend = tend + {{ tail }} * refmax
   let tlast = tend - 1e-12
   alter @vclk[pwl] = [ 0 0 $&pa 0 $&pb $&supply $&pc $&supply $&pd 0 $&ca 0 $&cb $&supply ]
 {% if kind == 'setup' %}
@@ -52,18 +52,45 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   tran 1e-12 $&tend 0 $&tmax
   let ok = 1
 {% for out in outputs %}
-  let lim = tc + 1.1 * ref_{{ out.key }}
-  let safe = tc + 2 * ref_{{ out.key }}
+  let lim = tc + {{ limit }} * ref_{{ out.key }}
+  let safe = tc + {{ hold_from }} * ref_{{ out.key }}
   meas tran m_lvl_{{ out.key }} find v({{ out.node }}) at=$&lim
   meas tran m_top_{{ out.key }} max v({{ out.node }}) from=$&safe to=$&tlast
   meas tran m_bot_{{ out.key }} min v({{ out.node }}) from=$&safe to=$&tlast
 {% if out.final %}
-  let okv = (m_lvl_{{ out.key }} gt half) & (m_bot_{{ out.key }} gt supply - band)
+  let okv = (m_lvl_{{ out.key }} gt {{ 'half' if criterion == 'pushout' else 'supply - band' }}) & (m_bot_{{ out.key }} gt supply - band)
 {% else %}
-  let okv = (m_lvl_{{ out.key }} lt half) & (m_top_{{ out.key }} lt band)
+  let okv = (m_lvl_{{ out.key }} lt {{ 'half' if criterion == 'pushout' else 'band' }}) & (m_top_{{ out.key }} lt band)
 {% endif %}
   let ok = ok & okv
 {% endfor %}
+{% endmacro %}
+{% macro sweep_step(number, index) %}
+{{ step() }}
+  echo "offset_{{ number }}_{{ index }} = $&off"
+  echo "pass_{{ number }}_{{ index }} = $&ok"
+  let captured = 1
+{% for out in outputs %}
+  meas tran m_end_{{ out.key }} find v({{ out.node }}) at=$&tlast
+{% if out.final %}
+  let share = m_lvl_{{ out.key }} / supply
+  let captured = captured & (m_end_{{ out.key }} gt supply - band)
+{% else %}
+  let share = 1 - m_lvl_{{ out.key }} / supply
+  let captured = captured & (m_end_{{ out.key }} lt band)
+{% endif %}
+  echo "share_{{ number }}_{{ index }}_{{ out.key }} = $&share"
+{% endfor %}
+  echo "captured_{{ number }}_{{ index }} = $&captured"
+  * delays only where every output captured, so the crossings exist
+  if captured
+{% for out in outputs %}
+    meas tran m_cross_{{ out.key }} when v({{ out.node }})=$&half {{ 'rise' if out.final else 'fall' }}=1 td=$&ca
+    let delay = m_cross_{{ out.key }} - tc
+    echo "delay_{{ number }}_{{ index }}_{{ out.key }} = $&delay"
+{% endfor %}
+  end
+  destroy all
 {% endmacro %}
 {% macro reference() %}
 {% for out in outputs %}
@@ -168,6 +195,14 @@ if ref_{{ out.key }} gt refmax
   let refmax = ref_{{ out.key }}
 end
 {% endfor %}
+{% if mode == 'sweep' %}
+{% set number = loop.index0 %}
+{% for offset in point.offsets %}
+let off = {{ offset }}
+{{ sweep_step(number, loop.index) }}
+{% endfor %}
+echo "runs_{{ number }} = {{ point.offsets|length }}"
+{% else %}
 let lo = {{ point.low }}
 let hi = {{ point.high }}
 let width = {{ point.width }}
@@ -175,7 +210,7 @@ let lo_known = 0
 let widen = 0
 let halve = 0
 let runs = 0
-let phase = 0
+let phase = {{ point.start_phase }}
 let status = 0
 while phase lt 3
   if phase eq 0
@@ -244,6 +279,7 @@ echo "value_{{ loop.index0 }} = $&hi"
 echo "failing_{{ loop.index0 }} = $&lo"
 echo "runs_{{ loop.index0 }} = $&runs"
 echo "status_{{ loop.index0 }} = $&status"
+{% endif %}
 {% endfor %}
 .endc
 .end
