@@ -189,4 +189,63 @@ Changes to the plan
 Budget
 ------
 
-BUDGET_PLACEHOLDER
+The budget is kept in counted runs times a unit cost. The unit costs below were measured with ``python -m umsel.budget`` (and ``--kind hold --edge rise``) at commit 5e80fa1, one search of sg13g2_dfrbp_1 D from the study's [0, 300 ps] bracket at each corner slew pair, uncached, each on one core of its own while a CI run used two other cores. They include the model load, which every deck pays once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - (data slew, clock slew)
+     - setup rise: runs, seconds a run
+     - hold rise: runs, seconds a run
+   * - (18.6 ps, 18.6 ps)
+     - 14, 0.24
+     - 15, 0.38
+   * - (18.6 ps, 2.5074 ns)
+     - 15, 1.02
+     - 14, 0.90
+   * - (2.5074 ns, 18.6 ps)
+     - 14, 0.67
+     - 15, 0.65
+   * - (2.5074 ns, 2.5074 ns)
+     - 14, 0.90
+     - 15, 0.85
+
+The counts come from the ``make lib`` run at the same commit (``build/tt/reports/sg13g2_dfrbp_1.json``, written into ``reports/method_tt.md``). A search from the study's bracket takes 14 or 15 runs, one from a neighbour or an interpolated guess 9.3 to 9.5 on average.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table of sg13g2_dfrbp_1 D
+     - grid after refinement
+     - points searched
+     - search runs
+     - pass-fail runs, four corners
+     - Nelder-Mead runs, four corners
+   * - setup rise_constraint
+     - 10 x 10
+     - 179
+     - 1700
+     - 44
+     - 94
+   * - setup fall_constraint
+     - 10 x 11
+     - 185
+     - 1758
+     - 47
+     - 96
+   * - hold rise_constraint
+     - 11 x 9
+     - 181
+     - 1687
+     - 51
+     - 94
+   * - hold fall_constraint
+     - 12 x 10
+     - 204
+     - 1921
+     - 56
+     - 89
+
+The plan's first estimate was about 21 points and 250 runs a 4x4 table. The refinement rule needs about 180 points, because the constraint surfaces are curved at the 1.5 ps scale across the whole grid, so the constraints of sg13g2_dfrbp_1 cost about 7,100 search runs, against the plan's 1,000. The delay tables of the three cells grow from 7x7 to at most 9x10 and cost little (one transient gives all four tables of an arc at a point).
+
+CI_PLACEHOLDER

@@ -248,3 +248,19 @@ def test_blank_figure_never_reaches_a_table():
         report.table(["a", "b"], [["1", " "]])
     with pytest.raises(ReportError, match="blank"):
         report.table(["a", "b"], [["1"]])
+
+
+def test_a_list_of_convergence_reruns_gives_a_row_each(tmp_path):
+    import json
+    import shutil
+
+    build = tmp_path / "build"
+    shutil.copytree(CASES, build)
+    path = build / "tt" / "reports" / "sg13g2_dfrbp_1.json"
+    data = json.loads(path.read_text())
+    first = data["constraint"][0]
+    first["convergence"] = [first["convergence"], {**first["convergence"], "point": [2.5074, 2.5074]}]
+    path.write_text(json.dumps(data))
+    markdown, _ = report.build_report("tt", build, tmp_path / "out")
+    section = markdown.read_text().split("## Numerical convergence")[1].split("## ")[0]
+    assert section.count(f"| {first['label']} |") == 2

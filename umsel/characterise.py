@@ -142,9 +142,11 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                         f"{result.evaluations} runs) does not confirm the bisection {pushout.value:.5f} ns")
             found[f"{point[0]:.6g},{point[1]:.6g}"] = entry
 
-        # numerical convergence at the fastest corner
-        converged = table.convergence((refined.index_1[0], refined.index_2[0]))
-        convergence = {"point": [refined.index_1[0], refined.index_2[0]], **converged.__dict__}
+        # numerical convergence at the fastest corner and at the slowest, which runs with the larger step
+        convergence = []
+        for point in ((refined.index_1[0], refined.index_2[0]), (refined.index_1[-1], refined.index_2[-1])):
+            converged = table.convergence(point)
+            convergence.append({"point": list(point), **converged.__dict__})
         return check, refined, table, setup.runs, found, convergence
 
     tasks = delay_groups(cell)

@@ -13,7 +13,7 @@ from scipy.spatial import QhullError
 from umsel import crosscheck, grid
 from umsel.cells import Cell, Constraint
 from umsel.decks import render
-from umsel.spice import Job, run_all, worker_count
+from umsel.spice import Job, run_all
 
 NS = 1e-9
 
@@ -23,7 +23,7 @@ CONSTRAINT_ABS = 0.0015
 
 FIRST_BRACKET = (0.0, 300e-12)
 NEIGHBOUR_BRACKET = 25e-12
-GUESS_BRACKET = 5e-12
+GUESS_BRACKET = 2e-12
 # Nelder-Mead starts from the bisection's bracket once it is this narrow (ns), because the
 # share objective is flat far from the knee at slow clock slews
 NELDER_MEAD_BRACKET = 0.05
@@ -37,8 +37,12 @@ PRESET_WIDTH = 0.5e-9
 PRESET_REST = 0.3e-9
 SETTLE_GAP = 1e-9
 SETTLED_GAP = 1e-9
-# a 10 ps step moved the hold point at (18.6 ps, 18.6 ps) by 0.59 ps against a quarter of it
+# Largest time step: 5 ps where either edge is fast, because a 10 ps step moved the hold point at
+# (18.6 ps, 18.6 ps) by 0.59 ps and at (2.5074 ns, 18.6 ps) by 2.6 ps against a quarter of it; 10 ps
+# where both edges are slow, which moved (2.5074 ns, 2.5074 ns) by 0.2 ps
 MAX_STEP = 5e-12
+SLOW_MAX_STEP = 10e-12
+SLOW_SLEW = 0.5
 OBSERVED_LOAD = 0.001
 POINTS_PER_JOB = 4
 
@@ -98,6 +102,12 @@ class Setup:
     cache: object = None
     workers: int | None = None
     runs: list = field(default_factory=list)
+
+
+def max_step(data_slew: float, clock_slew: float, setup: Setup) -> float:
+    """Largest time step (s) of a run at these slews (ns)."""
+    step = SLOW_MAX_STEP if min(data_slew, clock_slew) >= SLOW_SLEW else MAX_STEP
+    return step * setup.step_scale
 
 
 def checks(cell: Cell) -> list[Check]:
@@ -173,6 +183,7 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
             "high": bracket[1],
             "width": bracket[2],
             "start_phase": start_phase,
+            "max_step": f"{max_step(data_slew, clock_slew, setup):.4g}",
             "offsets": [f"{offset * NS:.6g}" for offset in sweep or []],
         })
         if sweep is None:
@@ -204,11 +215,12 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
         load=OBSERVED_LOAD,
         fast_ramp=f"{setup.preset_slew * NS / 0.6:.6g}",
         settle_gap=f"{SETTLE_GAP:g}",
-        max_step=f"{MAX_STEP * setup.step_scale:.4g}",
+        max_step=f"{max_step(clocks[0] if clocks else 0.0, clocks[0] if clocks else 0.0, setup):.4g}",
         preset_start=f"{PRESET_START:g}",
         preset_width=f"{PRESET_WIDTH:g}",
         preset_rest=f"{PRESET_REST:g}",
         clocks=[{"slew": f"{slew:.6g}", "data_slew": f"{setup.slowest_data_slew:.6g}",
+                 "max_step": f"{max_step(setup.slowest_data_slew, slew, setup):.4g}",
                  "known": {key: f"{value:.6e}" for key, value in references[slew].items()}
                  if slew in references else None} for slew in clocks],
         settled_gap=f"{SETTLED_GAP:g}",
@@ -336,10 +348,9 @@ class Table:
         todo = order([point for point in dict.fromkeys(points) if point not in self.points])
         self.reference(sorted({y for _, y in todo}))
         if todo:
-            # split the batch so that every free ngspice slot can take a part of it
-            parts = max(1, min(worker_count(self.setup.workers), -(-len(todo) // POINTS_PER_JOB)))
-            size = -(-len(todo) // parts)
-            chunks = [todo[start:start + size] for start in range(0, len(todo), size)]
+            # Split the batch into parts of a fixed size, not by the number of cores, so that the
+            # brackets, and so the answers to the last 0.1 ps, are the same on every machine.
+            chunks = [todo[start:start + POINTS_PER_JOB] for start in range(0, len(todo), POINTS_PER_JOB)]
             jobs = []
             for chunk in chunks:
                 guesses = {}

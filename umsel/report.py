@@ -157,7 +157,7 @@ class Constraint:
     kind: str
     edge: str
     corners: list[Corner]
-    convergence: dict
+    convergence: list[dict]
 
 
 def read_corner(key: str, found, where: str) -> Corner:
@@ -215,8 +215,14 @@ def read_constraints(source: Source) -> list[Constraint]:
                     raise ReportError(f"{where}: no search results at the table corner {show_point(wanted)}")
 
         corners.sort(key=lambda corner: corner.point)
+        # one rerun point, or a list of them
+        reruns = entry(raw, "convergence", where)
+        if not isinstance(reruns, list):
+            reruns = [reruns]
+        if not reruns:
+            raise ReportError(f"{where}: no convergence rerun")
         found.append(Constraint(cell=cell, label=label, corners=corners,
-                                convergence=read_convergence(entry(raw, "convergence", where), where), **names))
+                                convergence=[read_convergence(rerun, where) for rerun in reruns], **names))
     return found
 
 
@@ -428,7 +434,7 @@ def pass_fail_rows(constraints: list[Constraint]) -> list[list[str]]:
 
 
 def convergence_rows(constraints: list[Constraint], delays: list[tuple[str, dict]]) -> list[list[str]]:
-    found = [(constraint.label, constraint.convergence) for constraint in constraints] + delays
+    found = [(constraint.label, result) for constraint in constraints for result in constraint.convergence] + delays
     return [[label, show_point(result["point"]), ps(result["value"]), ps(result["rerun"]),
              ps(result["moved"], 2), ps(result["allowed"], 2), yes(result["ok"])]
             for label, result in found]

@@ -166,6 +166,7 @@ let refc{{ ci }}_{{ out.key }} = {{ clock.known[out.key] }}
 {% endfor %}
 {% else %}
 * reference at clock slew {{ clock.slew }} ns
+let tmax = {{ clock.max_step }}
 let rc = {{ clock.slew }}e-9 / 0.6
 let rd = {{ clock.data_slew }}e-9 / 0.6
 let off = rd / 2 + rc / 2 + {{ settled_gap }}
@@ -186,6 +187,7 @@ echo "refstatus = $&status"
 
 {% for point in points %}
 * point {{ loop.index0 }}: data slew {{ point.data_slew }} ns, clock slew {{ point.clock_slew }} ns
+let tmax = {{ point.max_step }}
 let rd = {{ point.data_slew }}e-9 / 0.6
 let rc = {{ point.clock_slew }}e-9 / 0.6
 let refmax = 0

@@ -11,21 +11,21 @@ At these points the bisection answer was searched again with Nelder-Mead, which 
 | table | point | sweep | sweep runs | bisection | bisection runs | pass-fail | Nelder-Mead | evaluations | figure | agrees |
 |---|---|---|---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 0.0186) | 130.0 | 31 | 125.7 | 14 | 93.8 | 125.6 | 25 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 2.5074) | not run | not run | -35.9 | 11 | -40.3 | -35.9 | 25 | 0.4996 | yes |
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 0.0186) | not run | not run | 576.5 | 14 | 489.8 | 576.4 | 22 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 2.5074) | not run | not run | 323.4 | 14 | 313.0 | 323.4 | 22 | 0.5001 | yes |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 2.5074) | not run | not run | -35.8 | 11 | -40.2 | -35.9 | 25 | 0.5006 | yes |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 0.0186) | not run | not run | 576.4 | 14 | 489.7 | 576.4 | 24 | 0.5000 | yes |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 2.5074) | not run | not run | 323.4 | 14 | 313.0 | 323.3 | 20 | 0.5002 | yes |
 | sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 0.0186) | 130.0 | 31 | 120.9 | 14 | 97.6 | 120.9 | 23 | 0.5001 | yes |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 2.5074) | not run | not run | -167.2 | 13 | -184.8 | -167.2 | 26 | 0.5001 | yes |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 0.0186) | not run | not run | 630.5 | 14 | 583.6 | 630.4 | 22 | 0.5001 | yes |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 2.5074) | not run | not run | 339.8 | 14 | 312.9 | 339.8 | 25 | 0.4999 | yes |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 2.5074) | not run | not run | -167.3 | 13 | -184.7 | -167.3 | 24 | 0.5002 | yes |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 0.0186) | not run | not run | 630.4 | 14 | 583.6 | 630.4 | 23 | 0.5001 | yes |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 2.5074) | not run | not run | 339.8 | 14 | 313.1 | 339.8 | 25 | 0.5001 | yes |
 | sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 0.0186) | not run | not run | -39.2 | 15 | -69.9 | -39.2 | 20 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 2.5074) | not run | not run | 65.6 | 10 | 55.0 | 65.6 | 22 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 0.0186) | not run | not run | -245.4 | 12 | -415.7 | -245.4 | 28 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 2.5074) | not run | not run | -262.4 | 15 | -284.1 | -262.4 | 24 | 0.5002 | yes |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 2.5074) | not run | not run | 65.5 | 10 | 54.9 | 65.5 | 22 | 0.5001 | yes |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 0.0186) | not run | not run | -245.4 | 12 | -415.6 | -245.4 | 28 | 0.5000 | yes |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 2.5074) | not run | not run | -262.5 | 15 | -284.2 | -262.5 | 21 | 0.5002 | yes |
 | sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 0.0186) | not run | not run | -17.5 | 15 | -52.7 | -17.6 | 22 | 0.4999 | yes |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 2.5074) | not run | not run | 214.3 | 12 | 205.0 | 214.3 | 25 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 0.0186) | not run | not run | -280.8 | 10 | -493.6 | -280.8 | 21 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 2.5074) | not run | not run | -228.7 | 15 | -251.2 | -228.7 | 21 | 0.5000 | yes |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 2.5074) | not run | not run | 214.3 | 12 | 204.9 | 214.3 | 25 | 0.5000 | yes |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 0.0186) | not run | not run | -280.8 | 10 | -493.6 | -280.8 | 22 | 0.5000 | yes |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 2.5074) | not run | not run | -228.9 | 15 | -251.4 | -229.0 | 20 | 0.4999 | yes |
 
 ## Pass-fail points
 
@@ -34,21 +34,21 @@ The pass-fail point is the smallest offset at which every output still reaches i
 | table | point | pushout | pass-fail | difference |
 |---|---|---|---|---|
 | sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 0.0186) | 125.7 | 93.8 | 31.9 |
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 2.5074) | -35.9 | -40.3 | 4.3 |
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 0.0186) | 576.5 | 489.8 | 86.7 |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 2.5074) | -35.8 | -40.2 | 4.4 |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 0.0186) | 576.4 | 489.7 | 86.7 |
 | sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 2.5074) | 323.4 | 313.0 | 10.4 |
 | sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 0.0186) | 120.9 | 97.6 | 23.3 |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 2.5074) | -167.2 | -184.8 | 17.6 |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 0.0186) | 630.5 | 583.6 | 46.8 |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 2.5074) | 339.8 | 312.9 | 26.9 |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 2.5074) | -167.3 | -184.7 | 17.5 |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 0.0186) | 630.4 | 583.6 | 46.8 |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 2.5074) | 339.8 | 313.1 | 26.7 |
 | sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 0.0186) | -39.2 | -69.9 | 30.8 |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 2.5074) | 65.6 | 55.0 | 10.6 |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 0.0186) | -245.4 | -415.7 | 170.3 |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 2.5074) | -262.4 | -284.1 | 21.8 |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 2.5074) | 65.5 | 54.9 | 10.6 |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 0.0186) | -245.4 | -415.6 | 170.2 |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 2.5074) | -262.5 | -284.2 | 21.7 |
 | sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 0.0186) | -17.5 | -52.7 | 35.2 |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 2.5074) | 214.3 | 205.0 | 9.4 |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 2.5074) | 214.3 | 204.9 | 9.4 |
 | sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 0.0186) | -280.8 | -493.6 | 212.8 |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 2.5074) | -228.7 | -251.2 | 22.5 |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 2.5074) | -228.9 | -251.4 | 22.5 |
 
 ## Numerical convergence
 
@@ -57,9 +57,13 @@ One point of every table was run again at a tenth of reltol and a quarter of the
 | table | point | value | rerun | moved | allowed | ok |
 |---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 0.0186) | 125.7 | 125.7 | 0.00 | 1.26 | yes |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 2.5074) | 323.4 | 323.5 | 0.12 | 3.23 | yes |
 | sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 0.0186) | 120.9 | 120.9 | 0.00 | 1.21 | yes |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 0.0186) | -39.2 | -39.0 | 0.16 | 0.50 | yes |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 0.0186) | -17.5 | -17.6 | 0.08 | 0.50 | yes |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 2.5074) | 339.8 | 339.8 | 0.06 | 3.40 | yes |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 0.0186) | -39.2 | -39.0 | 0.19 | 0.50 | yes |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 2.5074) | -262.5 | -262.3 | 0.19 | 2.62 | yes |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 0.0186) | -17.5 | -17.6 | 0.13 | 0.50 | yes |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 2.5074) | -228.9 | -228.7 | 0.19 | 2.29 | yes |
 | sg13g2_dfrbp_1.CLK.Q.rising_edge.cell_rise | (0.0186, 0.001) | 181.1 | 181.1 | 0.00 | 1.81 | yes |
 | sg13g2_dfrbp_1.CLK.Q.rising_edge.rise_transition | (0.0186, 0.001) | 18.6 | 18.5 | 0.04 | 0.50 | yes |
 | sg13g2_dfrbp_1.CLK.Q.rising_edge.cell_fall | (0.0186, 0.001) | 160.3 | 160.3 | 0.00 | 1.60 | yes |
@@ -102,6 +106,6 @@ Seconds are the ngspice time summed over the jobs that were simulated rather tha
 
 | cell | jobs | simulated | seconds |
 |---|---|---|---|
-| sg13g2_dfrbp_1 | 609 | 92 | 87.3 |
+| sg13g2_dfrbp_1 | 675 | 510 | 3084.6 |
 | sg13g2_inv_1 | 27 | 0 | 0.0 |
 | sg13g2_nand2_1 | 52 | 0 | 0.0 |
