@@ -23,7 +23,7 @@ First review
    * - 2
      - Budget several times too small. The plan counted 15 runs at 0.4 s a point and 16 points a table.
      - high
-     - The budget is kept in counted runs times a unit cost measured in the real control loop at the four corner slew pairs. References are run once a clock slew and shared by every point of a table, data edges move with ``alter``, brackets start from the interpolated neighbours, and batches are split over the free cores.
+     - The budget is kept in counted runs times a unit cost measured in the real control loop at the four corner slew pairs. References are run once a clock slew and shared by every point of a table, data edges move with ``alter``, brackets start from the interpolated neighbours, and batches are split into parts of four points that run on every free core.
      - the budget table in ``doc/method.rst``, with the run that measured it, and the CI wall time on two cores recorded there
    * - 3
      - Clock gate modelled as edge-triggered, with no disabled hold case.

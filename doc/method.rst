@@ -72,7 +72,7 @@ The whole search of a point runs inside one ngspice ``.control`` loop, with one 
    * - a point after the first in a deck
      - the previous answer ± 25 ps
    * - a point inside the points measured so far
-     - linear interpolation of them ± 5 ps
+     - linear interpolation of them ± 2 ps
    * - widening when an end does not do what it should
      - the end moves by the width, which then doubles, at most 12 times
    * - bisection
@@ -99,9 +99,9 @@ So the simplex starts at the passing end of the bisection's bracket at the first
 Numerical convergence
 ~~~~~~~~~~~~~~~~~~~~~
 
-For one grid point of every table (the fastest corner, where the 0.5 ps floor is tightest) we rerun with ``reltol`` divided by 10 and the maximum step divided by 4. The constraint search restarts from a 5 ps bracket around its answer. The table fails when the point moves by more than 1 % or 0.5 ps, whichever is larger.
+For the fastest corner of every table, where the 0.5 ps floor is tightest, and for the slowest corner of every constraint table, which runs with the larger step, we rerun with ``reltol`` divided by 10 and the maximum step divided by 4. The constraint search restarts from a 2 ps bracket around its answer. The table fails when the point moves by more than 1 % or 0.5 ps, whichever is larger.
 
-The constraint decks use ``reltol=1e-4`` and a 5 ps maximum step. We started with 10 ps, and the first ``make lib`` with the convergence rerun failed on it: the hold rise_constraint point at (18.6 ps, 18.6 ps) moved by 0.55 ps. Single searches at the four corners of that table (hold rise, one core each, uncached) gave these answers, and only the 5 ps step stays within the bound of the quarter-step rerun at every corner.
+The constraint decks use ``reltol=1e-4`` and a maximum step of 5 ps where the data or the clock slew is below 0.5 ns, and 10 ps where both are slower. We started with 10 ps everywhere, and the first ``make lib`` with the convergence rerun failed on it: the hold rise_constraint point at (18.6 ps, 18.6 ps) moved by 0.55 ps. Single searches at the four corners of that table (hold rise, one core each, uncached, during development before commit 5e80fa1) gave these answers. A 5 ps step stays within the bound of the quarter-step rerun at every corner, and 10 ps is enough only where both edges are slow, so the rerun is made at the slowest corner of every table as well.
 
 .. list-table::
    :header-rows: 1
@@ -178,18 +178,19 @@ Changes to the plan
 * Search steps run to the end of both ramps plus ten reference delays and require the captured value to hold (the plan ended them at 1.2 reference delays; second review, case 1).
 * The hold reference is measured in two runs, because "ten reference delays" needs a first delay.
 * The delay maximum step follows the output edge, and presets settle as long as measured edges.
-* Constraint brackets inside measured points start from linear interpolation ± 5 ps.
+* Constraint brackets inside measured points start from linear interpolation ± 2 ps.
 * References are run once a table in their own deck and passed to the search decks.
 * The counter is mapped with ``abc -g NAND`` and a rename, not ``abc -liberty``.
 * Nelder-Mead starts from the bisection's bracket once it is 50 ps wide, not from its first bracket, because the share objective is flat far from the knee at slow clock slews, and its simplex closes to 0.01 ps rather than 0.1 ps.
-* The constraint decks use a 5 ps maximum step rather than ngspice's own choice, because the convergence rerun failed at 10 ps.
+* The constraint decks set a maximum step (5 ps, or 10 ps where both edges are slow), because the convergence rerun failed at 10 ps everywhere.
+* Constraint batches are split into parts of four points whatever the number of cores, so that the answers do not depend on the machine.
 * The AC capacitance cross-check averages a bias sweep, not the two rails.
 * Parts not built stand in ``signoff/pending`` under ``spec:PART``. signoff reports a row under its own name as stale when nothing fails under it, and it leaves keys of other names to the project.
 
 Budget
 ------
 
-The budget is kept in counted runs times a unit cost. The unit costs below were measured with ``python -m umsel.budget`` (and ``--kind hold --edge rise``) at commit 5e80fa1, one search of sg13g2_dfrbp_1 D from the study's [0, 300 ps] bracket at each corner slew pair, uncached, each on one core of its own while a CI run used two other cores. They include the model load, which every deck pays once.
+The budget is kept in counted runs times a unit cost. The unit costs below were measured with ``python -m umsel.budget`` (and ``--kind hold --edge rise``) at commit 27e0f3f: one search of sg13g2_dfrbp_1 D from the study's [0, 300 ps] bracket at each corner slew pair, uncached, each on one core of its own while a CI run used two other cores. They include the model load, which every deck pays once.
 
 .. list-table::
    :header-rows: 1
@@ -198,19 +199,19 @@ The budget is kept in counted runs times a unit cost. The unit costs below were 
      - setup rise: runs, seconds a run
      - hold rise: runs, seconds a run
    * - (18.6 ps, 18.6 ps)
-     - 14, 0.24
-     - 15, 0.38
+     - 14, 0.27
+     - 15, 0.29
    * - (18.6 ps, 2.5074 ns)
-     - 15, 1.02
-     - 14, 0.90
+     - 15, 0.75
+     - 14, 0.80
    * - (2.5074 ns, 18.6 ps)
-     - 14, 0.67
-     - 15, 0.65
+     - 14, 0.57
+     - 15, 0.60
    * - (2.5074 ns, 2.5074 ns)
-     - 14, 0.90
-     - 15, 0.85
+     - 14, 0.42
+     - 15, 0.43
 
-The counts come from the ``make lib`` run at the same commit (``build/tt/reports/sg13g2_dfrbp_1.json``, written into ``reports/method_tt.md``). A search from the study's bracket takes 14 or 15 runs, one from a neighbour or an interpolated guess 9.3 to 9.5 on average.
+The counts come from the ``make lib`` run at the same commit (``build/tt/reports/sg13g2_dfrbp_1.json``, summarised in ``reports/method_tt.md``). A search from the study's bracket takes 14 or 15 runs, one from a neighbour or an interpolated guess 8.8 to 9.0 on average.
 
 .. list-table::
    :header-rows: 1
@@ -224,28 +225,29 @@ The counts come from the ``make lib`` run at the same commit (``build/tt/reports
    * - setup rise_constraint
      - 10 x 10
      - 179
-     - 1700
+     - 1612
      - 44
      - 94
    * - setup fall_constraint
-     - 10 x 11
-     - 185
-     - 1758
+     - 10 x 12
+     - 199
+     - 1778
      - 47
-     - 96
+     - 95
    * - hold rise_constraint
      - 11 x 9
      - 181
-     - 1687
+     - 1587
      - 51
-     - 94
+     - 91
    * - hold fall_constraint
      - 12 x 10
      - 204
-     - 1921
-     - 56
+     - 1810
+     - 54
      - 89
 
-The plan's first estimate was about 21 points and 250 runs a 4x4 table. The refinement rule needs about 180 points, because the constraint surfaces are curved at the 1.5 ps scale across the whole grid, so the constraints of sg13g2_dfrbp_1 cost about 7,100 search runs, against the plan's 1,000. The delay tables of the three cells grow from 7x7 to at most 9x10 and cost little (one transient gives all four tables of an arc at a point).
+The plan's first estimate was about 21 points and 250 runs a 4x4 table. The refinement rule needs about 190 points, because the constraint surfaces are curved at the 1.5 ps scale across the whole grid, so the constraints of sg13g2_dfrbp_1 cost about 6,800 search runs, against the plan's 1,000. In that ``make lib`` run the whole of sg13g2_dfrbp_1 (logic, capacitance, delays and constraints with every cross-check) took 572 s on six cores and 3,085 ngspice seconds, and ``make lib`` as a whole used 51 CPU minutes. The delay tables of the three cells grow from 7x7 to at most 9x10 and cost little, because one transient gives all four tables of an arc at a point.
 
-CI_PLACEHOLDER
+CI characterises inv_1, nand2_1 and dfrbp_1 afresh, with Nelder-Mead on two tables, and runs pytest, the unseen-point check, the mapping, the sweep and report, and signoff. A clean clone of commit 27e0f3f with an empty HOME, run as ``taskset -c 0,1 bash .ci/run``, took 38 min 25 s of wall time (70 CPU minutes), of which ``make check`` took 2,299 s and the characterisation of dfrbp_1 2,018 s. That is within the 60 minutes that CI may take on two cores, but above the plan's 50 CPU minutes for the sample. The plan's next step would be sg13g2_dfrbpq_1 in place of dfrbp_1, which saves only the Q_N delay arcs, because the four constraint tables cost the same.
+
