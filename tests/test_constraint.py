@@ -291,3 +291,12 @@ def test_nelder_mead_agrees_with_the_bisection_at_the_slow_data_corner(dfrbp, co
     assert result.counted, result.message
     assert abs(result.value - search.value) <= 5e-4
     assert result.agrees
+
+
+@pytest.mark.parametrize("data_slew, clock_slew, step", [(0.5, 0.5, 10e-12), (0.4999, 2.5, 5e-12),
+                                                         (2.5, 0.4999, 5e-12), (0.0186, 0.0186, 5e-12)])
+def test_larger_step_only_where_both_edges_are_slow(converted, tmp_path, data_slew, clock_slew, step):
+    setup = make_setup(converted, tmp_path)
+    assert constraint.max_step(data_slew, clock_slew, setup) == pytest.approx(step)
+    setup.step_scale = 0.25
+    assert constraint.max_step(data_slew, clock_slew, setup) == pytest.approx(step / 4)

@@ -11,7 +11,7 @@ from scipy.interpolate import LinearNDInterpolator
 from scipy.spatial import QhullError
 
 from umsel import crosscheck, grid
-from umsel.cells import Cell, Constraint
+from umsel.cells import Cell
 from umsel.decks import render
 from umsel.spice import Job, run_all
 
