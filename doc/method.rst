@@ -92,7 +92,7 @@ Nelder-Mead cross-check
 
 scipy's Nelder-Mead searches the offset again, with a different objective, as a check on the bisection. Each evaluation is one ngspice run at a fixed offset, and it measures the share of the swing that each output has covered 1.10 reference delays after the clock edge. The objective is the squared distance of the least share from one half, which is zero exactly at the pushout point, because an output meets the pushout exactly when its share there is one half.
 
-The share can be measured in every run, whether the output switched or not. Near the knee it slopes on both sides, and on the passing side it keeps a slope some way out at fast clock slews, because the outputs are still moving at 1.10 reference delays (the sweep at the smallest slews shows the Q_N share falling from about 0.77 at 300 ps to 0.55 at 130 ps). Far from the knee it is flat on both sides: 0 once the capture is lost, and close to 1 at slow clock slews. At setup fall, (2.5074 ns, 2.5074 ns), the least share stayed between 0.987 and 0.990 from 400 to 800 ps and was not monotone there, and a simplex started at 600 ps, the passing end of the study's first bracket after one widening, wandered up to 745 ps (a ``make lib`` run during development, which failed on it). The transition there is only about 30 ps wide (0.01 at 320 ps, 0.51 at 340 ps, 0.93 at 360 ps).
+The share can be measured in every run, whether the output switched or not. Near the knee it slopes on both sides, and on the passing side it keeps a slope some way out at fast clock slews, because the outputs are still moving at 1.10 reference delays (a development sweep at the smallest slews, setup rise, before commit 5e80fa1, showed the Q_N share falling from about 0.77 at 300 ps to 0.55 at 130 ps). Far from the knee it is flat on both sides: 0 once the capture is lost, and close to 1 at slow clock slews. In a development sweep at setup fall, (2.5074 ns, 2.5074 ns), before commit 5e80fa1, the least share stayed between 0.987 and 0.990 from 400 to 800 ps and was not monotone there, and a simplex started at 600 ps, the passing end of the study's first bracket after one widening, wandered up to 745 ps (a ``make lib`` run during development, which failed on it). The transition there is only about 30 ps wide (0.01 at 320 ps, 0.51 at 340 ps, 0.93 at 360 ps).
 
 So the simplex starts at the passing end of the bisection's bracket at the first moment it is 50 ps wide or narrower, replayed from the search's own trace, with an initial step of a quarter of that bracket towards the failing end. It stops when the simplex is 0.01 ps wide (at most 60 runs). The plan said 0.1 ps, but near the knee at slow clock slews the share moves by about 0.025 a ps, and at setup fall (18.6 ps, 2.5074 ns) a 0.1 ps simplex ended with a figure of 0.4977, 0.1 ps from the bisection but outside the 0.002 that lets an answer count. Its answer counts only when the final share is within 0.002 of one half, and it must then agree with the bisection within 0.5 ps, or the job fails. ``make ci`` runs it at the four corners of the rise_constraint setup and hold tables, and ``make lib`` on every table.
 
@@ -154,11 +154,11 @@ One transient per (input slew, load) point gives both output edges of an arc. In
      - store 1, set CLK then D to the side state, RESET_B falls
      - all four (CLK, D), slowest kept
 
-The preset gets the same settling time as a measured edge (0.5 ns plus 50 ns/pF). A shorter fixed rest left Q still moving from the preset at 0.3 pF, and the CLK to Q delay came out 17 % low at that load.
+The preset gets the same settling time as a measured edge (0.5 ns plus 50 ns/pF). A shorter fixed rest left Q still moving from the preset at 0.3 pF, and the CLK to Q delay came out 17 % low at that load (a development run of the CLK to Q table before commit 9db1ea7).
 
-The largest time step is a twentieth of the faster of the input ramp and an estimate of the output edge (20 ps plus 5 ns/pF), between 0.5 and 20 ps. With a fixed 20 ps step the rise transition of sg13g2_inv_1 at 96.6 ps and 1 fF moved by 6 ps when the step was divided by four. With this rule the same rerun, at ``reltol`` divided by 10 as well, moved no entry of the inv_1 tables by more than 0.26 of the allowed 1 % or 0.5 ps (a run made while choosing the rule, not repeated in CI). Note that ngspice 45 also stopped with "Timestep too small" at a PWL corner when no maximum step was given, which a maximum step avoids.
+The largest time step is a twentieth of the faster of the input ramp and an estimate of the output edge (20 ps plus 5 ns/pF), between 0.5 and 20 ps. With a fixed 20 ps step the rise transition of sg13g2_inv_1 at 96.6 ps and 1 fF moved by 6 ps when the step was divided by four (development runs before commit 9db1ea7). With this rule the same rerun, at ``reltol`` divided by 10 as well, moved no entry of the inv_1 tables by more than 0.26 of the allowed 1 % or 0.5 ps (a run made while choosing the rule, not repeated in CI). Note that ngspice 45 also stopped with "Timestep too small" at a PWL corner when no maximum step was given, which a maximum step avoids.
 
-Pin capacitance is the charge that the driving source delivers over one full ramp at the smallest slew, divided by VDD, in every side state and stored value, and the largest is written. The charge includes the Miller charge of the switching stage, which a timer sees. As a second simulation, the AC admittance of dfrbp_1 D and inv_1 A is averaged over a bias sweep from 0 to VDD in ``tests/test_capacitance.py``. A plain average of the two rail points comes out about 29 % low, because the swing includes the inversion charge near mid-rail, so the sweep is used.
+Pin capacitance is the charge that the driving source delivers over one full ramp at the smallest slew, divided by VDD, in every side state and stored value, and the largest is written. The charge includes the Miller charge of the switching stage, which a timer sees. As a second simulation, the AC admittance of dfrbp_1 D and inv_1 A is averaged over a bias sweep from 0 to VDD in ``tests/test_capacitance.py``. A plain average of the two rail points came out about 29 % low in development runs of those decks before commit b712b19, because the swing includes the inversion charge near mid-rail, so the sweep is used.
 
 Grid refinement
 ---------------
