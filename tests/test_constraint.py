@@ -262,7 +262,7 @@ def test_sweep_of_a_deck_that_errors_names_the_deck(dfrbp, converted, tmp_path, 
         return text.replace("tran 1e-12", "tran -1e-12", 1), expected
 
     monkeypatch.setattr(constraint, "deck", broken)
-    with pytest.raises(SpiceError, match=r"sweep_sg13g2_dfrbp_1_D_setup_rise_RESET_B1_sweep_\w+\.sp"):
+    with pytest.raises(SpiceError, match=r"sweep_sweep_sg13g2_dfrbp_1_D_setup_rise_RESET_B1_\w+\.sp"):
         table.sweep((0.0186, 0.0186), [0.3])
 
 
@@ -300,3 +300,22 @@ def test_larger_step_only_where_both_edges_are_slow(converted, tmp_path, data_sl
     assert constraint.max_step(data_slew, clock_slew, setup) == pytest.approx(step)
     setup.step_scale = 0.25
     assert constraint.max_step(data_slew, clock_slew, setup) == pytest.approx(step / 4)
+
+
+@pytest.mark.parametrize("value, rerun, fails", [
+    (0.2, 0.2 + 0.00199, False), (0.2, 0.2 + 0.00201, True),        # 1 % of 200 ps
+    (0.2, 0.2 - 0.00201, True),
+    (-0.03, -0.03 + 0.00049, False), (-0.03, -0.03 - 0.00051, True),  # the 0.5 ps floor
+])
+def test_table_fails_when_the_tighter_rerun_moves_past_the_bound(dfrbp, converted, tmp_path, monkeypatch,
+                                                                  value, rerun, fails):
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "hold", "rise", SIDE)
+    table = constraint.Table(dfrbp, check, setup)
+    table.points[(0.0186, 0.0186)] = constraint.Search(value, value - 1e-4, 9, [])
+    monkeypatch.setattr(table, "rerun", lambda point: rerun)
+    if fails:
+        with pytest.raises(ConstraintError, match="tighter rerun moved"):
+            table.convergence((0.0186, 0.0186))
+    else:
+        assert table.convergence((0.0186, 0.0186)).ok

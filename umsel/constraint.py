@@ -369,15 +369,20 @@ class Table:
                     self.points[point] = search
         return [self.points[point] for point in points]
 
+    def run_one(self, prefix: str, text: str, expected: list[str]):
+        """One deck in this table's run folder."""
+        digest = hashlib.sha1(text.encode()).hexdigest()[:10]
+        name = f"{prefix}_{self.check.label.replace('.', '_')}_{digest}"
+        result = run_all([Job(name, text, expected)], workers=1,
+                         root=self.setup.root / f"constraint_{self.check.label}", cache=self.setup.cache)[0]
+        self.setup.runs.append((name, result))
+        return result
+
     def sweep(self, point: tuple[float, float], offsets: list[float], tag: str = "_sweep") -> list[SweepStep]:
         """Fixed offsets (ns) at one point, in one deck."""
         self.reference([point[1]])
         text, expected = deck(self.cell, self.check, [point], self.setup, references=self.refs, sweep=offsets)
-        digest = hashlib.sha1(text.encode()).hexdigest()[:10]
-        name = f"sweep_{self.check.label.replace('.', '_')}{tag}_{digest}"
-        result = run_all([Job(name, text, expected)], workers=1,
-                         root=self.setup.root / f"constraint_{self.check.label}", cache=self.setup.cache)[0]
-        self.setup.runs.append((name, result))
+        result = self.run_one(f"sweep{tag}", text, expected)
         return read_sweep(result.values, self.check, observed(self.cell, self.check), 0)
 
     def pass_fail(self, point: tuple[float, float]) -> Search:
@@ -396,12 +401,7 @@ class Table:
         self.reference([point[1]])
         text, expected = deck(self.cell, self.check, [point], self.setup, references=self.refs,
                               criterion="passfail", brackets={point: (low, pushout.value, width, 0)})
-        digest = hashlib.sha1(text.encode()).hexdigest()[:10]
-        name = f"passfail_{self.check.label.replace('.', '_')}_{digest}"
-        result = run_all([Job(name, text, expected)], workers=1,
-                         root=self.setup.root / f"constraint_{self.check.label}", cache=self.setup.cache)[0]
-        self.setup.runs.append((name, result))
-        found = read(result.values, self.check, [point])[0]
+        found = read(self.run_one("passfail", text, expected).values, self.check, [point])[0]
         if found.value > pushout.value + RESOLUTION / NS:
             raise ConstraintError(
                 f"{self.check.label} at {point}: pass-fail point {found.value:.5f} ns lies above the "
@@ -420,12 +420,8 @@ class Table:
         half = GUESS_BRACKET / NS
         text, expected = deck(self.cell, self.check, [point], tight, references=table.refs,
                               brackets={point: (value - half, value + half, half, 0)})
-        digest = hashlib.sha1(text.encode()).hexdigest()[:10]
-        name = f"rerun_{self.check.label.replace('.', '_')}_{digest}"
-        result = run_all([Job(name, text, expected)], workers=1,
-                         root=self.setup.root / f"constraint_{self.check.label}", cache=self.setup.cache)[0]
-        self.setup.runs += tight.runs + [(name, result)]
-        return read(result.values, self.check, [point])[0].value
+        self.setup.runs += tight.runs
+        return read(self.run_one("rerun", text, expected).values, self.check, [point])[0].value
 
     def convergence(self, point: tuple[float, float]) -> crosscheck.Convergence:
         found = crosscheck.convergence(self.points[point].value, self.rerun(point))
@@ -457,11 +453,7 @@ class Table:
         if not missing:
             return
         text, expected = deck(self.cell, self.check, [], self.setup, references=self.refs, clocks=missing)
-        digest = hashlib.sha1(text.encode()).hexdigest()[:10]
-        name = f"reference_{self.check.label.replace('.', '_')}_{digest}"
-        result = run_all([Job(name, text, expected)], workers=1, root=self.setup.root / f"constraint_{self.check.label}",
-                         cache=self.setup.cache)[0]
-        self.setup.runs.append((name, result))
+        result = self.run_one("reference", text, expected)
         read(result.values, self.check, [])
         for number, slew in enumerate(missing):
             self.refs[slew] = {out["key"]: result.values[f"ref_{number}_{out['key']}"]
