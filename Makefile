@@ -9,22 +9,33 @@ export PDK := ihp-sg13g2
 CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('cells/sg13g2.toml', 'rb'))['cell']))")
 CI_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_dfrbp_1
 
-LIB := build/$(CORNER)/umsel_$(CORNER).lib
+BUILT := build/$(CORNER)
+LIB := $(BUILT)/umsel_$(CORNER).lib
+COMMITTED := liberty/umsel_$(CORNER).lib
+PROBES = $(patsubst %.lib,%.probes.json,$(1))
 STAMP := build/.installed
 
-.PHONY: lib ci merge report check test validate mapping pending signoff install clean
+.PHONY: lib ci merge singles report check test validate mapping pending signoff install clean
 
+# unseeded: the kit's grids, refined; the committed library, its probes and the sample's single-cell files
 lib: $(STAMP)
 	$(PYTHON) -m umsel characterise --corner $(CORNER) --generator "make lib" $(CELLS)
-	$(MAKE) merge MERGE_CELLS="$(CELLS)"
-	cp $(LIB) liberty/umsel_$(CORNER).lib
+	$(MAKE) merge MERGE_CELLS="$(CELLS)" GENERATOR="make lib"
+	$(MAKE) singles GENERATOR="make lib"
+	cp $(LIB) $(COMMITTED)
+	cp $(call PROBES,$(LIB)) $(call PROBES,$(COMMITTED))
+	mkdir -p liberty/$(CORNER)
+	cp $(foreach cell,$(CI_CELLS),$(BUILT)/single/$(cell).lib) liberty/$(CORNER)/
 	$(MAKE) report REPORTS=reports
 
-# CI runs Nelder-Mead on one setup and one hold table; make lib on all of them
+# seeded from the committed library: its grids, its values as first guesses, its probes as checks;
+# Nelder-Mead on one setup and one hold table, make lib on all of them
 ci: $(STAMP)
-	$(PYTHON) -m umsel characterise --corner $(CORNER) --crosscheck one --generator "make ci" $(CI_CELLS)
-	$(MAKE) merge MERGE_CELLS="$(CI_CELLS)"
-	$(MAKE) report REPORTS=build/$(CORNER)/report
+	$(PYTHON) -m umsel characterise --corner $(CORNER) --crosscheck one --from $(COMMITTED) \
+		--generator "make ci" $(CI_CELLS)
+	$(MAKE) merge MERGE_CELLS="$(CI_CELLS)" GENERATOR="make ci"
+	$(MAKE) singles GENERATOR="make ci"
+	$(MAKE) report REPORTS=$(BUILT)/report
 
 # the study's sweep of sg13g2_dfrbp_1 D and the method report
 REPORTS ?= reports
@@ -32,33 +43,46 @@ report:
 	$(PYTHON) -m umsel sweep --corner $(CORNER) sg13g2_dfrbp_1 D
 	$(PYTHON) -m umsel.report --corner $(CORNER) --build build --out $(REPORTS)
 
+GENERATOR ?= make lib
 merge:
-	$(PYTHON) -m umsel.liberty merge --header build/$(CORNER)/header.lib --out $(LIB) \
-		$(foreach cell,$(MERGE_CELLS),build/$(CORNER)/cells/$(cell).lib)
+	$(PYTHON) -m umsel.liberty merge --header $(BUILT)/header.lib --out $(LIB) \
+		$(foreach cell,$(MERGE_CELLS),$(BUILT)/cells/$(cell).lib)
+	$(PYTHON) -m umsel probes --generator "$(GENERATOR)" --out $(call PROBES,$(LIB)) \
+		$(foreach cell,$(MERGE_CELLS),$(BUILT)/probes/$(cell).json)
+
+# one library a sampled cell, which [[rebuilt]] compares with its committed twin
+singles:
+	mkdir -p $(BUILT)/single
+	$(foreach cell,$(CI_CELLS),$(PYTHON) -m umsel.liberty merge --header $(BUILT)/header.lib \
+		--out $(BUILT)/single/$(cell).lib $(BUILT)/cells/$(cell).lib &&) true
 
 check: $(STAMP)
 	$(PYTHON) -m umsel.pending signoff/pending
 	$(PYTHON) -m pytest -q
 	$(MAKE) ci
-	$(MAKE) validate VALIDATE_CELLS="$(CI_CELLS)"
-	$(MAKE) mapping
+	$(MAKE) validate JUDGED=$(COMMITTED) VALIDATE_CELLS="$(CELLS)"
+	$(MAKE) mapping JUDGED=$(COMMITTED)
 	$(MAKE) signoff CONFIG=signoff/ci.toml
+	$(MAKE) signoff CONFIG=signoff/umsel.toml
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
+# own checks take the library they judge
+JUDGED ?= $(COMMITTED)
 validate:
-	$(PYTHON) -m umsel validate --corner $(CORNER) --report build/$(CORNER)/unseen.md $(LIB) $(VALIDATE_CELLS)
+	$(PYTHON) -m umsel validate --corner $(CORNER) --report $(BUILT)/unseen.md $(JUDGED) $(VALIDATE_CELLS)
 
 mapping:
-	$(PYTHON) -m umsel.mapping $(LIB) build/$(CORNER)/synth
+	$(PYTHON) -m umsel.mapping $(JUDGED) $(BUILT)/synth
 
 pending:
 	$(PYTHON) -m umsel.pending signoff/pending
 
 # the last line of signoff decides; only SIGNOFF PASS is signed off, SIGNOFF OPEN lists pending rows
 signoff:
-	signoff run $(CONFIG) | tee build/signoff.txt; test $${PIPESTATUS[0]} -eq 0
+	mkdir -p build
+	signoff run $(CONFIG) | tee build/signoff_$(notdir $(basename $(CONFIG))).txt; test $${PIPESTATUS[0]} -eq 0
 
 install: $(STAMP)
 

@@ -85,7 +85,8 @@ def values_for(points, status=0, value=1e-10, failing=0.9e-10):
     values = {"refstatus": 0}
     for number, _ in enumerate(points):
         values.update({f"value_{number}": value, f"failing_{number}": failing, f"runs_{number}": 2,
-                       f"status_{number}": status, f"offset_{number}_1": 3e-10, f"pass_{number}_1": 1,
+                       f"status_{number}": status, f"held_{number}": 0,
+                       f"offset_{number}_1": 3e-10, f"pass_{number}_1": 1,
                        f"offset_{number}_2": 0.0, f"pass_{number}_2": 0})
     return values
 
@@ -319,3 +320,231 @@ def test_table_fails_when_the_tighter_rerun_moves_past_the_bound(dfrbp, converte
             table.convergence((0.0186, 0.0186))
     else:
         assert table.convergence((0.0186, 0.0186)).ok
+
+
+# the guess for a search
+
+def plane(x, y):
+    # the four corners of [0, 2] x [0, 2] all differ
+    return 0.1 + 0.2 * x + 0.3 * y
+
+
+def parabola_in_x(x, y):
+    return 0.1 + 0.05 * x * x + 0.3 * y + 0.01 * x * y
+
+
+GRID = [0.0, 1.0, 2.0]
+
+
+def known_of(function):
+    return {(x, y): function(x, y) for x in GRID for y in GRID}
+
+
+def test_guess_off_the_grid_in_both_axes_is_linear():
+    # no grid line runs through (1.5, 0.5), so the triangulation gives the plane exactly
+    assert constraint.interpolate(known_of(plane), (1.5, 0.5)) == pytest.approx(plane(1.5, 0.5))
+
+
+@pytest.mark.parametrize("point", [(1.5, 2.0), (1.5, 0.0), (0.5, 1.0)])
+def test_guess_on_a_grid_line_follows_the_curve_in_the_last_interval(point):
+    # a cubic through the line's answers is exact for a parabola, where bilinear would miss
+    found = constraint.interpolate(known_of(parabola_in_x), point)
+    assert found == pytest.approx(parabola_in_x(*point), abs=1e-12)
+    assert abs(grid.bilinear(GRID, GRID, [[parabola_in_x(x, y) for y in GRID] for x in GRID], *point)
+               - parabola_in_x(*point)) > 1e-3
+
+
+def test_guess_corrects_by_the_residual_on_the_crossing_line():
+    # a new row x = 1.5 with one answer at y = 0: the column estimates at y = 1 and 2 take its offset
+    known = known_of(parabola_in_x)
+    bump = 0.004
+    known[(1.5, 0.0)] = parabola_in_x(1.5, 0.0) + bump
+    assert constraint.interpolate(known, (1.5, 2.0)) == pytest.approx(parabola_in_x(1.5, 2.0) + bump, abs=1e-12)
+
+
+def test_no_guess_from_too_few_answers_or_outside_them():
+    assert constraint.interpolate({(0.0, 0.0): 0.1, (1.0, 0.0): 0.2, (0.0, 1.0): 0.3}, (0.5, 0.5)) is None
+    assert constraint.interpolate(known_of(plane), (3.0, 3.0)) is None
+
+
+# guesses, seeds and windows in the deck
+
+def test_a_guess_renders_the_step_out_phase(dfrbp, converted, tmp_path):
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)
+    text, expected = constraint.deck(dfrbp, check, [(0.0186, 0.0186)], setup,
+                                     guesses={(0.0186, 0.0186): (0.125684, 0.1e-12)})
+    body = control(text)
+    assert "let lo = 1.25684e-10" in body and "let hi = 1.25684e-10" in body
+    assert "let width = 1e-13" in body
+    assert f"let phase = {constraint.PHASES['guess']}" in body
+    assert "held_0" in expected
+
+
+def test_a_window_renders_both_ends_and_the_end_to_run_first(dfrbp, converted, tmp_path):
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)
+    body = control(constraint.deck(dfrbp, check, [(0.0186, 0.0186)], setup,
+                                   windows={(0.0186, 0.0186): (0.12, 0.13, 0.5e-12, "window_high")})[0])
+    assert "let lo = 1.2e-10" in body and "let hi = 1.3e-10" in body
+    assert f"let phase = {constraint.PHASES['window_high']}" in body
+
+
+@pytest.mark.parametrize("held", [2, 0.5])
+def test_a_garbled_held_flag_fails(held):
+    check = Check("c", "D", "CLK", "setup", "rise", ())
+    values = values_for([(1, 1)])
+    values["held_0"] = held
+    with pytest.raises(ConstraintError, match="held flag"):
+        constraint.read(values, check, [(1, 1)])
+
+
+def test_a_missing_held_flag_fails():
+    check = Check("c", "D", "CLK", "setup", "rise", ())
+    values = values_for([(1, 1)])
+    del values["held_0"]
+    with pytest.raises(KeyError):
+        constraint.read(values, check, [(1, 1)])
+
+
+def judged_table(dfrbp, converted, tmp_path, monkeypatch, outcomes):
+    """A table whose probe searches return the given (value, held) by point, without ngspice."""
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)
+    table = constraint.Table(dfrbp, check, setup)
+    table.refs = {0.0186: {"q": 1.8e-10, "q_n": 1.4e-10}, 2.5074: {"q": 1.8e-10, "q_n": 1.4e-10}}
+    seen = []
+
+    class Result:
+        def __init__(self, values):
+            self.values, self.seconds, self.cached = values, 0.0, False
+
+    def run_all(jobs, **_):
+        return [Result(job) for job in jobs]
+
+    def read(values, check, points):
+        seen.extend(points)
+        return [constraint.Search(outcomes[point][0], outcomes[point][0] - 1e-4, 2, [], outcomes[point][1])
+                for point in points]
+
+    monkeypatch.setattr(constraint, "run_all", run_all)
+    monkeypatch.setattr(constraint, "read", read)
+    return table, seen
+
+
+def test_judged_windows_give_their_side(dfrbp, converted, tmp_path, monkeypatch):
+    outcomes = {(0.1, 0.0186): (0.13, True), (0.2, 0.0186): (0.1301, False), (0.3, 0.0186): (0.12, False)}
+    table, seen = judged_table(dfrbp, converted, tmp_path, monkeypatch, outcomes)
+    verdicts = table.judge([(0.1, 0.0186, 0.12, 0.13), (0.2, 0.0186, 0.12, 0.13), (0.3, 0.0186, 0.12, 0.13)])
+    assert verdicts == [0, 1, -1]
+    # a window that held keeps no value; one that missed joins the points
+    assert (0.1, 0.0186) in table.held and (0.1, 0.0186) not in table.points
+    assert (0.2, 0.0186) in table.points and (0.3, 0.0186) in table.points
+    # and none is searched twice
+    table.judge([(0.1, 0.0186, 0.12, 0.13), (0.2, 0.0186, 0.12, 0.13)])
+    assert len(seen) == 3
+
+
+def seeded_recheck(dfrbp, converted, tmp_path, monkeypatch, probe_value):
+    # a 2 x 1 grid of 0.10 and 0.30 ns, so the probe at the middle interpolates to 0.20 ns
+    outcomes = {(0.0186, 0.0186): (0.10, False), (2.5074, 0.0186): (0.30, False),
+                (1.263, 0.0186): (probe_value, abs(probe_value - 0.2) < 0.003)}
+    table, seen = judged_table(dfrbp, converted, tmp_path, monkeypatch, outcomes)
+    table.seed = {(0.0186, 0.0186): 0.10, (2.5074, 0.0186): 0.30}
+    return table.refined([0.0186, 2.5074], [0.0186], probes=[(1.263, 0.0186, 1), (2.5074, 0.0186, 1)]), seen
+
+
+def test_a_seeded_table_keeps_its_grid_and_adds_no_point(dfrbp, converted, tmp_path, monkeypatch):
+    """Design review finding 10: a seeded run has exactly the seed's index."""
+    refined, seen = seeded_recheck(dfrbp, converted, tmp_path, monkeypatch, 0.2)
+    assert refined.index_1 == [0.0186, 2.5074] and refined.index_2 == [0.0186]
+    assert refined.values == [[0.10], [0.30]]
+    # the probe that joined the grid is not judged again
+    assert [(probe.x, probe.y) for probe in refined.probes] == [(1.263, 0.0186)]
+    assert (2.5074, 0.0186) in seen and seen.count((2.5074, 0.0186)) == 1
+
+
+@pytest.mark.parametrize("probe_value", [0.2 + 0.0031, 0.2 - 0.0031])
+def test_a_seeded_table_whose_stored_probe_misses_fails_naming_the_interval(dfrbp, converted, tmp_path,
+                                                                          monkeypatch, probe_value):
+    with pytest.raises(ConstraintError, match=r"index_1 interval \[0\.0186, 2\.5074\] at index_2 = 0\.0186"):
+        seeded_recheck(dfrbp, converted, tmp_path, monkeypatch, probe_value)
+
+
+def test_a_stored_probe_without_an_axis_fails(dfrbp, converted, tmp_path, monkeypatch):
+    table, _ = judged_table(dfrbp, converted, tmp_path, monkeypatch, {})
+    with pytest.raises(ConstraintError, match="no axis"):
+        table.recheck([0.0186, 2.5074], [0.0186], [[0.1], [0.3]], [(1.263, 0.0186, 3)])
+
+
+@pytest.mark.parametrize("value, on", [(0.0224888, True), (0.02248875, True), (0.0225, False)])
+def test_a_written_coordinate_is_on_the_grid_to_six_digits(value, on):
+    assert constraint.on_grid(value, [0.0186, 0.02248875, 0.0263775]) == on
+
+
+# the step-out search on the kit, at the fastest corner, where a run is cheapest
+
+POINT = (0.0186, 0.0186)
+
+
+@pytest.fixture(scope="module")
+def setup_rise(dfrbp, converted, tmp_path_factory):
+    """The setup rise table at the fastest corner, searched once from the study's bracket."""
+    setup = make_setup(converted, tmp_path_factory.mktemp("step_out"))
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)
+    table = constraint.Table(dfrbp, check, setup)
+    answer = table.simulate([POINT], neighbour=False)[0]
+    return table, answer
+
+
+def search_from(setup_rise, dfrbp, start, first_step):
+    table, _ = setup_rise
+    fresh = constraint.Table(dfrbp, table.check, table.setup, seed={POINT: start}, seed_step=first_step)
+    fresh.refs = table.refs
+    return fresh.simulate([POINT], tag=f"_from_{start:.6f}_{first_step:g}")[0]
+
+
+@pytest.mark.spice
+def test_a_seed_that_still_holds_costs_two_runs(setup_rise, dfrbp):
+    _, answer = setup_rise
+    found = search_from(setup_rise, dfrbp, answer.value, constraint.SEED_STEP)
+    assert found.runs == 2
+    assert found.value == pytest.approx(answer.value, abs=1e-6)
+    assert found.value - found.failing <= constraint.CLOSED_WIDTH / constraint.NS
+
+
+@pytest.mark.spice
+def test_a_guess_at_the_answer_closes_in_a_few_runs(setup_rise, dfrbp):
+    _, answer = setup_rise
+    found = search_from(setup_rise, dfrbp, answer.value, constraint.GUESS_STEP)
+    assert found.runs <= 4
+    assert abs(found.value - answer.value) <= 1e-4 + 1e-9
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_a_guess_off_by_more_than_the_first_step_steps_out_and_closes(setup_rise, dfrbp, offset):
+    _, answer = setup_rise
+    found = search_from(setup_rise, dfrbp, answer.value + offset, constraint.GUESS_STEP)
+    # the first run is on the wrong side of the answer, the next ones walk towards it
+    first, passed = found.trace[0]
+    assert first == pytest.approx(answer.value + offset, abs=1e-6)
+    assert passed == (offset > 0)
+    assert abs(found.value - answer.value) <= 1e-4 + 1e-9
+    assert found.value - found.failing <= constraint.CLOSED_WIDTH / constraint.NS
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("offset", [0.3e-3, -0.3e-3])
+def test_a_seed_off_by_a_third_of_a_ps_ends_at_the_unseeded_answer(setup_rise, dfrbp, offset):
+    _, answer = setup_rise
+    found = search_from(setup_rise, dfrbp, answer.value + offset, constraint.SEED_STEP)
+    assert abs(found.value - answer.value) <= 1e-4 + 1e-9
+
+
+@pytest.mark.spice
+def test_a_verdict_that_never_changes_fails_naming_the_point(setup_rise, dfrbp):
+    # 12 doublings of 0.001 ps reach about 8 ps, and the answer lies 200 ps above the start
+    _, answer = setup_rise
+    with pytest.raises(ConstraintError, match=r"at \(0\.0186, 0\.0186\): verdict did not change in 12 widenings"):
+        search_from(setup_rise, dfrbp, answer.value - 0.2, 1e-15)

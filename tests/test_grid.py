@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from umsel.grid import RefineError, bilinear, bound, curvature_estimate, refine
+from umsel.grid import RefineError, bilinear, bound, curvature_estimate, refine, window
 
 DELAY = (0.025, 0.001)
 CONSTRAINT = (0.015, 0.0015)
@@ -288,3 +288,93 @@ def test_refine_bilinear_function_adds_and_probes_nothing():
     assert result.passes == 0
     assert len(measure.batches) == 1
     assert result.measured_count == len(SLEW) * len(LOAD)
+
+
+# the window a judged probe must land in
+
+@pytest.mark.parametrize("value, rel_abs", [(0.3, CONSTRAINT), (-0.3, CONSTRAINT), (0.05, CONSTRAINT),
+                                            (-0.05, CONSTRAINT), (0.0, CONSTRAINT), (0.2, DELAY)])
+def test_window_ends_hold_and_just_past_them_miss(value, rel_abs):
+    low, high = window(value, *rel_abs)
+    assert low < value < high
+    for end, outside in ((low, low - 1e-7), (high, high + 1e-7)):
+        assert abs(end - value) <= bound(end, *rel_abs) * (1 + 1e-9)
+        assert abs(outside - value) > bound(outside, *rel_abs)
+
+
+def test_window_relative_part_where_it_is_larger():
+    # 1.5 % of the measured value: 0.3 / 0.985 above, 0.3 / 1.015 below
+    assert window(0.3, *CONSTRAINT) == pytest.approx((0.3 / 1.015, 0.3 / 0.985), rel=1e-12)
+    assert window(0.05, *CONSTRAINT) == pytest.approx((0.0485, 0.0515), rel=1e-12)
+
+
+def test_window_garbled_input_raises():
+    with pytest.raises(ValueError, match="not finite"):
+        window(math.nan, *CONSTRAINT)
+    with pytest.raises(ValueError, match="negative"):
+        window(0.1, -0.01, 0.001)
+
+
+# probes by line and by judgement
+
+class Judge:
+    """Judge callback that decides each probe from f and keeps every batch."""
+
+    def __init__(self, function):
+        self.function = function
+        self.batches = []
+
+    def __call__(self, probes):
+        self.batches.append(list(probes))
+        verdicts = []
+        for x, y, low, high in probes:
+            value = self.function(x, y)
+            verdicts.append(1 if value > high else -1 if value < low else 0)
+        return verdicts
+
+
+def curved_on_one_line(x, y):
+    # most curved along x on the line y = 2, and nearly straight along y
+    return x * x * (1.0 + 0.01 * y * (4.0 - y))
+
+
+def test_lines_probe_the_given_lines_and_the_most_curved_one():
+    # the kit lines are y = 0 and y = 4; the line y = 2 is the most curved, so it is probed too,
+    # and first; the other lines follow only for an interval whose first probe held
+    measure = Recorder(curved_on_one_line)
+    judge = Judge(curved_on_one_line)
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0, 2.0, 4.0], measure, 0.0, 0.1,
+                    values=[[curved_on_one_line(x, y) for y in (0.0, 1.0, 2.0, 4.0)] for x in (0.0, 1.0, 2.0)],
+                    lines=([0.0, 2.0], [0.0, 4.0]), judge=judge)
+    first = judge.batches[0]
+    assert sorted((x, y) for x, y, _, _ in first) == [(0.5, 2.0), (1.5, 2.0)]
+    assert all(probe.measured is None for probe in result.probes)
+    assert result.index_1 == [0.0, 0.5, 1.0, 1.5, 2.0]
+    # the crossings of the new coordinates are measured, never the probes
+    assert all(point[0] in (0.5, 1.5) for batch in measure.batches for point in batch)
+    assert not {(x, y) for x, y, _, _ in first} - {point for batch in measure.batches for point in batch}
+
+
+def test_lines_judge_each_probe_once():
+    judge = Judge(square)
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), 0.0, 0.1,
+                    lines=([0.0, 1.0, 2.0], [0.0, 1.0]), judge=judge)
+    judged = [(x, y) for batch in judge.batches for x, y, _, _ in batch]
+    assert len(judged) == len(set(judged))
+    assert result.index_1 == [0.0, 0.5, 1.0, 1.5, 2.0]
+
+
+def test_judged_refinement_matches_measured_refinement():
+    function = lambda x, y: 0.05 * x * x + 0.3 * y + 0.02 * x * y * y
+    by_measure = refine(SLEW, LOAD, Recorder(function), *CONSTRAINT, lines=(SLEW, LOAD))
+    by_judge = refine(SLEW, LOAD, Recorder(function), *CONSTRAINT, lines=(SLEW, LOAD), judge=Judge(function))
+    assert by_judge.index_1 == by_measure.index_1
+    assert by_judge.index_2 == by_measure.index_2
+
+
+@pytest.mark.parametrize("answer, fault", [(lambda probes: [0], "returned 1 verdicts"),
+                                           (lambda probes: [2] * len(probes), "returned 2 at")])
+def test_garbled_judge_raises(answer, fault):
+    with pytest.raises(RefineError, match=fault):
+        refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), 0.0, 0.1, lines=([0.0, 2.0], [0.0, 1.0]),
+               judge=answer)

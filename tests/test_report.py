@@ -264,3 +264,23 @@ def test_a_list_of_convergence_reruns_gives_a_row_each(tmp_path):
     markdown, _ = report.build_report("tt", build, tmp_path / "out")
     section = markdown.read_text().split("## Numerical convergence")[1].split("## ")[0]
     assert section.count(f"| {first['label']} |") == 2
+
+
+# constraint search cost
+
+def test_cost_gives_runs_a_point_over_searched_and_held_points(build, tmp_path):
+    markdown_path, _ = report.build_report("tt", build, tmp_path / "reports")
+    found = rows(markdown_path.read_text(), "Constraint search cost")
+    assert found[0] == [SETUP_RISE, "no", "10 x 10", "100", "60", "640", "4.00", "512.5"]
+    assert found[1][1:] == ["yes", "11 x 9", "99", "0", "250", "2.53", "180.0"]
+
+
+def test_missing_cost_fails(build, tmp_path):
+    edit(build / DFRBP, lambda data: data["constraint"][0].pop("cost"))
+    fails(build, tmp_path / "reports", "cost")
+
+
+@pytest.mark.parametrize("runs", [159, -1])
+def test_fewer_runs_than_points_fails(build, tmp_path, runs):
+    edit(build / DFRBP, lambda data: data["constraint"][0]["cost"].update(runs=runs))
+    fails(build, tmp_path / "reports", "cost")

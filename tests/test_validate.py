@@ -89,3 +89,44 @@ def test_library_without_the_cell_fails(tmp_path):
     path.write_text("library (x) {\n  cell (sg13g2_inv_1) {\n    area : 1;\n  }\n}\n")
     with pytest.raises(ValidateError):
         validate.written_tables(path, "sg13g2_dfrbp_1")
+
+
+# stored probes beside the judged library
+
+@pytest.fixture
+def dfrbp():
+    from umsel import cells
+    return cells.load()["sg13g2_dfrbp_1"]
+
+
+def write_probes(tmp_path, stored):
+    import json
+    (tmp_path / "lib.probes.json").write_text(json.dumps(stored))
+    return tmp_path / "lib.lib"
+
+
+def test_stored_probes_are_read_by_written_table(tmp_path, dfrbp):
+    from umsel import constraint
+    stored = {check.label: [[0.1, 0.2, 1]] for check in constraint.checks(dfrbp)}
+    stored["generated"] = "by a test"
+    probes = validate.stored_probes(write_probes(tmp_path, stored), dfrbp)
+    assert probes["sg13g2_dfrbp_1.D.setup_rising.rise_constraint"] == [[0.1, 0.2, 1]]
+    assert len(probes) == 4
+
+
+def test_missing_probe_file_fails(tmp_path, dfrbp):
+    with pytest.raises(ValidateError, match="not found"):
+        validate.stored_probes(tmp_path / "lib.lib", dfrbp)
+
+
+def test_probe_file_without_a_table_fails(tmp_path, dfrbp):
+    from umsel import constraint
+    stored = {check.label: [] for check in constraint.checks(dfrbp)[1:]}
+    with pytest.raises(ValidateError, match="no probes stored for sg13g2_dfrbp_1.D.setup.rise"):
+        validate.stored_probes(write_probes(tmp_path, stored), dfrbp)
+
+
+def test_garbled_probe_file_fails(tmp_path, dfrbp):
+    (tmp_path / "lib.probes.json").write_text("{ not json")
+    with pytest.raises(ValueError):
+        validate.stored_probes(tmp_path / "lib.lib", dfrbp)

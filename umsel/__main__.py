@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import sys
+from pathlib import Path
 
 
 def main(argv=None) -> int:
@@ -17,7 +18,14 @@ def main(argv=None) -> int:
     run.add_argument("--generator", default="make lib")
     run.add_argument("--crosscheck", choices=["all", "one"], default="all",
                      help="Nelder-Mead on every constraint table, or on one setup and one hold table")
+    run.add_argument("--from", dest="seed", default=None,
+                     help="a written library whose constraint grids and values seed the searches")
     run.add_argument("cells", nargs="+")
+
+    probes = commands.add_parser("probes", help="merge per-cell probe files beside a merged library")
+    probes.add_argument("--out", required=True)
+    probes.add_argument("--generator", default="make lib")
+    probes.add_argument("files", nargs="+")
 
     sweep = commands.add_parser("sweep", help="the study's 300 ps to 0 sweep at the smallest slews")
     sweep.add_argument("--corner", default="tt")
@@ -34,9 +42,14 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     if arguments.command == "characterise":
         from umsel.characterise import Options, characterise
+        seed = Path(arguments.seed) if arguments.seed else None
         characterise(arguments.cells, Options(corner=arguments.corner, refine=not arguments.no_refine,
-                                              crosscheck=arguments.crosscheck),
+                                              crosscheck=arguments.crosscheck, seed=seed),
                      library=arguments.library, generator=arguments.generator)
+        return 0
+    if arguments.command == "probes":
+        from umsel.characterise import merge_probes
+        print(merge_probes([Path(name) for name in arguments.files], Path(arguments.out), arguments.generator))
         return 0
     if arguments.command == "sweep":
         from umsel.characterise import sweep

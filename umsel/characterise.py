@@ -34,6 +34,8 @@ class Options:
     reltol: float = 1e-4
     # Nelder-Mead on every constraint table ("all"), or on the first setup and hold tables ("one")
     crosscheck: str = "all"
+    # a written library whose constraint grids and values seed the searches, and its stored probes
+    seed: Path | None = None
 
 
 def table_dict(refined) -> dict:
@@ -67,6 +69,37 @@ def delay_groups(cell: cells.Cell) -> list[list[cells.Arc]]:
     return list(groups.values())
 
 
+def probes_path(library: Path) -> Path:
+    """The stored probes of a written library, beside it."""
+    library = Path(library)
+    return library.with_name(library.name.removesuffix(".lib") + ".probes.json")
+
+
+def read_seed(library: Path, cell: cells.Cell) -> dict:
+    """Constraint tables of one cell from a written library, and its stored probes by table label."""
+    from umsel.validate import written_tables
+
+    tables = written_tables(library, cell.name)
+    stored = probes_path(library)
+    if not stored.exists():
+        raise CharacteriseError(f"{stored} not found: a seed library needs its stored probes")
+    probes = json.loads(stored.read_text())
+    probes.pop("generated", None)
+    seeds = {}
+    for check in constraint.checks(cell):
+        key = (check.pin, check.related, check.timing_type, check.table)
+        if key not in tables:
+            raise CharacteriseError(f"{library}: no {check.timing_type} {check.table} on {cell.name} {check.pin}")
+        if check.label not in probes:
+            raise CharacteriseError(f"{stored}: no probes stored for {check.label}")
+        table = tables[key]
+        values = {(x, y): table["values"][i][j] for i, x in enumerate(table["index_1"])
+                  for j, y in enumerate(table["index_2"])}
+        seeds[check] = {"index_1": table["index_1"], "index_2": table["index_2"], "values": values,
+                        "probes": [tuple(probe) for probe in probes[check.label]]}
+    return seeds
+
+
 def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Options, cache: Cache) -> dict:
     corner = CORNERS[options.corner]
     started = time.perf_counter()
@@ -94,7 +127,12 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
         setup = delay.Setup(**{**delay_setup.__dict__, "runs": [],
                                "root": runs_root / f"delay_{first.related}_{first.output}_{first.timing_type}"})
         arc_group = delay.ArcGroup(group, cell.inputs, setup)
+        started = time.perf_counter()
         tables = arc_group.tables(delay_template["index_1"], delay_template["index_2"], refine=options.refine)
+        largest = max(tables.values(), key=lambda table: len(table.index_1) * len(table.index_2))
+        print(f"{cell.name}.{first.related}.{first.output}.{first.timing_type}: {len(largest.index_1)}x"
+              f"{len(largest.index_2)} largest grid, {len(arc_group.points)} points, "
+              f"{len(arc_group.points) * len(group)} runs, {time.perf_counter() - started:.0f} s", flush=True)
 
         # numerical convergence at the fastest slew and smallest load
         point = (delay_template["index_1"][0], delay_template["index_2"][0])
@@ -109,11 +147,17 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
             converged[quantity] = {"point": list(point), **found.__dict__}
         return group, tables, setup.runs, converged
 
+    seeds = read_seed(options.seed, cell) if options.seed and cell.storing else {}
+
     def run_constraint(check):
         setup = constraint.Setup(**{**constraint_setup.__dict__, "runs": [],
                                     "root": runs_root})
-        table = constraint.Table(cell, check, setup)
-        if options.refine:
+        seed = seeds.get(check)
+        table = constraint.Table(cell, check, setup, seed=seed["values"] if seed else None)
+        started = time.perf_counter()
+        if seed:
+            refined = table.refined(seed["index_1"], seed["index_2"], seed["probes"])
+        elif options.refine:
             refined = table.refined(constraint_template["index_1"], constraint_template["index_2"])
         else:
             table.simulate([(x, y) for x in constraint_template["index_1"] for y in constraint_template["index_2"]])
@@ -121,6 +165,14 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                 list(constraint_template["index_1"]), list(constraint_template["index_2"]),
                 [[table.points[(x, y)].value for y in constraint_template["index_2"]]
                  for x in constraint_template["index_1"]])
+        searched = [*table.points.values(), *table.held.values()]
+        cost = {"grid": [len(refined.index_1), len(refined.index_2)], "points": len(table.points),
+                "held": len(table.held), "runs": sum(search.runs for search in searched),
+                "seconds": sum(result.seconds for name, result in setup.runs
+                               if name.startswith("constraint_") and not result.cached),
+                "seeded": bool(seed)}
+        print(f"{check.label}: {cost['grid'][0]}x{cost['grid'][1]} grid, {len(searched)} points, {cost['runs']} runs, "
+              f"{time.perf_counter() - started:.0f} s", flush=True)
 
         # pass-fail points, and Nelder-Mead where asked, at the four corners
         nelder = options.crosscheck == "all" or check.edge == "rise"
@@ -147,7 +199,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
         for point in ((refined.index_1[0], refined.index_2[0]), (refined.index_1[-1], refined.index_2[-1])):
             converged = table.convergence(point)
             convergence.append({"point": list(point), **converged.__dict__})
-        return check, refined, table, setup.runs, found, convergence
+        return check, refined, table, setup.runs, found, convergence, cost
 
     tasks = delay_groups(cell)
     checks = constraint.checks(cell) if cell.storing else []
@@ -191,7 +243,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
 
     # constraints, folded over side states
     folded: dict[tuple[str, str, str], dict[str, dict]] = {}
-    for check, refined, table, runs, corners, convergence in constraint_results:
+    for check, refined, table, runs, corners, convergence, cost in constraint_results:
         key = (check.pin, check.related, check.timing_type)
         folded.setdefault(key, {}).setdefault(check.table, {})[check.side] = refined
         report["constraint"].append({
@@ -200,9 +252,11 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
             "references": {f"{slew:.6g}": delays for slew, delays in table.refs.items()},
             "corners": corners,
             "convergence": convergence,
-            "searches": {f"{x:.6g},{y:.6g}": {"value": search.value, "failing": search.failing,
-                                               "runs": search.runs}
+            "cost": cost,
+            "searches": {f"{x!r},{y!r}": {"value": search.value, "failing": search.failing, "runs": search.runs}
                          for (x, y), search in table.points.items()},
+            "windows": {f"{x!r},{y!r}": {"high": search.value, "low": search.failing, "runs": search.runs}
+                        for (x, y), search in table.held.items()},
         })
         for name, result in runs:
             report["runs"][name] = {"seconds": result.seconds, "cached": result.cached}
@@ -237,8 +291,27 @@ def characterise(names: list[str], options: Options, library: str = None, genera
         result = characterise_cell(cell_map[name], header, ports, options, cache)
         liberty.write_cell(result["model"], out / "cells" / f"{name}.lib")
         (out / "reports" / f"{name}.json").write_text(json.dumps(result["report"], indent=1))
+        (out / "probes").mkdir(exist_ok=True)
+        stored = {entry["label"]: [[probe[0], probe[1], probe[5]] for probe in entry["table"]["probes"]]
+                  for entry in result["report"]["constraint"]}
+        (out / "probes" / f"{name}.json").write_text(json.dumps(stored, indent=1) + "\n")
         print(f"{name}: {result['report']['seconds']:.0f} s, "
               f"{result['report']['simulated_seconds']:.0f} s simulated", flush=True)
+    return out
+
+
+def merge_probes(paths: list[Path], out: Path, generator: str) -> Path:
+    """One probe file for a merged library, from the per-cell files."""
+    merged = {"generated": f"by {generator} (python -m umsel probes); the refinement probes of every "
+                           f"constraint table, as (index_1, index_2, axis)"}
+    for path in paths:
+        found = json.loads(Path(path).read_text())
+        for label, probes in found.items():
+            if label in merged:
+                raise CharacteriseError(f"{path}: probes of {label} are stored twice")
+            merged[label] = probes
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(merged, indent=1) + "\n")
     return out
 
 

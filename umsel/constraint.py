@@ -1,4 +1,4 @@
-"""Setup and hold tables by bisection on a 10 % clock-to-output pushout."""
+"""Setup and hold tables by a bracketing search to 0.1 ps on a 10 % clock-to-output pushout."""
 
 from __future__ import annotations
 
@@ -23,14 +23,29 @@ CONSTRAINT_ABS = 0.0015
 
 FIRST_BRACKET = (0.0, 300e-12)
 NEIGHBOUR_BRACKET = 25e-12
-GUESS_BRACKET = 2e-12
+# first step out from an interpolated guess, and from a seed of a written library
+GUESS_STEP = 0.5e-12
+SEED_STEP = 0.1e-12
+# bracket of the convergence rerun around the answer it checks
+RERUN_BRACKET = 2e-12
 # Nelder-Mead starts from the bisection's bracket once it is this narrow (ns), because the
 # share objective is flat far from the knee at slow clock slews
 NELDER_MEAD_BRACKET = 0.05
 NELDER_MEAD_RESOLUTION = 1e-5
 RESOLUTION = 0.1e-12
+# a bracket counts as closed at the resolution; the slack only absorbs the rounding of ngspice's
+# arithmetic, so that a seed and the step below it close in two runs
+CLOSED_WIDTH = RESOLUTION * (1 + 1e-6)
 MAX_HALVINGS = 40
 MAX_WIDENINGS = 12
+# the secant's offset goes this far past its crossing, so that two runs can close the bracket
+SECANT_MARGIN = 0.45 * RESOLUTION
+# a step out may jump to the secant's crossing if it lies within this many current steps
+SECANT_REACH = 16
+
+# search phases and statuses of the control loop
+PHASES = {"high": 0, "low": 1, "close": 2, "done": 3, "guess": 4, "step": 5, "window_high": 6, "window_low": 7}
+STATUSES = {"closed": 0, "widenings": 1, "halvings": 2, "reference": 3}
 
 PRESET_START = 0.1e-9
 PRESET_WIDTH = 0.5e-9
@@ -49,9 +64,10 @@ POINTS_PER_JOB = 4
 
 # pushout: every output switches within 1.10 reference delays and then holds its value;
 # pass-fail: every output reaches its value within ten reference delays and holds it
+# share is the least share of the swing at the limit that passes, which the closing secant aims at
 CRITERIA = {
-    "pushout": {"limit": 1.1, "hold_from": 2, "tail": 10},
-    "passfail": {"limit": 10, "hold_from": 10, "tail": 12},
+    "pushout": {"limit": 1.1, "hold_from": 2, "tail": 10, "target": 0.5},
+    "passfail": {"limit": 10, "hold_from": 10, "tail": 12, "target": 0.9},
 }
 
 
@@ -148,11 +164,17 @@ def order(points: list[tuple[float, float]]) -> list[tuple[float, float]]:
 def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Setup,
          neighbour: bool = True, guesses: dict | None = None, references: dict | None = None,
          clocks: list[float] | None = None, criterion: str = "pushout", brackets: dict | None = None,
-         sweep: list[float] | None = None) -> tuple[str, list[str]]:
+         sweep: list[float] | None = None, windows: dict | None = None) -> tuple[str, list[str]]:
     """One constraint job. `references` maps a clock slew to its reference delays (s) by output.
 
-    `brackets` sets (low, high, width, start phase) of a point in ns, where phase 1 means that the
-    high end is known to pass. `sweep` runs those offsets (ns) at every point instead of a search.
+    `guesses` maps a point to a start (ns) and a first step (s) that the search steps out from.
+    `windows` maps a probe to (low, high) in ns, the first step (s) and the end to run first: the
+    search stops once the high end passes and the low end fails, and else steps out from the end
+    that did not hold.
+    `brackets` sets (low, high, width, start phase) of a point in ns, where the start phase
+    "low" means that the high end is known to pass. Other points start from the study's bracket
+    (the first) or from the answer before them. `sweep` runs those offsets (ns) at every point
+    instead of a search.
     """
     if criterion not in CRITERIA:
         raise ConstraintError(f"unknown criterion {criterion}")
@@ -162,32 +184,35 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
     expected = []
     for number, (data_slew, clock_slew) in enumerate(points):
         guess = (guesses or {}).get((data_slew, clock_slew))
-        start_phase = 0
-        if brackets and (data_slew, clock_slew) in brackets:
-            low, high, width, start_phase = brackets[(data_slew, clock_slew)]
-            bracket = (f"{low * NS:.6g}", f"{high * NS:.6g}", f"{width * NS:.6g}")
-        elif neighbour and guess is not None:
-            value, half_width = guess
-            bracket = (f"{value * NS - half_width:.6g}", f"{value * NS + half_width:.6g}", f"{half_width:g}")
+        search = {"mode": "bracket", "start_phase": PHASES["high"]}
+        if windows and (data_slew, clock_slew) in windows:
+            low, high, first_step, start = windows[(data_slew, clock_slew)]
+            search = {"mode": "window", "low": f"{low * NS:.9g}", "high": f"{high * NS:.9g}",
+                      "step": f"{first_step:.6g}", "start_phase": PHASES[start]}
+        elif brackets and (data_slew, clock_slew) in brackets:
+            low, high, width, start = brackets[(data_slew, clock_slew)]
+            search.update(low=f"{low * NS:.6g}", high=f"{high * NS:.6g}", width=f"{width * NS:.6g}",
+                          start_phase=PHASES[start])
+        elif guess is not None:
+            value, first_step = guess
+            search = {"mode": "guess", "guess": f"{value * NS:.9g}", "step": f"{first_step:.6g}"}
         elif number == 0 or not neighbour:
-            low, high, width = FIRST_BRACKET[0], FIRST_BRACKET[1], FIRST_BRACKET[1] - FIRST_BRACKET[0]
-            bracket = (f"{low:g}", f"{high:g}", f"{width:g}")
+            low, high = FIRST_BRACKET
+            search.update(low=f"{low:g}", high=f"{high:g}", width=f"{high - low:g}")
         else:
-            bracket = (f"previous - {NEIGHBOUR_BRACKET:g}", f"previous + {NEIGHBOUR_BRACKET:g}",
-                       f"{NEIGHBOUR_BRACKET:g}")
+            search.update(low=f"previous - {NEIGHBOUR_BRACKET:g}", high=f"previous + {NEIGHBOUR_BRACKET:g}",
+                          width=f"{NEIGHBOUR_BRACKET:g}")
         entries.append({
             "data_slew": f"{data_slew:.6g}",
             "clock_slew": f"{clock_slew:.6g}",
             "clock": clocks.index(clock_slew),
-            "low": bracket[0],
-            "high": bracket[1],
-            "width": bracket[2],
-            "start_phase": start_phase,
+            **search,
             "max_step": f"{max_step(data_slew, clock_slew, setup):.4g}",
             "offsets": [f"{offset * NS:.6g}" for offset in sweep or []],
         })
         if sweep is None:
-            expected += [f"value_{number}", f"failing_{number}", f"runs_{number}", f"status_{number}"]
+            expected += [f"value_{number}", f"failing_{number}", f"runs_{number}", f"status_{number}",
+                         f"held_{number}"]
         else:
             expected += [f"runs_{number}"] + [f"{name}_{number}_{index}" for index in range(1, len(sweep) + 1)
                                               for name in ("offset", "pass", "captured")]
@@ -225,7 +250,11 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
                  if slew in references else None} for slew in clocks],
         settled_gap=f"{SETTLED_GAP:g}",
         points=entries,
-        resolution=f"{RESOLUTION:g}",
+        closed_width=f"{CLOSED_WIDTH:.7g}",
+        margin=f"{SECANT_MARGIN:g}",
+        reach=SECANT_REACH,
+        phase=PHASES,
+        status=STATUSES,
         max_halvings=MAX_HALVINGS,
         max_widenings=MAX_WIDENINGS,
         old_level=f"{vdd - new_level:g}",
@@ -239,24 +268,26 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
 
 @dataclass
 class Search:
-    """The outcome of one bisection: the passing and failing ends, in ns."""
+    """The outcome of one search: the passing and failing ends, in ns. A probe's window that held
+    has its own ends as the passing and failing ends."""
     value: float
     failing: float
     runs: int
     trace: list[tuple[float, bool]]
+    held: bool = False
 
 
 def read(values: dict[str, float], check: Check, points: list[tuple[float, float]]) -> list[Search]:
-    if values["refstatus"] != 0:
+    if values["refstatus"] != STATUSES["closed"]:
         raise ConstraintError(f"{check.label}: a reference capture did not switch after the clock")
     found = []
     for number, point in enumerate(points):
         status = values[f"status_{number}"]
-        if status == 1:
-            raise ConstraintError(f"{check.label} at {point}: bracket not closed in {MAX_WIDENINGS} widenings")
-        if status == 2:
+        if status == STATUSES["widenings"]:
+            raise ConstraintError(f"{check.label} at {point}: verdict did not change in {MAX_WIDENINGS} widenings")
+        if status == STATUSES["halvings"]:
             raise ConstraintError(f"{check.label} at {point}: bisection not closed in {MAX_HALVINGS} steps")
-        if status != 0:
+        if status != STATUSES["closed"]:
             raise ConstraintError(f"{check.label} at {point}: unknown search status {status}")
         runs = int(values[f"runs_{number}"])
         trace = [(values[f"offset_{number}_{step}"] / NS, bool(values[f"pass_{number}_{step}"]))
@@ -265,7 +296,10 @@ def read(values: dict[str, float], check: Check, points: list[tuple[float, float
         failing = values[f"failing_{number}"] / NS
         if not failing < value:
             raise ConstraintError(f"{check.label} at {point}: failing end {failing} is not below {value}")
-        found.append(Search(value, failing, runs, trace))
+        held = values[f"held_{number}"]
+        if held not in (0, 1):
+            raise ConstraintError(f"{check.label} at {point}: held flag {held} is neither 0 nor 1")
+        found.append(Search(value, failing, runs, trace, bool(held)))
     return found
 
 
@@ -280,7 +314,7 @@ class SweepStep:
 
 
 def read_sweep(values: dict[str, float], check: Check, outputs: list[dict], number: int) -> list[SweepStep]:
-    if values["refstatus"] != 0:
+    if values["refstatus"] != STATUSES["closed"]:
         raise ConstraintError(f"{check.label}: a reference capture did not switch after the clock")
     steps = []
     for index in range(1, int(values[f"runs_{number}"]) + 1):
@@ -316,33 +350,105 @@ def first_bracket(trace: list[tuple[float, bool]], width: float = NELDER_MEAD_BR
     raise ConstraintError(f"the search never closed a bracket of {width * 1e3:g} ps")
 
 
+def _along_line(coordinates: list[float], values: list[float], at: float) -> float | None:
+    """Lagrange cubic through the nearest answers on one line, two each side where they exist."""
+    order_ = np.argsort(coordinates)
+    axis = np.asarray(coordinates, dtype=float)[order_]
+    line = np.asarray(values, dtype=float)[order_]
+    if axis.size < 2 or not axis[0] <= at <= axis[-1]:
+        return None
+    lower = min(max(int(np.searchsorted(axis, at, side="right")) - 1, 0), axis.size - 2)
+    nodes = range(max(0, lower - 1), min(axis.size, lower + 3))
+    total = 0.0
+    for node in nodes:
+        weight = 1.0
+        for other in nodes:
+            if other != node:
+                weight *= (at - axis[other]) / (axis[node] - axis[other])
+        total += weight * line[node]
+    return total
+
+
+def _on_line(known: dict, point: tuple[float, float], axis: int) -> float | None:
+    """Along `axis` through the point, corrected by the same estimate's residuals on the crossing line."""
+    fixed, moving = point[1 - axis], point[axis]
+    line = [(key[axis], value) for key, value in known.items() if key[1 - axis] == fixed]
+    if len(line) < 2:
+        return None
+    estimate = _along_line([item[0] for item in line], [item[1] for item in line], moving)
+    if estimate is None:
+        return None
+    residuals = []
+    for key, value in known.items():
+        if key[axis] != moving or key[1 - axis] == fixed:
+            continue
+        other = [(item[axis], answer) for item, answer in known.items()
+                 if item[1 - axis] == key[1 - axis] and item[axis] != moving]
+        if len(other) >= 2:
+            found = _along_line([item[0] for item in other], [item[1] for item in other], moving)
+            if found is not None:
+                residuals.append((key[1 - axis], value - found))
+    if not residuals:
+        return estimate
+    below = max((item for item in residuals if item[0] < fixed), default=None)
+    above = min((item for item in residuals if item[0] > fixed), default=None)
+    if below and above:
+        share = (fixed - below[0]) / (above[0] - below[0])
+        return estimate + below[1] + (above[1] - below[1]) * share
+    return estimate + (below or above)[1]
+
+
+def interpolate(known: dict[tuple[float, float], float], point: tuple[float, float]) -> float | None:
+    """A guess (ns) for a point among the answers so far.
+
+    Along each grid line through the point a local cubic is corrected by its own residuals on
+    the crossing line, and the two directions are averaged. Where no line through the point
+    holds two answers around it, the answers are interpolated linearly over their triangulation.
+    """
+    if len(known) < 4:
+        return None
+    found = [value for value in (_on_line(known, point, 0), _on_line(known, point, 1)) if value is not None]
+    if found:
+        return sum(found) / len(found)
+    keys = sorted(known)
+    try:
+        surface = LinearNDInterpolator(np.array(keys), np.array([known[key] for key in keys]))
+        value = float(surface(*point))
+    except QhullError:
+        return None
+    return value if np.isfinite(value) else None
+
+
 class Table:
     """Bisection results of one check, kept by (data slew, clock slew) in ns."""
 
-    def __init__(self, cell: Cell, check: Check, setup: Setup):
+    def __init__(self, cell: Cell, check: Check, setup: Setup, seed: dict | None = None,
+                 seed_step: float = SEED_STEP):
         self.cell = cell
         self.check = check
         self.setup = setup
         self.points: dict[tuple[float, float], Search] = {}
         self.refs: dict[float, dict[str, float]] = {}
+        self.seed: dict[tuple[float, float], float] = dict(seed or {})
+        self.seed_step = seed_step
+        self.held: dict[tuple[float, float], Search] = {}
 
     def guess(self, point: tuple[float, float]) -> tuple[float, float] | None:
-        """A start for the bracket: linear interpolation between the points measured so far where
-        the point lies among them (a narrow bracket), else the closest answer (the neighbour bracket)."""
+        """A start (ns) and a first step (s) for the step-out search: the seed of a written library,
+        else an interpolation of the answers so far where the point lies among them."""
+        if point in self.seed:
+            return self.seed[point], self.seed_step
+        value = interpolate({key: search.value for key, search in self.points.items()}, point)
+        if value is None:
+            return None
+        return value, GUESS_STEP
+
+    def closest(self, point: tuple[float, float]) -> float | None:
         if not self.points:
             return None
-        known = sorted(self.points)
-        if len(known) >= 4:
-            try:
-                surface = LinearNDInterpolator(np.array(known), np.array([self.points[k].value for k in known]))
-                value = float(surface(*point))
-            except QhullError:
-                value = float("nan")
-            if np.isfinite(value):
-                return value, GUESS_BRACKET
         x, y = point
-        closest = min(known, key=lambda item: ((item[0] - x) ** 2 + (item[1] - y) ** 2, item))
-        return self.points[closest].value, NEIGHBOUR_BRACKET
+        nearest = min(self.points, key=lambda item: ((item[0] - x) ** 2 + (item[1] - y) ** 2, item))
+        return self.points[nearest].value
 
     def simulate(self, points: list[tuple[float, float]], neighbour: bool = True, tag: str = "") -> list[Search]:
         todo = order([point for point in dict.fromkeys(points) if point not in self.points])
@@ -353,12 +459,16 @@ class Table:
             chunks = [todo[start:start + POINTS_PER_JOB] for start in range(0, len(todo), POINTS_PER_JOB)]
             jobs = []
             for chunk in chunks:
-                guesses = {}
+                guesses, brackets = {}, {}
                 if neighbour:
                     guesses = {point: self.guess(point) for point in chunk}
-                    guesses = {point: value for point, value in guesses.items()
-                               if value is not None and (point == chunk[0] or value[1] == GUESS_BRACKET)}
-                text, expected = deck(self.cell, self.check, chunk, self.setup, neighbour, guesses, self.refs)
+                    guesses = {point: value for point, value in guesses.items() if value is not None}
+                    nearest = self.closest(chunk[0])
+                    if chunk[0] not in guesses and nearest is not None:
+                        half = NEIGHBOUR_BRACKET / NS
+                        brackets[chunk[0]] = (nearest - half, nearest + half, half, "high")
+                text, expected = deck(self.cell, self.check, chunk, self.setup, neighbour, guesses, self.refs,
+                                      brackets=brackets)
                 digest = hashlib.sha1(text.encode()).hexdigest()[:10]
                 jobs.append(Job(f"constraint_{self.check.label.replace('.', '_')}{tag}_{digest}", text, expected))
             root = self.setup.root / f"constraint_{self.check.label}"
@@ -368,6 +478,46 @@ class Table:
                 for point, search in zip(chunk, read(result.values, self.check, chunk)):
                     self.points[point] = search
         return [self.points[point] for point in points]
+
+    def judge(self, probes: list[tuple[float, float, float, float]], tag: str = "_probe") -> list[int]:
+        """Whether the answer at each probe lies below (-1), within (0) or above (1) its window.
+
+        A window that held keeps no value. One that missed is searched on from the end that did
+        not hold, and its answer joins the table's points, because its coordinate joins the grid.
+        """
+        windows = {(x, y): (low, high) for x, y, low, high in probes}
+        todo = order([point for point in windows if point not in self.points and point not in self.held])
+        self.reference(sorted({y for _, y in todo}))
+        chunks = [todo[start:start + POINTS_PER_JOB] for start in range(0, len(todo), POINTS_PER_JOB)]
+        jobs = []
+        for chunk in chunks:
+            plan = {}
+            for point in chunk:
+                low, high = windows[point]
+                estimate = interpolate({key: search.value for key, search in self.points.items()}, point)
+                first = "window_high" if estimate is not None and estimate > (low + high) / 2 else "window_low"
+                plan[point] = (low, high, GUESS_STEP, first)
+            text, expected = deck(self.cell, self.check, chunk, self.setup, references=self.refs, windows=plan)
+            digest = hashlib.sha1(text.encode()).hexdigest()[:10]
+            jobs.append(Job(f"constraint_{self.check.label.replace('.', '_')}{tag}_{digest}", text, expected))
+        if jobs:
+            results = run_all(jobs, workers=len(jobs), root=self.setup.root / f"constraint_{self.check.label}",
+                              cache=self.setup.cache)
+            for job, chunk, result in zip(jobs, chunks, results):
+                self.setup.runs.append((job.name, result))
+                for point, search in zip(chunk, read(result.values, self.check, chunk)):
+                    if search.held:
+                        self.held[point] = search
+                    else:
+                        self.points[point] = search
+        verdicts = []
+        for x, y, low, high in probes:
+            if (x, y) in self.held:
+                verdicts.append(0)
+            else:
+                value = self.points[(x, y)].value
+                verdicts.append(1 if value > high else -1 if value <= low else 0)
+        return verdicts
 
     def run_one(self, prefix: str, text: str, expected: list[str]):
         """One deck in this table's run folder."""
@@ -394,13 +544,11 @@ class Table:
         if point not in self.points:
             self.simulate([point])
         pushout = self.points[point]
-        low = min(offset for offset, _ in pushout.trace)
-        if low >= pushout.value:
-            low = pushout.value - NEIGHBOUR_BRACKET / NS
+        low = min([offset for offset, _ in pushout.trace] + [pushout.value - NEIGHBOUR_BRACKET / NS])
         width = pushout.value - low
         self.reference([point[1]])
         text, expected = deck(self.cell, self.check, [point], self.setup, references=self.refs,
-                              criterion="passfail", brackets={point: (low, pushout.value, width, 0)})
+                              criterion="passfail", brackets={point: (low, pushout.value, width, "high")})
         found = read(self.run_one("passfail", text, expected).values, self.check, [point])[0]
         if found.value > pushout.value + RESOLUTION / NS:
             raise ConstraintError(
@@ -417,9 +565,9 @@ class Table:
                          "step_scale": self.setup.step_scale / 4, "runs": []})
         table = Table(self.cell, self.check, tight)
         table.reference([point[1]])
-        half = GUESS_BRACKET / NS
+        half = RERUN_BRACKET / NS
         text, expected = deck(self.cell, self.check, [point], tight, references=table.refs,
-                              brackets={point: (value - half, value + half, half, 0)})
+                              brackets={point: (value - half, value + half, half, "high")})
         self.setup.runs += tight.runs
         return read(self.run_one("rerun", text, expected).values, self.check, [point])[0].value
 
@@ -462,10 +610,50 @@ class Table:
     def measure(self, points):
         return [search.value for search in self.simulate(points)]
 
-    def refined(self, index_1: list[float], index_2: list[float]) -> grid.Refined:
+    def refined(self, index_1: list[float], index_2: list[float], probes: list | None = None) -> grid.Refined:
+        """The kit's grid refined, probing at its own coordinates and the most curved line. A seeded
+        table keeps the seed's grid instead, and judges its stored probes again."""
         self.simulate([(x, y) for x in index_1 for y in index_2])
         values = [[self.points[(x, y)].value for y in index_2] for x in index_1]
-        return grid.refine(index_1, index_2, self.measure, CONSTRAINT_REL, CONSTRAINT_ABS, values=values)
+        if self.seed:
+            return self.recheck(index_1, index_2, values, probes or [])
+        return grid.refine(index_1, index_2, self.measure, CONSTRAINT_REL, CONSTRAINT_ABS, values=values,
+                           lines=(index_1, index_2), judge=self.judge)
+
+    def recheck(self, index_1: list[float], index_2: list[float], values: list[list[float]],
+                probes: list) -> grid.Refined:
+        """Judge the stored probes (x, y, axis) of an earlier refinement on this grid; add nothing."""
+        batch, axes = [], []
+        for x, y, axis in probes:
+            if axis not in (1, 2):
+                raise ConstraintError(f"{self.check.label}: stored probe ({x}, {y}) has no axis 1 or 2")
+            if on_grid(x if axis == 1 else y, index_1 if axis == 1 else index_2):
+                continue
+            interpolated = grid.bilinear(index_1, index_2, values, x, y)
+            batch.append((x, y, *grid.window(interpolated, CONSTRAINT_REL, CONSTRAINT_ABS)))
+            axes.append(axis)
+        verdicts = self.judge(batch, tag="_recheck")
+        found, missed = [], []
+        for (x, y, low, high), axis, verdict in zip(batch, axes, verdicts):
+            interpolated = grid.bilinear(index_1, index_2, values, x, y)
+            found.append(grid.Probe(x, y, None, interpolated, verdict != 0, axis, low, high))
+            if verdict != 0:
+                index, at = (index_1, x) if axis == 1 else (index_2, y)
+                lower = max(value for value in index if value < at)
+                upper = min(value for value in index if value > at)
+                name = "index_1" if axis == 1 else "index_2"
+                line = f"index_2 = {y:g}" if axis == 1 else f"index_1 = {x:g}"
+                missed.append(f"{name} interval [{lower:g}, {upper:g}] at {line}")
+        if missed:
+            raise ConstraintError(f"{self.check.label}: stored probes now miss the bound, so the grid needs an "
+                                  f"unseeded run: " + "; ".join(missed))
+        return grid.Refined(list(index_1), list(index_2), values, probes=found, passes=0,
+                            measured_count=len(index_1) * len(index_2) + len(batch))
+
+
+def on_grid(value: float, index: list[float]) -> bool:
+    """Whether a coordinate is on an index, allowing for the six digits of a written library."""
+    return any(abs(value - item) <= 1e-5 * max(abs(item), 1e-3) for item in index)
 
 
 def corners(index_1: list[float], index_2: list[float]) -> list[tuple[float, float]]:

@@ -13,9 +13,14 @@ class RefineError(RuntimeError):
 class Probe(NamedTuple):
     x: float
     y: float
-    measured: float
+    measured: float | None
     interpolated: float
     missed: bool
+    # the axis whose interval the probe splits
+    axis: int = 1
+    # a judged probe has no measured value, only its window and which side of it the answer lies
+    low: float | None = None
+    high: float | None = None
 
 
 @dataclass
@@ -104,6 +109,26 @@ def bound(value, rel, abs_) -> float:
     return max(rel * abs(value), abs_)
 
 
+def window(interpolated, rel, abs_) -> tuple[float, float]:
+    """The measured values that an interpolated value holds within the bound of the measured value.
+
+    A value m holds when |m - interpolated| <= max(rel |m|, abs_), so each end is the
+    farthest of the candidates that solve one branch of that condition exactly.
+    """
+    value = _finite(interpolated, "interpolated")
+    bound(value, rel, abs_)
+    candidates = [value - abs_, value + abs_]
+    for factor in (1 - rel, 1 + rel):
+        if factor > 0:
+            candidates.append(value / factor)
+
+    def holds(m):
+        return abs(m - value) <= bound(m, rel, abs_) * (1 + 1e-12) + 1e-15
+
+    found = [m for m in candidates if holds(m)]
+    return min(found), max(found)
+
+
 # Curvature
 
 def _second_derivatives(axis, line):
@@ -156,22 +181,36 @@ def _measure_batch(measure, points):
     return results
 
 
+def _judge_batch(judge, batch):
+    if not batch:
+        return []
+    verdicts = list(judge(list(batch)))
+    if len(verdicts) != len(batch):
+        raise RefineError(f"judge returned {len(verdicts)} verdicts for {len(batch)} probes")
+    for (x, y, _, _), verdict in zip(batch, verdicts):
+        if verdict not in (-1, 0, 1):
+            raise RefineError(f"judge returned {verdict!r} at {(x, y)}")
+    return verdicts
+
+
 def _flagged(axis, table, candidates, rel, abs_):
     """Intervals (by lower position) whose curvature estimate on any line exceeds half the bound.
 
     Rows of table run along axis. Each line is compared with its own bound so
-    that a line with small values is not hidden by a larger one.
+    that a line with small values is not hidden by a larger one. Each flagged
+    interval maps to the line on which its estimate is largest against that bound.
     """
-    flagged = []
-    for line in table.T:
+    worst = {}
+    for number, line in enumerate(table.T):
         errors = _estimate(axis, line)
         for k in candidates:
-            if k in flagged:
+            half = bound(max(abs(line[k]), abs(line[k + 1])), rel, abs_) / 2.0
+            if errors[k] <= half:
                 continue
-            end_value = max(abs(line[k]), abs(line[k + 1]))
-            if errors[k] > bound(end_value, rel, abs_) / 2.0:
-                flagged.append(k)
-    return sorted(flagged)
+            ratio = errors[k] / half if half > 0 else np.inf
+            if k not in worst or ratio > worst[k][0]:
+                worst[k] = (ratio, number)
+    return {k: worst[k][1] for k in sorted(worst)}
 
 
 def _new_intervals(axis, added):
@@ -188,20 +227,37 @@ def refine(
     max_points: int = 25,
     max_passes: int = 4,
     values=None,
+    lines=None,
+    judge=None,
 ) -> Refined:
     """Add grid points where bilinear interpolation misses the measured value.
 
     measure is called with a batch of (x, y) points and must return one value
     per point. values, when given, is the measured starting table. A probe
     misses when it is off the interpolation by more than the bound of its own
-    measured value. After the first pass we only look again at intervals next
-    to points added in the pass before, so a probe that held is not repeated.
+    measured value.
+
+    Without lines, a flagged interval is probed along every coordinate of the
+    other axis, and after the first pass we only look again at intervals next
+    to points added in the pass before. With lines = (lines_1, lines_2), a
+    flagged interval is probed only at those coordinates of the other axis and
+    on the line where its own estimate is largest, every pass looks at every
+    interval, and the loop ends when a pass adds nothing. A probe is never
+    measured twice.
+
+    judge, when given, decides probes in place of measure: it is called with
+    a batch of (x, y, low, high) and returns for each -1, 0 or 1 as the answer
+    lies below low, within [low, high] or above high, where [low, high] is the
+    window of values that the interpolation holds within the bound. A judged
+    probe misses when the answer lies outside it, and it keeps no value.
 
     passes counts the passes that added points. The pass that finds nothing
     more to add is run but not counted, so passes never exceeds max_passes.
     """
     axis_1 = _axis(index_1, "index_1")
     axis_2 = _axis(index_2, "index_2")
+    if lines is not None:
+        lines = (set(_axis(lines[0], "lines_1").tolist()), set(_axis(lines[1], "lines_2").tolist()))
 
     # Check limits and bound arguments
     bound(0.0, rel, abs_)
@@ -226,6 +282,7 @@ def refine(
 
     table = build_table()
     probes = []
+    judged = set()
     candidates_1 = list(range(axis_1.size - 1))
     candidates_2 = list(range(axis_2.size - 1))
     passes = 0
@@ -233,32 +290,53 @@ def refine(
     while True:
         flagged_1 = _flagged(axis_1, table, candidates_1, rel, abs_)
         flagged_2 = _flagged(axis_2, table.T, candidates_2, rel, abs_)
-        if not flagged_1 and not flagged_2:
-            break
 
-        # Probes of this pass, one batch
-        batch, probed_axis = [], []
-        for k in flagged_1:
-            middle = float((axis_1[k] + axis_1[k + 1]) / 2.0)
-            batch += [(middle, float(y)) for y in axis_2]
-            probed_axis += [1] * axis_2.size
-        for k in flagged_2:
-            middle = float((axis_2[k] + axis_2[k + 1]) / 2.0)
-            batch += [(float(x), middle) for x in axis_1]
-            probed_axis += [2] * axis_1.size
-        results = _measure_batch(measure, batch)
-        measured_count += len(batch)
+        # Probes of this pass. With lines, the line of the largest estimate goes first, and the
+        # other lines of an interval are probed only when it held: one miss adds the coordinate.
+        rounds = [{}, {}]
+        for axis, flagged, other, chosen in ((1, flagged_1, axis_2, lines[1] if lines else None),
+                                             (2, flagged_2, axis_1, lines[0] if lines else None)):
+            this = axis_1 if axis == 1 else axis_2
+            for k, line in flagged.items():
+                middle = float((this[k] + this[k + 1]) / 2.0)
+                for coordinate in _lines_for(other, chosen, line):
+                    point = (middle, coordinate) if axis == 1 else (coordinate, middle)
+                    if point in known or point in judged:
+                        continue
+                    first = lines is None or coordinate == float(other[line])
+                    rounds[0 if first else 1][point] = (axis, middle)
 
         marked_1, marked_2 = set(), set()
-        for (x, y), axis, measured in zip(batch, probed_axis, results):
-            interpolated = _interpolate(axis_1, axis_2, table, x, y)
-            missed = abs(measured - interpolated) > bound(measured, rel, abs_)
-            probes.append(Probe(x, y, measured, interpolated, missed))
-            known[(x, y)] = measured
-            if missed and axis == 1:
-                marked_1.add(x)
-            elif missed:
-                marked_2.add(y)
+        for number, found in enumerate(rounds):
+            if number == 1:
+                found = {point: item for point, item in found.items()
+                         if item[1] not in (marked_1 if item[0] == 1 else marked_2)}
+            batch = list(found)
+            probed_axis = [found[point][0] for point in batch]
+            interpolated = [_interpolate(axis_1, axis_2, table, x, y) for x, y in batch]
+            if judge is None:
+                results = _measure_batch(measure, batch)
+                verdicts = [None] * len(batch)
+            else:
+                windows = [window(value, rel, abs_) for value in interpolated]
+                verdicts = _judge_batch(judge, [(x, y, *ends) for (x, y), ends in zip(batch, windows)])
+                results = [None] * len(batch)
+            measured_count += len(batch)
+
+            for index, ((x, y), axis) in enumerate(zip(batch, probed_axis)):
+                measured, verdict = results[index], verdicts[index]
+                if judge is None:
+                    missed = abs(measured - interpolated[index]) > bound(measured, rel, abs_)
+                    probes.append(Probe(x, y, measured, interpolated[index], missed, axis))
+                    known[(x, y)] = measured
+                else:
+                    missed = verdict != 0
+                    probes.append(Probe(x, y, None, interpolated[index], missed, axis, *windows[index]))
+                    judged.add((x, y))
+                if missed and axis == 1:
+                    marked_1.add(x)
+                elif missed:
+                    marked_2.add(y)
         if not marked_1 and not marked_2:
             break
 
@@ -286,8 +364,12 @@ def refine(
 
         table = build_table()
         passes += 1
-        candidates_1 = _new_intervals(axis_1, marked_1)
-        candidates_2 = _new_intervals(axis_2, marked_2)
+        if lines is None:
+            candidates_1 = _new_intervals(axis_1, marked_1)
+            candidates_2 = _new_intervals(axis_2, marked_2)
+        else:
+            candidates_1 = list(range(axis_1.size - 1))
+            candidates_2 = list(range(axis_2.size - 1))
 
     return Refined(
         index_1=axis_1.tolist(),
@@ -297,3 +379,10 @@ def refine(
         passes=passes,
         measured_count=measured_count,
     )
+
+
+def _lines_for(other, chosen, line):
+    """Coordinates of the other axis at which a flagged interval is probed."""
+    if chosen is None:
+        return [float(value) for value in other]
+    return sorted({float(value) for value in other if float(value) in chosen} | {float(other[line])})

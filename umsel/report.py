@@ -149,6 +149,20 @@ class Corner:
 
 
 @dataclass
+class Cost:
+    grid: tuple[int, int]
+    points: int
+    held: int
+    runs: int
+    seconds: float
+    seeded: bool
+
+    @property
+    def per_point(self) -> float:
+        return self.runs / (self.points + self.held)
+
+
+@dataclass
 class Constraint:
     cell: str
     label: str
@@ -158,6 +172,7 @@ class Constraint:
     edge: str
     corners: list[Corner]
     convergence: list[dict]
+    cost: Cost
 
 
 def read_corner(key: str, found, where: str) -> Corner:
@@ -188,6 +203,24 @@ def read_convergence(raw, where: str) -> dict:
     for key in ("value", "rerun", "moved", "allowed"):
         found[key] = number(entry(raw, key, where), f"{where} {key}")
     found["ok"] = flag(entry(raw, "ok", where), f"{where} ok")
+    return found
+
+
+def read_cost(raw, where: str) -> Cost:
+    where = f"{where} cost"
+    size = listing(entry(raw, "grid", where), f"{where} grid")
+    if len(size) != 2:
+        raise ReportError(f"{where}: grid is not two axis lengths")
+    found = Cost(grid=(count(size[0], f"{where} grid"), count(size[1], f"{where} grid")),
+                 points=count(entry(raw, "points", where), f"{where} points"),
+                 held=count(entry(raw, "held", where), f"{where} held"),
+                 runs=count(entry(raw, "runs", where), f"{where} runs"),
+                 seconds=number(entry(raw, "seconds", where), f"{where} seconds"),
+                 seeded=flag(entry(raw, "seeded", where), f"{where} seeded"))
+    if found.points + found.held == 0 or found.runs < found.points + found.held:
+        raise ReportError(f"{where}: {found.runs} runs cannot search {found.points + found.held} points")
+    if found.seconds < 0:
+        raise ReportError(f"{where}: negative seconds ({found.seconds})")
     return found
 
 
@@ -222,7 +255,8 @@ def read_constraints(source: Source) -> list[Constraint]:
         if not reruns:
             raise ReportError(f"{where}: no convergence rerun")
         found.append(Constraint(cell=cell, label=label, corners=corners,
-                                convergence=[read_convergence(rerun, where) for rerun in reruns], **names))
+                                convergence=[read_convergence(rerun, where) for rerun in reruns],
+                                cost=read_cost(entry(raw, "cost", where), where), **names))
     return found
 
 
@@ -440,6 +474,12 @@ def convergence_rows(constraints: list[Constraint], delays: list[tuple[str, dict
             for label, result in found]
 
 
+def cost_rows(constraints: list[Constraint]) -> list[list[str]]:
+    return [[found.label, yes(found.cost.seeded), f"{found.cost.grid[0]} x {found.cost.grid[1]}",
+             str(found.cost.points), str(found.cost.held), str(found.cost.runs), f"{found.cost.per_point:.2f}",
+             f"{found.cost.seconds:.1f}"] for found in constraints]
+
+
 def sweep_rows(sweep: Sweep) -> list[list[str]]:
     return [[edge_name, "no step passed" if edge.estimate is None else ps(edge.estimate), ps(edge.pushout),
              ps(edge.pass_fail), str(edge.runs)]
@@ -461,10 +501,10 @@ def method_report(corner: str, cells: list[Source], sweep: Sweep, image: str) ->
              "and (input slew in ns, load in pF) for delays.", ""]
 
     lines += ["## Cross-checked points", "",
-              "At these points the bisection answer was searched again with Nelder-Mead, which drives the "
+              "At these points the pushout search's answer was searched again with Nelder-Mead, which drives the "
               "least output share (the figure) to 0.5 and agrees when it lands within 0.5 ps of the "
-              "bisection, and the study's sweep is listed where it ran at the same point, edge and kind.", ""]
-    lines += table(["table", "point", "sweep", "sweep runs", "bisection", "bisection runs", "pass-fail",
+              "search, and the study's sweep is listed where it ran at the same point, edge and kind.", ""]
+    lines += table(["table", "point", "sweep", "sweep runs", "search", "search runs", "pass-fail",
                     "Nelder-Mead", "evaluations", "figure", "agrees"], crosscheck_rows(constraints, sweep))
 
     lines += ["", "## Pass-fail points", "",
@@ -485,6 +525,14 @@ def method_report(corner: str, cells: list[Source], sweep: Sweep, image: str) ->
               "and its estimate is the smallest offset that still passes the pushout criterion.", ""]
     lines += table(["data edge", "sweep estimate", "pushout", "pass-fail", "runs"], sweep_rows(sweep))
     lines += ["", f"![clock to Q against data to clock]({image})", ""]
+
+    lines += ["## Constraint search cost", "",
+              "Runs are the search runs of a table's grid points and probes. A probe whose window held "
+              "costs the runs that judged it and keeps no value. Seconds are the ngspice time of the search "
+              "jobs that were simulated rather than read from the cache.", ""]
+    lines += table(["table", "seeded", "grid", "points searched", "windows held", "search runs", "runs a point",
+                    "seconds"], cost_rows(constraints))
+    lines += [""]
 
     lines += ["## Run counts", "",
               "Seconds are the ngspice time summed over the jobs that were simulated rather than read "

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -118,24 +119,64 @@ def written_tables(liberty_path: Path, cell: str) -> dict[tuple[str, str, str, s
 
 def unseen_constraints(liberty_path: Path, cell: cells.Cell, setup: constraint.Setup, probes: dict,
                        seed: int) -> list[Unseen]:
+    """Search every side state afresh at unseen points, each table in parallel, and fold them.
+
+    Each search starts from the table's own interpolated value, but its answer rests on both of
+    its bracket ends, which are simulated.
+    """
     tables = written_tables(liberty_path, cell.name)
     by_table: dict[tuple, list[constraint.Check]] = {}
     for check in constraint.checks(cell):
         by_table.setdefault((check.pin, check.related, check.timing_type, check.table), []).append(check)
-    rows = []
-    for key, group in sorted(by_table.items()):
+    for key in by_table:
         if key not in tables:
             raise ValidateError(f"{cell.name}: the library has no {key[2]} {key[3]} table on {key[0]}")
+
+    def search(key, check, points):
+        table = tables[key]
+        guesses = {point: grid.bilinear(table["index_1"], table["index_2"], table["values"], *point)
+                   for point in points}
+        found = constraint.Table(cell, check, setup, seed=guesses, seed_step=constraint.GUESS_STEP)
+        return found.simulate(points, tag="_unseen")
+
+    plans = []
+    for key, group in sorted(by_table.items()):
         table = tables[key]
         label = f"{cell.name}.{key[0]}.{key[2]}.{key[3]}"
-        points = unseen_points(table["index_1"], table["index_2"], probes.get(label, []), seed)
+        if label not in probes:
+            raise ValidateError(f"{label}: no stored probes")
+        points = unseen_points(table["index_1"], table["index_2"], probes[label], seed)
+        plans.append((key, label, points, group))
+    with ThreadPoolExecutor(max_workers=max(1, sum(len(group) for *_, group in plans))) as pool:
+        futures = {(label, check): pool.submit(search, key, check, points)
+                   for key, label, points, group in plans for check in group}
+        results = {name: future.result() for name, future in futures.items()}
+
+    rows = []
+    for key, label, points, group in plans:
         measured = {}
         for check in group:
-            searches = constraint.Table(cell, check, setup).simulate(points, neighbour=False, tag="_unseen")
-            for point, search in zip(points, searches):
-                measured[point] = max(measured.get(point, search.value), search.value)
-        rows += judge(label, table, measured)
+            for point, found in zip(points, results[(label, check)]):
+                measured[point] = max(measured.get(point, found.value), found.value)
+        rows += judge(label, tables[key], measured)
     return rows
+
+
+def stored_probes(liberty_path: Path, cell: cells.Cell) -> dict[str, list]:
+    """The stored probes of a written library by written table, from the file beside it."""
+    from umsel.characterise import probes_path
+
+    path = probes_path(liberty_path)
+    if not path.exists():
+        raise ValidateError(f"{path} not found: the library's probes are needed to keep unseen points off them")
+    stored = json.loads(path.read_text())
+    probes = {}
+    for check in constraint.checks(cell):
+        if check.label not in stored:
+            raise ValidateError(f"{path}: no probes stored for {check.label}")
+        label = f"{cell.name}.{check.pin}.{check.timing_type}.{check.table}"
+        probes.setdefault(label, []).extend(stored[check.label])
+    return probes
 
 
 def main(arguments) -> int:
@@ -154,16 +195,12 @@ def main(arguments) -> int:
     for name, cell in cell_map.items():
         if not cell.storing:
             continue
-        report = BUILD / arguments.corner / "reports" / f"{name}.json"
-        if not report.exists():
-            raise ValidateError(f"{report} not found: characterise {name} first")
-        probes = {}
-        for entry in json.loads(report.read_text())["constraint"]:
-            kind_table = f"{entry['kind']}_rising.{entry['edge']}_constraint"
-            probes.setdefault(f"{name}.{entry['pin']}.{kind_table}", []).extend(entry["table"]["probes"])
+        probes = stored_probes(Path(arguments.liberty), cell)
         rows += unseen_constraints(Path(arguments.liberty), cell, setup, probes, arguments.seed)
+    if not rows:
+        raise ValidateError(f"{arguments.liberty}: none of {', '.join(arguments.cells)} has a constraint table")
 
-    lines = ["| table | data slew (ns) | clock slew (ns) | table (ns) | bisection (ns) | error (ps) | allowed (ps) |",
+    lines = ["| table | data slew (ns) | clock slew (ns) | table (ns) | search (ns) | error (ps) | allowed (ps) |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row.label} | {row.x:g} | {row.y:g} | {row.table:.5f} | {row.measured:.5f} | "

@@ -51,6 +51,7 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
 {% endif %}
   tran 1e-12 $&tend 0 $&tmax
   let ok = 1
+  let sh = 1
 {% for out in outputs %}
   let lim = tc + {{ limit }} * ref_{{ out.key }}
   let safe = tc + {{ hold_from }} * ref_{{ out.key }}
@@ -59,10 +60,15 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   meas tran m_bot_{{ out.key }} min v({{ out.node }}) from=$&safe to=$&tlast
 {% if out.final %}
   let okv = (m_lvl_{{ out.key }} gt {{ 'half' if criterion == 'pushout' else 'supply - band' }}) & (m_bot_{{ out.key }} gt supply - band)
+  let shv = m_lvl_{{ out.key }} / supply
 {% else %}
   let okv = (m_lvl_{{ out.key }} lt {{ 'half' if criterion == 'pushout' else 'band' }}) & (m_top_{{ out.key }} lt band)
+  let shv = 1 - m_lvl_{{ out.key }} / supply
 {% endif %}
   let ok = ok & okv
+  if shv lt sh
+    let sh = shv
+  end
 {% endfor %}
 {% endmacro %}
 {% macro sweep_step(number, index) %}
@@ -102,7 +108,7 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   meas tran m_cross_{{ out.key }} when v({{ out.node }})=$&half {{ 'rise' if out.final else 'fall' }}=1 td=$&ca
   let ref_{{ out.key }} = m_cross_{{ out.key }} - tc
   if ref_{{ out.key }} le 0
-    let status = 3
+    let status = {{ status.reference }}
   end
 {% endfor %}
   let refmax = ref_{{ outputs[0].key }}
@@ -143,6 +149,30 @@ let widen = 0
 let halve = 0
 let runs = 0
 let phase = 0
+let down = 0
+let was = 0
+let held = 0
+let lo_run = 0
+let hi_run = 0
+let sh = 0
+let shv = 0
+let slo = 0
+let shi = 0
+let before = 0
+let sbefore = 0
+let edge = 0
+let sedge = 0
+let est = 0
+let aim = 0
+let nudge = 0
+let guided = 0
+let slow = 0
+let span = 0
+let p0 = 0
+let s0 = 0
+let p1 = 0
+let s1 = 0
+let target = {{ target }}
 let status = 0
 let rc = 0
 let rd = 0
@@ -184,6 +214,12 @@ echo "ref_{{ ci }}_{{ out.key }} = $&ref_{{ out.key }}"
 {% endif %}
 {% endfor %}
 echo "refstatus = $&status"
+* search phases: {{ phase.high }} and {{ phase.low }} run the high and low ends of a bracket, {{ phase.window_high }} and {{ phase.window_low }} the
+* ends of a probe's window, which holds when its high end passes and its low end fails; {{ phase.guess }} runs a
+* guess and {{ phase.step }} steps away from it, doubling, until the verdict changes; {{ phase.close }} closes the bracket
+* to the resolution and {{ phase.done }} ends the search. Closing aims just past the offset where the secant
+* of the share meets its target, on the side of the farther end, and halves instead when the
+* secant leaves the bracket or two aimed runs in a row did not halve it.
 
 {% for point in points %}
 * point {{ loop.index0 }}: data slew {{ point.data_slew }} ns, clock slew {{ point.clock_slew }} ns
@@ -205,75 +241,281 @@ let off = {{ offset }}
 {% endfor %}
 echo "runs_{{ number }} = {{ point.offsets|length }}"
 {% else %}
+{% if point.mode == 'guess' %}
+let lo = {{ point.guess }}
+let hi = {{ point.guess }}
+let width = {{ point.step }}
+let phase = {{ phase.guess }}
+{% elif point.mode == 'window' %}
+let lo = {{ point.low }}
+let hi = {{ point.high }}
+let width = {{ point.step }}
+let phase = {{ point.start_phase }}
+{% else %}
 let lo = {{ point.low }}
 let hi = {{ point.high }}
 let width = {{ point.width }}
+let phase = {{ point.start_phase }}
+{% endif %}
 let lo_known = 0
 let widen = 0
 let halve = 0
 let runs = 0
-let phase = {{ point.start_phase }}
-let status = 0
-while phase lt 3
-  if phase eq 0
+let down = 0
+let slo = -9
+let shi = -9
+let before = 0
+let sbefore = -9
+let p0 = 0
+let s0 = -9
+let p1 = 0
+let s1 = -9
+let guided = 0
+let slow = 0
+let span = 0
+let held = 0
+let lo_run = 0
+let hi_run = 0
+let status = {{ status.closed }}
+while phase ne {{ phase.done }}
+  if phase eq {{ phase.high }}
     let off = hi
   end
-  if phase eq 1
+  if phase eq {{ phase.low }}
     let off = lo
   end
-  if phase eq 2
+  if phase eq {{ phase.close }}
     let off = (lo + hi) / 2
-  end
-{{ step() }}
-  destroy all
-  let runs = runs + 1
-  echo "offset_{{ loop.index0 }}_$&runs = $&off"
-  echo "pass_{{ loop.index0 }}_$&runs = $&ok"
-  if phase eq 2
-    if ok
-      let hi = off
-    else
-      let lo = off
-    end
-    let halve = halve + 1
-    if hi - lo le {{ resolution }}
-      let phase = 3
-    end
-    if phase lt 3
-      if halve ge {{ max_halvings }}
-        let status = 2
-        let phase = 3
+    let guided = 0
+    let span = hi - lo
+    if slow lt 2
+      * the secant of the last two runs, else of the bracket ends, where its slope is positive
+      let est = lo - 1
+      if (s0 gt -1) & ((s1 - s0) * (p1 - p0) gt 0)
+        let est = p1 + (target - s1) * (p1 - p0) / (s1 - s0)
+      end
+      if (est le lo) | (est ge hi)
+        if (slo gt -1) & (shi gt -1) & (shi gt slo)
+          let est = lo + (target - slo) * (hi - lo) / (shi - slo)
+        end
+      end
+      if (est gt lo) & (est lt hi)
+        let nudge = {{ margin }}
+        if nudge gt (hi - lo) / 4
+          let nudge = (hi - lo) / 4
+        end
+        if hi - est gt est - lo
+          let off = est + nudge
+        else
+          let off = est - nudge
+        end
+        if off lt lo + nudge
+          let off = lo + nudge
+        end
+        if off gt hi - nudge
+          let off = hi - nudge
+        end
+        let guided = 1
       end
     end
   end
-  if phase eq 1
+  if phase eq {{ phase.guess }}
+    let off = hi
+  end
+  if phase eq {{ phase.window_high }}
+    let off = hi
+  end
+  if phase eq {{ phase.window_low }}
+    let off = lo
+  end
+  if phase eq {{ phase.step }}
+    if down
+      let off = hi - width
+    else
+      let off = lo + width
+    end
+    * once two runs lie on one side, go to the secant's crossing if it lies within a few steps
+    if sbefore gt -1
+      if down
+        let edge = hi
+        let sedge = shi
+      else
+        let edge = lo
+        let sedge = slo
+      end
+      if (sedge - sbefore) * (edge - before) gt 0
+        let est = edge + (target - sedge) * (edge - before) / (sedge - sbefore)
+        if down
+          let aim = est - {{ margin }}
+          if (aim lt hi) & (aim ge hi - {{ reach }} * width)
+            let off = aim
+          end
+        else
+          let aim = est + {{ margin }}
+          if (aim gt lo) & (aim le lo + {{ reach }} * width)
+            let off = aim
+          end
+        end
+      end
+    end
+  end
+{{ step() }}
+  destroy all
+  let p0 = p1
+  let s0 = s1
+  let p1 = off
+  let s1 = sh
+  let runs = runs + 1
+  echo "offset_{{ loop.index0 }}_$&runs = $&off"
+  echo "pass_{{ loop.index0 }}_$&runs = $&ok"
+  let was = phase
+  if was eq {{ phase.close }}
+    if ok
+      let hi = off
+      let shi = sh
+    else
+      let lo = off
+      let slo = sh
+    end
+    let halve = halve + 1
+    if guided
+      if hi - lo gt span / 2 + {{ margin }}
+        let slow = slow + 1
+      else
+        let slow = 0
+      end
+    else
+      let slow = 0
+    end
+    if hi - lo le {{ closed_width }}
+      let phase = {{ phase.done }}
+    end
+    if phase ne {{ phase.done }}
+      if halve ge {{ max_halvings }}
+        let status = {{ status.halvings }}
+        let phase = {{ phase.done }}
+      end
+    end
+  end
+  if was eq {{ phase.low }}
     if ok
       let hi = lo
+      let shi = sh
       let lo = lo - width
       let width = 2 * width
       let widen = widen + 1
     else
-      let phase = 2
+      let slo = sh
+      let phase = {{ phase.close }}
     end
   end
-  if phase eq 0
+  if was eq {{ phase.high }}
     if ok
+      let shi = sh
       if lo_known
-        let phase = 2
+        let phase = {{ phase.close }}
       else
-        let phase = 1
+        let phase = {{ phase.low }}
       end
     else
       let lo = hi
+      let slo = sh
       let lo_known = 1
       let hi = hi + width
       let width = 2 * width
       let widen = widen + 1
     end
   end
+  if was eq {{ phase.window_low }}
+    let lo_run = 1
+    if ok
+      let hi = off
+      let shi = sh
+      let down = 1
+      let sbefore = -9
+      let phase = {{ phase.step }}
+    else
+      let slo = sh
+      if hi_run
+        let held = 1
+        let phase = {{ phase.done }}
+      else
+        let phase = {{ phase.window_high }}
+      end
+    end
+  end
+  if was eq {{ phase.window_high }}
+    let hi_run = 1
+    if ok
+      let shi = sh
+      if lo_run
+        let held = 1
+        let phase = {{ phase.done }}
+      else
+        let phase = {{ phase.window_low }}
+      end
+    else
+      * the failing low end, where it ran, gives the step out its first secant
+      let sbefore = -9
+      if lo_run
+        let before = lo
+        let sbefore = slo
+      end
+      let lo = off
+      let slo = sh
+      let down = 0
+      let phase = {{ phase.step }}
+    end
+  end
+  if was eq {{ phase.step }}
+    if down
+      if ok
+        let before = hi
+        let sbefore = shi
+        let hi = off
+        let shi = sh
+        let width = 2 * width
+        let widen = widen + 1
+      else
+        let lo = off
+        let slo = sh
+        let phase = {{ phase.close }}
+      end
+    else
+      if ok
+        let hi = off
+        let shi = sh
+        let phase = {{ phase.close }}
+      else
+        let before = lo
+        let sbefore = slo
+        let lo = off
+        let slo = sh
+        let width = 2 * width
+        let widen = widen + 1
+      end
+    end
+    if phase eq {{ phase.close }}
+      if hi - lo le {{ closed_width }}
+        let phase = {{ phase.done }}
+      end
+    end
+  end
+  if was eq {{ phase.guess }}
+    if ok
+      let hi = off
+      let shi = sh
+      let down = 1
+    else
+      let lo = off
+      let slo = sh
+      let down = 0
+    end
+    let phase = {{ phase.step }}
+  end
   if widen gt {{ max_widenings }}
-    let status = 1
-    let phase = 3
+    let status = {{ status.widenings }}
+    let phase = {{ phase.done }}
   end
 end
 let previous = hi
@@ -281,6 +523,7 @@ echo "value_{{ loop.index0 }} = $&hi"
 echo "failing_{{ loop.index0 }} = $&lo"
 echo "runs_{{ loop.index0 }} = $&runs"
 echo "status_{{ loop.index0 }} = $&status"
+echo "held_{{ loop.index0 }} = $&held"
 {% endif %}
 {% endfor %}
 .endc

@@ -1,0 +1,71 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from umsel import cells, characterise, constraint
+from umsel.characterise import CharacteriseError
+
+LIBRARY = Path(__file__).parent.parent / "liberty" / "umsel_tt.lib"
+
+
+@pytest.fixture
+def dfrbp():
+    return cells.load()["sg13g2_dfrbp_1"]
+
+
+@pytest.fixture
+def seeded(tmp_path, dfrbp):
+    library = tmp_path / "umsel_tt.lib"
+    shutil.copy(LIBRARY, library)
+    stored = {check.label: [[0.1, 0.2, 1]] for check in constraint.checks(dfrbp)}
+    (tmp_path / "umsel_tt.probes.json").write_text(json.dumps({"generated": "by a test", **stored}))
+    return library
+
+
+def test_probes_lie_beside_their_library():
+    assert characterise.probes_path(Path("liberty/umsel_tt.lib")) == Path("liberty/umsel_tt.probes.json")
+
+
+def test_seed_gives_each_table_its_grid_values_and_probes(seeded, dfrbp):
+    seeds = characterise.read_seed(seeded, dfrbp)
+    assert len(seeds) == 4
+    for check, seed in seeds.items():
+        assert len(seed["values"]) == len(seed["index_1"]) * len(seed["index_2"])
+        assert seed["probes"] == [(0.1, 0.2, 1)]
+        corner = (seed["index_1"][0], seed["index_2"][0])
+        assert -1 < seed["values"][corner] < 1
+
+
+def test_seed_without_its_probes_fails(seeded, dfrbp):
+    (seeded.parent / "umsel_tt.probes.json").unlink()
+    with pytest.raises(CharacteriseError, match="needs its stored probes"):
+        characterise.read_seed(seeded, dfrbp)
+
+
+def test_seed_without_a_table_fails(seeded, dfrbp):
+    text = seeded.read_text()
+    seeded.write_text(text.replace("timing_type : hold_rising", "timing_type : setup_rising"))
+    with pytest.raises(CharacteriseError, match="no hold_rising"):
+        characterise.read_seed(seeded, dfrbp)
+
+
+def test_seed_without_probes_of_a_table_fails(seeded, dfrbp):
+    path = seeded.parent / "umsel_tt.probes.json"
+    stored = json.loads(path.read_text())
+    del stored["sg13g2_dfrbp_1.D.hold.fall.RESET_B1"]
+    path.write_text(json.dumps(stored))
+    with pytest.raises(CharacteriseError, match="no probes stored for sg13g2_dfrbp_1.D.hold.fall"):
+        characterise.read_seed(seeded, dfrbp)
+
+
+def test_merged_probes_keep_every_table_once(tmp_path):
+    (tmp_path / "a.json").write_text(json.dumps({"a.D.setup": [[0.1, 0.2, 1]]}))
+    (tmp_path / "b.json").write_text(json.dumps({"b.D.setup": [[0.3, 0.4, 2]]}))
+    out = characterise.merge_probes([tmp_path / "a.json", tmp_path / "b.json"], tmp_path / "m.json", "make lib")
+    merged = json.loads(out.read_text())
+    assert merged["a.D.setup"] == [[0.1, 0.2, 1]] and merged["b.D.setup"] == [[0.3, 0.4, 2]]
+    assert "make lib" in merged["generated"]
+    with pytest.raises(CharacteriseError, match="stored twice"):
+        characterise.merge_probes([tmp_path / "a.json", tmp_path / "a.json"], tmp_path / "m.json", "make lib")
