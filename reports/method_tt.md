@@ -6,26 +6,26 @@ Times and offsets are in ps. Points are (data slew, clock slew) in ns for constr
 
 ## Cross-checked points
 
-At these points the bisection answer was searched again with Nelder-Mead, which drives the least output share (the figure) to 0.5 and agrees when it lands within 0.5 ps of the bisection, and the study's sweep is listed where it ran at the same point, edge and kind.
+At these points the pushout search's answer was searched again with Nelder-Mead, which drives the least output share (the figure) to 0.5 and agrees when it lands within 0.5 ps of the search, and the study's sweep is listed where it ran at the same point, edge and kind.
 
-| table | point | sweep | sweep runs | bisection | bisection runs | pass-fail | Nelder-Mead | evaluations | figure | agrees |
+| table | point | sweep | sweep runs | search | search runs | pass-fail | Nelder-Mead | evaluations | figure | agrees |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 0.0186) | 130.0 | 31 | 125.7 | 14 | 93.8 | 125.6 | 25 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 2.5074) | not run | not run | -35.8 | 11 | -40.2 | -35.9 | 25 | 0.5006 | yes |
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 0.0186) | not run | not run | 576.4 | 14 | 489.7 | 576.4 | 24 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 2.5074) | not run | not run | 323.4 | 14 | 313.0 | 323.3 | 20 | 0.5002 | yes |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 0.0186) | 130.0 | 31 | 120.9 | 14 | 97.6 | 120.9 | 23 | 0.5001 | yes |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 2.5074) | not run | not run | -167.3 | 13 | -184.7 | -167.3 | 24 | 0.5002 | yes |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 0.0186) | not run | not run | 630.4 | 14 | 583.6 | 630.4 | 23 | 0.5001 | yes |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 2.5074) | not run | not run | 339.8 | 14 | 313.1 | 339.8 | 25 | 0.5001 | yes |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 0.0186) | not run | not run | -39.2 | 15 | -69.9 | -39.2 | 20 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 2.5074) | not run | not run | 65.5 | 10 | 54.9 | 65.5 | 22 | 0.5001 | yes |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 0.0186) | not run | not run | -245.4 | 12 | -415.6 | -245.4 | 28 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 2.5074) | not run | not run | -262.5 | 15 | -284.2 | -262.5 | 21 | 0.5002 | yes |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 0.0186) | not run | not run | -17.5 | 15 | -52.7 | -17.6 | 22 | 0.4999 | yes |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 2.5074) | not run | not run | 214.3 | 12 | 204.9 | 214.3 | 25 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 0.0186) | not run | not run | -280.8 | 10 | -493.6 | -280.8 | 22 | 0.5000 | yes |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 2.5074) | not run | not run | -228.9 | 15 | -251.4 | -229.0 | 20 | 0.4999 | yes |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 0.0186) | 130.0 | 31 | 125.7 | 9 | 93.9 | 125.6 | 16 | 0.5000 | yes |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 2.5074) | not run | not run | -35.9 | 8 | -40.2 | -35.9 | 24 | 0.5006 | yes |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 0.0186) | not run | not run | 576.4 | 10 | 489.8 | 576.4 | 24 | 0.5000 | yes |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 2.5074) | not run | not run | 323.4 | 10 | 313.0 | 323.3 | 18 | 0.5002 | yes |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 0.0186) | 130.0 | 31 | 120.9 | 9 | 97.6 | 120.9 | 13 | 0.5001 | yes |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 2.5074) | not run | not run | -167.2 | 10 | -184.8 | -167.3 | 24 | 0.5002 | yes |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 0.0186) | not run | not run | 630.4 | 11 | 583.6 | 630.4 | 26 | 0.5000 | yes |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 2.5074) | not run | not run | 339.8 | 10 | 313.0 | 339.8 | 26 | 0.5001 | yes |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 0.0186) | not run | not run | -39.2 | 15 | -69.9 | -39.2 | 21 | 0.5000 | yes |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 2.5074) | not run | not run | 65.5 | 8 | 55.0 | 65.5 | 22 | 0.5001 | yes |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 0.0186) | not run | not run | -245.5 | 8 | -415.7 | -245.6 | 27 | 0.5000 | yes |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 2.5074) | not run | not run | -262.5 | 10 | -284.2 | -262.5 | 18 | 0.5002 | yes |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 0.0186) | not run | not run | -17.6 | 11 | -52.7 | -17.6 | 25 | 0.4999 | yes |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 2.5074) | not run | not run | 214.3 | 11 | 204.9 | 214.3 | 24 | 0.5000 | yes |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 0.0186) | not run | not run | -280.8 | 6 | -493.5 | -280.8 | 22 | 0.5000 | yes |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 2.5074) | not run | not run | -228.9 | 10 | -251.4 | -228.9 | 21 | 0.4999 | yes |
 
 ## Pass-fail points
 
@@ -33,21 +33,21 @@ The pass-fail point is the smallest offset at which every output still reaches i
 
 | table | point | pushout | pass-fail | difference |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 0.0186) | 125.7 | 93.8 | 31.9 |
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 2.5074) | -35.8 | -40.2 | 4.4 |
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 0.0186) | 576.4 | 489.7 | 86.7 |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 0.0186) | 125.7 | 93.9 | 31.8 |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 2.5074) | -35.9 | -40.2 | 4.3 |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 0.0186) | 576.4 | 489.8 | 86.7 |
 | sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 2.5074) | 323.4 | 313.0 | 10.4 |
 | sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 0.0186) | 120.9 | 97.6 | 23.3 |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 2.5074) | -167.3 | -184.7 | 17.5 |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 2.5074) | -167.2 | -184.8 | 17.5 |
 | sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 0.0186) | 630.4 | 583.6 | 46.8 |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 2.5074) | 339.8 | 313.1 | 26.7 |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 0.0186) | -39.2 | -69.9 | 30.8 |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 2.5074) | 65.5 | 54.9 | 10.6 |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 0.0186) | -245.4 | -415.6 | 170.2 |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 2.5074) | 339.8 | 313.0 | 26.8 |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 0.0186) | -39.2 | -69.9 | 30.7 |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 2.5074) | 65.5 | 55.0 | 10.5 |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 0.0186) | -245.5 | -415.7 | 170.2 |
 | sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 2.5074) | -262.5 | -284.2 | 21.7 |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 0.0186) | -17.5 | -52.7 | 35.2 |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 0.0186) | -17.6 | -52.7 | 35.1 |
 | sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 2.5074) | 214.3 | 204.9 | 9.4 |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 0.0186) | -280.8 | -493.6 | 212.8 |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 0.0186) | -280.8 | -493.5 | 212.7 |
 | sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 2.5074) | -228.9 | -251.4 | 22.5 |
 
 ## Numerical convergence
@@ -56,14 +56,14 @@ One point of every table was run again at a tenth of reltol and a quarter of the
 
 | table | point | value | rerun | moved | allowed | ok |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 0.0186) | 125.7 | 125.7 | 0.00 | 1.26 | yes |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (0.0186, 0.0186) | 125.7 | 125.7 | 0.02 | 1.26 | yes |
 | sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | (2.5074, 2.5074) | 323.4 | 323.5 | 0.12 | 3.23 | yes |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 0.0186) | 120.9 | 120.9 | 0.00 | 1.21 | yes |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 2.5074) | 339.8 | 339.8 | 0.06 | 3.40 | yes |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 0.0186) | -39.2 | -39.0 | 0.19 | 0.50 | yes |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 2.5074) | -262.5 | -262.3 | 0.19 | 2.62 | yes |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 0.0186) | -17.5 | -17.6 | 0.13 | 0.50 | yes |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 2.5074) | -228.9 | -228.7 | 0.19 | 2.29 | yes |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (0.0186, 0.0186) | 120.9 | 121.0 | 0.05 | 1.21 | yes |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | (2.5074, 2.5074) | 339.8 | 339.8 | 0.02 | 3.40 | yes |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (0.0186, 0.0186) | -39.2 | -39.0 | 0.16 | 0.50 | yes |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | (2.5074, 2.5074) | -262.5 | -262.3 | 0.22 | 2.62 | yes |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (0.0186, 0.0186) | -17.6 | -17.6 | 0.04 | 0.50 | yes |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | (2.5074, 2.5074) | -228.9 | -228.7 | 0.23 | 2.29 | yes |
 | sg13g2_dfrbp_1.CLK.Q.rising_edge.cell_rise | (0.0186, 0.001) | 181.1 | 181.1 | 0.00 | 1.81 | yes |
 | sg13g2_dfrbp_1.CLK.Q.rising_edge.rise_transition | (0.0186, 0.001) | 18.6 | 18.5 | 0.04 | 0.50 | yes |
 | sg13g2_dfrbp_1.CLK.Q.rising_edge.cell_fall | (0.0186, 0.001) | 160.3 | 160.3 | 0.00 | 1.60 | yes |
@@ -95,10 +95,21 @@ The study's sweep of sg13g2_dfrbp_1 D (setup, slews (0.0186, 0.0186) ns) steps t
 
 | data edge | sweep estimate | pushout | pass-fail | runs |
 |---|---|---|---|---|
-| rise | 130.0 | 125.7 | 93.8 | 31 |
+| rise | 130.0 | 125.7 | 93.9 | 31 |
 | fall | 130.0 | 120.9 | 97.6 | 31 |
 
 ![clock to Q against data to clock](sweep_sg13g2_dfrbp_1_D.png)
+
+## Constraint search cost
+
+Runs are the search runs of a table's grid points and probes. A probe whose window held costs the runs that judged it and keeps no value. Seconds are the ngspice time of the search jobs that were simulated rather than read from the cache.
+
+| table | seeded | grid | points searched | windows held | search runs | runs a point | seconds |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 44 | 629 | 4.37 | 739.9 |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | no | 10 x 12 | 120 | 44 | 740 | 4.51 | 865.5 |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | no | 10 x 9 | 90 | 50 | 623 | 4.45 | 803.9 |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 53 | 727 | 4.20 | 991.4 |
 
 ## Run counts
 
@@ -106,6 +117,6 @@ Seconds are the ngspice time summed over the jobs that were simulated rather tha
 
 | cell | jobs | simulated | seconds |
 |---|---|---|---|
-| sg13g2_dfrbp_1 | 675 | 510 | 3084.6 |
-| sg13g2_inv_1 | 27 | 0 | 0.0 |
-| sg13g2_nand2_1 | 52 | 0 | 0.0 |
+| sg13g2_dfrbp_1 | 639 | 596 | 6832.0 |
+| sg13g2_inv_1 | 27 | 27 | 31.3 |
+| sg13g2_nand2_1 | 52 | 52 | 88.9 |
