@@ -338,9 +338,9 @@ def curved_on_one_line(x, y):
     return x * x * (1.0 + 0.01 * y * (4.0 - y))
 
 
-def test_lines_probe_the_given_lines_and_the_most_curved_one():
-    # the kit lines are y = 0 and y = 4; the line y = 2 is the most curved, so it is probed too,
-    # and first; the other lines follow only for an interval whose first probe held
+def test_lines_probe_the_most_curved_line_first_and_stop_at_its_miss():
+    # the kit lines are y = 0 and y = 4; the line y = 2 is the most curved, so it is probed first,
+    # and its misses add the coordinates without a probe on the other lines
     measure = Recorder(curved_on_one_line)
     judge = Judge(curved_on_one_line)
     result = refine([0.0, 1.0, 2.0], [0.0, 1.0, 2.0, 4.0], measure, 0.0, 0.1,
@@ -353,6 +353,24 @@ def test_lines_probe_the_given_lines_and_the_most_curved_one():
     # the crossings of the new coordinates are measured, never the probes
     assert all(point[0] in (0.5, 1.5) for batch in measure.batches for point in batch)
     assert not {(x, y) for x, y, _, _ in first} - {point for batch in measure.batches for point in batch}
+
+
+def kinked_at_one(x, y):
+    # curved along x on every line, most on y = 1, and linear along y between the grid lines
+    return x * x * (0.3 - 0.1 * abs(y - 1.0))
+
+
+def test_lines_probe_every_line_that_flags_an_interval_when_the_first_holds():
+    # y = 1 is no kit line but the most curved, so its probes go first; they hold (0.075 against
+    # 0.08), and then every other line that flagged the interval is probed: the kit lines y = 0, 2
+    judge = Judge(kinked_at_one)
+    values = [[kinked_at_one(x, y) for y in (0.0, 1.0, 2.0)] for x in (0.0, 1.0, 2.0)]
+    result = refine([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], Recorder(kinked_at_one), 0.0, 0.08, values=values,
+                    lines=([0.0, 2.0], [0.0, 2.0]), judge=judge)
+    splitting_x = [sorted((x, y) for x, y, _, _ in batch if x in (0.5, 1.5)) for batch in judge.batches]
+    assert splitting_x[0] == [(0.5, 1.0), (1.5, 1.0)]
+    assert splitting_x[1] == [(0.5, 0.0), (0.5, 2.0), (1.5, 0.0), (1.5, 2.0)]
+    assert result.index_1 == [0.0, 1.0, 2.0]
 
 
 def test_lines_judge_each_probe_once():

@@ -198,9 +198,10 @@ def _flagged(axis, table, candidates, rel, abs_):
 
     Rows of table run along axis. Each line is compared with its own bound so
     that a line with small values is not hidden by a larger one. Each flagged
-    interval maps to the line on which its estimate is largest against that bound.
+    interval maps to the lines on which its estimate exceeds half the bound,
+    the largest against that bound first.
     """
-    worst = {}
+    found = {}
     for number, line in enumerate(table.T):
         errors = _estimate(axis, line)
         for k in candidates:
@@ -208,9 +209,8 @@ def _flagged(axis, table, candidates, rel, abs_):
             if errors[k] <= half:
                 continue
             ratio = errors[k] / half if half > 0 else np.inf
-            if k not in worst or ratio > worst[k][0]:
-                worst[k] = (ratio, number)
-    return {k: worst[k][1] for k in sorted(worst)}
+            found.setdefault(k, []).append((-ratio, number))
+    return {k: [number for _, number in sorted(found[k])] for k in sorted(found)}
 
 
 def _new_intervals(axis, added):
@@ -241,9 +241,9 @@ def refine(
     other axis, and after the first pass we only look again at intervals next
     to points added in the pass before. With lines = (lines_1, lines_2), a
     flagged interval is probed only at those coordinates of the other axis and
-    on the line where its own estimate is largest, every pass looks at every
-    interval, and the loop ends when a pass adds nothing. A probe is never
-    measured twice.
+    on the lines whose own estimate flagged it, the largest first and the
+    others only when it held; every pass looks at every interval, and the loop
+    ends when a pass adds nothing. A probe is never measured twice.
 
     judge, when given, decides probes in place of measure: it is called with
     a batch of (x, y, low, high) and returns for each -1, 0 or 1 as the answer
@@ -297,13 +297,13 @@ def refine(
         for axis, flagged, other, chosen in ((1, flagged_1, axis_2, lines[1] if lines else None),
                                              (2, flagged_2, axis_1, lines[0] if lines else None)):
             this = axis_1 if axis == 1 else axis_2
-            for k, line in flagged.items():
+            for k, numbers in flagged.items():
                 middle = float((this[k] + this[k + 1]) / 2.0)
-                for coordinate in _lines_for(other, chosen, line):
+                for coordinate in _lines_for(other, chosen, numbers):
                     point = (middle, coordinate) if axis == 1 else (coordinate, middle)
                     if point in known or point in judged:
                         continue
-                    first = lines is None or coordinate == float(other[line])
+                    first = lines is None or coordinate == float(other[numbers[0]])
                     rounds[0 if first else 1][point] = (axis, middle)
 
         marked_1, marked_2 = set(), set()
@@ -381,8 +381,10 @@ def refine(
     )
 
 
-def _lines_for(other, chosen, line):
-    """Coordinates of the other axis at which a flagged interval is probed."""
+def _lines_for(other, chosen, numbers):
+    """Coordinates of the other axis at which a flagged interval is probed: every one, or the
+    chosen ones and those of the lines that flagged it."""
     if chosen is None:
         return [float(value) for value in other]
-    return sorted({float(value) for value in other if float(value) in chosen} | {float(other[line])})
+    return sorted({float(value) for value in other if float(value) in chosen} |
+                  {float(other[number]) for number in numbers})
