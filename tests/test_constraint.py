@@ -548,3 +548,14 @@ def test_a_verdict_that_never_changes_fails_naming_the_point(setup_rise, dfrbp):
     _, answer = setup_rise
     with pytest.raises(ConstraintError, match=r"at \(0\.0186, 0\.0186\): verdict did not change in 12 widenings"):
         search_from(setup_rise, dfrbp, answer.value - 0.2, 1e-15)
+
+
+@pytest.mark.spice
+def test_a_seeded_run_whose_stored_probe_now_misses_fails_naming_the_interval(setup_rise, dfrbp):
+    # a grid of the two ends of the data slew axis: the probe at 1.263 ns lies tens of ps off
+    # their straight line, as the refined tables show, so its window cannot hold
+    table, answer = setup_rise
+    seeded = constraint.Table(dfrbp, table.check, table.setup, seed={POINT: answer.value, (2.5074, 0.0186): 0.5764})
+    seeded.refs = table.refs
+    with pytest.raises(ConstraintError, match=r"index_1 interval \[0\.0186, 2\.5074\] at index_2 = 0\.0186"):
+        seeded.refined([0.0186, 2.5074], [0.0186], probes=[(1.263, 0.0186, 1)])

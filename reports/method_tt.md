@@ -106,10 +106,10 @@ Runs are the search runs of a table's grid points and probes. A probe whose wind
 
 | table | seeded | grid | points searched | windows held | search runs | runs a point | seconds |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 44 | 629 | 4.37 | 739.9 |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | no | 10 x 12 | 120 | 44 | 740 | 4.51 | 865.5 |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | no | 10 x 9 | 90 | 50 | 623 | 4.45 | 803.9 |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 53 | 727 | 4.20 | 991.4 |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 69 | 679 | 4.02 | 726.3 |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | no | 10 x 12 | 120 | 66 | 784 | 4.22 | 796.6 |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | no | 11 x 9 | 99 | 80 | 718 | 4.01 | 828.5 |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 83 | 787 | 3.88 | 935.1 |
 
 ## Run counts
 
@@ -117,6 +117,6 @@ Seconds are the ngspice time summed over the jobs that were simulated rather tha
 
 | cell | jobs | simulated | seconds |
 |---|---|---|---|
-| sg13g2_dfrbp_1 | 639 | 596 | 6832.0 |
-| sg13g2_inv_1 | 27 | 27 | 31.3 |
-| sg13g2_nand2_1 | 52 | 52 | 88.9 |
+| sg13g2_dfrbp_1 | 668 | 625 | 6371.2 |
+| sg13g2_inv_1 | 27 | 27 | 29.3 |
+| sg13g2_nand2_1 | 52 | 52 | 86.4 |
