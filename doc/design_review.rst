@@ -24,7 +24,7 @@ First review
      - Budget several times too small. The plan counted 15 runs at 0.4 s a point and 16 points a table.
      - high
      - The budget is kept in counted runs times a unit cost measured in the real control loop at the four corner slew pairs. References are run once a clock slew and shared by every point of a table, data edges move with ``alter``, brackets start from the interpolated neighbours, and batches are split into parts of four points that run on every free core.
-     - the budget table in ``doc/method.rst``, with the run that measured it, and the CI wall time on two cores recorded there
+     - the budget tables in ``doc/method.rst``: the unit costs from ``python -m umsel.budget``, the old and new constraint search of sg13g2_dfrbp_1 measured side by side in one run, and the CI wall time on two cores with the host's unit cost
    * - 3
      - Clock gate modelled as edge-triggered, with no disabled hold case.
      - high
@@ -54,7 +54,7 @@ First review
      - Refinement rule fills the point cap at once.
      - medium
      - Probes go only where the second differences predict a miss of more than half the bound, only the coordinates of missed probes join the index, and an axis may grow to 25 points in four passes.
-     - ``tests/test_grid.py::test_refine_adds_only_missed_probes`` and the refined inv_1 tables of every CI run
+     - ``tests/test_grid.py::test_refine_adds_only_missed_probes`` and the refined inv_1 tables of every CI run. Constraint tables probe fewer lines, and their grid sizes from the side-by-side ``make lib`` runs are in the budget of ``doc/method.rst``
 
 Second review
 -------------
@@ -75,3 +75,35 @@ Second review
      - Latch setup shared one D-to-Q reference across data slews, though that delay follows the data slew.
      - Not built yet. The latch needs one relaxed D-to-Q reference per data slew and data edge, with the 10 % limit timed from the D edge.
      - ``spec:sg13g2_dlhq_1``
+
+Review of the budget change
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - case
+     - outcome
+     - covered by
+   * - 9
+     - ``[[rebuilt]]`` fails once the committed library holds more cells than the fresh sample.
+     - Fixed. ``make lib`` commits one single-cell library for each sampled cell under ``liberty/tt/``, and ``signoff/ci.toml`` has one ``[[rebuilt]]`` entry each, against ``build/tt/single/``. The merged library of every cell is judged by ``signoff/umsel.toml``.
+     - the ``rebuilt`` check of ``signoff run signoff/ci.toml`` in every CI run
+   * - 10
+     - A seeded run could add grid points, so an unchanged cell failed ``[[rebuilt]]`` and grids crept towards their limit.
+     - Fixed. A seeded run keeps the seed's grid, judges the stored probes again and fails naming the interval when one misses. Only an unseeded ``make lib`` grows a grid, and its last pass has looked at every interval.
+     - ``tests/test_constraint.py::test_a_seeded_table_keeps_its_grid_and_adds_no_point`` and ``test_a_seeded_table_whose_stored_probe_misses_fails_naming_the_interval``
+   * - 11
+     - The run-count targets were below what the step-out rule can reach.
+     - Targets restated as half the search runs of an unseeded table and 2.5 runs a point for a seeded rebuild. Both are measured in ``doc/method.rst`` (Budget), with the runs named.
+     - ``tests/test_constraint.py::test_a_seed_that_still_holds_costs_two_runs`` and the Budget tables
+   * - 12
+     - CI still overran the hour on the slow host.
+     - CI characterises the sample seeded from the committed library, searches unseen points from the table's interpolated value in parallel, and its wall time on two cores is recorded beside the host's unit cost.
+     - the CI table in ``doc/method.rst`` (Budget)
+   * - 13
+     - Two faults were no longer caught, because their builds did not characterise what their patches touch, or their checks read the committed library.
+     - Open with the faults' parts. The rule (each fault build characterises what its patch touches in the copy, and its check reads the copy's built library) stands in the reasons of ``spec:fault_swapped_leakage`` and ``spec:fault_latch_edge`` in ``signoff/pending``.
+     - not built: ``spec:fault_swapped_leakage`` and ``spec:fault_latch_edge``

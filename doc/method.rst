@@ -15,7 +15,7 @@ The reference study (Setup-time optimisation of a TSPC D flip-flop for a time-ba
 
 ``python -m umsel sweep CELL PIN`` runs the same sweep at the smallest slews for each data edge, in one deck, and ``make report`` plots it (``reports/sweep_sg13g2_dfrbp_1_D.png``) with the pushout and pass-fail points marked. We take the crossings by interpolation rather than the nearest sample, and a step whose outputs do not reach the captured value is drawn as "no capture" without a delay. The study's nearest-sample rule would pick a glitch there, because 50 % of the maximum of a flat Q is no crossing at all.
 
-The sweep gives a picture, not a number. Its resolution is 10 ps, and nothing in it says where on the knee the setup time lies, so we define the number by a pushout criterion and find it by bisection.
+The sweep gives a picture, not a number. Its resolution is 10 ps, and nothing in it says where on the knee the setup time lies, so we define the number by a pushout criterion and find it by a bracketing search to 0.1 ps.
 
 Pushout criterion
 ~~~~~~~~~~~~~~~~~
@@ -60,41 +60,61 @@ The references are run in a deck of their own before the search decks of a table
 Search
 ~~~~~~
 
-The whole search of a point runs inside one ngspice ``.control`` loop, with one model load a job. Between steps the data and clock sources are changed with ``alter @vdat[pwl]`` and ``alter @vclk[pwl]``, which needs no ``reset``. Loop state is kept in vectors created in the const plot before the first ``tran``, so ``destroy all`` after each step keeps it. Control lines use ``gt`` and ``lt``, never ``>`` and ``<``, which ngspice reads as redirections. Scratch measures are named ``m_...`` and the runner does not read them as figures, because every step prints them again.
+The whole search of a point runs inside one ngspice ``.control`` loop, with one model load a job. Between steps the data and clock sources are changed with ``alter @vdat[pwl]`` and ``alter @vclk[pwl]``, which needs no ``reset``. Loop state is kept in vectors created in the const plot before the first ``tran``, so ``destroy all`` after each step keeps it. Control lines use ``gt`` and ``lt``, never ``>`` and ``<``, which ngspice reads as redirections. Scratch measures are named ``m_...`` and the runner does not read them as figures, because every step prints them again. The phases of the loop are named once in ``umsel/constraint.py`` (``PHASES``) and listed in a comment of every rendered deck.
+
+A search ends when its bracket is at most 0.1 ps wide and both of its ends were simulated, the lower one failing and the upper one passing. The upper end is written. How the first two ends are found depends on what is known about the point.
 
 .. list-table::
    :header-rows: 1
 
-   * - rule
-     - value
-   * - first bracket of a table (the study's)
-     - [0, 300 ps], passing end run first
-   * - a point after the first in a deck
-     - the previous answer ± 25 ps
-   * - a point inside the points measured so far
-     - linear interpolation of them ± 2 ps
-   * - widening when an end does not do what it should
+   * - point
+     - start
+   * - the first point of a table (the study's)
+     - the bracket [0, 300 ps], passing end run first
+   * - a point of the kit's grid after the first in a deck
+     - the answer before it ± 25 ps
+   * - a point among the answers so far
+     - an estimate from them, then steps of 0.5 ps away from it, each twice the last, until the verdict changes
+   * - a point of a seeded run (``--from``)
+     - the written value, then steps from 0.1 ps
+   * - an end that does not do what it should
      - the end moves by the width, which then doubles, at most 12 times
-   * - bisection
-     - to 0.1 ps, at most 40 halvings
-   * - written value
-     - the passing end
+
+The estimate for a point among answers is a local cubic through the answers on each grid line through the point, corrected by the same cubic's residuals on the crossing line, and the mean of the two directions. A point on no line with two answers around it takes linear interpolation over the triangulation of the answers. This follows the curvature that made the point a grid point, where bilinear interpolation would not.
+
+Every step also records the least share of the swing that the outputs have covered at the criterion's limit (1.10 reference delays after the clock for the pushout point). A step passes the pushout criterion only when that share is above one half, and near the answer the share is close to linear in the offset. A sweep of fixed offsets at (18.6 ps, 18.6 ps), setup rise, run with the decks of commit b148199 while this rule was chosen (not repeated in CI), gave a least share of 0.4985 at 125.5 ps, 0.5008 at 125.7 ps and 0.5032 at 125.9 ps, with the verdict changing between the first two. So once the bracket exists, the next offset is taken where the secant of the share through the last two runs (or else the bracket ends) meets one half, 0.045 ps past it on the side of the farther end. When the secant is right, the next run lands on the far side and the one after it on the near side, and the bracket is closed. Halving takes over when the secant leaves the bracket or two aimed runs in a row did not halve it, so at least every third run of the closing phase halves the bracket, and the phase fails the job after 40 runs. While stepping out, a step goes to the secant's crossing instead where that lies within 16 steps.
 
 A widening or halving count that reaches its limit fails the job with the point named. A bracket end that does not capture is an outcome of the search, never an error, while a ``meas`` that fails where a capture must happen (a reference) stops the job.
+
+Refinement probes
+~~~~~~~~~~~~~~~~~
+
+A constraint table refines by the rule of the delay tables (see Grid refinement below), with three differences that make it cheaper without moving the bound.
+
+* A flagged interval is probed at its midpoint on the kit's index coordinates of the other axis and on every line whose own curvature estimate flagged it, not on every coordinate. The line where the estimate is largest against the bound is probed first, and the others only when it held, because one miss adds the coordinate. The first ``make lib`` of this change probed only the kit's lines and that largest line. Its hold rise_constraint table of sg13g2_dfrbp_1 then lacked the data slew 0.20526 ns, and three probes of the old search's run (see Old and new search side by side) missed its interpolation by up to 1.61 ps against the 1.5 ps bound. So every flagging line is probed now. With that rule the table has the coordinate again, and none of the old run's 635 probes over the four tables misses the new tables.
+* A probe asks only whether its answer lies within the bound of the interpolated value. Its window is the range of measured values that the interpolation holds (``umsel.grid.window``, exact for the 1.5 % and 1.5 ps bound). The search runs both ends of the window, and the probe held when the upper end passes and the lower end fails. That costs two runs and keeps no value. A probe that misses is searched on from the end that did not hold, because its coordinate joins the grid and its answer is needed there.
+* Every pass looks at every interval, not only at those next to new coordinates, and the refinement ends when a pass adds nothing, so the last pass has checked every interval under the same rule. A probe is never run twice.
+
+The probes of every table are stored beside the library (``liberty/umsel_tt.probes.json``) as (data slew, clock slew, axis).
+
+Seeded runs
+~~~~~~~~~~~
+
+``python -m umsel characterise --from LIB`` takes the grids of a written library and its values as the first guesses. With a first step of 0.1 ps, a value that still holds costs two runs (it passes, and 0.1 ps below it fails), and a value that moved is found as any other. The answer never rests on the seed, because both bracket ends are simulated. A seeded run adds no grid point. It judges the stored probes of each table again, with windows from the new values, and when one now misses it fails and names the interval, because only an unseeded ``make lib`` may grow a grid. A seeded rebuild therefore has exactly the committed index, which is what ``[[rebuilt]]`` compares.
 
 Pass-fail point
 ~~~~~~~~~~~~~~~
 
-The pass-fail point is the smallest offset at which every output still reaches the captured value (within 10 % of the swing) ten reference delays after the clock and holds it to the end of the window. It is found by the same bisection to 0.1 ps at the four corner points of every table. Its bracket comes from the pushout search's own runs: the pushout point is the passing end, and the lowest offset that search tried is the first failing end. The pass-fail criterion is weaker than the pushout criterion, so the pass-fail point must not lie above the pushout point, and a table whose pass-fail point does fails the job. ``reports/method_tt.md`` lists both at every corner.
+The pass-fail point is the smallest offset at which every output still reaches the captured value (within 10 % of the swing) ten reference delays after the clock and holds it to the end of the window. It is found by the same search to 0.1 ps, aimed at a share of 0.9 ten reference delays after the clock, at the four corner points of every table. Its bracket comes from the pushout search's own runs: the pushout point is the passing end, and the lowest offset that search tried is the first failing end. The pass-fail criterion is weaker than the pushout criterion, so the pass-fail point must not lie above the pushout point, and a table whose pass-fail point does fails the job. ``reports/method_tt.md`` lists both at every corner.
 
 Nelder-Mead cross-check
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-scipy's Nelder-Mead searches the offset again, with a different objective, as a check on the bisection. Each evaluation is one ngspice run at a fixed offset, and it measures the share of the swing that each output has covered 1.10 reference delays after the clock edge. The objective is the squared distance of the least share from one half, which is zero exactly at the pushout point, because an output meets the pushout exactly when its share there is one half.
+scipy's Nelder-Mead searches the offset again, with a different objective, as a check on the pushout search. Each evaluation is one ngspice run at a fixed offset, and it measures the share of the swing that each output has covered 1.10 reference delays after the clock edge. The objective is the squared distance of the least share from one half, which is zero exactly at the pushout point, because an output meets the pushout exactly when its share there is one half.
 
 The share can be measured in every run, whether the output switched or not. Near the knee it slopes on both sides, and on the passing side it keeps a slope some way out at fast clock slews, because the outputs are still moving at 1.10 reference delays (a development sweep at the smallest slews, setup rise, before commit 5e80fa1, showed the Q_N share falling from about 0.77 at 300 ps to 0.55 at 130 ps). Far from the knee it is flat on both sides: 0 once the capture is lost, and close to 1 at slow clock slews. In a development sweep at setup fall, (2.5074 ns, 2.5074 ns), before commit 5e80fa1, the least share stayed between 0.987 and 0.990 from 400 to 800 ps and was not monotone there, and a simplex started at 600 ps, the passing end of the study's first bracket after one widening, wandered up to 745 ps (a ``make lib`` run during development, which failed on it). The transition there is only about 30 ps wide (0.01 at 320 ps, 0.51 at 340 ps, 0.93 at 360 ps).
 
-So the simplex starts at the passing end of the bisection's bracket at the first moment it is 50 ps wide or narrower, replayed from the search's own trace, with an initial step of a quarter of that bracket towards the failing end. It stops when the simplex is 0.01 ps wide (at most 60 runs). The plan said 0.1 ps, but near the knee at slow clock slews the share moves by about 0.025 a ps, and at setup fall (18.6 ps, 2.5074 ns) a 0.1 ps simplex ended with a figure of 0.4977, 0.1 ps from the bisection but outside the 0.002 that lets an answer count. Its answer counts only when the final share is within 0.002 of one half, and it must then agree with the bisection within 0.5 ps, or the job fails. ``make ci`` runs it at the four corners of the rise_constraint setup and hold tables, and ``make lib`` on every table.
+So the simplex starts at the passing end of the search's bracket at the first moment it is 50 ps wide or narrower, replayed from the search's own trace, with an initial step of a quarter of that bracket towards the failing end. It stops when the simplex is 0.01 ps wide (at most 60 runs). The plan said 0.1 ps, but near the knee at slow clock slews the share moves by about 0.025 a ps, and at setup fall (18.6 ps, 2.5074 ns) a 0.1 ps simplex ended with a figure of 0.4977, 0.1 ps from the search's answer but outside the 0.002 that lets an answer count. Its answer counts only when the final share is within 0.002 of one half, and it must then agree with the search within 0.5 ps, or the job fails. ``make ci`` runs it at the four corners of the rise_constraint setup and hold tables, and ``make lib`` on every table.
 
 Numerical convergence
 ~~~~~~~~~~~~~~~~~~~~~
@@ -178,10 +198,11 @@ Changes to the plan
 * Search steps run to the end of both ramps plus ten reference delays and require the captured value to hold (the plan ended them at 1.2 reference delays; second review, case 1).
 * The hold reference is measured in two runs, because "ten reference delays" needs a first delay.
 * The delay maximum step follows the output edge, and presets settle as long as measured edges.
-* Constraint brackets inside measured points start from linear interpolation ± 2 ps.
+* A point among measured points starts from a cubic estimate along its grid lines and steps out by 0.5 ps, doubling, as the Budgets section of the plan proposes. Once the bracket exists, the plan's bisection is replaced by a closing step aimed by the secant of the share, with halving as its fallback. The answer is still the passing end of a bracket of at most 0.1 ps whose two ends were simulated, and the bisection from a 300 ps bracket would have taken 14 or 15 runs where this takes 8 to 10 (``python -m umsel.budget``).
+* A refinement probe of a constraint table is judged by the two ends of its window and keeps no value unless it misses (the plan measured every probe to 0.1 ps). Probes go to the kit's lines and to every line that flagged the interval (the plan: the kit's lines and the most curved one, which lost a coordinate, see Refinement probes), and every pass looks at every interval (the plan: the last pass).
 * References are run once a table in their own deck and passed to the search decks.
 * The counter is mapped with ``abc -g NAND`` and a rename, not ``abc -liberty``.
-* Nelder-Mead starts from the bisection's bracket once it is 50 ps wide, not from its first bracket, because the share objective is flat far from the knee at slow clock slews, and its simplex closes to 0.01 ps rather than 0.1 ps.
+* Nelder-Mead starts from the search's bracket once it is 50 ps wide, not from its first bracket, because the share objective is flat far from the knee at slow clock slews, and its simplex closes to 0.01 ps rather than 0.1 ps.
 * The constraint decks set a maximum step (5 ps, or 10 ps where both edges are slow), because the convergence rerun failed at 10 ps everywhere.
 * Constraint batches are split into parts of four points whatever the number of cores, so that the answers do not depend on the machine.
 * The AC capacitance cross-check averages a bias sweep, not the two rails.
@@ -190,64 +211,126 @@ Changes to the plan
 Budget
 ------
 
-The budget is kept in counted runs times a unit cost. The unit costs below were measured with ``python -m umsel.budget`` (and ``--kind hold --edge rise``) at commit 27e0f3f: one search of sg13g2_dfrbp_1 D from the study's [0, 300 ps] bracket at each corner slew pair, uncached, each on one core of its own while a CI run used two other cores. They include the model load, which every deck pays once.
+The budget is kept in counted runs times a unit cost, because hosts differ. ``python -m umsel.budget`` runs one search of sg13g2_dfrbp_1 D from the study's [0, 300 ps] bracket at each corner slew pair, uncached, on one core, and prints the seconds a run. The costs include the model load, which every deck pays once.
 
 .. list-table::
    :header-rows: 1
 
    * - (data slew, clock slew)
-     - setup rise: runs, seconds a run
-     - hold rise: runs, seconds a run
+     - 27e0f3f, first host
+     - b148199, this host
+     - 4230fc5, this host
    * - (18.6 ps, 18.6 ps)
-     - 14, 0.27
-     - 15, 0.29
+     - 0.27
+     - 0.706
+     - 0.743
    * - (18.6 ps, 2.5074 ns)
-     - 15, 0.75
-     - 14, 0.80
+     - 0.75
+     - 2.011
+     - 1.841
    * - (2.5074 ns, 18.6 ps)
-     - 14, 0.57
-     - 15, 0.60
+     - 0.57
+     - 1.528
+     - 1.465
    * - (2.5074 ns, 2.5074 ns)
-     - 14, 0.42
-     - 15, 0.43
+     - 0.42
+     - 1.149
+     - 1.069
 
-The counts come from the ``make lib`` run at the same commit (``build/tt/reports/sg13g2_dfrbp_1.json``, summarised in ``reports/method_tt.md``). A search from the study's bracket takes 14 or 15 runs, one from a neighbour or an interpolated guess 8.8 to 9.0 on average.
+The first column is the setup rise search at commit 27e0f3f, each on a core of its own while a CI run used two other cores. The second is the same search at commit b148199 on the host of the runs below, on core 3 while the old search of the side-by-side run used cores 4 to 7. The third is the new search at commit 4230fc5 on core 7, during the second CI run of the table at the end of this section. It takes 8 to 10 runs from the study's bracket where the old one took 14 or 15, so its seconds a run include a larger share of the model load. This host is as slow as the one on which CI at b148199 took 94 minutes (0.665 to 1.846 s a run), so its times stand for the slow host.
+
+Old and new search side by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The old search ran ``python -m umsel characterise sg13g2_dfrbp_1`` in a ``git worktree`` of commit b148199, on cores 4 to 7 of this host (``taskset``, ``UMSEL_JOBS=4``), uncached. The new search ran ``make lib`` in the working tree of commit 4230fc5 on the same four cores, uncached, while a CI run and another characterisation used the other cores. Both started from the kit's grids. Points are the grid points searched plus, for the new search, the probe windows that held. Seconds are the ngspice time of the table's search jobs.
 
 .. list-table::
    :header-rows: 1
 
    * - table of sg13g2_dfrbp_1 D
-     - grid after refinement
-     - points searched
-     - search runs
-     - pass-fail runs, four corners
-     - Nelder-Mead runs, four corners
+     - grid, old and new
+     - points, old and new
+     - runs a point, old and new
+     - runs, old and new
+     - seconds, old and new
    * - setup rise_constraint
-     - 10 x 10
-     - 179
-     - 1612
-     - 44
-     - 94
+     - 10 x 10, 10 x 10
+     - 179, 169 (100 + 69)
+     - 9.01, 4.02
+     - 1612, 679
+     - 1828, 726
    * - setup fall_constraint
-     - 10 x 12
-     - 199
-     - 1778
-     - 47
-     - 95
+     - 10 x 12, 10 x 12
+     - 199, 186 (120 + 66)
+     - 8.93, 4.22
+     - 1778, 784
+     - 1879, 797
    * - hold rise_constraint
-     - 11 x 9
-     - 181
-     - 1587
-     - 51
-     - 91
+     - 11 x 9, 11 x 9
+     - 181, 179 (99 + 80)
+     - 8.77, 4.01
+     - 1587, 718
+     - 1911, 829
    * - hold fall_constraint
-     - 12 x 10
-     - 204
-     - 1810
-     - 54
-     - 89
+     - 12 x 10, 12 x 10
+     - 204, 203 (120 + 83)
+     - 8.87, 3.88
+     - 1810, 787
+     - 2373, 935
+   * - mean a table
+     -
+     - 191, 184
+     - 8.90, 4.03
+     - 1697, 742
+     - 1998, 822
 
-The plan's first estimate was about 21 points and 250 runs a 4x4 table. The refinement rule needs about 190 points, because the constraint surfaces are curved at the 1.5 ps scale across the whole grid, so the constraints of sg13g2_dfrbp_1 cost about 6,800 search runs, against the plan's 1,000. In that ``make lib`` run the whole of sg13g2_dfrbp_1 (logic, capacitance, delays and constraints with every cross-check) took 572 s on six cores and 3,085 ngspice seconds, and ``make lib`` as a whole used 51 CPU minutes. The delay tables of the three cells grow from 7x7 to at most 9x10 and cost little, because one transient gives all four tables of an arc at a point.
+The new search takes 44 % of the old search runs a table on average (2,968 against 6,787 for the four tables) and 41 % of their ngspice seconds, against the target of half. Every table kept its grid. Every entry lies within 0.13 ps of the old committed tables (worst 0.057, 0.062, 0.129 and 0.127 ps over 100, 120, 99 and 120 points, in the order of the table), against the target of 0.2 ps, and none of the old run's probes misses the new tables (at most 0.96 of the bound). For the whole cell, with the delay arcs, pass-fail points, Nelder-Mead at every corner and the convergence reruns, the old run took 2,980 s and 11,380 ngspice seconds, and the new 1,729 s and 6,371 ngspice seconds. ``make lib`` of the three cells took 30 min 41 s on the four cores.
 
-CI characterises inv_1, nand2_1 and dfrbp_1 afresh, with Nelder-Mead on two tables, and runs pytest, the unseen-point check, the mapping, the sweep and report, and signoff. A clean clone of commit 27e0f3f with an empty HOME, run as ``taskset -c 0,1 bash .ci/run``, took 38 min 25 s of wall time (70 CPU minutes), of which ``make check`` took 2,299 s and the characterisation of dfrbp_1 2,018 s. That is within the 60 minutes that CI may take on two cores, but above the plan's 50 CPU minutes for the sample. The plan's next step would be sg13g2_dfrbpq_1 in place of dfrbp_1, which saves only the Q_N delay arcs, because the four constraint tables cost the same.
+The first ``make lib`` of this change, with probes on the kit's lines and the largest line only, ran at the same time as the old run, on cores 0 to 3. It took 2,719 search runs (40 %), 629, 740, 623 and 727 by table, and lost the coordinate of the hold rise_constraint table described under Refinement probes.
 
+A seeded rebuild (``make ci`` on four cores, from the library of that first ``make lib``) took exactly 2.00 runs a point in each table: 288 runs for 144 points, 322 for 161, 276 for 137 and 348 for 173, where each count holds the grid points and the stored probes judged again. The seeded rebuild of the committed library in the second CI run below, on two cores, took 338 runs for 169 points, 362 for 181, 340 for 169 and 408 for 203, 2.01 a point over the four tables. The target was 2.5 runs a point.
+
+CI
+~~
+
+CI characterises inv_1, nand2_1 and dfrbp_1 seeded from the committed library, with Nelder-Mead on two tables, and runs pytest, the unseen-point check and the mapping on the committed library, the sweep and report, and ``signoff run`` on both configurations. Each clean clone below ran ``bash .ci/run`` with an empty HOME under ``taskset -c 0,1``, while other jobs used the other six cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - commit
+     - ``.ci/run``
+     - ``make check``
+     - pytest
+     - characterisation of dfrbp_1
+   * - 1
+     - 9368011, probes on the kit's lines and the largest line
+     - 45 min 12 s
+     - 2,696 s
+     - 288 s
+     - 2,127 s, 4,083 ngspice seconds
+   * - 2
+     - 4230fc5
+     - 50 min 21 s
+     - 3,006 s
+     - 290 s
+     - 2,415 s, 4,677 ngspice seconds
+
+The host's unit cost during the second run was 0.743 to 1.841 s a run (the table at the start of this section). The second run spent its 3,006 s of ``make check`` as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - time on two cores
+   * - pytest, 550 tests
+     - 290 s
+   * - inv_1 and nand2_1, seeded
+     - 61 s
+   * - dfrbp_1, seeded: 4,677 ngspice seconds, of which delay arcs 1,741, constraint grid points 990, stored probes judged again 717, references 563, pass-fail points 411, convergence reruns 173 and Nelder-Mead 82
+     - 2,415 s
+   * - merge, the study's sweep and the report, the unseen-point check and the mapping of the committed library, and ``signoff run`` on both configurations
+     - 240 s
+
+That is 50 minutes on a host as slow as the slow one, within the hour by 10 minutes, against 94 minutes for b148199 there. The delay arcs of dfrbp_1 are now the largest part, because they are refined afresh in CI while the constraint tables are seeded.

@@ -1,6 +1,6 @@
 # umsel
 
-umsel rebuilds the setup, hold, clock-to-Q, delay and pin-capacitance entries of IHP SG13G2 standard cells from the kit's CDL netlists, with our own ngspice 45 runs, and writes one merged Liberty per corner that OpenSTA and Yosys read. Setup and hold are found by the setup-time method of the reference study (Setup-time optimisation of a TSPC D flip-flop for a time-based SAR ADC, section 2.5 and Appendix A), ported to ngspice and turned into a bisection to 0.1 ps on a 10 % clock-to-Q pushout. The method is described in `doc/method.rst`.
+umsel rebuilds the setup, hold, clock-to-Q, delay and pin-capacitance entries of IHP SG13G2 standard cells from the kit's CDL netlists, with our own ngspice 45 runs, and writes one merged Liberty per corner that OpenSTA and Yosys read. Setup and hold are found by the setup-time method of the reference study (Setup-time optimisation of a TSPC D flip-flop for a time-based SAR ADC, section 2.5 and Appendix A), ported to ngspice and turned into a bracketing search to 0.1 ps on a 10 % clock-to-Q pushout. The method is described in `doc/method.rst`.
 
 ## Use
 
