@@ -559,3 +559,26 @@ def test_a_seeded_run_whose_stored_probe_now_misses_fails_naming_the_interval(se
     seeded.refs = table.refs
     with pytest.raises(ConstraintError, match=r"index_1 interval \[0\.0186, 2\.5074\] at index_2 = 0\.0186"):
         seeded.refined([0.0186, 2.5074], [0.0186], probes=[(1.263, 0.0186, 1)])
+
+
+@pytest.mark.spice
+def test_a_cell_with_one_stored_output_gets_the_setup_of_the_q_side(dfrbp, converted, tmp_path, monkeypatch):
+    """A Q-only cell (as sg13g2_dfrbpq_1) runs its references, criterion and fold on Q alone, and so
+    finds what the two-output search finds when it judges Q alone; Q_N alone finds another answer."""
+    import dataclasses
+
+    setup = make_setup(converted, tmp_path)
+    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "fall", SIDE)
+    single = dataclasses.replace(dfrbp, outputs=["Q"], function={"Q": "IQ"})
+    alone = constraint.Table(single, check, setup).simulate([POINT], neighbour=False)[0].value
+
+    original = constraint.observed
+    sides = {}
+    for pin in ("Q", "Q_N"):
+        monkeypatch.setattr(constraint, "observed",
+                            lambda cell, check, pin=pin: [out for out in original(cell, check) if out["name"] == pin])
+        sides[pin] = constraint.Table(dfrbp, check, setup).simulate([POINT], neighbour=False, tag=f"_{pin}")[0].value
+    monkeypatch.setattr(constraint, "observed", original)
+    assert [out["name"] for out in constraint.observed(single, check)] == ["Q"]
+    assert alone == pytest.approx(sides["Q"], abs=constraint.RESOLUTION / constraint.NS + 1e-9)
+    assert abs(alone - sides["Q_N"]) > 0.5e-3
