@@ -290,6 +290,34 @@ The first ``make lib`` of this change, with probes on the kit's lines and the la
 
 A seeded rebuild (``make ci`` on four cores, from the library of that first ``make lib``) took exactly 2.00 runs a point in each table: 288 runs for 144 points, 322 for 161, 276 for 137 and 348 for 173, where each count holds the grid points and the stored probes judged again. The seeded rebuild of the committed library in the second CI run below, on two cores, took 338 runs for 169 points, 362 for 181, 340 for 169 and 408 for 203, 2.01 a point over the four tables. The target was 2.5 runs a point.
 
+Two more flip-flops
+~~~~~~~~~~~~~~~~~~~
+
+sg13g2_dfrbp_2 has the constraint core of dfrbp_1 behind a stronger output stage, and sg13g2_dfrbpq_1 has Q alone. Both are characterised with everything that dfrbp_1 has. For dfrbpq_1 the searches observe one output, so its references, criterion and share are those of Q, and ``tests/test_constraint.py::test_a_cell_with_one_stored_output_gets_the_setup_of_the_q_side`` shows at (18.6 ps, 18.6 ps) that a Q-only copy of dfrbp_1 finds the answer of the two-output search judged on Q alone, and not that of Q_N.
+
+They were characterised by ``python -m umsel characterise sg13g2_dfrbp_2 sg13g2_dfrbpq_1`` from the kit's grids, uncached, in a worktree of commit 3660f17 with the two cells added to the cell list, which is the code of the committed library. The run had four workers on two cores for its first 30 minutes and on five cores after that, so the seconds of dfrbp_2 are about twice those of a core of its own. ``make lib``'s merge, single-cell and report steps then wrote the committed library of the five cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - constraint grids
+     - search runs, four tables
+     - runs a point
+     - whole cell
+   * - sg13g2_dfrbp_2
+     - 10 x 10, 10 x 11, 12 x 10, 12 x 10
+     - 2,984
+     - 3.84 to 4.16
+     - 2,941 s, 11,115 ngspice seconds
+   * - sg13g2_dfrbpq_1
+     - 10 x 10, 10 x 12, 11 x 9, 12 x 10
+     - 2,928
+     - 3.90 to 4.19
+     - 1,459 s, 5,411 ngspice seconds
+
+``signoff run signoff/umsel.toml`` on the five-cell library passed its arcs check on 108 of 108 items and gave a kit median error of 7.8 % on constraints and 2.7 % on delays and slews. From its ``models/reference.tt.csv``, the medians of clock-to-Q (cell_rise and cell_fall of the rising_edge arcs) are 3.3 % for dfrbp_2 and 2.7 % for dfrbpq_1, and of their constraints 9.2 % and 6.9 %, against the 25 % of the specification. The unseen-point check passed on all eight of their tables, with a worst error of 0.88 ps. CI does not characterise them afresh. It runs the unseen-point check and ``signoff run signoff/umsel.toml`` on them in the committed library.
+
 CI
 ~~
 
