@@ -28,7 +28,7 @@ GUESS_STEP = 0.5e-12
 SEED_STEP = 0.1e-12
 # bracket of the convergence rerun around the answer it checks
 RERUN_BRACKET = 2e-12
-# Nelder-Mead starts from the bisection's bracket once it is this narrow (ns), because the
+# Nelder-Mead starts from the search's bracket once it is this narrow (ns), because the
 # share objective is flat far from the knee at slow clock slews
 NELDER_MEAD_BRACKET = 0.05
 NELDER_MEAD_RESOLUTION = 1e-5
@@ -286,7 +286,7 @@ def read(values: dict[str, float], check: Check, points: list[tuple[float, float
         if status == STATUSES["widenings"]:
             raise ConstraintError(f"{check.label} at {point}: verdict did not change in {MAX_WIDENINGS} widenings")
         if status == STATUSES["halvings"]:
-            raise ConstraintError(f"{check.label} at {point}: bisection not closed in {MAX_HALVINGS} steps")
+            raise ConstraintError(f"{check.label} at {point}: bracket not closed in {MAX_HALVINGS} closing runs")
         if status != STATUSES["closed"]:
             raise ConstraintError(f"{check.label} at {point}: unknown search status {status}")
         runs = int(values[f"runs_{number}"])
@@ -352,9 +352,9 @@ def first_bracket(trace: list[tuple[float, bool]], width: float = NELDER_MEAD_BR
 
 def _along_line(coordinates: list[float], values: list[float], at: float) -> float | None:
     """Lagrange cubic through the nearest answers on one line, two each side where they exist."""
-    order_ = np.argsort(coordinates)
-    axis = np.asarray(coordinates, dtype=float)[order_]
-    line = np.asarray(values, dtype=float)[order_]
+    ranks = np.argsort(coordinates)
+    axis = np.asarray(coordinates, dtype=float)[ranks]
+    line = np.asarray(values, dtype=float)[ranks]
     if axis.size < 2 or not axis[0] <= at <= axis[-1]:
         return None
     lower = min(max(int(np.searchsorted(axis, at, side="right")) - 1, 0), axis.size - 2)
@@ -420,7 +420,7 @@ def interpolate(known: dict[tuple[float, float], float], point: tuple[float, flo
 
 
 class Table:
-    """Bisection results of one check, kept by (data slew, clock slew) in ns."""
+    """Search results of one check, kept by (data slew, clock slew) in ns."""
 
     def __init__(self, cell: Cell, check: Check, setup: Setup, seed: dict | None = None,
                  seed_step: float = SEED_STEP):
@@ -611,8 +611,8 @@ class Table:
         return [search.value for search in self.simulate(points)]
 
     def refined(self, index_1: list[float], index_2: list[float], probes: list | None = None) -> grid.Refined:
-        """The kit's grid refined, probing at its own coordinates and the most curved line. A seeded
-        table keeps the seed's grid instead, and judges its stored probes again."""
+        """The kit's grid refined, probing at its own coordinates and on the lines that flag an
+        interval. A seeded table keeps the seed's grid instead, and judges its stored probes again."""
         self.simulate([(x, y) for x in index_1 for y in index_2])
         values = [[self.points[(x, y)].value for y in index_2] for x in index_1]
         if self.seed:
