@@ -477,7 +477,9 @@ def test_a_stored_probe_without_an_axis_fails(dfrbp, converted, tmp_path, monkey
         table.recheck([0.0186, 2.5074], [0.0186], [[0.1], [0.3]], [(1.263, 0.0186, 3)])
 
 
-@pytest.mark.parametrize("value, on", [(0.0224888, True), (0.02248875, True), (0.0225, False)])
+@pytest.mark.parametrize("value, on", [(0.0224888, True), (0.02248875, True), (0.0225, False),
+                                       (0.02248875 + 2.2e-7, True), (0.02248875 + 2.3e-7, False),
+                                       (0.02248875 - 2.3e-7, False)])
 def test_a_written_coordinate_is_on_the_grid_to_six_digits(value, on):
     assert constraint.on_grid(value, [0.0186, 0.02248875, 0.0263775]) == on
 

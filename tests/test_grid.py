@@ -355,6 +355,17 @@ def test_lines_probe_the_most_curved_line_first_and_stop_at_its_miss():
     assert not {(x, y) for x, y, _, _ in first} - {point for batch in measure.batches for point in batch}
 
 
+@pytest.mark.parametrize("slope, first", [(0.05, 4.0), (-0.05, 0.0)])
+def test_lines_probe_the_most_curved_line_first_at_either_end(slope, first):
+    # the curvature along x grows with y, or falls with it: the end line with the most goes first
+    function = lambda x, y: x * x * (1.2 + slope * y)
+    judge = Judge(function)
+    values = [[function(x, y) for y in (0.0, 2.0, 4.0)] for x in (0.0, 1.0, 2.0)]
+    refine([0.0, 1.0, 2.0], [0.0, 2.0, 4.0], Recorder(function), 0.0, 0.1, values=values,
+           lines=([0.0, 2.0], [0.0, 4.0]), judge=judge)
+    assert sorted((x, y) for x, y, _, _ in judge.batches[0] if x in (0.5, 1.5)) == [(0.5, first), (1.5, first)]
+
+
 def kinked_at_one(x, y):
     # curved along x on every line, most on y = 1, and linear along y between the grid lines
     return x * x * (0.3 - 0.1 * abs(y - 1.0))
