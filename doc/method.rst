@@ -93,7 +93,7 @@ A constraint table refines by the rule of the delay tables (see Grid refinement 
 
 * A flagged interval is probed at its midpoint on the kit's index coordinates of the other axis and on every line whose own curvature estimate flagged it, not on every coordinate. The line where the estimate is largest against the bound is probed first, and the others only when it held, because one miss adds the coordinate. The first ``make lib`` of this change probed only the kit's lines and that largest line. Its hold rise_constraint table of sg13g2_dfrbp_1 then lacked the data slew 0.20526 ns, and three probes of the old search's run (see Old and new search side by side) missed its interpolation by up to 1.61 ps against the 1.5 ps bound. So every flagging line is probed now. With that rule the table has the coordinate again, and none of the old run's 635 probes over the four tables misses the new tables.
 * A probe asks only whether its answer lies within the bound of the interpolated value. Its window is the range of measured values that the interpolation holds (``umsel.grid.window``, exact for the 1.5 % and 1.5 ps bound). The search runs both ends of the window, and the probe held when the upper end passes and the lower end fails. That costs two runs and keeps no value. A probe that misses is searched on from the end that did not hold, because its coordinate joins the grid and its answer is needed there.
-* Every pass looks at every interval, not only at those next to new coordinates, and the refinement ends when a pass adds nothing, so the last pass has checked every interval under the same rule. A probe is never run twice.
+* Every pass looks at every interval, not only at those next to new coordinates, and the refinement ends when a pass adds nothing, so the last pass has checked every interval under the same rule. No window is judged twice, but one that held is searched again as a grid point when another probe of its interval misses.
 
 The probes of every table are stored beside the library (``liberty/umsel_tt.probes.json``) as (data slew, clock slew, axis).
 
@@ -105,7 +105,7 @@ Seeded runs
 Pass-fail point
 ~~~~~~~~~~~~~~~
 
-The pass-fail point is the smallest offset at which every output still reaches the captured value (within 10 % of the swing) ten reference delays after the clock and holds it to the end of the window. It is found by the same search to 0.1 ps, aimed at a share of 0.9 ten reference delays after the clock, at the four corner points of every table. Its bracket comes from the pushout search's own runs: the pushout point is the passing end, and the lowest offset that search tried is the first failing end. The pass-fail criterion is weaker than the pushout criterion, so the pass-fail point must not lie above the pushout point, and a table whose pass-fail point does fails the job. ``reports/method_tt.md`` lists both at every corner.
+The pass-fail point is the smallest offset at which every output still reaches the captured value (within 10 % of the swing) ten reference delays after the clock and holds it to the end of the window. It is found by the same search to 0.1 ps, aimed at a share of 0.9 ten reference delays after the clock, at the four corner points of every table. Its bracket comes from the pushout search's own runs: the pushout point is the passing end, and the lowest offset that search tried, or 25 ps below the pushout point where that is lower, is the first failing end. A seeded search tries only 0.1 ps below its answer, hence the 25 ps. The pass-fail criterion is weaker than the pushout criterion, so the pass-fail point must not lie above the pushout point, and a table whose pass-fail point does fails the job. ``reports/method_tt.md`` lists both at every corner.
 
 Nelder-Mead cross-check
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -321,7 +321,7 @@ They were characterised by ``python -m umsel characterise sg13g2_dfrbp_2 sg13g2_
 CI
 ~~
 
-CI characterises inv_1, nand2_1 and dfrbp_1 seeded from the committed library, with Nelder-Mead on two tables, and runs pytest, the unseen-point check and the mapping on the committed library, the sweep and report, and ``signoff run`` on both configurations. Each clean clone below ran ``bash .ci/run`` with an empty HOME under ``taskset -c 0,1``, while other jobs used the other six cores.
+CI characterises inv_1, nand2_1 and dfrbp_1 seeded from the committed library, with Nelder-Mead on two tables, and runs pytest, the unseen-point check and the mapping on the committed library, the sweep and report, and ``signoff run`` on both configurations. Each clean clone below ran ``bash .ci/run`` with an empty HOME under ``taskset -c 0,1``. Other jobs used the other six cores during the first two runs, and only ``python -m umsel.budget`` on one of them during the third.
 
 .. list-table::
    :header-rows: 1
@@ -344,8 +344,14 @@ CI characterises inv_1, nand2_1 and dfrbp_1 seeded from the committed library, w
      - 3,006 s
      - 290 s
      - 2,415 s, 4,677 ngspice seconds
+   * - 3
+     - e3393f4, with dfrbp_2 and dfrbpq_1 in the committed library
+     - 51 min 23 s
+     - 3,067 s
+     - 309 s
+     - 2,363 s, 4,609 ngspice seconds
 
-The host's unit cost during the second run was 0.743 to 1.841 s a run (the table at the start of this section). The second run spent its 3,006 s of ``make check`` as follows.
+The host's unit cost was 0.743 to 1.841 s a run during the second run (the table at the start of this section) and 0.612 to 2.131 s during the third. The second run spent its 3,006 s of ``make check`` as follows. The third spent 19 s more on pytest, 93 s more on the last row, where the unseen-point check and ``signoff/umsel.toml`` now cover the two added cells, and 52 s less on dfrbp_1.
 
 .. list-table::
    :header-rows: 1
@@ -361,4 +367,4 @@ The host's unit cost during the second run was 0.743 to 1.841 s a run (the table
    * - merge, the study's sweep and the report, the unseen-point check and the mapping of the committed library, and ``signoff run`` on both configurations
      - 240 s
 
-That is 50 minutes on a host as slow as the slow one, within the hour by 10 minutes, against 94 minutes for b148199 there. The delay arcs of dfrbp_1 are now the largest part, because they are refined afresh in CI while the constraint tables are seeded.
+That is 50 to 52 minutes on a host as slow as the slow one, within the hour by 8 to 10 minutes, against 94 minutes for b148199 there. The delay arcs of dfrbp_1 are now the largest part, because they are refined afresh in CI while the constraint tables are seeded.
