@@ -69,3 +69,15 @@ def test_merged_probes_keep_every_table_once(tmp_path):
     assert "make lib" in merged["generated"]
     with pytest.raises(CharacteriseError, match="stored twice"):
         characterise.merge_probes([tmp_path / "a.json", tmp_path / "a.json"], tmp_path / "m.json", "make lib")
+
+
+def test_seed_with_a_garbled_probe_file_fails(seeded, dfrbp):
+    (seeded.parent / "umsel_tt.probes.json").write_text("{ not json")
+    with pytest.raises(ValueError):
+        characterise.read_seed(seeded, dfrbp)
+
+
+def test_merging_a_garbled_probe_file_fails(tmp_path):
+    (tmp_path / "a.json").write_text("[1, 2")
+    with pytest.raises(ValueError):
+        characterise.merge_probes([tmp_path / "a.json"], tmp_path / "m.json", "make lib")
