@@ -15,7 +15,7 @@ COMMITTED := liberty/umsel_$(CORNER).lib
 PROBES = $(patsubst %.lib,%.probes.json,$(1))
 STAMP := build/.installed
 
-.PHONY: lib ci merge singles report check test validate mapping pending signoff install clean
+.PHONY: lib ci merge singles report check test validate mapping pending signoff latch-point latch-plain install clean
 
 # unseeded: the kit's grids, refined; the committed library, its probes and the sample's single-cell files
 lib: $(STAMP)
@@ -78,6 +78,14 @@ mapping:
 
 pending:
 	$(PYTHON) -m umsel.pending signoff/pending
+
+# the latch setup at the grid point of the plain GATE-falling testbench, and that testbench on it
+LATCH_POINT ?= $(BUILT)/point/sg13g2_dlhq_1_setup.json
+latch-point:
+	$(PYTHON) -m umsel point --corner $(CORNER) --kind setup --out $(LATCH_POINT) sg13g2_dlhq_1 D 0.0186 0.0186
+
+latch-plain:
+	UMSEL_LATCH_POINT=$(LATCH_POINT) $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_latch_plain.py
 
 # the last line of signoff decides; only SIGNOFF PASS is signed off, SIGNOFF OPEN lists pending rows
 signoff:

@@ -38,8 +38,8 @@ First review
    * - 5
      - Wrong-edge fault on the latch not caught on a value.
      - high
-     - A plain GATE-falling testbench in ``tests/cases/`` against the written table, and a geometrically widening bracket.
-     - not built: ``spec:fault_latch_edge`` and ``spec:sg13g2_dlhq_1``. The widening bracket is built (12 doublings).
+     - A plain GATE-falling testbench in ``tests/cases/latch_plain/`` against the written table, and a geometrically widening bracket. The fault's build searches the testbench's grid point in the copy (``make latch-point``), and the testbench reads that point (``make latch-plain``).
+     - the ``latch_setup_gate_rising`` ``[[fault]]`` of ``signoff/umsel.toml``, and ``tests/test_latch.py::test_the_wrong_edge_fault_ends_on_a_number_that_the_plain_testbench_rejects``, where the patched search ends near -0.94 ns at (18.6 ps, 18.6 ps)
    * - 6
      - Runs where the output never switches. At (18.6 ps, 18.6 ps) the 0 ps bracket end does not capture, so a failing ``meas`` failed the whole job.
      - high
@@ -73,8 +73,8 @@ Second review
      - ``tests/test_constraint.py::test_search_window_sees_a_lost_capture``
    * - 2
      - Latch setup shared one D-to-Q reference across data slews, though that delay follows the data slew.
-     - Not built yet. The latch needs one relaxed D-to-Q reference per data slew and data edge, with the 10 % limit timed from the D edge.
-     - ``spec:sg13g2_dlhq_1``
+     - Fixed. A latch table has one relaxed D-to-Q reference for each data slew (its data edge is fixed), and the 10 % limit is timed from the D edge.
+     - ``tests/test_latch.py::test_each_data_slew_takes_its_own_d_to_q_reference_in_both_orders``, ``test_searches_at_two_data_slews_measure_unequal_references`` and ``test_a_latch_reference_whose_q_never_moves_fails``
 
 Review of the budget change
 ---------------------------
@@ -105,5 +105,5 @@ Review of the budget change
      - the CI table in ``doc/method.rst`` (Budget)
    * - 13
      - Two faults were no longer caught, because their builds did not characterise what their patches touch, or their checks read the committed library.
-     - Open with the faults' parts. The rule (each fault build characterises what its patch touches in the copy, and its check reads the copy's built library) stands in the reasons of ``spec:fault_swapped_leakage`` and ``spec:fault_latch_edge`` in ``signoff/pending``.
-     - not built: ``spec:fault_swapped_leakage`` and ``spec:fault_latch_edge``
+     - Fixed for the latch fault, whose build searches the grid point of the plain testbench in the copy and whose check reads that point. Open for the leakage fault, whose rule stands in the reason of ``spec:fault_swapped_leakage`` in ``signoff/pending``.
+     - the ``latch_setup_gate_rising`` ``[[fault]]``. Not built: ``spec:fault_swapped_leakage``

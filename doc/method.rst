@@ -153,6 +153,79 @@ The constraint decks use ``reltol=1e-4`` and a maximum step of 5 ps where the da
 
 Forcing a breakpoint at the decision time, ``trtol=1`` and ``method=gear`` were tried at 10 ps as well and did not bring the slow-data corner within the bound. Note that ngspice 45 stopped with "Timestep too small" in one of these reruns (a 1 ps maximum step), so a rerun that fails is reported as a failure of the table, never retried with other settings.
 
+The latch
+~~~~~~~~~
+
+sg13g2_dlhq_1 is transparent while GATE is high and closes when GATE falls, so its constraints are ``setup_falling`` and ``hold_falling`` of D against GATE. Its Liberty has ``latch (IQ, IQN)`` with ``enable : "GATE"`` and ``data_in : "D"``, Q with ``function : "IQ"``, D to Q as a ``combinational``, ``positive_unate`` arc with GATE held high, and GATE to Q as ``rising_edge``. Both delay arcs are measured like the flip-flop's (see the table under Delay, slew and capacitance).
+
+The searches keep the flip-flop's loop, phases and bracket rules and change the waves and the criteria.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - waves
+     - passes when
+     - share aimed at
+   * - setup rise_constraint, fall_constraint
+     - D moves to the new level, GATE falls ``offset`` after it
+     - Q is past 50 % towards the new level 1.10 D-to-Q references after the D edge, and stays within 10 % of the swing of it from two references after the later of the two edges to the end of the window
+     - level of Q at the limit, 0.5
+   * - hold rise_constraint, fall_constraint
+     - GATE falls, D moves to the new level ``offset`` after it
+     - Q stays within 10 % of the swing of the stored (old) level from 1 ns to the end of the window
+     - one less the peak excursion over the swing, 0.9
+
+Each run starts with the latch open and D at the old level, so ngspice's operating point is the latch's steady state. We first opened the latch 0.1 ns into the run, as the flip-flop's preset pulse does, and the D-to-Q delay then depended on how long it had been open: at (18.6 ps, 18.6 ps) rise it was 164.3 ps 1 ns after opening, 164.9 ps after 5 ns, 165.1 ps after 10 ns and 166.5 ps from the operating point (development runs of the plain testbench deck, on top of commit 1dd8246). An internal node relaxes for tens of ns, and the 2 ps it moved the reference showed up as 2.2 ps in the setup value.
+
+The reference of a latch table is the D-to-Q delay through the open latch, with GATE falling 1 ns after both ramps, at its fastest slew. D-to-Q follows the data slew and not the GATE slew, so there is one reference for each data slew, and each data edge has its own table. A point takes the reference of its own data slew. The hold tables use the same relaxed run for their references, which only set the window length there.
+
+The hold criterion is a steady one. The pass-fail point of a hold table is the smallest offset at which Q never crosses 50 % towards the new level and ends within 10 % of the stored level, and Nelder-Mead minimises the squared distance of one less the peak excursion from 0.9, so its root is the pushout point as for the transition criteria. For setup, pass-fail and Nelder-Mead are those of the flip-flop with the limit timed from the D edge.
+
+Nelder-Mead starts from the search's bracket once it is 20 ps wide, not 50 ps. At (18.6 ps, 18.6 ps) setup rise the share goes from 0.07 at 90 ps to 0.95 at 110 ps and then dips from 0.96 at 120 ps to 0.94 at 150 ps, and a simplex started at 124 ps, the passing end of the 50 ps bracket, went up to 152 ps with a figure of 0.93 (a development run that failed on it, on top of commit 1dd8246).
+
+The plain testbench in ``tests/cases/latch_plain/dlhq_setup.sp`` is written apart from the templates. It is one SPICE deck with ``.param`` values, and ``tests/test_latch_plain.py`` runs it at (18.6 ps, 18.6 ps) for both data edges: its own reference, the written setup value, which must pass, and 1 ps below it, which must miss. It reads the value from ``liberty/umsel_tt.lib``, or from the point file that ``UMSEL_LATCH_POINT`` names. Its own bisection found the boundaries at 95.84 to 95.87 ps (rise) and 44.26 to 44.29 ps (fall), with references of 166.46 and 145.73 ps, and the search of the template found 95.90 and 44.32 ps, the passing ends of their 0.1 ps brackets.
+
+The fault ``latch_setup_gate_rising`` in ``signoff/umsel.toml`` patches the template so that the setup deck times D against GATE rising: the latch closes early, opens at the measured edge and closes again 1 ns later. Its build, ``make latch-point``, searches the testbench's grid point in the copy (``python -m umsel point``), and its check, ``make latch-plain``, runs the testbench on that point. The patched search passes wherever D arrives before the latch closes again, so its bracket widens down past the 1 ns of the open phase and ends at -0.94 ns (rise) and -0.99 ns (fall), where the plain testbench fails (``tests/test_latch.py::test_the_wrong_edge_fault_ends_on_a_number_that_the_plain_testbench_rejects``).
+
+``python -m umsel characterise sg13g2_dlhq_1`` took 239 s and 1,218 ngspice seconds on six cores of this host, uncached, from the kit's grids (the working tree of this change, on top of commit 1dd8246). Points are grid points plus the probe windows that held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table of sg13g2_dlhq_1 D
+     - grid
+     - points
+     - runs
+     - runs a point
+     - ngspice seconds
+   * - setup rise_constraint
+     - 8 x 8
+     - 131 (64 + 67)
+     - 477
+     - 3.64
+     - 129
+   * - setup fall_constraint
+     - 11 x 12
+     - 238 (132 + 106)
+     - 910
+     - 3.82
+     - 232
+   * - hold rise_constraint
+     - 10 x 8
+     - 146 (80 + 66)
+     - 720
+     - 4.93
+     - 205
+   * - hold fall_constraint
+     - 11 x 12
+     - 243 (132 + 111)
+     - 1,391
+     - 5.72
+     - 340
+
+A hold point costs more runs than a setup point, because the excursion share jumps from 0 to about 0.9 within 1.5 ps at the knee, and the secant aims badly on it, so more closing steps halve. Nelder-Mead agreed with the search within 0.07 ps at all sixteen corners (15 to 23 runs each), every pass-fail point lay at or below its pushout point, and the convergence reruns moved the corners by at most 0.16 ps. Against the kit's tables, read at the kit's grid points, the medians of our errors are 6.5 % (setup rise), 2.4 % (setup fall), 1.6 % (hold rise) and 1.0 % (hold fall), and 0.4 to 3.7 % for the delay and slew tables. The largest constraint error is at setup rise (18.6 ps, 2.5074 ns), 270.8 ps against the kit's 138.4 ps: under a slow GATE fall the D-to-Q delay grows slowly as D moves later, and the 10 % pushout lies far out on that slope (share 0.44 at 255 ps, 0.50 at 271 ps and 0.59 at 300 ps).
+
 Delay, slew and capacitance
 ---------------------------
 
@@ -206,6 +279,8 @@ Changes to the plan
 * The constraint decks set a maximum step (5 ps, or 10 ps where both edges are slow), because the convergence rerun failed at 10 ps everywhere.
 * Constraint batches are split into parts of four points whatever the number of cores, so that the answers do not depend on the machine.
 * The AC capacitance cross-check averages a bias sweep, not the two rails.
+* The latch's runs start with the latch open at the operating point, and its Nelder-Mead starts from the 20 ps bracket (see The latch).
+* The runner accepts one ngspice failure: "Timestep too small" at exactly the stop time that a constraint deck echoed before the run (``stop time T``). ngspice 45 ended two of the first latch runs so, after the last time point had been computed at the stop time, and every measure of a step ends 1 ps before it. Rounding the stop time to whole ps did not avoid it, and a run that reaches its stop time is complete. Any other failure, or one before the stop time, still fails the job.
 * Parts not built stand in ``signoff/pending`` under ``spec:PART``. signoff reports a row under its own name as stale when nothing fails under it, and it leaves keys of other names to the project.
 
 Budget

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -174,6 +175,83 @@ def test_flipflop_clock_moves_before_data(cell_list):
     assert data[-1] == "1.2"
 
 
+def test_latch_states(cell_list):
+    dlhq = cell_list["sg13g2_dlhq_1"]
+    labels = {pin: [label for label, _, _ in states(dlhq, pin)] for pin in dlhq.inputs}
+
+    # GATE high holds the latch open for both D levels, so the stored value drops out
+    assert labels == {"D": ["GATE0_Q0", "GATE0_Q1", "GATE1"], "GATE": ["D0_Q0", "D0_Q1", "D1_Q0", "D1_Q1"]}
+
+
+def test_latch_expected_outputs(cell_list):
+    dlhq = cell_list["sg13g2_dlhq_1"]
+    found = {(item.pin, item.edge, item.state): (item.before["Q"], item.after["Q"]) for item in plan(dlhq, VDD)}
+
+    # a closed latch keeps Q, D moves Q through an open one, and an opening GATE passes D
+    assert found == {
+        ("D", "rise", "GATE0_Q0"): (0, 0), ("D", "fall", "GATE0_Q0"): (0, 0),
+        ("D", "rise", "GATE0_Q1"): (1, 1), ("D", "fall", "GATE0_Q1"): (1, 1),
+        ("D", "rise", "GATE1"): (0, 1), ("D", "fall", "GATE1"): (1, 0),
+        ("GATE", "rise", "D0_Q0"): (0, 0), ("GATE", "fall", "D0_Q0"): (0, 0),
+        ("GATE", "rise", "D0_Q1"): (1, 0), ("GATE", "fall", "D0_Q1"): (0, 0),
+        ("GATE", "rise", "D1_Q0"): (0, 1), ("GATE", "fall", "D1_Q0"): (1, 1),
+        ("GATE", "rise", "D1_Q1"): (1, 1), ("GATE", "fall", "D1_Q1"): (1, 1),
+    }
+
+
+def test_latch_gate_moves_before_data(cell_list):
+    dlhq = cell_list["sg13g2_dlhq_1"]
+    item = next(run for run in plan(dlhq, VDD) if (run.pin, run.edge, run.state) == ("D", "fall", "GATE1"))
+    gate = [float(value) for value in item.waves["GATE"]]
+    data = [float(value) for value in item.waves["D"]]
+
+    # the Q0 preset opens and closes GATE with D low, GATE opens again, and only then does D rise
+    assert gate[1::2] == [VDD, VDD, 0, 0, VDD]
+    assert data[1::2] == [0, 0, VDD, VDD, 0]
+    assert gate[6] < data[2] and data[6] == float(item.start)
+
+
+def test_latch_output_that_does_not_follow_raises(cell_list):
+    dlhq = cell_list["sg13g2_dlhq_1"]
+    runs = plan(dlhq, VDD)
+    values = good_values(runs)
+    index = next(run.index for run in runs if (run.pin, run.edge, run.state) == ("GATE", "rise", "D1_Q0"))
+    band = capacitance.RAIL_BAND * VDD
+
+    values[f"after_{index}_q"] = VDD - band + 1e-3
+    read(values, runs, VDD, "sg13g2_dlhq_1")
+
+    values[f"after_{index}_q"] = VDD - band - 1e-3
+    with pytest.raises(CapacitanceError, match=f"GATE rise in state D1_Q0, after the edge: after_{index}_q"):
+        read(values, runs, VDD, "sg13g2_dlhq_1")
+
+
+def test_latch_open_on_another_pin_raises(cell_list):
+    dlhq = cell_list["sg13g2_dlhq_1"]
+    broken = dataclasses.replace(dlhq, latch={**dlhq.latch, "enable": "D"})
+    with pytest.raises(CapacitanceError, match="only latches open while GATE is high"):
+        plan(broken, VDD)
+
+
+def test_latch_preset_that_never_opens_raises(cell_list):
+    dlhq = cell_list["sg13g2_dlhq_1"]
+    broken = dataclasses.replace(dlhq, presets={**dlhq.presets, "Q1": [{"D": 1, "GATE": 0}]})
+    with pytest.raises(CapacitanceError, match="preset Q1 never opens the latch"):
+        plan(broken, VDD)
+
+
+def test_latch_without_presets_raises(cell_list):
+    broken = dataclasses.replace(cell_list["sg13g2_dlhq_1"], presets={})
+    with pytest.raises(CapacitanceError, match="a latch needs presets"):
+        plan(broken, VDD)
+
+
+def test_latch_without_a_state_pair_raises(cell_list):
+    broken = dataclasses.replace(cell_list["sg13g2_dlhq_1"], latch={"enable": "GATE", "data_in": "D"})
+    with pytest.raises(cells.CellError, match="a latch needs a state pair"):
+        plan(broken, VDD)
+
+
 def test_deck_layout(cell_list, tmp_path):
     inv = cell_list["sg13g2_inv_1"]
     runs = plan(inv, VDD)
@@ -240,3 +318,17 @@ def test_inv_a_matches_ac_admittance(cell_list, tmp_path):
     reference = ac_capacitance("ac_inv_a", "sg13g2_inv_1", tmp_path / "ac")
     mean = figures["A"]["capacitance"]
     assert abs(mean - reference) <= 0.25 * reference, f"A: {mean:.5f} pF, AC {reference:.5f} pF"
+
+
+@pytest.mark.spice
+def test_latch_pins(cell_list, tmp_path):
+    figures = transient(cell_list, "sg13g2_dlhq_1", tmp_path)
+    assert set(figures) == {"D", "GATE"}
+    for pin, result in figures.items():
+        assert set(result["states"]) == {label for label, _, _ in states(cell_list["sg13g2_dlhq_1"], pin)}
+        for edge in ("rise", "fall"):
+            value = result[f"{edge}_capacitance"]
+            assert math.isfinite(value) and value > 0
+            assert value == max(state[edge] for state in result["states"].values())
+        print(f"sg13g2_dlhq_1 {pin}: {result['capacitance'] * 1e3:.4f} fF "
+              f"(rise {result['rise_capacitance'] * 1e3:.4f}, fall {result['fall_capacitance'] * 1e3:.4f})")

@@ -36,7 +36,19 @@ def hold_reference():
     return constraint.deck(cell, check, [], settings(), clocks=[0.0186])[0]
 
 
-DECKS = {"constraint_setup_rise.sp": constraint_search, "constraint_hold_reference.sp": hold_reference}
+def latch_search(kind):
+    # the latch's references follow the data slew; one is known and one is measured in the deck
+    cell = cells.load()["sg13g2_dlhq_1"]
+    check = Check("sg13g2_dlhq_1", "D", "GATE", kind, "rise", (), "falling")
+    setup = constraint.Setup(corner=CORNER, netlists={"sg13g2_dlhq_1": "sg13g2_dlhq_1.sp"},
+                             ports={"sg13g2_dlhq_1": ["Q", "D", "GATE", "VDD", "VSS"]}, preset_slew=0.0186,
+                             slowest_data_slew=2.5074)
+    points = [(0.0186, 0.0186), (2.5074, 0.0186)]
+    return constraint.deck(cell, check, points, setup, neighbour=False, references={0.0186: {"q": 1.66e-10}})[0]
+
+
+DECKS = {"constraint_setup_rise.sp": constraint_search, "constraint_hold_reference.sp": hold_reference,
+         "latch_setup_rise.sp": lambda: latch_search("setup"), "latch_hold_rise.sp": lambda: latch_search("hold")}
 
 
 @pytest.mark.parametrize("name", sorted(DECKS))

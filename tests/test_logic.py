@@ -1,4 +1,5 @@
 import dataclasses
+import re
 from pathlib import Path
 
 import pytest
@@ -135,6 +136,80 @@ def test_missing_preset_raises(cell_list):
         waves(broken, {"IQ": 1, "CLK": 0, "D": 0, "RESET_B": 1}, VDD)
 
 
+# latch states
+
+def test_latch_expected_levels(cell_list):
+    cell = cell_list["sg13g2_dlhq_1"]
+    every = states(cell)
+    assert list(every[0]) == ["IQ", "D", "GATE"]
+
+    # (IQ, D, GATE) -> Q: a closed latch shows IQ, an open one shows D
+    table = {
+        (0, 0, 0): 0, (0, 0, 1): 0, (0, 1, 0): 0, (0, 1, 1): 1,
+        (1, 0, 0): 1, (1, 0, 1): 0, (1, 1, 0): 1, (1, 1, 1): 1,
+    }
+    assert len(every) == len(table)
+    for state in every:
+        assert expected(cell, state) == {"Q": table[state["IQ"], state["D"], state["GATE"]]}, state
+
+
+def test_latch_gate_opens_before_data_moves(cell_list):
+    cell = cell_list["sg13g2_dlhq_1"]
+    text, held, read, stop = waves(cell, {"IQ": 1, "D": 0, "GATE": 1}, VDD)
+
+    # the Q1 preset leaves D high and GATE low; GATE opens at the end of it, D drops a step later
+    assert text["D"] == ["0 1.2", "3e-09 1.2", "3.02e-09 0"]
+    assert text["GATE"] == ["0 1.2", "1e-09 1.2", "1.02e-09 0", "2e-09 0", "2.02e-09 1.2"]
+    assert held == pytest.approx(2e-9)
+    assert read == pytest.approx(4.02e-9)
+    assert stop > read
+
+
+def test_latch_judge_rows(cell_list):
+    rows = judge(cell_list["sg13g2_dlhq_1"], case_values("dlhq_pass.txt"), VDD)
+    assert [row.label for row in rows][5] == "IQ=1 D=0 GATE=1"
+    assert rows[5].held["Q"] > 0.9 * VDD and rows[5].measured["Q"] < 0.1 * VDD
+    assert [row.expected["Q"] for row in rows] == [0, 0, 0, 1, 1, 0, 1, 1]
+
+
+@pytest.mark.parametrize("name, level, passes, message", [
+    ("out_3_q", VDD - 0.119, True, None),
+    ("out_3_q", VDD - 0.121, False, "IQ=0 D=1 GATE=1: Q is 1.079 V, expected 1"),
+    ("out_5_q", 0.119, True, None),
+    ("out_5_q", 0.121, False, "IQ=1 D=0 GATE=1: Q is 0.121 V, expected 0"),
+    ("held_6_q", VDD - 0.121, False, "IQ=1 D=1 GATE=0: after the preset Q is 1.079 V, expected 1"),
+    ("out_2_q", 0.121, False, "IQ=0 D=1 GATE=0: Q is 0.121 V, expected 0"),
+])
+def test_latch_band(cell_list, name, level, passes, message):
+    values = case_values("dlhq_pass.txt")
+    values[name] = level
+    if passes:
+        assert len(judge(cell_list["sg13g2_dlhq_1"], values, VDD)) == 8
+    else:
+        with pytest.raises(LogicError, match="1 logic mismatches") as caught:
+            judge(cell_list["sg13g2_dlhq_1"], values, VDD)
+        assert message in str(caught.value)
+
+
+def test_latch_garbled_figure_raises(cell_list):
+    with pytest.raises(LogicError, match="no figure out_5_q for Q at IQ=1 D=0 GATE=1"):
+        judge(cell_list["sg13g2_dlhq_1"], case_values("dlhq_garbled.txt"), VDD)
+
+
+def test_latch_missing_held_figure_raises(cell_list):
+    values = case_values("dlhq_pass.txt")
+    del values["held_4_q"]
+    with pytest.raises(LogicError, match="no figure held_4_q for Q at IQ=1 D=0 GATE=0"):
+        judge(cell_list["sg13g2_dlhq_1"], values, VDD)
+
+
+@pytest.mark.parametrize("group", [None, {"enable": "GATE", "data_in": "D"}, {"state": ["IQ"], "enable": "GATE", "data_in": "D"}])
+def test_latch_without_a_state_pair_raises(cell_list, group):
+    broken = dataclasses.replace(cell_list["sg13g2_dlhq_1"], latch=group)
+    with pytest.raises(LogicError, match="sg13g2_dlhq_1: a latch needs a state pair"):
+        states(broken)
+
+
 # inputs that stop the check
 
 def test_missing_netlist_raises(cell_list, tmp_path):
@@ -173,7 +248,7 @@ def converted(tmp_path, name):
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("name", ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1"])
+@pytest.mark.parametrize("name", ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1", "sg13g2_dlhq_1"])
 def test_kit_cell_passes(cell_list, tmp_path, name):
     cell = cell_list[name]
     subcircuit, ports = converted(tmp_path, name)
@@ -194,3 +269,19 @@ def test_wrong_function_fails(cell_list, tmp_path):
     assert "4 logic mismatches" in message
     assert "A=0 B=0: Y is 1.2 V, expected 0" in message
     assert "A=1 B=1: Y is " in message
+
+
+@pytest.mark.spice
+def test_latch_open_on_the_wrong_level_fails(cell_list, tmp_path):
+    cell = cell_list["sg13g2_dlhq_1"]
+    planted = dataclasses.replace(cell, latch={**cell.latch, "enable": "!GATE"})
+    subcircuit, ports = converted(tmp_path, "sg13g2_dlhq_1")
+    with pytest.raises(LogicError) as caught:
+        check(planted, subcircuit, ports, CORNER, tmp_path / "runs", None, workers=2)
+
+    # only the vectors with D unlike the stored value tell the two apart
+    message = str(caught.value)
+    assert "4 logic mismatches" in message
+    for label, level in [("IQ=0 D=1 GATE=0", 1), ("IQ=0 D=1 GATE=1", 0),
+                         ("IQ=1 D=0 GATE=0", 0), ("IQ=1 D=0 GATE=1", 1)]:
+        assert re.search(f"^{label}: Q is [-0-9.e]+ V, expected {level}$", message, re.MULTILINE), label

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from umsel.cache import Cache
-from umsel.spice import Job, SpiceError, kit_spiceinit, ngspice_version, parse_values, run, run_all, worker_count
+from umsel.spice import Job, SpiceError, kit_spiceinit, ngspice_version, parse_values, run, run_all, worker_count, _first_failure
 
 CASES = Path(__file__).parent / "cases" / "spice"
 
@@ -203,3 +203,35 @@ def test_run_all_raises_first_failure_after_others_finish(tmp_path):
     with pytest.raises(SpiceError, match="meas_fail.sp"):
         run_all(jobs, workers=2, root=tmp_path)
     assert ngspice_children() == []
+
+
+# a late step after the stop time
+
+LATE = 'doAnalyses: TRAN:  Timestep too small; time = {}, timestep = 6.25e-24: trouble with node "vvss#branch"'
+
+
+@pytest.mark.parametrize("stop, failed, accepted", [
+    ("3.158e-09", "3.158e-09", True),
+    ("3.15800e-09", "3.15803e-09", True),
+    ("3.158e-09", "3.15804e-09", False),
+    ("3.158e-09", "3.157e-09", False),
+    ("3.157e-09", "3.158e-09", False),
+])
+def test_a_failed_step_is_accepted_only_at_the_echoed_stop_time(stop, failed, accepted):
+    text = f"stop time {stop}\n{LATE.format(failed)}\n"
+    assert (_first_failure(text) is None) == accepted
+
+
+@pytest.mark.parametrize("text", [
+    LATE.format("3.158e-09") + "\n",
+    "stop time 3.158e-09x\n" + LATE.format("3.158e-09") + "\n",
+    "stop time 3.158e-09\nError: no such vector tend\n",
+    "stop time 3.158e-09\n" + LATE.format("3.158e-09x") + "\n",
+])
+def test_a_failed_step_without_its_stop_time_or_another_error_still_fails(text):
+    assert _first_failure(text) is not None
+
+
+def test_the_stop_time_of_the_run_that_failed_is_the_one_compared():
+    text = "stop time 3.158e-09\nstop time 4.2e-09\n" + LATE.format("3.158e-09") + "\n"
+    assert _first_failure(text) is not None

@@ -32,6 +32,15 @@ def main(argv=None) -> int:
     sweep.add_argument("cell")
     sweep.add_argument("pin")
 
+    point = commands.add_parser("point", help="setup or hold of both data edges at one grid point")
+    point.add_argument("--corner", default="tt")
+    point.add_argument("--kind", choices=["setup", "hold"], default="setup")
+    point.add_argument("--out", required=True)
+    point.add_argument("cell")
+    point.add_argument("pin")
+    point.add_argument("index_1", type=float, help="data slew (ns)")
+    point.add_argument("index_2", type=float, help="related pin slew (ns)")
+
     validate = commands.add_parser("validate", help="own checks on a written library")
     validate.add_argument("--corner", default="tt")
     validate.add_argument("--seed", type=int, default=20261219)
@@ -54,6 +63,11 @@ def main(argv=None) -> int:
     if arguments.command == "sweep":
         from umsel.characterise import sweep
         print(sweep(arguments.cell, arguments.pin, arguments.corner))
+        return 0
+    if arguments.command == "point":
+        from umsel.characterise import point
+        print(point(arguments.cell, arguments.pin, arguments.kind, (arguments.index_1, arguments.index_2),
+                    Path(arguments.out), arguments.corner))
         return 0
     if arguments.command == "validate":
         from umsel.validate import main as validate_main

@@ -68,28 +68,39 @@ class _Waves:
         return [f"{value:.6g}" for time, level in self.corners[pin] for value in (time, level * self.vdd)]
 
 
-# flip-flop state
+# stored value
 
 def _stored(cell: Cell, preset: str) -> int:
-    levels = {}
+    if cell.kind == "flipflop":
+        levels = {}
+        for step in cell.presets[preset]:
+            levels.update(step)
+        return evaluate(cell.ff["next_state"], levels)
+
+    # inputs the first step leaves out start low, as in the waves
+    levels = {name: 0 for name in cell.inputs}
+    stored = None
     for step in cell.presets[preset]:
         levels.update(step)
-    return evaluate(cell.ff["next_state"], levels)
+        stored = cell.settled(levels, stored)
+    if stored is None:
+        raise CapacitanceError(f"{cell.name}: preset {preset} never opens the latch, so it stores nothing")
+    return stored
 
 
 def _forced(cell: Cell, levels: dict[str, int]) -> int | None:
     for item in cell.asyncs:
         if levels.get(item.pin) == item.active:
             for output, level in item.sets.items():
-                if cell.function[output] == cell.ff["state"][0]:
+                if cell.function[output] == cell.state[0]:
                     return level
-            raise CapacitanceError(f"{cell.name}: {item.pin} sets no output that shows {cell.ff['state'][0]}")
+            raise CapacitanceError(f"{cell.name}: {item.pin} sets no output that shows {cell.state[0]}")
     return None
 
 
 def _outputs(cell: Cell, levels: dict[str, int], stored: int | None) -> dict[str, int]:
     if cell.storing:
-        true, inverted = cell.ff["state"]
+        true, inverted = cell.state
         levels = {true: stored, inverted: 1 - stored}
     return {output: evaluate(cell.function[output], levels) for output in cell.outputs}
 
@@ -106,11 +117,18 @@ def states(cell: Cell, pin: str) -> list[tuple[str, dict[str, int], str | None]]
     others = [other for other in cell.inputs if other != pin]
     presets = list(cell.presets) if cell.storing else [None]
     if cell.storing and not presets:
-        raise CapacitanceError(f"{cell.name}: a flip-flop needs presets in the cell list")
+        raise CapacitanceError(f"{cell.name}: a {cell.kind} needs presets in the cell list")
     found = []
     for levels in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, levels))
         forced = _forced(cell, side) if cell.storing else None
+
+        # A latch held open by the side pins takes its data whatever was stored,
+        # so one preset covers the state and the label leaves it out.
+        if all(cell.transparent({**side, pin: level}) for level in (0, 1)):
+            found.append((_label(side, None), side, presets[0]))
+            continue
+
         for preset in presets:
             # an asserted clear leaves one stored value, so the other preset would repeat it
             if forced is not None and _stored(cell, preset) != forced:
@@ -131,8 +149,10 @@ def _run(cell: Cell, pin: str, edge: str, side: dict[str, int], preset: str | No
         before = _outputs(cell, target, None)
         after = _outputs(cell, {**target, pin: 1 - first}, None)
     else:
-        if cell.ff.get("clocked_on") != cell.clock:
+        if cell.kind == "flipflop" and cell.ff.get("clocked_on") != cell.clock:
             raise CapacitanceError(f"{cell.name}: only flip-flops clocked on a rising {cell.clock} are handled")
+        if cell.kind == "latch" and cell.latch.get("enable") != cell.clock:
+            raise CapacitanceError(f"{cell.name}: only latches open while {cell.clock} is high are handled")
         steps = cell.presets[preset]
         waves = _Waves({**{name: 0 for name in cell.inputs}, **steps[0]}, vdd)
         time = START
@@ -141,22 +161,30 @@ def _run(cell: Cell, pin: str, edge: str, side: dict[str, int], preset: str | No
                 time += RAMP + GAP
 
         # The clock takes its level first while the preset data is still applied,
-        # so a rising clock stores the same value again.
+        # so a rising clock stores the same value again and an opening latch passes it.
+        preset_levels = {name: corners[-1][1] for name, corners in waves.corners.items()}
         if waves.move(cell.clock, target[cell.clock], time):
             time += RAMP + GAP
         if any([waves.move(name, target[name], time) for name in cell.inputs if name != cell.clock]):
             time += RAMP + GAP
 
         stored = _stored(cell, preset)
-        forced = _forced(cell, target)
-        stored = stored if forced is None else forced
-        before = _outputs(cell, target, stored)
         final = {**target, pin: 1 - first}
-        stored_after = _forced(cell, final)
-        if stored_after is None:
-            clocked = pin == cell.clock and edge == "rise"
-            stored_after = evaluate(cell.ff["next_state"], final) if clocked else stored
-        after = _outputs(cell, final, stored_after)
+        if cell.kind == "flipflop":
+            forced = _forced(cell, target)
+            stored = stored if forced is None else forced
+            before = _outputs(cell, target, stored)
+            stored_after = _forced(cell, final)
+            if stored_after is None:
+                clocked = pin == cell.clock and edge == "rise"
+                stored_after = evaluate(cell.ff["next_state"], final) if clocked else stored
+            after = _outputs(cell, final, stored_after)
+        else:
+            # the latch settles after the clock step, then after the data step and the measured edge
+            stored = cell.settled({**preset_levels, cell.clock: target[cell.clock]}, stored)
+            stored = cell.settled(target, stored)
+            before = _outputs(cell, target, stored)
+            after = _outputs(cell, final, cell.settled(final, stored))
 
     waves.move(pin, 1 - first, time)
     end = time + RAMP + SETTLE

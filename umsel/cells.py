@@ -17,6 +17,7 @@ class CellError(ValueError):
 
 @dataclass
 class Constraint:
+    """A constrained pin against the edge of its related pin ("rising" or "falling")."""
     pin: str
     related: str
     edge: str
@@ -39,13 +40,42 @@ class Cell:
     function: dict[str, str]
     clock: str | None = None
     ff: dict | None = None
+    latch: dict | None = None
     asyncs: list[Async] = field(default_factory=list)
     constraints: list[Constraint] = field(default_factory=list)
     presets: dict[str, list[dict[str, int]]] = field(default_factory=dict)
 
     @property
     def storing(self) -> bool:
-        return self.kind == "flipflop"
+        return self.kind in ("flipflop", "latch")
+
+    @property
+    def state(self) -> list[str]:
+        """The stored value and its complement, as the ff or latch group names them."""
+        group = self.ff if self.kind == "flipflop" else self.latch
+        if not group or len(group.get("state", [])) != 2:
+            raise CellError(f"{self.name}: a {self.kind} needs a state pair in its ff or latch group")
+        return list(group["state"])
+
+    def transparent(self, levels: dict[str, int]) -> bool:
+        """Whether a latch passes its data input at these input levels."""
+        return self.kind == "latch" and bool(evaluate(self.latch["enable"], levels))
+
+    def settled(self, levels: dict[str, int], stored: int) -> int:
+        """The stored value once these input levels have settled with no clock edge: a clear or
+        preset forces it, an open latch takes its data input, else it keeps `stored`."""
+        group = self.ff if self.kind == "flipflop" else self.latch or {}
+        cleared = bool(group.get("clear")) and evaluate(group["clear"], levels)
+        preset = bool(group.get("preset")) and evaluate(group["preset"], levels)
+        if cleared and preset:
+            raise CellError(f"{self.name}: clear and preset both active at {levels}")
+        if cleared:
+            return 0
+        if preset:
+            return 1
+        if self.transparent(levels):
+            return evaluate(self.latch["data_in"], levels)
+        return stored
 
 
 @dataclass
@@ -96,14 +126,20 @@ def load(path: Path = CELL_LIST) -> dict[str, Cell]:
                 function=dict(entry["function"]),
                 clock=entry.get("clock"),
                 ff=entry.get("ff"),
+                latch=entry.get("latch"),
                 asyncs=[Async(**item) for item in entry.get("async", [])],
                 constraints=[Constraint(**item) for item in entry.get("constraint", [])],
                 presets=dict(entry.get("preset", {})),
             )
         except (KeyError, TypeError) as error:
             raise CellError(f"{path}: cell {name}: bad or missing entry {error}") from None
-        if cell.kind not in ("combinational", "flipflop"):
+        if cell.kind not in ("combinational", "flipflop", "latch"):
             raise CellError(f"{path}: cell {name}: unknown kind {cell.kind!r}")
+        if cell.kind == "latch" and not {"state", "enable", "data_in"} <= set(cell.latch or {}):
+            raise CellError(f"{path}: cell {name}: a latch needs latch = {{ state, enable, data_in }}")
+        for item in cell.constraints:
+            if item.edge not in ("rising", "falling"):
+                raise CellError(f"{path}: cell {name}: constraint on {item.pin} has related edge {item.edge!r}")
         if set(cell.function) != set(cell.outputs):
             raise CellError(f"{path}: cell {name}: every output needs a function")
         cells[name] = cell
@@ -133,15 +169,23 @@ def combinational_arcs(cell: Cell) -> list[Arc]:
 def flipflop_arcs(cell: Cell) -> list[Arc]:
     arcs = []
     side = {item.pin: 1 - item.active for item in cell.asyncs}
+    if cell.kind == "latch":
+        # the data input passes through the open latch: a combinational arc with the enable held open
+        data = cell.latch["data_in"]
+        for output in cell.outputs:
+            follows = cell.function[output] == cell.state[0]
+            arcs.append(Arc(cell.name, data, output, "combinational",
+                            "positive_unate" if follows else "negative_unate",
+                            {**side, cell.clock: 1}, ["rise", "fall"] if follows else ["fall", "rise"]))
     for output in cell.outputs:
         # Q rises at the first measured clock edge, Q_N falls
-        edges = ["rise", "fall"] if cell.function[output] == cell.ff["state"][0] else ["fall", "rise"]
+        edges = ["rise", "fall"] if cell.function[output] == cell.state[0] else ["fall", "rise"]
         arcs.append(Arc(cell.name, cell.clock, output, "rising_edge", "non_unate", side, edges))
     for item in cell.asyncs:
         free = [pin for pin in cell.inputs if pin != item.pin]
         for output, level in item.sets.items():
             timing_type = "clear" if level == 0 else "preset"
-            if cell.function[output] != cell.ff["state"][0]:
+            if cell.function[output] != cell.state[0]:
                 timing_type = "preset" if level == 1 else "clear"
             sense = "positive_unate" if item.active == 0 and level == 0 else "negative_unate"
             if item.active == 1:

@@ -270,8 +270,9 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
 
     model = {"name": cell.name, "area": kit.cell_area(cell.name), "pins": liberty_pins, "timing": timing}
     if cell.ff:
-        entry = {key: value for key, value in cell.ff.items()}
-        model["ff"] = entry
+        model["ff"] = dict(cell.ff)
+    if cell.latch:
+        model["latch"] = dict(cell.latch)
     report["seconds"] = time.perf_counter() - started
     report["simulated_seconds"] = sum(run["seconds"] for run in report["runs"].values() if not run["cached"])
     report["capacitance"] = pins
@@ -347,4 +348,30 @@ def sweep(cell_name: str, pin: str, corner: str = "tt") -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"cell": cell_name, "pin": pin, "related": cell.clock, "kind": "setup",
                                "point": list(point), "edges": edges}, indent=1))
+    return out
+
+
+def point(cell_name: str, pin: str, kind: str, at: tuple[float, float], out: Path, corner: str = "tt") -> Path:
+    """One grid point of a cell's setup or hold tables, searched from the study's bracket for both
+    data edges: what a fault build remakes, and what a plain testbench compares with."""
+    header, cell_map, ports = prepare([cell_name], corner)
+    cell = cell_map[cell_name]
+    template = header["templates"][CONSTRAINT_TEMPLATE]
+    setup = constraint.Setup(corner=CORNERS[corner], netlists={cell_name: f"../../../../../netlists/{cell_name}.sp"},
+                             ports=ports, preset_slew=template["index_1"][0],
+                             slowest_data_slew=template["index_1"][-1],
+                             root=BUILD / "runs" / corner / cell_name, cache=Cache(BUILD / "cache"))
+    found = {}
+    for check in constraint.checks(cell):
+        if check.pin != pin or check.kind != kind:
+            continue
+        search = constraint.Table(cell, check, setup).simulate([at], neighbour=False)[0]
+        found["timing_type"] = check.timing_type
+        found[check.table] = search.value
+    if not found:
+        raise CharacteriseError(f"{cell_name} has no {kind} check on {pin}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"generated": "by python -m umsel point", "cell": cell_name, "pin": pin,
+                               "index_1": at[0], "index_2": at[1], **found}, indent=1) + "\n")
     return out

@@ -29,8 +29,11 @@ SEED_STEP = 0.1e-12
 # bracket of the convergence rerun around the answer it checks
 RERUN_BRACKET = 2e-12
 # Nelder-Mead starts from the search's bracket once it is this narrow (ns), because the
-# share objective is flat far from the knee at slow clock slews
+# share objective is flat far from the knee at slow clock slews. The latch's knee is narrower:
+# at (18.6 ps, 18.6 ps) its setup rise share goes from 0.07 to 0.95 between 90 and 110 ps and
+# then dips from 0.96 at 120 ps to 0.94 at 150 ps, which turns a simplex started 30 ps up away.
 NELDER_MEAD_BRACKET = 0.05
+LATCH_NELDER_MEAD_BRACKET = 0.02
 NELDER_MEAD_RESOLUTION = 1e-5
 RESOLUTION = 0.1e-12
 # a bracket counts as closed at the resolution; the slack only absorbs the rounding of ngspice's
@@ -69,6 +72,10 @@ CRITERIA = {
     "pushout": {"limit": 1.1, "hold_from": 2, "tail": 10, "target": 0.5},
     "passfail": {"limit": 10, "hold_from": 10, "tail": 12, "target": 0.9},
 }
+# A latch hold is a steady criterion: the share is one less the peak excursion of the stored
+# output over the swing, which passes above 0.9 (within 10 %) or, for the pass-fail point, above
+# one half with the output back at its value at the end.
+STEADY_TARGET = {"pushout": 0.9, "passfail": 0.5}
 
 
 class ConstraintError(RuntimeError):
@@ -77,13 +84,15 @@ class ConstraintError(RuntimeError):
 
 @dataclass(frozen=True)
 class Check:
-    """One constraint table: a constrained pin, its data edge, setup or hold, one side state."""
+    """One constraint table: a constrained pin, its data edge, setup or hold, one side state,
+    against the rising or falling edge of the related pin."""
     cell: str
     pin: str
     related: str
     kind: str
     edge: str
     side: tuple[tuple[str, int], ...]
+    related_edge: str = "rising"
 
     @property
     def label(self) -> str:
@@ -92,7 +101,7 @@ class Check:
 
     @property
     def timing_type(self) -> str:
-        return f"{self.kind}_rising"
+        return f"{self.kind}_{self.related_edge}"
 
     @property
     def table(self) -> str:
@@ -132,23 +141,37 @@ def checks(cell: Cell) -> list[Check]:
         side = tuple(sorted(item.side.items()))
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
-                found.append(Check(cell.name, item.pin, item.related, kind, edge, side))
+                found.append(Check(cell.name, item.pin, item.related, kind, edge, side, item.edge))
     return found
 
 
 def observed(cell: Cell, check: Check) -> list[dict]:
     outputs = []
+    new = 1 if check.edge == "rise" else 0
     for name in cell.outputs:
         function = cell.function[name]
-        if function == cell.ff["state"][0]:
-            final = check.captured
-        elif function == cell.ff["state"][1]:
-            final = 1 - check.captured
+        if function == cell.state[0]:
+            final, moved = check.captured, new
+        elif function == cell.state[1]:
+            final, moved = 1 - check.captured, 1 - new
         else:
             raise ConstraintError(f"{cell.name}: output {name} is not a stored value")
         key = name.lower()
-        outputs.append({"name": name, "key": key, "node": key, "final": final})
+        outputs.append({"name": name, "key": key, "node": key, "final": final, "new": moved})
     return outputs
+
+
+def reference_slew(cell: Cell, point: tuple[float, float]) -> float:
+    """The slew that a point's reference delays follow: the clock's for a flip-flop, whose
+    reference is clock to output, and the data's for a latch, whose reference is D to Q."""
+    return point[0] if cell.kind == "latch" else point[1]
+
+
+def target(cell: Cell, check: Check, criterion: str = "pushout") -> float:
+    """The share that a search's secant and Nelder-Mead aim at."""
+    if cell.kind == "latch" and check.kind == "hold":
+        return STEADY_TARGET[criterion]
+    return CRITERIA[criterion]["target"]
 
 
 def order(points: list[tuple[float, float]]) -> list[tuple[float, float]]:
@@ -165,7 +188,8 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
          neighbour: bool = True, guesses: dict | None = None, references: dict | None = None,
          clocks: list[float] | None = None, criterion: str = "pushout", brackets: dict | None = None,
          sweep: list[float] | None = None, windows: dict | None = None) -> tuple[str, list[str]]:
-    """One constraint job. `references` maps a clock slew to its reference delays (s) by output.
+    """One constraint job. `references` maps a reference slew (`reference_slew`) to its reference
+    delays (s) by output, and `clocks` names more reference slews to measure.
 
     `guesses` maps a point to a start (ns) and a first step (s) that the search steps out from.
     `windows` maps a probe to (low, high) in ns, the first step (s) and the end to run first: the
@@ -179,7 +203,7 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
     if criterion not in CRITERIA:
         raise ConstraintError(f"unknown criterion {criterion}")
     references = references or {}
-    clocks = sorted(set(clocks or []) | {y for _, y in points})
+    clocks = sorted(set(clocks or []) | {reference_slew(cell, point) for point in points})
     entries = []
     expected = []
     for number, (data_slew, clock_slew) in enumerate(points):
@@ -205,7 +229,7 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
         entries.append({
             "data_slew": f"{data_slew:.6g}",
             "clock_slew": f"{clock_slew:.6g}",
-            "clock": clocks.index(clock_slew),
+            "clock": clocks.index(reference_slew(cell, (data_slew, clock_slew))),
             **search,
             "max_step": f"{max_step(data_slew, clock_slew, setup):.4g}",
             "offsets": [f"{offset * NS:.6g}" for offset in sweep or []],
@@ -222,9 +246,16 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
     vdd = setup.corner["vdd"]
     new_level = vdd if check.edge == "rise" else 0
     constants = {pin: level for pin, level in check.side}
+    if cell.kind == "latch":
+        # D to Q through the open latch, with the closing edge long after at the fastest slew
+        reference_edges = [(setup.preset_slew, slew, slew) for slew in clocks]
+    else:
+        reference_edges = [(slew, setup.slowest_data_slew, slew) for slew in clocks]
     text = render(
         "constraint.sp.j2",
         title=f"umsel constraint deck {check.label}",
+        sequential=cell.kind,
+        related_edge=check.related_edge,
         kind=check.kind,
         pin=check.pin,
         data_edge=check.edge,
@@ -244,10 +275,10 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
         preset_start=f"{PRESET_START:g}",
         preset_width=f"{PRESET_WIDTH:g}",
         preset_rest=f"{PRESET_REST:g}",
-        clocks=[{"slew": f"{slew:.6g}", "data_slew": f"{setup.slowest_data_slew:.6g}",
-                 "max_step": f"{max_step(setup.slowest_data_slew, slew, setup):.4g}",
-                 "known": {key: f"{value:.6e}" for key, value in references[slew].items()}
-                 if slew in references else None} for slew in clocks],
+        clocks=[{"slew": f"{slew:.6g}", "data_slew": f"{data_slew:.6g}", "key": f"{key:.6g}",
+                 "max_step": f"{max_step(data_slew, slew, setup):.4g}",
+                 "known": {name: f"{value:.6e}" for name, value in references[key].items()}
+                 if key in references else None} for slew, data_slew, key in reference_edges],
         settled_gap=f"{SETTLED_GAP:g}",
         points=entries,
         closed_width=f"{CLOSED_WIDTH:.7g}",
@@ -261,7 +292,7 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
         new_level=f"{new_level:g}",
         mode="search" if sweep is None else "sweep",
         criterion=criterion,
-        **CRITERIA[criterion],
+        **{**CRITERIA[criterion], "target": target(cell, check, criterion)},
     )
     return text, expected
 
@@ -313,7 +344,10 @@ class SweepStep:
     delays: dict[str, float]
 
 
-def read_sweep(values: dict[str, float], check: Check, outputs: list[dict], number: int) -> list[SweepStep]:
+def read_sweep(values: dict[str, float], check: Check, outputs: list[dict], number: int,
+               timed: bool = True) -> list[SweepStep]:
+    """The steps of a sweep; `timed` steps print a delay wherever every output captured, which a
+    latch hold has none of, because its output holds."""
     if values["refstatus"] != STATUSES["closed"]:
         raise ConstraintError(f"{check.label}: a reference capture did not switch after the clock")
     steps = []
@@ -321,7 +355,7 @@ def read_sweep(values: dict[str, float], check: Check, outputs: list[dict], numb
         captured = bool(values[f"captured_{number}_{index}"])
         shares = {out["name"]: values[f"share_{number}_{index}_{out['key']}"] for out in outputs}
         delays = {}
-        if captured:
+        if captured and timed:
             for out in outputs:
                 name = f"delay_{number}_{index}_{out['key']}"
                 if name not in values:
@@ -452,7 +486,7 @@ class Table:
 
     def simulate(self, points: list[tuple[float, float]], neighbour: bool = True, tag: str = "") -> list[Search]:
         todo = order([point for point in dict.fromkeys(points) if point not in self.points])
-        self.reference(sorted({y for _, y in todo}))
+        self.reference(sorted({reference_slew(self.cell, point) for point in todo}))
         if todo:
             # Split the batch into parts of a fixed size, not by the number of cores, so that the
             # brackets, and so the answers to the last 0.1 ps, are the same on every machine.
@@ -487,7 +521,7 @@ class Table:
         """
         windows = {(x, y): (low, high) for x, y, low, high in probes}
         todo = order([point for point in windows if point not in self.points and point not in self.held])
-        self.reference(sorted({y for _, y in todo}))
+        self.reference(sorted({reference_slew(self.cell, point) for point in todo}))
         chunks = [todo[start:start + POINTS_PER_JOB] for start in range(0, len(todo), POINTS_PER_JOB)]
         jobs = []
         for chunk in chunks:
@@ -530,10 +564,11 @@ class Table:
 
     def sweep(self, point: tuple[float, float], offsets: list[float], tag: str = "_sweep") -> list[SweepStep]:
         """Fixed offsets (ns) at one point, in one deck."""
-        self.reference([point[1]])
+        self.reference([reference_slew(self.cell, point)])
         text, expected = deck(self.cell, self.check, [point], self.setup, references=self.refs, sweep=offsets)
         result = self.run_one(f"sweep{tag}", text, expected)
-        return read_sweep(result.values, self.check, observed(self.cell, self.check), 0)
+        timed = not (self.cell.kind == "latch" and self.check.kind == "hold")
+        return read_sweep(result.values, self.check, observed(self.cell, self.check), 0, timed)
 
     def pass_fail(self, point: tuple[float, float]) -> Search:
         """The smallest offset at which every output still reaches its value within ten references.
@@ -546,7 +581,7 @@ class Table:
         pushout = self.points[point]
         low = min([offset for offset, _ in pushout.trace] + [pushout.value - NEIGHBOUR_BRACKET / NS])
         width = pushout.value - low
-        self.reference([point[1]])
+        self.reference([reference_slew(self.cell, point)])
         text, expected = deck(self.cell, self.check, [point], self.setup, references=self.refs,
                               criterion="passfail", brackets={point: (low, pushout.value, width, "high")})
         found = read(self.run_one("passfail", text, expected).values, self.check, [point])[0]
@@ -564,7 +599,7 @@ class Table:
         tight = Setup(**{**self.setup.__dict__, "reltol": self.setup.reltol / 10,
                          "step_scale": self.setup.step_scale / 4, "runs": []})
         table = Table(self.cell, self.check, tight)
-        table.reference([point[1]])
+        table.reference([reference_slew(self.cell, point)])
         half = RERUN_BRACKET / NS
         text, expected = deck(self.cell, self.check, [point], tight, references=table.refs,
                               brackets={point: (value - half, value + half, half, "high")})
@@ -584,7 +619,8 @@ class Table:
         if point not in self.points:
             self.simulate([point])
         search = self.points[point]
-        start, failing = first_bracket(search.trace)
+        width = LATCH_NELDER_MEAD_BRACKET if self.cell.kind == "latch" else NELDER_MEAD_BRACKET
+        start, failing = first_bracket(search.trace, width)
         step = (start - failing) / 4
 
         def evaluate(offset):
@@ -592,12 +628,14 @@ class Table:
 
         # the simplex closes to 0.01 ps: near the knee at slow clock slews the share moves by about
         # 0.025 a ps, so a 0.1 ps simplex can leave the figure further than 0.002 from one half
-        return crosscheck.nelder_mead(evaluate, start, step, search.value, resolution=NELDER_MEAD_RESOLUTION), \
+        return crosscheck.nelder_mead(evaluate, start, step, search.value, target=target(self.cell, self.check),
+                                      resolution=NELDER_MEAD_RESOLUTION), \
             start, step
 
     def reference(self, clocks: list[float]) -> None:
-        """Reference delays at every clock slew not yet known, in one deck of their own."""
-        missing = [slew for slew in clocks if slew not in self.refs]
+        """Reference delays at every reference slew not yet known, in one deck of their own."""
+        # the deck numbers its references in sorted order
+        missing = sorted(slew for slew in set(clocks) if slew not in self.refs)
         if not missing:
             return
         text, expected = deck(self.cell, self.check, [], self.setup, references=self.refs, clocks=missing)

@@ -1,4 +1,4 @@
-"""DC logic pass: every input vector, and for flip-flops every stored value."""
+"""DC logic pass: every input vector, and for flip-flops and latches every stored value."""
 
 from __future__ import annotations
 
@@ -14,7 +14,7 @@ from umsel.spice import Job, run_all
 # an output passes within this fraction of VDD from its rail
 BAND = 0.1
 
-# flip-flop transient, seconds
+# flip-flop and latch transient, seconds
 RAMP = 20e-12
 STEP = 1e-9
 WAIT = 1e-9
@@ -62,12 +62,9 @@ def states(cell: Cell) -> list[dict[str, int]]:
 
 def _state_names(cell: Cell) -> list[str]:
     try:
-        names = list(cell.ff["state"])
-    except (TypeError, KeyError):
-        raise LogicError(f"{cell.name}: flip-flop without ff.state") from None
-    if len(names) != 2:
-        raise LogicError(f"{cell.name}: ff.state must name the state and its complement, not {names}")
-    return names
+        return cell.state
+    except CellError as error:
+        raise LogicError(str(error)) from None
 
 
 def _outputs(cell: Cell, levels: dict[str, int]) -> dict[str, int]:
@@ -87,21 +84,19 @@ def expected(cell: Cell, state: dict[str, int]) -> dict[str, int]:
     if not cell.storing:
         return _outputs(cell, inputs)
 
-    # The clock is set before the other inputs, so a rising clock edge in the
-    # vector step captures the stored value again and the state is unchanged.
+    # The clock is set first, while the preset data still holds the stored
+    # value, so a rising clock edge stores it again and an opening latch passes
+    # it. The data that follows then reaches the output only through an open latch.
     stored = state[_state_names(cell)[0]]
     try:
-        cleared = bool(cell.ff.get("clear")) and evaluate(cell.ff["clear"], inputs)
-        preset = bool(cell.ff.get("preset")) and evaluate(cell.ff["preset"], inputs)
+        value = cell.settled(inputs, stored)
     except CellError as error:
-        raise LogicError(f"{cell.name}: {error}") from None
-    if cleared and preset:
-        raise LogicError(f"{cell.name}: clear and preset both active at {state}, which the logic pass does not model")
-    value = 0 if cleared else 1 if preset else stored
+        reason = str(error).removeprefix(f"{cell.name}: ")
+        raise LogicError(f"{cell.name}: {reason}") from None
     return stored_outputs(cell, value)
 
 
-# flip-flop waves
+# preset and vector waves
 
 def _preset(cell: Cell, value: int) -> list[dict[str, int]]:
     state = _state_names(cell)[0]
@@ -255,7 +250,7 @@ def check(
     every = states(cell)
     base = f"logic_{cell.name}_{corner['name']}"
 
-    # one deck per stored value, so a flip-flop splits over two workers
+    # one deck per stored value, so a flip-flop or latch splits over two workers
     groups = {base: list(range(len(every)))}
     kinds = ["out"]
     if cell.storing:

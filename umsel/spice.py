@@ -96,9 +96,28 @@ def parse_values(text: str) -> dict[str, float]:
     return values
 
 
+# ngspice 45 can fail a step after a run has reached its stop time, with "Timestep too small"
+# at exactly that time: the run is complete, so a deck that echoes "stop time T" before each
+# transient may end so. Any other failure, or one before the stop time, stops the job.
+_STOP_TIME = re.compile(r"^\s*stop time (\S+)\s*$")
+_LATE_STEP = re.compile(r"timestep too small; time = (\S+?),", re.IGNORECASE)
+
+
+def _at_stop(line: str, stop: float | None) -> bool:
+    match = _LATE_STEP.search(line)
+    if stop is None or not match or not _NUMBER.fullmatch(match.group(1)):
+        return False
+    return math.isclose(float(match.group(1)), stop, rel_tol=_SAME_FIGURE)
+
+
 def _first_failure(text: str) -> str | None:
+    stop = None
     for line in text.splitlines():
-        if _FAILURE.search(line):
+        echoed = _STOP_TIME.match(line)
+        if echoed:
+            stop = float(echoed.group(1)) if _NUMBER.fullmatch(echoed.group(1)) else None
+            continue
+        if _FAILURE.search(line) and not _at_stop(line, stop):
             return line.strip()
     return None
 

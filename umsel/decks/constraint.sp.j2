@@ -1,5 +1,5 @@
 {{ title }}
-* {{ kind }} {{ pin }} {{ data_edge }} against {{ related }} rising, side state {{ side_label }}
+* {{ kind }} {{ pin }} {{ data_edge }} against {{ related }} {{ related_edge }}, side state {{ side_label }}
 .lib cornerMOSlv.lib {{ corner.section }}
 .include {{ netlist }}
 .temp {{ corner.temperature }}
@@ -16,8 +16,11 @@ xdut {{ ports|join(' ')|lower }} {{ cell }}
 {% for out in outputs %}
 cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
 {% endfor %}
-{% macro step() %}
+{% macro step(relaxed=false) %}
   * edges for this offset
+{% if sequential == 'latch' %}
+{{ latch_step(relaxed) }}
+{%- else %}
 {% if kind == 'setup' %}
   let tc = tfree + rc / 2
   if tfree + off + rd / 2 gt tc
@@ -49,6 +52,7 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   let mb = tfree + rf
   alter @vdat[pwl] = [ 0 {{ new_level }} $&ma {{ new_level }} $&mb {{ old_level }} $&da {{ old_level }} $&db {{ new_level }} ]
 {% endif %}
+  echo "stop time $&tend"
   tran 1e-12 $&tend 0 $&tmax
   let ok = 1
   let sh = 1
@@ -70,6 +74,81 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
     let sh = shv
   end
 {% endfor %}
+{% endif %}
+{% endmacro %}
+{% macro latch_step(relaxed) %}
+{% if kind == 'setup' or relaxed %}
+  let tc = tfree + rc / 2
+  if tfree + off + rd / 2 gt tc
+    let tc = tfree + off + rd / 2
+  end
+  let tdat = tc - off
+{% else %}
+  let tc = tfree + rc / 2
+  if tfree - off + rd / 2 gt tc
+    let tc = tfree - off + rd / 2
+  end
+  let tdat = tc + off
+{% endif %}
+  let ca = tc - rc / 2
+  let cb = tc + rc / 2
+  let da = tdat - rd / 2
+  let db = tdat + rd / 2
+  let tend = cb
+  if db gt tend
+    let tend = db
+  end
+  let tend = tend + {{ tail }} * refmax
+  let tlast = tend - 1e-12
+  alter @vclk[pwl] = [ 0 $&supply $&ca $&supply $&cb 0 ]
+  alter @vdat[pwl] = [ 0 {{ old_level }} $&da {{ old_level }} $&db {{ new_level }} ]
+  echo "stop time $&tend"
+  tran 1e-12 $&tend 0 $&tmax
+  let ok = 1
+  let sh = 1
+{% for out in outputs %}
+{% if kind == 'setup' or relaxed %}
+  * D to Q through the open latch, timed from the D edge; the value must stand once it closes
+  let lim = tdat + {{ limit }} * ref_{{ out.key }}
+  let safe = tdat
+  if tc gt safe
+    let safe = tc
+  end
+  let safe = safe + {{ hold_from }} * ref_{{ out.key }}
+  meas tran m_lvl_{{ out.key }} find v({{ out.node }}) at=$&lim
+  meas tran m_top_{{ out.key }} max v({{ out.node }}) from=$&safe to=$&tlast
+  meas tran m_bot_{{ out.key }} min v({{ out.node }}) from=$&safe to=$&tlast
+{% if out.final %}
+  let okv = (m_lvl_{{ out.key }} gt {{ 'half' if criterion == 'pushout' else 'supply - band' }}) & (m_bot_{{ out.key }} gt supply - band)
+  let shv = m_lvl_{{ out.key }} / supply
+{% else %}
+  let okv = (m_lvl_{{ out.key }} lt {{ 'half' if criterion == 'pushout' else 'band' }}) & (m_top_{{ out.key }} lt band)
+  let shv = 1 - m_lvl_{{ out.key }} / supply
+{% endif %}
+{% else %}
+  * the stored value must not move: its peak excursion from the time the latch settled
+  meas tran m_top_{{ out.key }} max v({{ out.node }}) from=$&tfree to=$&tlast
+  meas tran m_bot_{{ out.key }} min v({{ out.node }}) from=$&tfree to=$&tlast
+  meas tran m_lvl_{{ out.key }} find v({{ out.node }}) at=$&tlast
+{% if out.final %}
+  let shv = m_bot_{{ out.key }} / supply
+  let atend = m_lvl_{{ out.key }} gt supply - band
+{% else %}
+  let shv = 1 - m_top_{{ out.key }} / supply
+  let atend = m_lvl_{{ out.key }} lt band
+{% endif %}
+{% if criterion == 'pushout' %}
+  let okv = shv gt 1 - band / supply
+{% else %}
+  let okv = (shv gt 0.5) & atend
+{% endif %}
+{% endif %}
+  let sv_{{ out.key }} = shv
+  let ok = ok & okv
+  if shv lt sh
+    let sh = shv
+  end
+{% endfor %}
 {% endmacro %}
 {% macro sweep_step(number, index) %}
 {{ step() }}
@@ -78,7 +157,10 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   let captured = 1
 {% for out in outputs %}
   meas tran m_end_{{ out.key }} find v({{ out.node }}) at=$&tlast
-{% if out.final %}
+{% if sequential == 'latch' %}
+  let share = sv_{{ out.key }}
+  let captured = captured & ({{ '(m_end_' ~ out.key ~ ' gt supply - band)' if out.final else '(m_end_' ~ out.key ~ ' lt band)' }})
+{% elif out.final %}
   let share = m_lvl_{{ out.key }} / supply
   let captured = captured & (m_end_{{ out.key }} gt supply - band)
 {% else %}
@@ -88,14 +170,23 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   echo "share_{{ number }}_{{ index }}_{{ out.key }} = $&share"
 {% endfor %}
   echo "captured_{{ number }}_{{ index }} = $&captured"
+{% if sequential == 'latch' and kind == 'hold' %}
+  * a held latch output has no crossing to time
+{% else %}
   * delays only where every output captured, so the crossings exist
   if captured
 {% for out in outputs %}
+{% if sequential == 'latch' %}
+    meas tran m_cross_{{ out.key }} when v({{ out.node }})=$&half {{ 'rise' if out.final else 'fall' }}=1 td=$&da
+    let delay = m_cross_{{ out.key }} - tdat
+{% else %}
     meas tran m_cross_{{ out.key }} when v({{ out.node }})=$&half {{ 'rise' if out.final else 'fall' }}=1 td=$&ca
     let delay = m_cross_{{ out.key }} - tc
+{% endif %}
     echo "delay_{{ number }}_{{ index }}_{{ out.key }} = $&delay"
 {% endfor %}
   end
+{% endif %}
   destroy all
 {% endmacro %}
 {% macro reference() %}
@@ -103,10 +194,19 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   let ref_{{ out.key }} = 1e-9
 {% endfor %}
   let refmax = 2e-9
+{% if sequential == 'latch' %}
+{{ step(true) }}
+{% else %}
 {{ step() }}
+{% endif %}
 {% for out in outputs %}
+{% if sequential == 'latch' %}
+  meas tran m_cross_{{ out.key }} when v({{ out.node }})=$&half {{ 'rise' if out.new else 'fall' }}=1 td=$&da
+  let ref_{{ out.key }} = m_cross_{{ out.key }} - tdat
+{% else %}
   meas tran m_cross_{{ out.key }} when v({{ out.node }})=$&half {{ 'rise' if out.final else 'fall' }}=1 td=$&ca
   let ref_{{ out.key }} = m_cross_{{ out.key }} - tc
+{% endif %}
   if ref_{{ out.key }} le 0
     let status = {{ status.reference }}
   end
@@ -131,7 +231,18 @@ let pa = {{ preset_start }}
 let pb = pa + rf
 let pc = pb + {{ preset_width }}
 let pd = pc + rf
+{% if sequential == 'latch' %}
+* The latch starts open with D at the old level, so the operating point is its steady state.
+* Opening it in the run instead leaves an internal node that relaxes for tens of ns: D to Q is
+* 164.3 ps 1 ns after opening, 165.1 ps after 10 ns and 166.5 ps from the operating point.
+let tfree = tsettle
+let atend = 0
+{% for out in outputs %}
+let sv_{{ out.key }} = 0
+{% endfor %}
+{% else %}
 let tfree = pd + {{ preset_rest }}
+{% endif %}
 let off = 0
 let tc = 0
 let tdat = 0
@@ -190,19 +301,19 @@ let ref_{{ out.key }} = 0
 {% for clock in clocks %}
 {% set ci = loop.index0 %}
 {% if clock.known %}
-* reference at clock slew {{ clock.slew }} ns, from an earlier deck
+* reference at {{ 'data' if sequential == 'latch' else 'clock' }} slew {{ clock.key }} ns, from an earlier deck
 {% for out in outputs %}
 let refc{{ ci }}_{{ out.key }} = {{ clock.known[out.key] }}
 {% endfor %}
 {% else %}
-* reference at clock slew {{ clock.slew }} ns
+* reference at {{ 'data' if sequential == 'latch' else 'clock' }} slew {{ clock.key }} ns
 let tmax = {{ clock.max_step }}
 let rc = {{ clock.slew }}e-9 / 0.6
 let rd = {{ clock.data_slew }}e-9 / 0.6
 let off = rd / 2 + rc / 2 + {{ settled_gap }}
 {{ reference() }}
   destroy all
-{% if kind == 'hold' %}
+{% if kind == 'hold' and sequential != 'latch' %}
 let off = 10 * refmax
 {{ reference() }}
   destroy all

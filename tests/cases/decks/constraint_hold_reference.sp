@@ -109,6 +109,7 @@ let off = rd / 2 + rc / 2 + 1e-09
   let ma = tfree
   let mb = tfree + rf
   alter @vdat[pwl] = [ 0 0 $&ma 0 $&mb 1.2 $&da 1.2 $&db 0 ]
+  echo "stop time $&tend"
   tran 1e-12 $&tend 0 $&tmax
   let ok = 1
   let sh = 1
@@ -175,6 +176,7 @@ let off = 10 * refmax
   let ma = tfree
   let mb = tfree + rf
   alter @vdat[pwl] = [ 0 0 $&ma 0 $&mb 1.2 $&da 1.2 $&db 0 ]
+  echo "stop time $&tend"
   tran 1e-12 $&tend 0 $&tmax
   let ok = 1
   let sh = 1

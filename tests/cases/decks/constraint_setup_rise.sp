@@ -229,6 +229,7 @@ while phase ne 3
   let tlast = tend - 1e-12
   alter @vclk[pwl] = [ 0 0 $&pa 0 $&pb $&supply $&pc $&supply $&pd 0 $&ca 0 $&cb $&supply ]
   alter @vdat[pwl] = [ 0 0 $&da 0 $&db 1.2 ]
+  echo "stop time $&tend"
   tran 1e-12 $&tend 0 $&tmax
   let ok = 1
   let sh = 1
@@ -556,6 +557,7 @@ while phase ne 3
   let tlast = tend - 1e-12
   alter @vclk[pwl] = [ 0 0 $&pa 0 $&pb $&supply $&pc $&supply $&pd 0 $&ca 0 $&cb $&supply ]
   alter @vdat[pwl] = [ 0 0 $&da 0 $&db 1.2 ]
+  echo "stop time $&tend"
   tran 1e-12 $&tend 0 $&tmax
   let ok = 1
   let sh = 1
@@ -883,6 +885,7 @@ while phase ne 3
   let tlast = tend - 1e-12
   alter @vclk[pwl] = [ 0 0 $&pa 0 $&pb $&supply $&pc $&supply $&pd 0 $&ca 0 $&cb $&supply ]
   alter @vdat[pwl] = [ 0 0 $&da 0 $&db 1.2 ]
+  echo "stop time $&tend"
   tran 1e-12 $&tend 0 $&tmax
   let ok = 1
   let sh = 1
