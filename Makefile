@@ -15,7 +15,7 @@ COMMITTED := liberty/umsel_$(CORNER).lib
 PROBES = $(patsubst %.lib,%.probes.json,$(1))
 STAMP := build/.installed
 
-.PHONY: lib ci merge singles report check test validate mapping pending signoff latch-point latch-plain install clean
+.PHONY: lib ci merge singles report check test validate mapping pending signoff latch-point latch-plain latch-check install clean
 
 # unseeded: the kit's grids, refined; the committed library, its probes and the sample's single-cell files
 lib: $(STAMP)
@@ -86,6 +86,10 @@ latch-point:
 
 latch-plain:
 	UMSEL_LATCH_POINT=$(LATCH_POINT) $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_latch_plain.py
+
+# both, for a copy whose build may not have run
+latch-check: latch-point
+	$(MAKE) latch-plain
 
 # the last line of signoff decides; only SIGNOFF PASS is signed off, SIGNOFF OPEN lists pending rows
 signoff:

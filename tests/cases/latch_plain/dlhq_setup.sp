@@ -31,5 +31,7 @@ set wr_vecnames
 option numdgt=12
 run
 wrdata q.txt v(q)
+* batch mode would run the .tran again after the control block
+quit
 .endc
 .end
