@@ -15,7 +15,7 @@ COMMITTED := liberty/umsel_$(CORNER).lib
 PROBES = $(patsubst %.lib,%.probes.json,$(1))
 STAMP := build/.installed
 
-.PHONY: lib ci merge singles report check test validate mapping pending signoff latch-point latch-plain install clean
+.PHONY: lib ci merge singles report check test validate mapping sta-gate pending signoff latch-point latch-plain install clean
 
 # unseeded: the kit's grids, refined; the committed library, its probes and the sample's single-cell files
 lib: $(STAMP)
@@ -62,6 +62,7 @@ check: $(STAMP)
 	$(MAKE) ci
 	$(MAKE) validate JUDGED=$(COMMITTED) VALIDATE_CELLS="$(CELLS)"
 	$(MAKE) mapping JUDGED=$(COMMITTED)
+	$(MAKE) sta-gate JUDGED=$(COMMITTED)
 	$(MAKE) signoff CONFIG=signoff/ci.toml
 	$(MAKE) signoff CONFIG=signoff/umsel.toml
 
@@ -75,6 +76,11 @@ validate:
 
 mapping:
 	$(PYTHON) -m umsel.mapping $(JUDGED) $(BUILT)/synth
+
+# a clock through sg13g2_slgcp_1 to a register in OpenSTA; the script's last line decides
+sta-gate:
+	mkdir -p $(BUILT)
+	UMSEL_LIBERTY=$(JUDGED) sta -no_init -no_splash -exit sta/clock_gate.tcl | tee $(BUILT)/sta_gate.txt; test $${PIPESTATUS[0]} -eq 0
 
 pending:
 	$(PYTHON) -m umsel.pending signoff/pending

@@ -28,8 +28,8 @@ First review
    * - 3
      - Clock gate modelled as edge-triggered, with no disabled hold case.
      - high
-     - CLK to GCLK is a combinational, positive_unate arc, and each of the four gating setup and hold cases has its own criterion.
-     - not built: ``spec:sg13g2_slgcp_1``, ``spec:clock_gate_entries`` and ``spec:sta_clock_gate``
+     - CLK to GCLK is a combinational, positive_unate arc, and each of the four gating setup and hold cases has its own criterion, which follows the value the gate captures.
+     - ``tests/test_clock_gate.py::test_a_disabling_capture_is_steady_and_an_enabling_one_a_transition`` and ``test_each_criterion_passes_far_on_the_safe_side_and_fails_far_on_the_other`` (all four cases), ``tests/test_gate_plain.py`` (a plain testbench against one setup and one hold figure), and ``make sta-gate`` in CI (``sta/clock_gate.tcl``, a clock propagated through the gate to a register)
    * - 4
      - Nelder-Mead on a flat objective: started at 300 ps, it only shrank and returned 300 ps at the (2.5074 ns, 18.6 ps) setup fall point.
      - high

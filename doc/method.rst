@@ -226,6 +226,66 @@ The fault ``latch_setup_gate_rising`` in ``signoff/umsel.toml`` patches the temp
 
 A hold point costs more runs than a setup point, because the excursion share jumps from 0 to about 0.9 within 1.5 ps at the knee, and the secant aims badly on it, so more closing steps halve. Nelder-Mead agreed with the search within 0.07 ps at all sixteen corners (15 to 23 runs each), every pass-fail point lay at or below its pushout point, and the convergence reruns moved the corners by at most 0.16 ps. Against the kit's tables, read at the kit's grid points, the medians of our errors are 6.5 % (setup rise), 2.4 % (setup fall), 1.6 % (hold rise) and 1.0 % (hold fall), and 0.4 to 3.7 % for the delay and slew tables. The largest constraint error is at setup rise (18.6 ps, 2.5074 ns), 270.8 ps against the kit's 138.4 ps: under a slow GATE fall the D-to-Q delay grows slowly as D moves later, and the 10 % pushout lies far out on that slope (share 0.44 at 255 ps, 0.50 at 271 ps and 0.59 at 300 ps).
 
+The clock gate
+~~~~~~~~~~~~~~
+
+sg13g2_slgcp_1 is an integrated clock gate of the ``latch_posedge_precontrol`` kind: a latch that is open while CLK is low holds GATE or SCE, and GCLK is CLK and the stored enable. Its Liberty says exactly that, because timers infer the gating checks from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - written as
+   * - cell
+     - ``clock_gating_integrated_cell : "latch_posedge_precontrol"``
+   * - internal latch
+     - ``latch (IQ, IQN)`` with ``enable : "!CLK"`` and ``data_in : "GATE|SCE"``
+   * - GCLK
+     - ``clock_gate_out_pin``, ``function : "CLK&IQ"``, and CLK to GCLK as a ``combinational``, ``positive_unate`` arc
+   * - CLK, GATE, SCE
+     - ``clock_gate_clock_pin`` (with ``clock : true``), ``clock_gate_enable_pin``, ``clock_gate_test_pin``, with pin capacitances
+   * - GATE, SCE
+     - ``setup_rising`` and ``hold_rising`` against CLK, rise and fall tables
+
+We tried both descriptions of the internal latch with OpenSTA 3.1.0 and Yosys 0.69. The ``latch`` group with a plain ``function`` on GCLK reads with no warning in OpenSTA and in every Yosys mode (``read_liberty -lib``, a full ``read_liberty``, ``-ignore_miss_func`` and ``dfflibmap``). The kit's form, a ``statetable`` with an internal pin, reads silently with ``-lib`` but stops a full Yosys read with "Missing function on output int_GATE", and a GCLK ``state_function`` does the same for GCLK. OpenSTA takes the gating checks from the ``setup_rising`` and ``hold_rising`` groups alone, and labels them clock-gating checks because of ``clock_gating_integrated_cell``. We write no ``dont_use``, because nothing we measured calls for it.
+
+The CLK to GCLK arc is measured as a combinational arc in every side state that enables the gate (GATE or SCE high), and the slowest is written. Its rise table comes from CLK rising and its fall table from CLK falling.
+
+The searches start at the operating point with CLK low, so the latch is open and stores the old enable. CLK rises at the measured edge and stays high to the end of the window, so the window is the CLK high phase. Each table follows the value that the gate captures, as in the plan's clock gate table. The side state of GATE is SCE low, and of SCE is GATE low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - enable edge
+     - captured
+     - passes when
+     - share aimed at
+   * - setup rise_constraint
+     - rises before CLK
+     - enabled
+     - GCLK is past 50 % 1.10 references after CLK and stays within 10 % of the swing of VDD from two references to the end
+     - level at the limit, 0.5
+   * - setup fall_constraint
+     - falls before CLK
+     - disabled
+     - GCLK stays below 10 % of the swing from 1 ns to the end
+     - one less the peak over the swing, 0.9
+   * - hold rise_constraint
+     - rises after CLK
+     - disabled
+     - as setup fall_constraint
+     - as setup fall_constraint
+   * - hold fall_constraint
+     - falls after CLK
+     - enabled
+     - as setup rise_constraint
+     - as setup rise_constraint
+
+The reference of every table is the enabled clock edge, CLK to GCLK rising, with the enable settled 1 ns before CLK, at each clock slew. The disabled tables use it only for their window length. The pass-fail points, Nelder-Mead at the corners (50 ps start bracket, as for the flip-flop) and the convergence reruns are those of the flip-flop, with the steady criterion of the latch hold for the disabled tables.
+
+``sta/clock_gate.tcl`` reads the merged library and ``sta/clock_gate.v``, in which the clock reaches a ``sg13g2_dfrbp_1`` through the gate, with a register on the free-running clock driving GATE and another launching the data. It propagates the clock and reports the gating setup and hold checks on GATE and SCE and the register's setup and hold paths. It fails on any warning, on a gating check that is missing, unconstrained or not labelled clock gating, on a gate pin without its ``clock_gate_*_pin`` flag, on a register path that is not captured through GCLK, and on negative slack. ``make sta-gate`` runs it in CI on the committed library.
+
 Delay, slew and capacitance
 ---------------------------
 

@@ -252,6 +252,100 @@ def test_latch_without_a_state_pair_raises(cell_list):
         plan(broken, VDD)
 
 
+def test_clock_gate_states(cell_list):
+    slgcp = cell_list["sg13g2_slgcp_1"]
+    labels = {pin: [label for label, _, _ in states(slgcp, pin)] for pin in slgcp.inputs}
+
+    # CLK low holds the latch open for both levels of GATE or SCE, so the stored value drops out
+    assert labels["GATE"] == ["CLK0_SCE0", "CLK0_SCE1", "CLK1_SCE0_IQ0", "CLK1_SCE0_IQ1", "CLK1_SCE1_IQ0", "CLK1_SCE1_IQ1"]
+    assert labels["SCE"] == ["CLK0_GATE0", "CLK0_GATE1", "CLK1_GATE0_IQ0", "CLK1_GATE0_IQ1", "CLK1_GATE1_IQ0", "CLK1_GATE1_IQ1"]
+    assert labels["CLK"] == [f"GATE{gate}_SCE{scan}_IQ{stored}" for gate in (0, 1) for scan in (0, 1) for stored in (0, 1)]
+
+
+def test_clock_gate_expected_outputs(cell_list):
+    slgcp = cell_list["sg13g2_slgcp_1"]
+    found = {(item.pin, item.edge, item.state): (item.before["GCLK"], item.after["GCLK"]) for item in plan(slgcp, VDD)}
+
+    # A rising CLK closes the latch on GATE|SCE and shows it, a falling CLK drops GCLK from the
+    # stored value, and GATE or SCE alone never moves GCLK.
+    assert found == {
+        ("CLK", "rise", "GATE0_SCE0_IQ0"): (0, 0), ("CLK", "fall", "GATE0_SCE0_IQ0"): (0, 0),
+        ("CLK", "rise", "GATE0_SCE0_IQ1"): (0, 0), ("CLK", "fall", "GATE0_SCE0_IQ1"): (1, 0),
+        ("CLK", "rise", "GATE0_SCE1_IQ0"): (0, 1), ("CLK", "fall", "GATE0_SCE1_IQ0"): (0, 0),
+        ("CLK", "rise", "GATE0_SCE1_IQ1"): (0, 1), ("CLK", "fall", "GATE0_SCE1_IQ1"): (1, 0),
+        ("CLK", "rise", "GATE1_SCE0_IQ0"): (0, 1), ("CLK", "fall", "GATE1_SCE0_IQ0"): (0, 0),
+        ("CLK", "rise", "GATE1_SCE0_IQ1"): (0, 1), ("CLK", "fall", "GATE1_SCE0_IQ1"): (1, 0),
+        ("CLK", "rise", "GATE1_SCE1_IQ0"): (0, 1), ("CLK", "fall", "GATE1_SCE1_IQ0"): (0, 0),
+        ("CLK", "rise", "GATE1_SCE1_IQ1"): (0, 1), ("CLK", "fall", "GATE1_SCE1_IQ1"): (1, 0),
+        ("GATE", "rise", "CLK0_SCE0"): (0, 0), ("GATE", "fall", "CLK0_SCE0"): (0, 0),
+        ("GATE", "rise", "CLK0_SCE1"): (0, 0), ("GATE", "fall", "CLK0_SCE1"): (0, 0),
+        ("GATE", "rise", "CLK1_SCE0_IQ0"): (0, 0), ("GATE", "fall", "CLK1_SCE0_IQ0"): (0, 0),
+        ("GATE", "rise", "CLK1_SCE0_IQ1"): (1, 1), ("GATE", "fall", "CLK1_SCE0_IQ1"): (1, 1),
+        ("GATE", "rise", "CLK1_SCE1_IQ0"): (0, 0), ("GATE", "fall", "CLK1_SCE1_IQ0"): (0, 0),
+        ("GATE", "rise", "CLK1_SCE1_IQ1"): (1, 1), ("GATE", "fall", "CLK1_SCE1_IQ1"): (1, 1),
+        ("SCE", "rise", "CLK0_GATE0"): (0, 0), ("SCE", "fall", "CLK0_GATE0"): (0, 0),
+        ("SCE", "rise", "CLK0_GATE1"): (0, 0), ("SCE", "fall", "CLK0_GATE1"): (0, 0),
+        ("SCE", "rise", "CLK1_GATE0_IQ0"): (0, 0), ("SCE", "fall", "CLK1_GATE0_IQ0"): (0, 0),
+        ("SCE", "rise", "CLK1_GATE0_IQ1"): (1, 1), ("SCE", "fall", "CLK1_GATE0_IQ1"): (1, 1),
+        ("SCE", "rise", "CLK1_GATE1_IQ0"): (0, 0), ("SCE", "fall", "CLK1_GATE1_IQ0"): (0, 0),
+        ("SCE", "rise", "CLK1_GATE1_IQ1"): (1, 1), ("SCE", "fall", "CLK1_GATE1_IQ1"): (1, 1),
+    }
+
+
+def test_clock_gate_clock_opens_before_data(cell_list):
+    slgcp = cell_list["sg13g2_slgcp_1"]
+    item = next(run for run in plan(slgcp, VDD) if (run.pin, run.edge, run.state) == ("CLK", "rise", "GATE0_SCE1_IQ1"))
+    clock = [float(value) for value in item.waves["CLK"]]
+    gate = [float(value) for value in item.waves["GATE"]]
+    scan = [float(value) for value in item.waves["SCE"]]
+
+    # the IQ1 preset raises CLK with GATE high, CLK falls to open the latch, GATE and SCE swap,
+    # and only then does the measured CLK rise start
+    assert clock[1::2] == [0, 0, VDD, VDD, 0, 0, VDD]
+    assert gate[1::2] == [VDD, VDD, 0] and scan[1::2] == [0, 0, VDD]
+    assert clock[8] < gate[2] == scan[2] < clock[10] == float(item.start)
+
+
+def test_clock_gate_output_that_does_not_follow_raises(cell_list):
+    slgcp = cell_list["sg13g2_slgcp_1"]
+    runs = plan(slgcp, VDD)
+    band = capacitance.RAIL_BAND * VDD
+    captured = next(run.index for run in runs if (run.pin, run.edge, run.state) == ("CLK", "rise", "GATE0_SCE1_IQ0"))
+    dropped = next(run.index for run in runs if (run.pin, run.edge, run.state) == ("CLK", "fall", "GATE0_SCE0_IQ1"))
+
+    # SCE alone enables the gate, and the stored enable shows before CLK falls
+    for name, where in [(f"after_{captured}_gclk", "CLK rise in state GATE0_SCE1_IQ0, after the edge"),
+                        (f"before_{dropped}_gclk", "CLK fall in state GATE0_SCE0_IQ1, before the edge")]:
+        values = good_values(runs)
+        values[name] = VDD - band + 1e-3
+        read(values, runs, VDD, "sg13g2_slgcp_1")
+
+        values[name] = VDD - band - 1e-3
+        with pytest.raises(CapacitanceError, match=f"{where}: {name}"):
+            read(values, runs, VDD, "sg13g2_slgcp_1")
+
+
+@pytest.mark.parametrize("enable", ["CLK", "!GATE"])
+def test_clock_gate_open_on_another_level_raises(cell_list, enable):
+    slgcp = cell_list["sg13g2_slgcp_1"]
+    broken = dataclasses.replace(slgcp, latch={**slgcp.latch, "enable": enable})
+    with pytest.raises(CapacitanceError, match="only clock gates open while CLK is low"):
+        plan(broken, VDD)
+
+
+def test_clock_gate_preset_that_never_opens_raises(cell_list):
+    slgcp = cell_list["sg13g2_slgcp_1"]
+    broken = dataclasses.replace(slgcp, presets={**slgcp.presets, "IQ1": [{"CLK": 1, "GATE": 1, "SCE": 0}]})
+    with pytest.raises(CapacitanceError, match="preset IQ1 never opens the latch"):
+        plan(broken, VDD)
+
+
+def test_clock_gate_function_with_an_unknown_pin_raises(cell_list):
+    broken = dataclasses.replace(cell_list["sg13g2_slgcp_1"], function={"GCLK": "CLK&EN"})
+    with pytest.raises(cells.CellError, match="function 'CLK&EN' names an unknown pin"):
+        plan(broken, VDD)
+
+
 def test_deck_layout(cell_list, tmp_path):
     inv = cell_list["sg13g2_inv_1"]
     runs = plan(inv, VDD)
@@ -332,3 +426,21 @@ def test_latch_pins(cell_list, tmp_path):
             assert value == max(state[edge] for state in result["states"].values())
         print(f"sg13g2_dlhq_1 {pin}: {result['capacitance'] * 1e3:.4f} fF "
               f"(rise {result['rise_capacitance'] * 1e3:.4f}, fall {result['fall_capacitance'] * 1e3:.4f})")
+
+
+@pytest.mark.spice
+def test_clock_gate_pins(cell_list, tmp_path):
+    figures = transient(cell_list, "sg13g2_slgcp_1", tmp_path)
+    assert set(figures) == {"CLK", "GATE", "SCE"}
+
+    # the kit's Liberty figures, printed beside ours and never checked against them
+    shipped = {"CLK": "4.98 fF", "GATE": "1.93 fF"}
+    for pin, result in figures.items():
+        assert set(result["states"]) == {label for label, _, _ in states(cell_list["sg13g2_slgcp_1"], pin)}
+        for edge in ("rise", "fall"):
+            value = result[f"{edge}_capacitance"]
+            assert math.isfinite(value) and value > 0
+            assert value == max(state[edge] for state in result["states"].values())
+        print(f"sg13g2_slgcp_1 {pin}: {result['capacitance'] * 1e3:.4f} fF "
+              f"(rise {result['rise_capacitance'] * 1e3:.4f}, fall {result['fall_capacitance'] * 1e3:.4f}), "
+              f"kit {shipped.get(pin, 'not given')}")

@@ -210,6 +210,104 @@ def test_latch_without_a_state_pair_raises(cell_list, group):
         states(broken)
 
 
+# clock gate states
+
+def test_clock_gate_expected_levels(cell_list):
+    cell = cell_list["sg13g2_slgcp_1"]
+    every = states(cell)
+    assert list(every[0]) == ["IQ", "CLK", "GATE", "SCE"]
+
+    # (IQ, CLK, GATE, SCE) -> GCLK: low while CLK is low, the stored enable while CLK is high
+    table = {
+        (0, 0, 0, 0): 0, (0, 0, 0, 1): 0, (0, 0, 1, 0): 0, (0, 0, 1, 1): 0,
+        (0, 1, 0, 0): 0, (0, 1, 0, 1): 0, (0, 1, 1, 0): 0, (0, 1, 1, 1): 0,
+        (1, 0, 0, 0): 0, (1, 0, 0, 1): 0, (1, 0, 1, 0): 0, (1, 0, 1, 1): 0,
+        (1, 1, 0, 0): 1, (1, 1, 0, 1): 1, (1, 1, 1, 0): 1, (1, 1, 1, 1): 1,
+    }
+    assert len(every) == len(table)
+    for state in every:
+        key = state["IQ"], state["CLK"], state["GATE"], state["SCE"]
+        assert expected(cell, state) == {"GCLK": table[key]}, state
+
+
+def test_clock_gate_clock_opens_before_data_moves(cell_list):
+    cell = cell_list["sg13g2_slgcp_1"]
+    text, held, read, stop = waves(cell, {"IQ": 1, "CLK": 0, "GATE": 0, "SCE": 1}, VDD)
+
+    # the IQ1 preset closes the latch at 1 ns, CLK opens it again at 2 ns with GATE still high,
+    # and GATE and SCE move a step later
+    assert text["CLK"] == ["0 0", "1e-09 0", "1.02e-09 1.2", "2e-09 1.2", "2.02e-09 0"]
+    assert text["GATE"] == ["0 1.2", "3e-09 1.2", "3.02e-09 0"]
+    assert text["SCE"] == ["0 0", "3e-09 0", "3.02e-09 1.2"]
+    assert held == pytest.approx(2e-9)
+    assert read == pytest.approx(4.02e-9)
+    assert stop > read
+
+
+@pytest.mark.parametrize("value, kept, message", [
+    (1, ["IQ0"], "no preset IQ1 to store IQ=1"),
+    (0, [], "no preset IQ0 to store IQ=0"),
+])
+def test_clock_gate_presets_are_named_by_the_state(cell_list, value, kept, message):
+    cell = cell_list["sg13g2_slgcp_1"]
+
+    # presets named after the output, as a latch's are, are not taken
+    presets = {f"GCLK{level}": cell.presets[f"IQ{level}"] for level in (0, 1)}
+    presets.update({name: cell.presets[name] for name in kept})
+    broken = dataclasses.replace(cell, presets=presets)
+    with pytest.raises(LogicError, match=message):
+        waves(broken, {"IQ": value, "CLK": 1, "GATE": 0, "SCE": 0}, VDD)
+
+
+def test_clock_gate_judge_rows(cell_list):
+    rows = judge(cell_list["sg13g2_slgcp_1"], case_values("slgcp_pass.txt"), VDD)
+    assert len(rows) == 16
+    assert rows[8].label == "IQ=1 CLK=0 GATE=0 SCE=0"
+
+    # CLK is high at the end of the preset, so GCLK shows IQ there even for a vector with CLK low
+    assert rows[8].held["GCLK"] > 0.9 * VDD and rows[8].measured["GCLK"] < 0.1 * VDD
+    assert [row.expected["GCLK"] for row in rows] == [0] * 12 + [1] * 4
+
+
+@pytest.mark.parametrize("name, level, passes, message", [
+    ("out_12_gclk", VDD - 0.119, True, None),
+    ("out_12_gclk", VDD - 0.121, False, "IQ=1 CLK=1 GATE=0 SCE=0: GCLK is 1.079 V, expected 1"),
+    ("out_9_gclk", 0.119, True, None),
+    ("out_9_gclk", 0.121, False, "IQ=1 CLK=0 GATE=0 SCE=1: GCLK is 0.121 V, expected 0"),
+    ("held_8_gclk", VDD - 0.119, True, None),
+    ("held_8_gclk", VDD - 0.121, False, "IQ=1 CLK=0 GATE=0 SCE=0: after the preset GCLK is 1.079 V, expected 1"),
+    ("held_7_gclk", 0.119, True, None),
+    ("held_7_gclk", 0.121, False, "IQ=0 CLK=1 GATE=1 SCE=1: after the preset GCLK is 0.121 V, expected 0"),
+])
+def test_clock_gate_band(cell_list, name, level, passes, message):
+    values = case_values("slgcp_pass.txt")
+    values[name] = level
+    if passes:
+        assert len(judge(cell_list["sg13g2_slgcp_1"], values, VDD)) == 16
+    else:
+        with pytest.raises(LogicError, match="1 logic mismatches") as caught:
+            judge(cell_list["sg13g2_slgcp_1"], values, VDD)
+        assert message in str(caught.value)
+
+
+def test_clock_gate_garbled_figure_raises(cell_list):
+    with pytest.raises(LogicError, match="no figure held_12_gclk for GCLK at IQ=1 CLK=1 GATE=0 SCE=0"):
+        judge(cell_list["sg13g2_slgcp_1"], case_values("slgcp_garbled.txt"), VDD)
+
+
+def test_clock_gate_garbled_preset_raises(cell_list):
+    cell = cell_list["sg13g2_slgcp_1"]
+    broken = dataclasses.replace(cell, presets={**cell.presets, "IQ1": [cell.presets["IQ1"][0], {"CLK": 2}]})
+    with pytest.raises(LogicError, match="preset IQ1 sets CLK=2"):
+        judge(broken, case_values("slgcp_pass.txt"), VDD)
+
+
+def test_clock_gate_function_with_an_unknown_pin_raises(cell_list):
+    broken = dataclasses.replace(cell_list["sg13g2_slgcp_1"], function={"GCLK": "CLK&EN"})
+    with pytest.raises(LogicError, match="sg13g2_slgcp_1: function 'CLK&EN' names an unknown pin"):
+        expected(broken, {"IQ": 1, "CLK": 1, "GATE": 0, "SCE": 0})
+
+
 # inputs that stop the check
 
 def test_missing_netlist_raises(cell_list, tmp_path):
@@ -248,7 +346,9 @@ def converted(tmp_path, name):
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("name", ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1", "sg13g2_dlhq_1"])
+@pytest.mark.parametrize("name", [
+    "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1",
+])
 def test_kit_cell_passes(cell_list, tmp_path, name):
     cell = cell_list[name]
     subcircuit, ports = converted(tmp_path, name)
@@ -285,3 +385,19 @@ def test_latch_open_on_the_wrong_level_fails(cell_list, tmp_path):
     for label, level in [("IQ=0 D=1 GATE=0", 1), ("IQ=0 D=1 GATE=1", 0),
                          ("IQ=1 D=0 GATE=0", 0), ("IQ=1 D=0 GATE=1", 1)]:
         assert re.search(f"^{label}: Q is [-0-9.e]+ V, expected {level}$", message, re.MULTILINE), label
+
+
+@pytest.mark.spice
+def test_clock_gate_open_on_the_wrong_level_fails(cell_list, tmp_path):
+    cell = cell_list["sg13g2_slgcp_1"]
+    planted = dataclasses.replace(cell, latch={**cell.latch, "enable": "CLK"})
+    subcircuit, ports = converted(tmp_path, "sg13g2_slgcp_1")
+    with pytest.raises(LogicError) as caught:
+        check(planted, subcircuit, ports, CORNER, tmp_path / "runs", None, workers=2)
+
+    # only the vectors with CLK high and GATE|SCE unlike the stored value tell the two apart
+    message = str(caught.value)
+    assert "4 logic mismatches" in message
+    for label, level in [("IQ=0 CLK=1 GATE=0 SCE=1", 1), ("IQ=0 CLK=1 GATE=1 SCE=0", 1),
+                         ("IQ=0 CLK=1 GATE=1 SCE=1", 1), ("IQ=1 CLK=1 GATE=0 SCE=0", 0)]:
+        assert re.search(f"^{label}: GCLK is [-0-9.e]+ V, expected {level}$", message, re.MULTILINE), label

@@ -101,7 +101,7 @@ def _forced(cell: Cell, levels: dict[str, int]) -> int | None:
 def _outputs(cell: Cell, levels: dict[str, int], stored: int | None) -> dict[str, int]:
     if cell.storing:
         true, inverted = cell.state
-        levels = {true: stored, inverted: 1 - stored}
+        levels = {**levels, true: stored, inverted: 1 - stored}
     return {output: evaluate(cell.function[output], levels) for output in cell.outputs}
 
 
@@ -153,6 +153,8 @@ def _run(cell: Cell, pin: str, edge: str, side: dict[str, int], preset: str | No
             raise CapacitanceError(f"{cell.name}: only flip-flops clocked on a rising {cell.clock} are handled")
         if cell.kind == "latch" and cell.latch.get("enable") != cell.clock:
             raise CapacitanceError(f"{cell.name}: only latches open while {cell.clock} is high are handled")
+        if cell.kind == "clock_gate" and cell.latch.get("enable") != f"!{cell.clock}":
+            raise CapacitanceError(f"{cell.name}: only clock gates open while {cell.clock} is low are handled")
         steps = cell.presets[preset]
         waves = _Waves({**{name: 0 for name in cell.inputs}, **steps[0]}, vdd)
         time = START

@@ -41,13 +41,15 @@ class Cell:
     clock: str | None = None
     ff: dict | None = None
     latch: dict | None = None
+    # a clock gate's type and the pin of each role (clock, enable, test, out)
+    gating: dict | None = None
     asyncs: list[Async] = field(default_factory=list)
     constraints: list[Constraint] = field(default_factory=list)
     presets: dict[str, list[dict[str, int]]] = field(default_factory=dict)
 
     @property
     def storing(self) -> bool:
-        return self.kind in ("flipflop", "latch")
+        return self.kind in ("flipflop", "latch", "clock_gate")
 
     @property
     def state(self) -> list[str]:
@@ -58,8 +60,8 @@ class Cell:
         return list(group["state"])
 
     def transparent(self, levels: dict[str, int]) -> bool:
-        """Whether a latch passes its data input at these input levels."""
-        return self.kind == "latch" and bool(evaluate(self.latch["enable"], levels))
+        """Whether a latch, or the latch of a clock gate, passes its data input at these levels."""
+        return self.kind != "flipflop" and self.latch is not None and bool(evaluate(self.latch["enable"], levels))
 
     def settled(self, levels: dict[str, int], stored: int) -> int:
         """The stored value once these input levels have settled with no clock edge: a clear or
@@ -127,16 +129,25 @@ def load(path: Path = CELL_LIST) -> dict[str, Cell]:
                 clock=entry.get("clock"),
                 ff=entry.get("ff"),
                 latch=entry.get("latch"),
+                gating=entry.get("gating"),
                 asyncs=[Async(**item) for item in entry.get("async", [])],
                 constraints=[Constraint(**item) for item in entry.get("constraint", [])],
                 presets=dict(entry.get("preset", {})),
             )
         except (KeyError, TypeError) as error:
             raise CellError(f"{path}: cell {name}: bad or missing entry {error}") from None
-        if cell.kind not in ("combinational", "flipflop", "latch"):
+        if cell.kind not in ("combinational", "flipflop", "latch", "clock_gate"):
             raise CellError(f"{path}: cell {name}: unknown kind {cell.kind!r}")
-        if cell.kind == "latch" and not {"state", "enable", "data_in"} <= set(cell.latch or {}):
-            raise CellError(f"{path}: cell {name}: a latch needs latch = {{ state, enable, data_in }}")
+        if cell.kind in ("latch", "clock_gate") and not {"state", "enable", "data_in"} <= set(cell.latch or {}):
+            raise CellError(f"{path}: cell {name}: a {cell.kind} needs latch = {{ state, enable, data_in }}")
+        if (cell.kind == "clock_gate") != (cell.gating is not None):
+            raise CellError(f"{path}: cell {name}: a clock gate, and only a clock gate, has a gating entry")
+        if cell.gating is not None:
+            roles = {key: pin for key, pin in cell.gating.items() if key != "type"}
+            if sorted(roles) != ["clock", "enable", "out", "test"] or \
+                    set(roles.values()) != {*cell.inputs, *cell.outputs}:
+                raise CellError(f"{path}: cell {name}: gating must name the type and the clock, enable, test "
+                                f"and out pins, each pin once")
         for item in cell.constraints:
             if item.edge not in ("rising", "falling"):
                 raise CellError(f"{path}: cell {name}: constraint on {item.pin} has related edge {item.edge!r}")
@@ -197,7 +208,23 @@ def flipflop_arcs(cell: Cell) -> list[Arc]:
     return arcs
 
 
+def clock_gate_arcs(cell: Cell) -> list[Arc]:
+    """The clock through an enabled gate: each GCLK edge follows its own CLK edge, in every side
+    state that enables the gate."""
+    others = [pin for pin in cell.inputs if pin != cell.clock]
+    arcs = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        if not evaluate(cell.latch["data_in"], side):
+            continue
+        for output in cell.outputs:
+            arcs.append(Arc(cell.name, cell.clock, output, "combinational", "positive_unate", side, ["rise", "fall"]))
+    return arcs
+
+
 def arcs(cell: Cell) -> list[Arc]:
     if cell.kind == "combinational":
         return combinational_arcs(cell)
+    if cell.kind == "clock_gate":
+        return clock_gate_arcs(cell)
     return flipflop_arcs(cell)

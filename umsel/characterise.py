@@ -188,7 +188,12 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                                         "figure": result.figure, "counted": result.counted,
                                         "agrees": result.agrees, "start": start, "step": step,
                                         "message": result.message}
-                if not result.agrees:
+                jump = None if result.counted else table.step(point)
+                if jump is not None:
+                    # reported as not counted, and listed in signoff/pending by table
+                    entry["nelder_mead"]["step"] = {"passing_share": jump[0], "failing_share": jump[1],
+                                                    "passing": pushout.value, "failing": pushout.failing}
+                elif not result.agrees:
                     raise CharacteriseError(
                         f"{check.label} at {point}: Nelder-Mead {result.value:.5f} ns (figure {result.figure:.4f}, "
                         f"{result.evaluations} runs) does not confirm the bisection {pushout.value:.5f} ns")
@@ -211,6 +216,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
 
     # pins
     liberty_pins = []
+    roles = {pin: role for role, pin in (cell.gating or {}).items() if role != "type"}
     for pin in cell.inputs:
         entry = {"name": pin, "direction": "input",
                  "capacitance": pins[pin]["capacitance"],
@@ -218,9 +224,14 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                  "fall_capacitance": pins[pin]["fall_capacitance"]}
         if pin == cell.clock:
             entry["clock"] = True
+        if pin in roles:
+            entry["clock_gate"] = roles[pin]
         liberty_pins.append(entry)
     for pin in cell.outputs:
-        liberty_pins.append({"name": pin, "direction": "output", "function": cell.function[pin]})
+        entry = {"name": pin, "direction": "output", "function": cell.function[pin]}
+        if pin in roles:
+            entry["clock_gate"] = roles[pin]
+        liberty_pins.append(entry)
 
     # delay arcs
     timing = []
@@ -273,6 +284,8 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
         model["ff"] = dict(cell.ff)
     if cell.latch:
         model["latch"] = dict(cell.latch)
+    if cell.gating:
+        model["clock_gating_integrated_cell"] = cell.gating["type"]
     report["seconds"] = time.perf_counter() - started
     report["simulated_seconds"] = sum(run["seconds"] for run in report["runs"].values() if not run["cached"])
     report["capacitance"] = pins

@@ -29,11 +29,16 @@ SEED_STEP = 0.1e-12
 # bracket of the convergence rerun around the answer it checks
 RERUN_BRACKET = 2e-12
 # Nelder-Mead starts from the search's bracket once it is this narrow (ns), because the
-# share objective is flat far from the knee at slow clock slews. The latch's knee is narrower:
-# at (18.6 ps, 18.6 ps) its setup rise share goes from 0.07 to 0.95 between 90 and 110 ps and
-# then dips from 0.96 at 120 ps to 0.94 at 150 ps, which turns a simplex started 30 ps up away.
+# share objective is flat far from the knee at slow clock slews. The knees of the latch and the
+# clock gate are narrower: at (18.6 ps, 18.6 ps) the latch's setup rise share goes from 0.07 to
+# 0.95 between 90 and 110 ps and then dips from 0.96 at 120 ps to 0.94 at 150 ps, which turns
+# a simplex started 30 ps up away.
 NELDER_MEAD_BRACKET = 0.05
-LATCH_NELDER_MEAD_BRACKET = 0.02
+NARROW_NELDER_MEAD_BRACKET = 0.02
+# A steady share that jumps by this much across the search's final bracket is a step: a disabled
+# clock gate either keeps GCLK at its leakage level or lets it rise fully, so no offset gives
+# a peak excursion of 10 % and Nelder-Mead cannot count there.
+STEP_JUMP = 0.4
 NELDER_MEAD_RESOLUTION = 1e-5
 RESOLUTION = 0.1e-12
 # a bracket counts as closed at the resolution; the slack only absorbs the rounding of ngspice's
@@ -72,9 +77,9 @@ CRITERIA = {
     "pushout": {"limit": 1.1, "hold_from": 2, "tail": 10, "target": 0.5},
     "passfail": {"limit": 10, "hold_from": 10, "tail": 12, "target": 0.9},
 }
-# A latch hold is a steady criterion: the share is one less the peak excursion of the stored
-# output over the swing, which passes above 0.9 (within 10 %) or, for the pass-fail point, above
-# one half with the output back at its value at the end.
+# A latch hold and a disabling clock-gate capture are steady criteria: the share is one less
+# the peak excursion of the held output over the swing, which passes above 0.9 (within 10 %)
+# or, for the pass-fail point, above one half with the output back at its level at the end.
 STEADY_TARGET = {"pushout": 0.9, "passfail": 0.5}
 
 
@@ -150,7 +155,10 @@ def observed(cell: Cell, check: Check) -> list[dict]:
     new = 1 if check.edge == "rise" else 0
     for name in cell.outputs:
         function = cell.function[name]
-        if function == cell.state[0]:
+        if cell.kind == "clock_gate":
+            # an enabling capture lets the clock through: GCLK rises with CLK
+            final, moved = check.captured, new
+        elif function == cell.state[0]:
             final, moved = check.captured, new
         elif function == cell.state[1]:
             final, moved = 1 - check.captured, 1 - new
@@ -169,9 +177,15 @@ def reference_slew(cell: Cell, point: tuple[float, float]) -> float:
 
 def target(cell: Cell, check: Check, criterion: str = "pushout") -> float:
     """The share that a search's secant and Nelder-Mead aim at."""
-    if cell.kind == "latch" and check.kind == "hold":
-        return STEADY_TARGET[criterion]
-    return CRITERIA[criterion]["target"]
+    return STEADY_TARGET[criterion] if steady(cell, check) else CRITERIA[criterion]["target"]
+
+
+def steady(cell: Cell, check: Check) -> bool:
+    """Whether a table's criterion is that an output holds its level: a latch hold, and a clock
+    gate that captures a disabled enable, whose GCLK must stay low."""
+    if cell.kind == "latch":
+        return check.kind == "hold"
+    return cell.kind == "clock_gate" and check.captured == 0
 
 
 def order(points: list[tuple[float, float]]) -> list[tuple[float, float]]:
@@ -567,7 +581,7 @@ class Table:
         self.reference([reference_slew(self.cell, point)])
         text, expected = deck(self.cell, self.check, [point], self.setup, references=self.refs, sweep=offsets)
         result = self.run_one(f"sweep{tag}", text, expected)
-        timed = not (self.cell.kind == "latch" and self.check.kind == "hold")
+        timed = not steady(self.cell, self.check)
         return read_sweep(result.values, self.check, observed(self.cell, self.check), 0, timed)
 
     def pass_fail(self, point: tuple[float, float]) -> Search:
@@ -619,7 +633,7 @@ class Table:
         if point not in self.points:
             self.simulate([point])
         search = self.points[point]
-        width = LATCH_NELDER_MEAD_BRACKET if self.cell.kind == "latch" else NELDER_MEAD_BRACKET
+        width = NELDER_MEAD_BRACKET if self.cell.kind == "flipflop" else NARROW_NELDER_MEAD_BRACKET
         start, failing = first_bracket(search.trace, width)
         step = (start - failing) / 4
 
@@ -631,6 +645,17 @@ class Table:
         return crosscheck.nelder_mead(evaluate, start, step, search.value, target=target(self.cell, self.check),
                                       resolution=NELDER_MEAD_RESOLUTION), \
             start, step
+
+    def step(self, point: tuple[float, float]) -> tuple[float, float] | None:
+        """The least shares at the two ends of a steady search's final bracket, where they jump
+        across the target by STEP_JUMP or more; else None."""
+        search = self.points[point]
+        passing, failing = (min(step.shares.values()) for step in self.sweep(point, [search.value, search.failing],
+                                                                              tag="_step"))
+        aim = target(self.cell, self.check)
+        if steady(self.cell, self.check) and passing >= aim and failing <= aim - STEP_JUMP:
+            return passing, failing
+        return None
 
     def reference(self, clocks: list[float]) -> None:
         """Reference delays at every reference slew not yet known, in one deck of their own."""

@@ -38,10 +38,14 @@ THRESHOLDS = (
 )
 UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
 
-PIN_KEYS = {"name", "direction", "clock", "function", "capacitance", "rise_capacitance", "fall_capacitance"}
+PIN_KEYS = {"name", "direction", "clock", "function", "capacitance", "rise_capacitance", "fall_capacitance",
+            "clock_gate"}
+# a clock-gating cell names the role of each pin
+CLOCK_GATE_ROLES = {"clock": "input", "enable": "input", "test": "input", "out": "output"}
+CLOCK_GATING_TYPES = {"latch_posedge_precontrol", "latch_posedge", "latch_negedge", "latch_negedge_precontrol"}
 INPUT_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 TIMING_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when", "template", "tables"}
-CELL_KEYS = {"name", "area", "pins", "ff", "latch", "timing", "leakage"}
+CELL_KEYS = {"name", "area", "pins", "ff", "latch", "timing", "leakage", "clock_gating_integrated_cell"}
 SEQUENTIAL_KEYS = {
     "ff": ("clocked_on", "next_state"),
     "latch": ("enable", "data_in"),
@@ -249,7 +253,12 @@ def pin_context(pin, where):
     where = f"{where} ({pin_name})"
     direction = require(pin, "direction", where)
     context = {"name": pin_name, "direction": direction, "clock": False, "function": None,
-               "capacitances": [], "timing": []}
+               "capacitances": [], "timing": [], "clock_gate": None}
+    if "clock_gate" in pin:
+        role = pin["clock_gate"]
+        if CLOCK_GATE_ROLES.get(role) != direction:
+            raise LibertyError(f"{where}.clock_gate: {role!r} is no clock-gating role of an {direction} pin")
+        context["clock_gate"] = role
 
     if direction == "input":
         if "function" in pin:
@@ -390,10 +399,21 @@ def cell_context(cell):
             })
         leakage = {"total": fmt(total), "states": states}
 
+    gating = cell.get("clock_gating_integrated_cell")
+    if gating is not None:
+        if gating not in CLOCK_GATING_TYPES:
+            raise LibertyError(f"{where}.clock_gating_integrated_cell: unknown type {gating!r}")
+        roles = sorted(pin["clock_gate"] for pin in pins.values() if pin["clock_gate"])
+        if roles != sorted(CLOCK_GATE_ROLES):
+            raise LibertyError(f"{where}: a clock-gating cell needs one pin of each role, got {roles}")
+    elif any(pin["clock_gate"] for pin in pins.values()):
+        raise LibertyError(f"{where}: clock-gating pins on a cell that is no clock-gating cell")
+
     return {
         "name": cell_name,
         "area": fmt(area),
         "leakage": leakage,
+        "clock_gating": gating,
         "pins": list(pins.values()),
         "sequential": sequential,
     }

@@ -1,4 +1,4 @@
-"""DC logic pass: every input vector, and for flip-flops and latches every stored value."""
+"""DC logic pass: every input vector, and for flip-flops, latches and clock gates every stored value."""
 
 from __future__ import annotations
 
@@ -14,7 +14,7 @@ from umsel.spice import Job, run_all
 # an output passes within this fraction of VDD from its rail
 BAND = 0.1
 
-# flip-flop and latch transient, seconds
+# transient for cells that store a value, seconds
 RAMP = 20e-12
 STEP = 1e-9
 WAIT = 1e-9
@@ -74,9 +74,10 @@ def _outputs(cell: Cell, levels: dict[str, int]) -> dict[str, int]:
         raise LogicError(f"{cell.name}: {error}") from None
 
 
-def stored_outputs(cell: Cell, value: int) -> dict[str, int]:
+def stored_outputs(cell: Cell, value: int, levels: dict[str, int]) -> dict[str, int]:
+    """Outputs with this stored value and these input levels, which a clock gate's output needs."""
     state, complement = _state_names(cell)
-    return _outputs(cell, {state: value, complement: 1 - value})
+    return _outputs(cell, {**levels, state: value, complement: 1 - value})
 
 
 def expected(cell: Cell, state: dict[str, int]) -> dict[str, int]:
@@ -93,17 +94,22 @@ def expected(cell: Cell, state: dict[str, int]) -> dict[str, int]:
     except CellError as error:
         reason = str(error).removeprefix(f"{cell.name}: ")
         raise LogicError(f"{cell.name}: {reason}") from None
-    return stored_outputs(cell, value)
+    return stored_outputs(cell, value, inputs)
 
 
 # preset and vector waves
 
 def _preset(cell: Cell, value: int) -> list[dict[str, int]]:
     state = _state_names(cell)[0]
-    followers = [output for output in cell.outputs if cell.function[output] == state]
-    if not followers:
-        raise LogicError(f"{cell.name}: no output follows {state}, so no preset can be chosen")
-    name = f"{followers[0]}{value}"
+
+    # a clock gate's output needs the clock as well, so its presets are named by the state
+    if cell.kind == "clock_gate":
+        name = f"{state}{value}"
+    else:
+        followers = [output for output in cell.outputs if cell.function[output] == state]
+        if not followers:
+            raise LogicError(f"{cell.name}: no output follows {state}, so no preset can be chosen")
+        name = f"{followers[0]}{value}"
     if name not in cell.presets:
         raise LogicError(f"{cell.name}: no preset {name} to store {state}={value}")
 
@@ -115,6 +121,14 @@ def _preset(cell: Cell, value: int) -> list[dict[str, int]]:
             if pin not in cell.inputs or level not in (0, 1):
                 raise LogicError(f"{cell.name}: preset {name} sets {pin}={level!r}")
     return steps
+
+
+def preset_levels(cell: Cell, value: int) -> dict[str, int]:
+    """Input levels at the end of the preset that stores `value`."""
+    levels = {}
+    for step in _preset(cell, value):
+        levels.update(step)
+    return levels
 
 
 def _clock(cell: Cell) -> str:
@@ -203,8 +217,11 @@ def judge(cell: Cell, values: dict[str, float], vdd: float) -> list[Row]:
                 getattr(row, "measured" if kind == "out" else "held")[output] = values[name]
         rows.append(row)
 
+        # A clock gate's output needs its clock, so the held level is judged with
+        # the inputs as the preset leaves them, not as the vector sets them.
         if cell.storing:
-            before = stored_outputs(cell, state[_state_names(cell)[0]])
+            value = state[_state_names(cell)[0]]
+            before = stored_outputs(cell, value, preset_levels(cell, value))
             for output, level in before.items():
                 if not near_rail(row.held[output], level, vdd):
                     mismatches.append(
@@ -250,7 +267,7 @@ def check(
     every = states(cell)
     base = f"logic_{cell.name}_{corner['name']}"
 
-    # one deck per stored value, so a flip-flop or latch splits over two workers
+    # one deck per stored value, so a storing cell splits over two workers
     groups = {base: list(range(len(every)))}
     kinds = ["out"]
     if cell.storing:

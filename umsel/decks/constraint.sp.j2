@@ -20,6 +20,8 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   * edges for this offset
 {% if sequential == 'latch' %}
 {{ latch_step(relaxed) }}
+{%- elif sequential == 'clock_gate' %}
+{{ gate_step(relaxed) }}
 {%- else %}
 {% if kind == 'setup' %}
   let tc = tfree + rc / 2
@@ -150,6 +152,70 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   end
 {% endfor %}
 {% endmacro %}
+{% macro gate_step(relaxed) %}
+{% if kind == 'setup' or relaxed %}
+  let tc = tfree + rc / 2
+  if tfree + off + rd / 2 gt tc
+    let tc = tfree + off + rd / 2
+  end
+  let tdat = tc - off
+{% else %}
+  let tc = tfree + rc / 2
+  if tfree - off + rd / 2 gt tc
+    let tc = tfree - off + rd / 2
+  end
+  let tdat = tc + off
+{% endif %}
+  let ca = tc - rc / 2
+  let cb = tc + rc / 2
+  let da = tdat - rd / 2
+  let db = tdat + rd / 2
+  let tend = cb
+  if db gt tend
+    let tend = db
+  end
+  let tend = tend + {{ tail }} * refmax
+  let tlast = tend - 1e-12
+  * CLK rises at the measured edge and stays high to the end of the window
+  alter @vclk[pwl] = [ 0 0 $&ca 0 $&cb $&supply ]
+{% if relaxed %}
+  alter @vdat[pwl] = [ 0 0 $&da 0 $&db $&supply ]
+{% else %}
+  alter @vdat[pwl] = [ 0 {{ old_level }} $&da {{ old_level }} $&db {{ new_level }} ]
+{% endif %}
+  echo "stop time $&tend"
+  tran 1e-12 $&tend 0 $&tmax
+  let ok = 1
+  let sh = 1
+{% for out in outputs %}
+{% if relaxed or out.final %}
+  * enabled: the clock passes no more than 10 % late and GCLK stays high
+  let lim = tc + {{ limit }} * ref_{{ out.key }}
+  let safe = tc + {{ hold_from }} * ref_{{ out.key }}
+  meas tran m_lvl_{{ out.key }} find v({{ out.node }}) at=$&lim
+  meas tran m_top_{{ out.key }} max v({{ out.node }}) from=$&safe to=$&tlast
+  meas tran m_bot_{{ out.key }} min v({{ out.node }}) from=$&safe to=$&tlast
+  let okv = (m_lvl_{{ out.key }} gt {{ 'half' if criterion == 'pushout' else 'supply - band' }}) & (m_bot_{{ out.key }} gt supply - band)
+  let shv = m_lvl_{{ out.key }} / supply
+{% else %}
+  * disabled: GCLK stays low through the CLK high phase
+  meas tran m_top_{{ out.key }} max v({{ out.node }}) from=$&tfree to=$&tlast
+  meas tran m_lvl_{{ out.key }} find v({{ out.node }}) at=$&tlast
+  let shv = 1 - m_top_{{ out.key }} / supply
+  let atend = m_lvl_{{ out.key }} lt band
+{% if criterion == 'pushout' %}
+  let okv = shv gt 1 - band / supply
+{% else %}
+  let okv = (shv gt 0.5) & atend
+{% endif %}
+{% endif %}
+  let sv_{{ out.key }} = shv
+  let ok = ok & okv
+  if shv lt sh
+    let sh = shv
+  end
+{% endfor %}
+{% endmacro %}
 {% macro sweep_step(number, index) %}
 {{ step() }}
   echo "offset_{{ number }}_{{ index }} = $&off"
@@ -157,7 +223,7 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   let captured = 1
 {% for out in outputs %}
   meas tran m_end_{{ out.key }} find v({{ out.node }}) at=$&tlast
-{% if sequential == 'latch' %}
+{% if sequential != 'flipflop' %}
   let share = sv_{{ out.key }}
   let captured = captured & ({{ '(m_end_' ~ out.key ~ ' gt supply - band)' if out.final else '(m_end_' ~ out.key ~ ' lt band)' }})
 {% elif out.final %}
@@ -170,8 +236,8 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   echo "share_{{ number }}_{{ index }}_{{ out.key }} = $&share"
 {% endfor %}
   echo "captured_{{ number }}_{{ index }} = $&captured"
-{% if sequential == 'latch' and kind == 'hold' %}
-  * a held latch output has no crossing to time
+{% if (sequential == 'latch' and kind == 'hold') or (sequential == 'clock_gate' and not outputs[0].final) %}
+  * a held output has no crossing to time
 {% else %}
   * delays only where every output captured, so the crossings exist
   if captured
@@ -194,7 +260,7 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
   let ref_{{ out.key }} = 1e-9
 {% endfor %}
   let refmax = 2e-9
-{% if sequential == 'latch' %}
+{% if sequential != 'flipflop' %}
 {{ step(true) }}
 {% else %}
 {{ step() }}
@@ -203,6 +269,10 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
 {% if sequential == 'latch' %}
   meas tran m_cross_{{ out.key }} when v({{ out.node }})=$&half {{ 'rise' if out.new else 'fall' }}=1 td=$&da
   let ref_{{ out.key }} = m_cross_{{ out.key }} - tdat
+{% elif sequential == 'clock_gate' %}
+  * the enabled clock edge
+  meas tran m_cross_{{ out.key }} when v({{ out.node }})=$&half rise=1 td=$&ca
+  let ref_{{ out.key }} = m_cross_{{ out.key }} - tc
 {% else %}
   meas tran m_cross_{{ out.key }} when v({{ out.node }})=$&half {{ 'rise' if out.final else 'fall' }}=1 td=$&ca
   let ref_{{ out.key }} = m_cross_{{ out.key }} - tc
@@ -235,6 +305,13 @@ let pd = pc + rf
 * The latch starts open with D at the old level, so the operating point is its steady state.
 * Opening it in the run instead leaves an internal node that relaxes for tens of ns: D to Q is
 * 164.3 ps 1 ns after opening, 165.1 ps after 10 ns and 166.5 ps from the operating point.
+let tfree = tsettle
+let atend = 0
+{% for out in outputs %}
+let sv_{{ out.key }} = 0
+{% endfor %}
+{% elif sequential == 'clock_gate' %}
+* The gate starts with CLK low, so its latch is open and the operating point stores the old enable.
 let tfree = tsettle
 let atend = 0
 {% for out in outputs %}
@@ -313,7 +390,7 @@ let rd = {{ clock.data_slew }}e-9 / 0.6
 let off = rd / 2 + rc / 2 + {{ settled_gap }}
 {{ reference() }}
   destroy all
-{% if kind == 'hold' and sequential != 'latch' %}
+{% if kind == 'hold' and sequential == 'flipflop' %}
 let off = 10 * refmax
 {{ reference() }}
   destroy all

@@ -1,5 +1,8 @@
   cell ({{ cell.name }}) {
     area : {{ cell.area }};
+{% if cell.clock_gating %}
+    clock_gating_integrated_cell : "{{ cell.clock_gating }}";
+{% endif %}
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -22,6 +25,9 @@
       direction : {{ pin.direction }};
 {% if pin.clock %}
       clock : true;
+{% endif %}
+{% if pin.clock_gate %}
+      clock_gate_{{ pin.clock_gate }}_pin : true;
 {% endif %}
 {% if pin.function is not none %}
       function : "{{ pin.function }}";
