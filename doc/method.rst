@@ -284,6 +284,63 @@ The searches start at the operating point with CLK low, so the latch is open and
 
 The reference of every table is the enabled clock edge, CLK to GCLK rising, with the enable settled 1 ns before CLK, at each clock slew. The disabled tables use it only for their window length. The pass-fail points, Nelder-Mead at the corners (50 ps start bracket, as for the flip-flop) and the convergence reruns are those of the flip-flop, with the steady criterion of the latch hold for the disabled tables.
 
+The gate was characterised by ``make lib`` on seven cores of this host (the merge of commit cdb3535 into the library commit before it, uncached for this cell only): 334 s and 2,159 ngspice seconds for the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table of sg13g2_slgcp_1
+     - grid
+     - points
+     - runs
+     - runs a point
+   * - GATE setup rise_constraint
+     - 8 x 8
+     - 126 (64 + 62)
+     - 492
+     - 3.90
+   * - GATE setup fall_constraint
+     - 10 x 9
+     - 168 (91 + 77)
+     - 820
+     - 4.88
+   * - GATE hold rise_constraint
+     - 10 x 9
+     - 155 (90 + 65)
+     - 1,013
+     - 6.54
+   * - GATE hold fall_constraint
+     - 10 x 10
+     - 170 (100 + 70)
+     - 830
+     - 4.88
+   * - SCE setup rise_constraint
+     - 8 x 8
+     - 124 (64 + 60)
+     - 486
+     - 3.92
+   * - SCE setup fall_constraint
+     - 11 x 9
+     - 182 (99 + 83)
+     - 844
+     - 4.64
+   * - SCE hold rise_constraint
+     - 9 x 8
+     - 132 (72 + 60)
+     - 901
+     - 6.83
+   * - SCE hold fall_constraint
+     - 11 x 10
+     - 178 (110 + 68)
+     - 882
+     - 4.96
+
+Nelder-Mead agreed with the search at all 16 corners of the enabled tables and at 6 of the 8 corners of the two setup fall_constraint tables. It could not count at the other 10 corners of the disabled tables (both hold rise_constraint tables, and setup fall_constraint at (2.5074 ns, 18.6 ps)), because there GCLK either stays at its leakage level or rises fully: across the search's final 0.1 ps the share steps from 0.000 to 0.997 (at (18.6 ps, 18.6 ps) GATE hold rise, a sweep in 20 fs steps found no share in between), so no offset gives a peak of 10 %. ``make lib`` runs the two bracket ends again to show the step, writes "not counted" with both shares into ``reports/method_tt.md``, and ``signoff/pending`` holds the cross-check as unmet for these tables (``crosscheck:nelder_mead:sg13g2_slgcp_1``). The two bracket ends of every search are simulated, and the plain testbench below checks a hold rise figure. The convergence reruns moved the corners by at most 0.56 ps (GATE setup fall at (2.5074 ns, 2.5074 ns), allowed 2.78 ps).
+
+Against the kit's tables at the kit's points, the medians of our errors are 1.5 % (cell_rise), 1.1 % (cell_fall), 0.8 % and 1.1 % (the transitions) for CLK to GCLK, and 5.1 to 24.1 % for the eight constraint tables. The hold rise_constraint tables are furthest (24.1 % and 23.9 %), where both figures lie within a few ps of zero. Our pin capacitances are 6.10 fF (CLK), 2.80 fF (GATE) and 2.67 fF (SCE), against the kit's 4.98 and 1.93 fF for CLK and GATE, the same charge-over-swing excess as the other cells. The unseen-point check passed on the eight tables with a worst error of 0.93 ps.
+
+The plain testbench (``tests/cases/gate_plain/slgcp_gate.sp``, ``tests/test_gate_plain.py``) runs GATE setup rise_constraint and hold rise_constraint at (18.6 ps, 1.263 ns), where its own bisection puts the rise and fall figures 102.3 ps apart for setup and 78.9 ps for hold (``tests/cases/gate_plain/boundaries.json``, with the command that made it), so a table with its edges swapped fails. Each written value must pass and 1 ps below it must miss.
+
 ``sta/clock_gate.tcl`` reads the merged library and ``sta/clock_gate.v``, in which the clock reaches a ``sg13g2_dfrbp_1`` through the gate, with a register on the free-running clock driving GATE and another launching the data. It propagates the clock and reports the gating setup and hold checks on GATE and SCE and the register's setup and hold paths. It fails on any warning, on a gating check that is missing, unconstrained or not labelled clock gating, on a gate pin without its ``clock_gate_*_pin`` flag, on a register path that is not captured through GCLK, and on negative slack. ``make sta-gate`` runs it in CI on the committed library.
 
 Delay, slew and capacitance

@@ -284,3 +284,27 @@ def test_missing_cost_fails(build, tmp_path):
 def test_fewer_runs_than_points_fails(build, tmp_path, runs):
     edit(build / DFRBP, lambda data: data["constraint"][0]["cost"].update(runs=runs))
     fails(build, tmp_path / "reports", "cost")
+
+
+# a held output whose share steps across the target
+
+def step_at_fast_corner(build, jump):
+    def change(data):
+        nelder = data["constraint"][0]["corners"]["0.0186,0.0186"]["nelder_mead"]
+        nelder.update(counted=False, agrees=False, figure=0.9972)
+        nelder["jump"] = jump
+    edit(build / DFRBP, change)
+
+
+def test_a_step_is_reported_as_not_counted_with_its_two_shares(build, tmp_path):
+    step_at_fast_corner(build, {"passing_share": 0.9972, "failing_share": 0.0, "passing": 0.1, "failing": 0.0999})
+    markdown = report.build_report("tt", build, tmp_path / "reports")[0].read_text()
+    found = [row for row in rows(markdown, "Cross-checked points") if row[0] == SETUP_RISE and row[1] == "(0.0186, 0.0186)"]
+    assert found[0][-1] == "not counted: the share steps from 0.000 to 0.997 across the search's 0.1 ps"
+
+
+@pytest.mark.parametrize("jump, match", [({"passing_share": 0.9972}, "jump: no failing_share"),
+                                         ({"passing_share": "high", "failing_share": 0.0}, "passing_share")])
+def test_a_garbled_step_fails(build, tmp_path, jump, match):
+    step_at_fast_corner(build, jump)
+    fails(build, tmp_path / "reports", match)

@@ -191,7 +191,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                 jump = None if result.counted else table.step(point)
                 if jump is not None:
                     # reported as not counted, and listed in signoff/pending by table
-                    entry["nelder_mead"]["step"] = {"passing_share": jump[0], "failing_share": jump[1],
+                    entry["nelder_mead"]["jump"] = {"passing_share": jump[0], "failing_share": jump[1],
                                                     "passing": pushout.value, "failing": pushout.failing}
                 elif not result.agrees:
                     raise CharacteriseError(

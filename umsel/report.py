@@ -187,7 +187,11 @@ def read_corner(key: str, found, where: str) -> Corner:
         nelder = {"value": number(entry(raw, "value", label), f"{label} value"),
                   "evaluations": count(entry(raw, "evaluations", label), f"{label} evaluations"),
                   "figure": number(entry(raw, "figure", label), f"{label} figure"),
-                  "agrees": flag(entry(raw, "agrees", label), f"{label} agrees")}
+                  "agrees": flag(entry(raw, "agrees", label), f"{label} agrees"), "jump": None}
+        if raw.get("jump") is not None:
+            jump = raw["jump"]
+            nelder["jump"] = (number(entry(jump, "passing_share", f"{label} jump"), f"{label} jump passing_share"),
+                              number(entry(jump, "failing_share", f"{label} jump"), f"{label} jump failing_share"))
     return Corner(
         point=at,
         pushout=number(entry(pushout, "value", f"{where} pushout"), f"{where} pushout value"),
@@ -457,8 +461,15 @@ def crosscheck_rows(constraints: list[Constraint], sweep: Sweep) -> list[list[st
             rows.append([constraint.label, show_point(corner.point), *swept,
                          ps(corner.pushout), str(corner.pushout_runs), ps(corner.pass_fail),
                          ps(nelder["value"]), str(nelder["evaluations"]), f"{nelder['figure']:.4f}",
-                         yes(nelder["agrees"])])
+                         agreement(nelder)])
     return rows
+
+
+def agreement(nelder: dict) -> str:
+    if nelder.get("jump") is not None:
+        passing, failing = nelder["jump"]
+        return f"not counted: the share steps from {failing:.3f} to {passing:.3f} across the search's 0.1 ps"
+    return yes(nelder["agrees"])
 
 
 def pass_fail_rows(constraints: list[Constraint]) -> list[list[str]]:
@@ -502,8 +513,10 @@ def method_report(corner: str, cells: list[Source], sweep: Sweep, image: str) ->
 
     lines += ["## Cross-checked points", "",
               "At these points the pushout search's answer was searched again with Nelder-Mead, which drives the "
-              "least output share (the figure) to 0.5 and agrees when it lands within 0.5 ps of the "
-              "search, and the study's sweep is listed where it ran at the same point, edge and kind.", ""]
+              "least output share (the figure) to its target (0.5, or 0.9 where an output must hold its level) "
+              "and agrees when it lands within 0.5 ps of the search, and the study's sweep is listed where it "
+              "ran at the same point, edge and kind. Where a held output either stays put or switches fully, "
+              "its share steps across the target and Nelder-Mead cannot count.", ""]
     lines += table(["table", "point", "sweep", "sweep runs", "search", "search runs", "pass-fail",
                     "Nelder-Mead", "evaluations", "figure", "agrees"], crosscheck_rows(constraints, sweep))
 
