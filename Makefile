@@ -8,6 +8,8 @@ export PDK := ihp-sg13g2
 # every cell of the list, and the sample that CI characterises afresh
 CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('cells/sg13g2.toml', 'rb'))['cell']))")
 CI_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_dfrbp_1
+# the side states of one written table, which tests/test_fold.py folds again
+FOLD_CASE := sg13g2_sdfbbp_1.SCE.setup_rising.rise_constraint
 
 BUILT := build/$(CORNER)
 LIB := $(BUILT)/umsel_$(CORNER).lib
@@ -15,7 +17,7 @@ COMMITTED := liberty/umsel_$(CORNER).lib
 PROBES = $(patsubst %.lib,%.probes.json,$(1))
 STAMP := build/.installed
 
-.PHONY: lib ci merge singles report check test validate mapping sta-gate pending signoff latch-point latch-plain latch-check install clean
+.PHONY: lib ci merge singles report check test validate mapping sta-gate pending signoff latch-point latch-plain latch-check fold-check install clean
 
 # unseeded: the kit's grids, refined; the committed library, its probes and the sample's single-cell files
 lib: $(STAMP)
@@ -26,6 +28,8 @@ lib: $(STAMP)
 	cp $(call PROBES,$(LIB)) $(call PROBES,$(COMMITTED))
 	mkdir -p liberty/$(CORNER)
 	cp $(foreach cell,$(CI_CELLS),$(BUILT)/single/$(cell).lib) liberty/$(CORNER)/
+	mkdir -p tests/cases/fold
+	cp $(BUILT)/fold/$(FOLD_CASE).json tests/cases/fold/
 	$(MAKE) report REPORTS=reports
 
 # seeded from the committed library: its grids, its values as first guesses, its probes as checks;
@@ -92,6 +96,10 @@ latch-point:
 
 latch-plain:
 	UMSEL_LATCH_POINT=$(LATCH_POINT) $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_latch_plain.py
+
+# the committed side states folded again against the committed library
+fold-check:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_fold.py
 
 # both, for a copy whose build may not have run
 latch-check: latch-point

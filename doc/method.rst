@@ -343,6 +343,31 @@ The plain testbench (``tests/cases/gate_plain/slgcp_gate.sp``, ``tests/test_gate
 
 ``sta/clock_gate.tcl`` reads the merged library and ``sta/clock_gate.v``, in which the clock reaches a ``sg13g2_dfrbp_1`` through the gate, with a register on the free-running clock driving GATE and another launching the data. It propagates the clock and reports the gating setup and hold checks on GATE and SCE and the register's setup and hold paths. It fails on any warning, on a gating check that is missing, unconstrained or not labelled clock gating, on a gate pin without its ``clock_gate_*_pin`` flag, on a register path that is not captured through GCLK, and on negative slack. ``make sta-gate`` runs it in CI on the committed library.
 
+The scan flip-flop
+~~~~~~~~~~~~~~~~~~
+
+sg13g2_sdfbbp_1 has a multiplexer in front of its flip-flop (SCE selects SCD over D) and active-low set and clear. Each of D, SCD and SCE reaches the flip-flop only in some levels of the others, so each of their tables is searched in every such side state, with SET_B and RESET_B high, and the written table is the elementwise maximum over the states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - side states
+     - captured value
+   * - D
+     - SCE = 0, SCD = 0 or 1
+     - the level of D
+   * - SCD
+     - SCE = 1, D = 0 or 1
+     - the level of SCD
+   * - SCE
+     - (D, SCD) = (0, 1) or (1, 0)
+     - the level of the input that SCE selects, so SCE rising captures SCD
+
+The value that an edge captures is now taken from ``next_state`` with the side state, not from the data edge alone, so an SCE rise with (D, SCD) = (1, 0) captures 0, and Q falls in its search and references. For every other cell this gives the value it gave before, and their decks are unchanged.
+
+Each state is refined on its own grid. The fold needs one grid, so every state is then searched on the union of the states' grids (the added points start from the state's interpolated value), and the written table is the maximum of the states at each entry. The per-cell report names the state that set each entry, and ``reports/method_tt.md`` counts them. ``make lib`` writes the states of one table, SCE setup rise_constraint, into ``tests/cases/fold/`` with their generator, and ``tests/test_fold.py`` folds them again and compares the result with the committed library, entry by entry. The fault ``fold_min`` of ``signoff/umsel.toml`` makes the fold take the least state, which that test catches on a value. The test first shows that the two states differ by more than the 1.5 % or 1.5 ps bound at some entry. The pass-fail points, Nelder-Mead at the corners and the convergence reruns run on the first side state of each pin.
+
 Delay, slew and capacitance
 ---------------------------
 
@@ -398,6 +423,7 @@ Changes to the plan
 * The AC capacitance cross-check averages a bias sweep, not the two rails.
 * The latch's runs start with the latch open at the operating point, and its Nelder-Mead starts from the 20 ps bracket (see The latch).
 * The runner accepts one ngspice failure: "Timestep too small" at exactly the stop time that a constraint deck echoed before the run (``stop time T``). ngspice 45 ended two of the first latch runs so, after the last time point had been computed at the stop time, and every measure of a step ends 1 ps before it. Rounding the stop time to whole ps did not avoid it, and a run that reaches its stop time is complete. Any other failure, or one before the stop time, still fails the job.
+* A folded table's side states are searched on the union of their grids, which the plan left open, and the method's cross-checks cover the first side state of each pin.
 * Parts not built stand in ``signoff/pending`` under ``spec:PART``. signoff reports a row under its own name as stale when nothing fails under it, and it leaves keys of other names to the project.
 
 Budget

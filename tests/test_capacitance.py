@@ -444,3 +444,114 @@ def test_clock_gate_pins(cell_list, tmp_path):
         print(f"sg13g2_slgcp_1 {pin}: {result['capacitance'] * 1e3:.4f} fF "
               f"(rise {result['rise_capacitance'] * 1e3:.4f}, fall {result['fall_capacitance'] * 1e3:.4f}), "
               f"kit {shipped.get(pin, 'not given')}")
+
+
+# set and clear asserted together
+
+SCAN = "sg13g2_sdfbbp_1"
+MEASURED = {"Q": "H", "Q_N": "L"}
+
+
+def scan_run(runs, pin, edge, state):
+    return next(item for item in runs if (item.pin, item.edge, item.state) == (pin, edge, state))
+
+
+def test_scan_states(cell_list):
+    sdfbbp = cell_list[SCAN]
+    found = {pin: states(sdfbbp, pin) for pin in sdfbbp.inputs}
+
+    # both presets where both pins are asserted, the other one's forced value where one is
+    both = [preset for _, side, preset in found["D"] if side["RESET_B"] == side["SET_B"] == 0]
+    assert sorted(both) == ["Q0"] * 8 + ["Q1"] * 8
+    assert {preset for _, side, preset in found["RESET_B"] if side["SET_B"] == 0} == {"Q1"}
+    assert {preset for _, side, preset in found["SET_B"] if side["RESET_B"] == 0} == {"Q0"}
+    assert [len(found[pin]) for pin in sdfbbp.inputs] == [48] * 6
+    assert len(plan(sdfbbp, VDD, MEASURED)) == 576
+
+
+@pytest.mark.parametrize("levels", [{"Q": "H", "Q_N": "L"}, {"Q": "L", "Q_N": "H"}])
+def test_scan_expected_outputs(cell_list, levels):
+    runs = plan(cell_list[SCAN], VDD, levels)
+    measured = {output: int(level == "H") for output, level in levels.items()}
+
+    # releasing one pin leaves the other one's forced value
+    released = scan_run(runs, "SET_B", "rise", "CLK1_D0_RESET_B0_SCD1_SCE0_Q0")
+    assert released.before == measured and released.after == {"Q": 0, "Q_N": 1}
+    released = scan_run(runs, "RESET_B", "rise", "CLK0_D1_SCD0_SCE1_SET_B0_Q1")
+    assert released.before == measured and released.after == {"Q": 1, "Q_N": 0}
+
+    # asserting the second pin
+    asserted = scan_run(runs, "SET_B", "fall", "CLK0_D0_RESET_B0_SCD0_SCE0_Q0")
+    assert asserted.before == {"Q": 0, "Q_N": 1} and asserted.after == measured
+
+    # a clock or data edge under both keeps the measured levels
+    for pin in ("CLK", "D"):
+        for stored in ("Q0", "Q1"):
+            label = f"{'D0' if pin == 'CLK' else 'CLK1'}_RESET_B0_SCD1_SCE1_SET_B0_{stored}"
+            for edge in ("rise", "fall"):
+                found = scan_run(runs, pin, edge, label)
+                assert found.before == found.after == measured
+
+
+def test_scan_without_measured_levels_raises(cell_list):
+    with pytest.raises(CapacitanceError, match="RESET_B, SET_B asserted together, and no output levels were measured"):
+        plan(cell_list[SCAN], VDD)
+
+
+@pytest.mark.parametrize("levels, message", [
+    ({"Q": "H"}, "must give each of"),
+    ({"Q": "H", "Q_N": "Z"}, "level of Q_N is 'Z', not L or H"),
+])
+def test_scan_garbled_measured_levels_raise(cell_list, levels, message):
+    with pytest.raises(CapacitanceError, match=message):
+        plan(cell_list[SCAN], VDD, levels)
+
+
+@pytest.mark.parametrize("name, passes", [("before", True), ("before", False), ("after", True), ("after", False)])
+def test_scan_output_off_the_measured_level_raises(cell_list, name, passes):
+    runs = plan(cell_list[SCAN], VDD, MEASURED)
+    released = scan_run(runs, "SET_B", "rise", "CLK1_D0_RESET_B0_SCD1_SCE0_Q0")
+    values = good_values(runs)
+    band = capacitance.RAIL_BAND * VDD
+
+    # Q is high with both asserted and drops once SET_B is released
+    figure = f"{name}_{released.index}_q"
+    values[figure] = (VDD - band if name == "before" else band) + (1e-3 if (name == "before") == passes else -1e-3)
+    if passes:
+        read(values, runs, VDD, SCAN)
+    else:
+        with pytest.raises(CapacitanceError, match=f"SET_B rise in state CLK1_D0_RESET_B0_SCD1_SCE0_Q0, {name} the "
+                                                   f"edge: {figure}"):
+            read(values, runs, VDD, SCAN)
+
+
+def test_existing_cells_keep_their_plans(cell_list):
+    # a cell with one asynchronous pin needs no measured levels and ignores them
+    for name in ("sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1", "sg13g2_inv_1"):
+        cell = cell_list[name]
+        assert plan(cell, VDD) == plan(cell, VDD, {output: "H" for output in cell.outputs})
+
+
+@pytest.mark.spice
+def test_scan_edges_with_set_and_clear_asserted(cell_list, tmp_path):
+    sdfbbp = cell_list[SCAN]
+    path = tmp_path / "netlist" / f"{SCAN}.sp"
+    ports = netlist.convert(kit.kit_cdl(), SCAN, path)
+
+    # The first run of each pin and edge that starts or ends with both asserted, which the
+    # output checks of read() judge against the measured levels. A PWL list ends in the level
+    # after the measured edge, two entries after the level before it.
+    chosen = {}
+    for item in plan(sdfbbp, VDD, MEASURED):
+        end = [item.waves[pin][-1] for pin in ("RESET_B", "SET_B")]
+        start = [item.waves[pin][-3] if item.pin == pin else item.waves[pin][-1] for pin in ("RESET_B", "SET_B")]
+        if "0 0" in (" ".join(start), " ".join(end)) and (item.pin, item.edge) not in chosen:
+            chosen[(item.pin, item.edge)] = item
+    assert len(chosen) == 12
+    text, expected = deck(sdfbbp, path, ports, CORNER, list(chosen.values()))
+    result = run(Job("scan_asserted", text, expected), tmp_path / "runs")
+    figures = read(result.values, list(chosen.values()), VDD, SCAN)
+    for (pin, edge), item in chosen.items():
+        value = figures[pin][item.state][edge]
+        assert math.isfinite(value) and value > 0
+        print(f"{SCAN} {pin} {edge} in {item.state}: {value * 1e3:.4f} fF, Q {item.before['Q']} -> {item.after['Q']}")

@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import json
 import os
 import shutil
@@ -10,7 +11,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from umsel import liberty
+from umsel import cells, liberty, scan
 from umsel.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,7 +50,7 @@ def table_of(library_group, cell, pin, timing_type, kind):
 
 # readers
 
-def test_opensta_reads_library(library, tmp_path):
+def opensta_reads(library, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(
         f"read_liberty {library}\n"
@@ -62,12 +63,22 @@ def test_opensta_reads_library(library, tmp_path):
     assert "cells 2" in output, output
 
 
+def yosys_reads(library, options):
+    run = subprocess.run([tool("yosys"), "-p", f"read_liberty {options} {library}"],
+                         capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "ERROR" not in output and "Warning" not in output, output
+    assert "Imported 2 cell types" in output, output
+
+
+def test_opensta_reads_library(library, tmp_path):
+    opensta_reads(library, tmp_path)
+
+
 @pytest.mark.parametrize("options", ["-lib", ""])
 def test_yosys_reads_library(library, options):
-    run = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty {options} {library}"],
-                         capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "ERROR" not in run.stdout + run.stderr
+    yosys_reads(library, options)
 
 
 def test_parse_back(library):
@@ -436,3 +447,176 @@ def test_merge_undefined_template(parts):
     cell["timing"][0]["template"] = "DELAY_9x9"
     liberty.write_cell(cell, parts / "other.lib")
     assert_merge_rejected(parts, ["other.lib"], "template\\(s\\) DELAY_9x9 not defined")
+
+
+# scan cell: clear_preset_var and test_cell
+
+def scan_case():
+    """case_dfrbp with SCD, SCE and SET_B added. Every figure in it is made up."""
+    cell = load("dfrbp")
+    cell["name"] = "case_sdfbbp"
+    cell["pins"][3:3] = [
+        {"name": pin, "direction": "input", "capacitance": 0.002, "rise_capacitance": 0.0021,
+         "fall_capacitance": 0.0019} for pin in ("SCD", "SCE", "SET_B")
+    ]
+    cell["ff"] = {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "(D&!SCE)|(SCD&SCE)",
+                  "clear": "!RESET_B", "preset": "!SET_B", "clear_preset_var1": "H", "clear_preset_var2": "L"}
+    cell["test_cell"] = {
+        "pins": [
+            {"name": "CLK", "direction": "input"},
+            {"name": "D", "direction": "input"},
+            {"name": "RESET_B", "direction": "input"},
+            {"name": "SCD", "direction": "input", "signal_type": "test_scan_in"},
+            {"name": "SCE", "direction": "input", "signal_type": "test_scan_enable"},
+            {"name": "SET_B", "direction": "input"},
+            {"name": "Q", "direction": "output", "function": "IQ", "signal_type": "test_scan_out"},
+            {"name": "Q_N", "direction": "output", "function": "IQN", "signal_type": "test_scan_out_inverted"},
+        ],
+        "ff": {**cell["ff"], "next_state": "D"},
+    }
+    return cell
+
+
+@pytest.fixture
+def scan_library(tmp_path):
+    parts = tmp_path / "parts"
+    liberty.write_header(load("header"), load("corner"), "umsel_tt", parts / "header.lib", "make lib")
+    liberty.write_cell(load("inv"), parts / "case_inv.lib")
+    liberty.write_cell(scan_case(), parts / "case_sdfbbp.lib")
+    merged = tmp_path / "umsel_tt.lib"
+    liberty.merge(parts / "header.lib", [parts / "case_inv.lib", parts / "case_sdfbbp.lib"], merged)
+    return merged
+
+
+def test_scan_cell_text(scan_library):
+    text = scan_library.read_text()
+    assert ('    ff (IQ, IQN) {\n      clocked_on : "CLK";\n      next_state : "(D&!SCE)|(SCD&SCE)";\n'
+            '      clear : "!RESET_B";\n      preset : "!SET_B";\n      clear_preset_var1 : H;\n'
+            '      clear_preset_var2 : L;\n    }\n    test_cell () {\n') in text
+    assert ('      pin (Q_N) {\n        direction : output;\n        function : "IQN";\n'
+            '        signal_type : test_scan_out_inverted;\n      }\n      ff (IQ, IQN) {\n'
+            '        clocked_on : "CLK";\n        next_state : "D";\n') in text
+
+
+def test_scan_cell_parse_back(scan_library):
+    cell = parse_liberty(scan_library.read_text()).get_group("cell", "case_sdfbbp")
+    ff = cell.get_group("ff")
+    assert (str(ff["clear_preset_var1"]), str(ff["clear_preset_var2"])) == ("H", "L")
+
+    test = cell.get_group("test_cell")
+    pins = {group.args[0]: group for group in test.get_groups("pin")}
+    assert list(pins) == ["CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "Q", "Q_N"]
+    signals = {pin: str(group["signal_type"]) for pin, group in pins.items() if group["signal_type"] is not None}
+    assert signals == {"SCD": "test_scan_in", "SCE": "test_scan_enable", "Q": "test_scan_out",
+                       "Q_N": "test_scan_out_inverted"}
+    assert pins["Q"]["function"].value == "IQ" and pins["Q_N"]["function"].value == "IQN"
+    assert all(str(group["direction"]) == "input" for pin, group in pins.items() if not pin.startswith("Q"))
+
+    test_ff = test.get_group("ff")
+    assert test_ff.args == ["IQ", "IQN"]
+    assert test_ff["next_state"].value == "D"
+    for key in ("clocked_on", "clear", "preset"):
+        assert test_ff[key].value == ff[key].value
+    assert (str(test_ff["clear_preset_var1"]), str(test_ff["clear_preset_var2"])) == ("H", "L")
+
+
+def test_opensta_reads_scan_cell(scan_library, tmp_path):
+    opensta_reads(scan_library, tmp_path)
+
+
+@pytest.mark.parametrize("options", ["-lib", ""])
+def test_yosys_reads_scan_cell(scan_library, options):
+    yosys_reads(scan_library, options)
+
+
+def test_scan_cell_from_the_cell_list():
+    cell = cells.load(ROOT / "cells" / "sg13g2.toml")["sg13g2_sdfbbp_1"]
+    case = scan_case()
+    assert scan.test_cell(cell, case["ff"]) == case["test_cell"]
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"scan": None}, "only a flip-flop with a scan entry has a test_cell"),
+    ({"ff": {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"}},
+     "next_state does not follow SCD with SCE high"),
+    ({"ff": {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "(D&!SCE)|(SCD&SCE)|(RESET_B&!SCE)"}},
+     "follows no pin with SCE low"),
+    ({"ff": {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "(D&!SCE)|(SCD&SCE)|CLOCK"}},
+     "unknown pin"),
+    ({"function": {"Q": "IQN", "Q_N": "IQ"}}, "scan out Q shows IQN, not IQ"),
+])
+def test_scan_cell_builder_rejects(change, message):
+    cell = dataclasses.replace(cells.load(ROOT / "cells" / "sg13g2.toml")["sg13g2_sdfbbp_1"], **change)
+    with pytest.raises(scan.ScanError, match=message):
+        scan.test_cell(cell, scan_case()["ff"])
+
+
+def test_scan_enable_low_active_is_not_taken():
+    cell = cells.load(ROOT / "cells" / "sg13g2.toml")["sg13g2_sdfbbp_1"]
+    inverted = dataclasses.replace(cell, ff={**cell.ff, "next_state": "(D&SCE)|(SCD&!SCE)"})
+    with pytest.raises(scan.ScanError, match="does not follow SCD with SCE high"):
+        scan.test_cell(inverted, scan_case()["ff"])
+
+
+def without_scan_out(cell):
+    for pin in cell["test_cell"]["pins"][6:]:
+        del pin["signal_type"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (setter(["ff", "clear_preset_var1"], "X"), "clear_preset_var1: expected L or H, got 'X'"),
+    (setter(["ff", "clear_preset_var2"], "l"), "clear_preset_var2: expected L or H, got 'l'"),
+    (setter(["ff", "clear_preset_var2"], 0), "clear_preset_var2: expected L or H, got 0"),
+    (missing(["ff", "clear_preset_var2"]), "clear_preset_var1 and clear_preset_var2 go together"),
+    (missing(["ff", "preset"]), "clear_preset_var1 and clear_preset_var2 go together, with clear and preset"),
+    (setter(["test_cell", "scan"], True), r"unknown field\(s\) scan"),
+    (setter(["test_cell", "pins"], {}), "test_cell.pins: no pins given"),
+    (missing(["test_cell", "ff"]), "test_cell: missing required field 'ff'"),
+    (missing(["test_cell", "pins", 5]), "test_cell: no pin group for SET_B"),
+    (setter(["test_cell", "pins", 1, "name"], "SCD"), "pin SCD is given twice"),
+    (setter(["test_cell", "pins", 1, "name"], "DATA"), r"\(DATA\): not a pin of the cell"),
+    (setter(["test_cell", "pins", 1, "direction"], "output"), r"\(D\).direction: 'output'"),
+    (setter(["test_cell", "pins", 1, "function"], "IQ"), r"\(D\): an input pin has no function"),
+    (missing(["test_cell", "pins", 6, "function"]), r"\(Q\): missing required field 'function'"),
+    (setter(["test_cell", "pins", 6, "function"], "IQN"), r"\(Q\).function: 'IQN' is not the cell's own 'IQ'"),
+    (setter(["test_cell", "pins", 3, "signal_type"], "test_scan_out"), "no test signal of an input pin"),
+    (setter(["test_cell", "pins", 6, "signal_type"], "test_scan_in"), "no test signal of an output pin"),
+    (setter(["test_cell", "pins", 3, "signal_type"], "scan_in"), "'scan_in' is no test signal"),
+    (setter(["test_cell", "pins", 3, "signal_type"], ["test_scan_in"]), r"\['test_scan_in'\] is no test signal"),
+    (setter(["test_cell", "pins", 1, "signal_type"], "test_scan_in"), "test_scan_in given on more than one pin"),
+    (setter(["test_cell", "pins", 1, "signal_type"], "test_scan_in_inverted"),
+     "2 pins carry test_scan_in or test_scan_in_inverted"),
+    (missing(["test_cell", "pins", 4, "signal_type"]), "0 pins carry test_scan_enable"),
+    (without_scan_out, "0 pins carry test_scan_out"),
+    (setter(["test_cell", "pins", 7, "extra"], 1), r"unknown field\(s\) extra"),
+    (setter(["test_cell", "ff", "next_state"], "(D&!SCE)|(SCD&SCE)"), "next_state: SCE is no functional input"),
+    (setter(["test_cell", "ff", "next_state"], "Q"), "next_state: Q is no functional input"),
+    (setter(["test_cell", "ff", "clear"], "!SET_B"), "test_cell.ff.clear: \"!SET_B\" differs"),
+    (setter(["test_cell", "ff", "clear_preset_var1"], "L"), "test_cell.ff.clear_preset_var1: L differs"),
+    (setter(["test_cell", "ff", "state"], ["IQN", "IQ"]), r"test_cell.ff.state: \['IQN', 'IQ'\] differs"),
+    (missing(["test_cell", "ff", "clocked_on"]), "missing required field 'clocked_on'"),
+    (missing(["ff"]), "a test_cell needs the cell's own ff group"),
+], ids=lambda item: item if isinstance(item, str) else "")
+def test_garbled_scan_cell(tmp_path, change, message):
+    cell = scan_case()
+    change(cell)
+    assert_cell_rejected(cell, tmp_path, message)
+
+
+def test_scan_cell_without_both_levels_keeps_them_out(tmp_path):
+    cell = scan_case()
+    for group in (cell["ff"], cell["test_cell"]["ff"]):
+        del group["clear_preset_var1"], group["clear_preset_var2"]
+    path = tmp_path / "case.lib"
+    liberty.write_cell(cell, path)
+    assert "clear_preset_var" not in path.read_text()
+
+
+def test_scan_cell_with_one_scan_out(tmp_path):
+    cell = scan_case()
+    del cell["test_cell"]["pins"][6]["signal_type"]
+    path = tmp_path / "case.lib"
+    liberty.write_cell(cell, path)
+    written = path.read_text()
+    assert "signal_type : test_scan_out;" not in written
+    assert written.count("signal_type : test_scan_out_inverted;") == 1

@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 
 from umsel import cells, kit, netlist
-from umsel.logic import LogicError, check, expected, judge, near_rail, states, waves
+from umsel.logic import (LogicError, asserted_states, check, clear_preset_vars, expected, figure, judge,
+                         measure_asserted, near_rail, needs_asserted, preset_levels, read_asserted, states,
+                         stored_outputs, waves)
 from umsel.spice import SpiceError, parse_values
 
 CASES = Path(__file__).parent / "cases" / "logic"
@@ -401,3 +403,224 @@ def test_clock_gate_open_on_the_wrong_level_fails(cell_list, tmp_path):
     for label, level in [("IQ=0 CLK=1 GATE=0 SCE=1", 1), ("IQ=0 CLK=1 GATE=1 SCE=0", 1),
                          ("IQ=0 CLK=1 GATE=1 SCE=1", 1), ("IQ=1 CLK=1 GATE=0 SCE=0", 0)]:
         assert re.search(f"^{label}: GCLK is [-0-9.e]+ V, expected {level}$", message, re.MULTILINE), label
+
+
+# set and clear together
+
+SCAN = "sg13g2_sdfbbp_1"
+MEASURED = {"Q": "H", "Q_N": "L"}
+
+
+def label(state):
+    return " ".join(f"{pin}={level}" for pin, level in state.items())
+
+
+def asserted_values(cell, levels=MEASURED):
+    """Figures of the asserted states as a well-behaved cell prints them."""
+    values = {}
+    for index, state in enumerate(asserted_states(cell)):
+        before = stored_outputs(cell, state["IQ"], preset_levels(cell, state["IQ"]))
+        for output in cell.outputs:
+            values[figure("held", index, output)] = before[output] * VDD
+            values[figure("out", index, output)] = VDD if levels[output] == "H" else 0.0
+    return values
+
+
+def scan_values(cell, levels=MEASURED):
+    values = {}
+    for index, state in enumerate(states(cell)):
+        row = expected(cell, state, levels)
+        before = stored_outputs(cell, state["IQ"], preset_levels(cell, state["IQ"]))
+        for output in cell.outputs:
+            values[figure("out", index, output)] = row[output] * VDD
+            values[figure("held", index, output)] = before[output] * VDD
+    return values
+
+
+@pytest.mark.parametrize("name, needs", [
+    (SCAN, True), ("sg13g2_dfrbp_1", False), ("sg13g2_dlhq_1", False), ("sg13g2_inv_1", False),
+])
+def test_needs_asserted(cell_list, name, needs):
+    assert needs_asserted(cell_list[name]) is needs
+
+
+def test_asserted_states(cell_list):
+    found = asserted_states(cell_list[SCAN])
+    assert [label(state) for state in found] == [
+        f"IQ={stored} CLK={clock} D=0 RESET_B=0 SCD=0 SCE=0 SET_B=0" for stored in (0, 1) for clock in (0, 1)
+    ]
+
+
+def test_asserted_states_need_two_pins(cell_list):
+    with pytest.raises(LogicError, match="sg13g2_dfrbp_1: 1 asynchronous pins"):
+        asserted_states(cell_list["sg13g2_dfrbp_1"])
+
+
+def test_asserted_states_need_clear_and_preset(cell_list):
+    cell = cell_list[SCAN]
+    broken = dataclasses.replace(cell, ff={key: value for key, value in cell.ff.items() if key != "preset"})
+    with pytest.raises(LogicError, match="leaves clear or preset inactive"):
+        asserted_states(broken)
+
+
+@pytest.mark.parametrize("levels", [{"Q": "H", "Q_N": "L"}, {"Q": "L", "Q_N": "H"}, {"Q": "H", "Q_N": "H"}])
+def test_read_asserted_levels(cell_list, levels):
+    assert read_asserted(cell_list[SCAN], asserted_values(cell_list[SCAN], levels), VDD) == levels
+
+
+@pytest.mark.parametrize("name, level, result", [
+    ("out_0_q", VDD - 0.119, "H"),
+    ("out_0_q", VDD - 0.121, None),
+    ("out_3_q_n", 0.119, "L"),
+    ("out_3_q_n", 0.121, None),
+    ("out_2_q_n", -0.121, None),
+])
+def test_read_asserted_band(cell_list, name, level, result):
+    cell = cell_list[SCAN]
+    values = asserted_values(cell)
+    values[name] = level
+    if result is not None:
+        assert read_asserted(cell, values, VDD) == MEASURED
+        return
+    output = "Q_N" if name.endswith("q_n") else "Q"
+    where = label(asserted_states(cell)[int(name.split("_")[1])])
+    with pytest.raises(LogicError, match="with RESET_B, SET_B asserted together") as caught:
+        read_asserted(cell, values, VDD)
+    assert f"{where}: {output} is {level:.4g} V, near neither rail" in str(caught.value)
+
+
+@pytest.mark.parametrize("changed, other, pin", [
+    (2, 0, "IQ"),
+    (0, 2, "IQ"),
+    (1, 0, "CLK"),
+    (3, 2, "CLK"),
+])
+def test_read_asserted_level_that_moves_fails(cell_list, changed, other, pin):
+    cell = cell_list[SCAN]
+    values = asserted_values(cell)
+    values[f"out_{changed}_q"] = 0.0
+    every = asserted_states(cell)
+    first, second = sorted((changed, other))
+    levels = {changed: "L", other: "H"}
+    with pytest.raises(LogicError) as caught:
+        read_asserted(cell, values, VDD)
+    assert (f"Q is {levels[first]} at {label(every[first])} but {levels[second]} at {label(every[second])}, "
+            f"so it depends on {pin}") in str(caught.value)
+
+
+def test_read_asserted_checks_the_preset(cell_list):
+    values = asserted_values(cell_list[SCAN])
+    values["held_2_q"] = 0.0
+    with pytest.raises(LogicError, match="IQ=1 CLK=0 D=0 RESET_B=0 SCD=0 SCE=0 SET_B=0: after the preset Q is 0 V, "
+                                         "expected 1"):
+        read_asserted(cell_list[SCAN], values, VDD)
+
+
+def test_read_asserted_missing_figure(cell_list):
+    values = asserted_values(cell_list[SCAN])
+    del values["out_3_q_n"]
+    with pytest.raises(LogicError, match="no figure out_3_q_n for Q_N at IQ=1 CLK=1"):
+        read_asserted(cell_list[SCAN], values, VDD)
+
+
+def test_read_asserted_garbled_figure(cell_list):
+    cell = cell_list[SCAN]
+    text = "\n".join(f"{name} = {value:.6e}" for name, value in asserted_values(cell).items())
+    values = parse_values(text.replace("held_1_q_n = 1.200000e+00", "held_1_q_n = 1.2.0"))
+    with pytest.raises(LogicError, match="no figure held_1_q_n for Q_N at IQ=0 CLK=1"):
+        read_asserted(cell, values, VDD)
+
+
+def test_expected_takes_measured_levels(cell_list):
+    cell = cell_list[SCAN]
+    both = {"IQ": 0, "CLK": 1, "D": 1, "RESET_B": 0, "SCD": 0, "SCE": 1, "SET_B": 0}
+    assert expected(cell, both, {"Q": "L", "Q_N": "L"}) == {"Q": 0, "Q_N": 0}
+    assert expected(cell, both, MEASURED) == {"Q": 1, "Q_N": 0}
+
+    # one pin asserted still follows the cell list
+    cleared = {**both, "SET_B": 1}
+    assert expected(cell, cleared, MEASURED) == {"Q": 0, "Q_N": 1}
+    with pytest.raises(LogicError, match="clear and preset both active at IQ=0 CLK=1 D=1 RESET_B=0 SCD=0 SCE=1 SET_B=0"):
+        expected(cell, both)
+
+
+@pytest.mark.parametrize("levels, message", [
+    ({"Q": "H"}, "must give each of"),
+    ({"Q": "H", "Q_N": "L", "Y": "L"}, "must give each of"),
+    ({"Q": "H", "Q_N": 0}, "level of Q_N is 0, not L or H"),
+    ({"Q": "X", "Q_N": "L"}, "level of Q is 'X', not L or H"),
+    (["H", "L"], "must give each of"),
+])
+def test_garbled_measured_levels(cell_list, levels, message):
+    state = {"IQ": 0, "CLK": 0, "D": 0, "RESET_B": 0, "SCD": 0, "SCE": 0, "SET_B": 0}
+    with pytest.raises(LogicError, match=message):
+        expected(cell_list[SCAN], state, levels)
+
+
+def test_scan_judge_every_state(cell_list):
+    cell = cell_list[SCAN]
+    rows = judge(cell, scan_values(cell), VDD, MEASURED)
+    assert len(rows) == 128
+    both = [row for row in rows if row.state["RESET_B"] == 0 and row.state["SET_B"] == 0]
+    assert len(both) == 32 and all(row.expected == {"Q": 1, "Q_N": 0} for row in both)
+
+
+@pytest.mark.parametrize("level, passes", [(VDD - 0.119, True), (VDD - 0.121, False)])
+def test_scan_judge_band_with_both_asserted(cell_list, level, passes):
+    cell = cell_list[SCAN]
+    values = scan_values(cell)
+    index = next(index for index, state in enumerate(states(cell)) if label(state) ==
+                 "IQ=0 CLK=1 D=1 RESET_B=0 SCD=1 SCE=0 SET_B=0")
+    values[f"out_{index}_q"] = level
+    if passes:
+        assert len(judge(cell, values, VDD, MEASURED)) == 128
+    else:
+        with pytest.raises(LogicError, match="1 logic mismatches") as caught:
+            judge(cell, values, VDD, MEASURED)
+        assert "IQ=0 CLK=1 D=1 RESET_B=0 SCD=1 SCE=0 SET_B=0: Q is 1.079 V, expected 1" in str(caught.value)
+
+
+def test_scan_judge_against_other_levels_fails(cell_list):
+    cell = cell_list[SCAN]
+    with pytest.raises(LogicError, match="64 logic mismatches"):
+        judge(cell, scan_values(cell), VDD, {"Q": "L", "Q_N": "H"})
+
+
+def test_check_without_levels_runs_nothing(cell_list, tmp_path, monkeypatch):
+    subcircuit = tmp_path / "sdfbbp.sp"
+    subcircuit.write_text("* empty\n")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    ports = ["Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"]
+    with pytest.raises(LogicError, match="no levels were measured"):
+        check(cell_list[SCAN], subcircuit, ports, CORNER, tmp_path / "runs", None)
+
+
+@pytest.mark.parametrize("levels, written", [
+    ({"Q": "H", "Q_N": "L"}, {"clear_preset_var1": "H", "clear_preset_var2": "L"}),
+    ({"Q": "L", "Q_N": "H"}, {"clear_preset_var1": "L", "clear_preset_var2": "H"}),
+    ({"Q": "H", "Q_N": "H"}, {"clear_preset_var1": "H", "clear_preset_var2": "H"}),
+])
+def test_clear_preset_vars(cell_list, levels, written):
+    assert clear_preset_vars(cell_list[SCAN], levels) == written
+
+
+def test_clear_preset_vars_need_both_states_shown(cell_list):
+    cell = cell_list[SCAN]
+    single = dataclasses.replace(cell, outputs=["Q"], function={"Q": "IQ"})
+    with pytest.raises(LogicError, match="clear_preset_var2 needs outputs that show IQN at one level, got none"):
+        clear_preset_vars(single, {"Q": "H"})
+    with pytest.raises(LogicError, match="not L or H"):
+        clear_preset_vars(cell, {"Q": "1", "Q_N": "L"})
+
+
+@pytest.mark.spice
+def test_scan_cell_with_set_and_clear_asserted(cell_list, tmp_path):
+    cell = cell_list[SCAN]
+    subcircuit, ports = converted(tmp_path, SCAN)
+    levels = measure_asserted(cell, subcircuit, ports, CORNER, tmp_path / "runs", None, workers=2)
+    print(f"{SCAN} with RESET_B and SET_B low: {levels}, {clear_preset_vars(cell, levels)}")
+
+    # SET_B pulls pre_q high whatever RESET_B does
+    assert levels == {"Q": "H", "Q_N": "L"}
+    rows = check(cell, subcircuit, ports, CORNER, tmp_path / "runs", None, workers=2, asserted=levels)
+    assert len(rows) == len(states(cell)) == 128

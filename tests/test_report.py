@@ -308,3 +308,27 @@ def test_a_step_is_reported_as_not_counted_with_its_two_shares(build, tmp_path):
 def test_a_garbled_step_fails(build, tmp_path, jump, match):
     step_at_fast_corner(build, jump)
     fails(build, tmp_path / "reports", match)
+
+
+# side-state folds
+
+FOLD = {"pin": "SCE", "related": "CLK", "timing_type": "setup_rising", "table": "rise_constraint",
+        "states": {"x.SCE.a": {}, "x.SCE.b": {}}, "origin": [["x.SCE.a", "x.SCE.b"], ["x.SCE.a", "x.SCE.a"]]}
+
+
+def test_a_fold_counts_the_entries_each_state_set(build, tmp_path):
+    edit(build / DFRBP, lambda data: data.update(folds=[FOLD]))
+    markdown = report.build_report("tt", build, tmp_path / "reports")[0].read_text()
+    assert rows(markdown, "Side-state folds") == [
+        ["sg13g2_dfrbp_1", "SCE setup_rising rise_constraint", "x.SCE.a", "3"],
+        ["sg13g2_dfrbp_1", "SCE setup_rising rise_constraint", "x.SCE.b", "1"]]
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda data: data.pop("folds"), "no folds"),
+    (lambda data: data.update(folds=[{**FOLD, "origin": [["x.SCE.a", "x.SCE.c"]]}]), "names x.SCE.c"),
+    (lambda data: data.update(folds=[{**FOLD, "origin": "x.SCE.a"}]), "rows of state labels"),
+])
+def test_a_missing_or_garbled_fold_fails(build, tmp_path, change, match):
+    edit(build / DFRBP, change)
+    fails(build, tmp_path / "reports", match)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from umsel.cells import Cell, evaluate
 from umsel.decks import render
+from umsel.logic import LogicError, asserted_outputs
 from umsel.spice import Job, run_all
 
 NS = 1e-9
@@ -88,14 +89,33 @@ def _stored(cell: Cell, preset: str) -> int:
     return stored
 
 
+def _sets(cell: Cell, item) -> int:
+    for output, level in item.sets.items():
+        if cell.function[output] == cell.state[0]:
+            return level
+    raise CapacitanceError(f"{cell.name}: {item.pin} sets no output that shows {cell.state[0]}")
+
+
+def _conflicting(cell: Cell, levels: dict[str, int]) -> bool:
+    """Whether asserted pins force opposite stored values, as a set and a clear together do."""
+    return len({_sets(cell, item) for item in cell.asyncs if levels.get(item.pin) == item.active}) > 1
+
+
 def _forced(cell: Cell, levels: dict[str, int]) -> int | None:
     for item in cell.asyncs:
         if levels.get(item.pin) == item.active:
-            for output, level in item.sets.items():
-                if cell.function[output] == cell.state[0]:
-                    return level
-            raise CapacitanceError(f"{cell.name}: {item.pin} sets no output that shows {cell.state[0]}")
+            return _sets(cell, item)
     return None
+
+
+def _asserted(cell: Cell, asserted: dict[str, str] | None, levels: dict[str, int]) -> dict[str, int]:
+    if asserted is None:
+        pins = ", ".join(item.pin for item in cell.asyncs if levels.get(item.pin) == item.active)
+        raise CapacitanceError(f"{cell.name}: {pins} asserted together, and no output levels were measured for it")
+    try:
+        return asserted_outputs(cell, asserted)
+    except LogicError as error:
+        raise CapacitanceError(str(error)) from None
 
 
 def _outputs(cell: Cell, levels: dict[str, int], stored: int | None) -> dict[str, int]:
@@ -121,7 +141,9 @@ def states(cell: Cell, pin: str) -> list[tuple[str, dict[str, int], str | None]]
     found = []
     for levels in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, levels))
-        forced = _forced(cell, side) if cell.storing else None
+
+        # With set and clear both asserted no stored value is forced, so each preset is measured.
+        forced = _forced(cell, side) if cell.storing and not _conflicting(cell, side) else None
 
         # A latch held open by the side pins takes its data whatever was stored,
         # so one preset covers the state and the label leaves it out.
@@ -139,7 +161,8 @@ def states(cell: Cell, pin: str) -> list[tuple[str, dict[str, int], str | None]]
 
 # stimulus
 
-def _run(cell: Cell, pin: str, edge: str, side: dict[str, int], preset: str | None, vdd: float) -> dict:
+def _run(cell: Cell, pin: str, edge: str, side: dict[str, int], preset: str | None, vdd: float,
+         asserted: dict[str, str] | None) -> dict:
     first = 0 if edge == "rise" else 1
     target = {**side, pin: first}
 
@@ -173,14 +196,21 @@ def _run(cell: Cell, pin: str, edge: str, side: dict[str, int], preset: str | No
         stored = _stored(cell, preset)
         final = {**target, pin: 1 - first}
         if cell.kind == "flipflop":
-            forced = _forced(cell, target)
-            stored = stored if forced is None else forced
-            before = _outputs(cell, target, stored)
-            stored_after = _forced(cell, final)
-            if stored_after is None:
-                clocked = pin == cell.clock and edge == "rise"
-                stored_after = evaluate(cell.ff["next_state"], final) if clocked else stored
-            after = _outputs(cell, final, stored_after)
+            # An edge that releases one of two asserted pins leaves the other one's forced value.
+            if _conflicting(cell, target):
+                before = _asserted(cell, asserted, target)
+            else:
+                forced = _forced(cell, target)
+                stored = stored if forced is None else forced
+                before = _outputs(cell, target, stored)
+            if _conflicting(cell, final):
+                after = _asserted(cell, asserted, final)
+            else:
+                stored_after = _forced(cell, final)
+                if stored_after is None:
+                    clocked = pin == cell.clock and edge == "rise"
+                    stored_after = evaluate(cell.ff["next_state"], final) if clocked else stored
+                after = _outputs(cell, final, stored_after)
         else:
             # the latch settles after the clock step, then after the data step and the measured edge
             stored = cell.settled({**preset_levels, cell.clock: target[cell.clock]}, stored)
@@ -200,12 +230,14 @@ def _run(cell: Cell, pin: str, edge: str, side: dict[str, int], preset: str | No
     }
 
 
-def plan(cell: Cell, vdd: float) -> list[Run]:
+def plan(cell: Cell, vdd: float, asserted: dict[str, str] | None = None) -> list[Run]:
+    """Every measured edge. `asserted` holds the output levels with set and clear asserted
+    together, as `logic.measure_asserted` gives them, which a cell with both needs."""
     runs = []
     for pin in cell.inputs:
         for label, side, preset in states(cell, pin):
             for edge in ("rise", "fall"):
-                stimulus = _run(cell, pin, edge, side, preset, vdd)
+                stimulus = _run(cell, pin, edge, side, preset, vdd, asserted)
                 runs.append(Run(len(runs), pin, label, edge, **stimulus))
     return runs
 
@@ -291,8 +323,9 @@ def worst(pin_states: dict[str, dict[str, float]]) -> dict:
     }
 
 
-def measure(cell: Cell, netlist: Path, ports: list[str], corner: dict, workdir_root: Path, cache) -> dict[str, dict]:
-    runs = plan(cell, corner["vdd"])
+def measure(cell: Cell, netlist: Path, ports: list[str], corner: dict, workdir_root: Path, cache,
+            asserted: dict[str, str] | None = None) -> dict[str, dict]:
+    runs = plan(cell, corner["vdd"], asserted)
     text, expected = deck(cell, netlist, ports, corner, runs)
     job = Job(name=f"capacitance_{cell.name}_{corner['name']}", deck=text, expected=expected)
     [result] = run_all([job], workers=WORKERS, root=Path(workdir_root), cache=cache)

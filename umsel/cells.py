@@ -43,6 +43,8 @@ class Cell:
     latch: dict | None = None
     # a clock gate's type and the pin of each role (clock, enable, test, out)
     gating: dict | None = None
+    # a scan flip-flop's test pins: scan in, scan enable and the outputs that carry the scan chain
+    scan: dict | None = None
     asyncs: list[Async] = field(default_factory=list)
     constraints: list[Constraint] = field(default_factory=list)
     presets: dict[str, list[dict[str, int]]] = field(default_factory=dict)
@@ -82,7 +84,11 @@ class Cell:
 
 @dataclass
 class Arc:
-    """One delay arc: a related input edge pair seen at one output, in one side state."""
+    """One delay arc: a related input edge pair seen at one output, in one side state.
+
+    A clock arc toggles its data pin between the two measured edges. A clear or preset arc first
+    stores the value that its pin changes, by a pulse on the clock with the inputs at `store`.
+    """
     cell: str
     related: str
     output: str
@@ -90,6 +96,9 @@ class Arc:
     timing_sense: str
     side: dict[str, int]
     edges: list[str]
+    data: str | None = None
+    clock: str | None = None
+    store: dict[str, int] = field(default_factory=dict)
 
     @property
     def label(self) -> str:
@@ -130,6 +139,7 @@ def load(path: Path = CELL_LIST) -> dict[str, Cell]:
                 ff=entry.get("ff"),
                 latch=entry.get("latch"),
                 gating=entry.get("gating"),
+                scan=entry.get("scan"),
                 asyncs=[Async(**item) for item in entry.get("async", [])],
                 constraints=[Constraint(**item) for item in entry.get("constraint", [])],
                 presets=dict(entry.get("preset", {})),
@@ -148,6 +158,11 @@ def load(path: Path = CELL_LIST) -> dict[str, Cell]:
                     set(roles.values()) != {*cell.inputs, *cell.outputs}:
                 raise CellError(f"{path}: cell {name}: gating must name the type and the clock, enable, test "
                                 f"and out pins, each pin once")
+        if cell.scan is not None and (sorted(cell.scan) != ["enable", "in", "out", "out_inverted"] or
+                                      not {cell.scan["in"], cell.scan["enable"]} <= set(cell.inputs) or
+                                      not {cell.scan["out"], cell.scan["out_inverted"]} <= set(cell.outputs)):
+            raise CellError(f"{path}: cell {name}: scan must name its in and enable inputs and its out and "
+                            f"out_inverted outputs")
         for item in cell.constraints:
             if item.edge not in ("rising", "falling"):
                 raise CellError(f"{path}: cell {name}: constraint on {item.pin} has related edge {item.edge!r}")
@@ -177,9 +192,64 @@ def combinational_arcs(cell: Cell) -> list[Arc]:
     return arcs
 
 
+def _inactive(cell: Cell) -> dict[str, int]:
+    return {item.pin: 1 - item.active for item in cell.asyncs}
+
+
+def _ordered(cell: Cell, levels: dict[str, int]) -> dict[str, int]:
+    return {pin: levels[pin] for pin in cell.inputs if pin in levels}
+
+
+def data_pins(cell: Cell) -> list[str]:
+    """Inputs that reach the stored value through the clock: all but the clock and the asynchronous pins."""
+    asynchronous = {item.pin for item in cell.asyncs}
+    return [pin for pin in cell.inputs if pin != cell.clock and pin not in asynchronous]
+
+
+def next_state(cell: Cell) -> str:
+    return cell.ff["next_state"] if cell.kind == "flipflop" else cell.latch["data_in"]
+
+
+def clock_states(cell: Cell) -> list[tuple[str, dict[str, int]]]:
+    """Each data pin with every level of the other data pins at which the clock edge stores it,
+    the asynchronous pins held inactive."""
+    inactive = _inactive(cell)
+    pins = data_pins(cell)
+    found = []
+    for data in pins:
+        others = [pin for pin in pins if pin != data]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = {**dict(zip(others, levels)), **inactive}
+            if evaluate(next_state(cell), {**side, data: 0}) != evaluate(next_state(cell), {**side, data: 1}):
+                found.append((data, _ordered(cell, side)))
+    return found
+
+
+def store_levels(cell: Cell, item: Async) -> dict[str, int]:
+    """Data levels, with every asynchronous pin inactive, at which the clock stores the value that
+    asserting `item` changes. The fewest high data pins win, so a scan cell stores through D."""
+    inactive = _inactive(cell)
+    asserted = {**{pin: 0 for pin in cell.inputs}, **inactive, item.pin: item.active}
+    forced = cell.settled(asserted, 0)
+    if cell.settled(asserted, 1) != forced:
+        raise CellError(f"{cell.name}: asserting {item.pin} forces no stored value in the {cell.kind} group")
+    for output, level in item.sets.items():
+        follows = cell.function[output] == cell.state[0]
+        if level != (forced if follows else 1 - forced):
+            raise CellError(f"{cell.name}: {item.pin} sets {output}={level}, but the {cell.kind} group "
+                            f"stores {forced}")
+
+    pins = data_pins(cell)
+    choices = [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))
+               if evaluate(next_state(cell), {**inactive, **dict(zip(pins, levels))}) == 1 - forced]
+    if not choices:
+        raise CellError(f"{cell.name}: no data levels store {1 - forced} ahead of {item.pin}")
+    return _ordered(cell, {**min(choices, key=lambda levels: sum(levels.values())), **inactive})
+
+
 def flipflop_arcs(cell: Cell) -> list[Arc]:
     arcs = []
-    side = {item.pin: 1 - item.active for item in cell.asyncs}
+    inactive = _inactive(cell)
     if cell.kind == "latch":
         # the data input passes through the open latch: a combinational arc with the enable held open
         data = cell.latch["data_in"]
@@ -187,24 +257,28 @@ def flipflop_arcs(cell: Cell) -> list[Arc]:
             follows = cell.function[output] == cell.state[0]
             arcs.append(Arc(cell.name, data, output, "combinational",
                             "positive_unate" if follows else "negative_unate",
-                            {**side, cell.clock: 1}, ["rise", "fall"] if follows else ["fall", "rise"]))
+                            {**inactive, cell.clock: 1}, ["rise", "fall"] if follows else ["fall", "rise"]))
+
+    # clock to output: the data pin rises before the first measured edge and falls before the second
     for output in cell.outputs:
-        # Q rises at the first measured clock edge, Q_N falls
-        edges = ["rise", "fall"] if cell.function[output] == cell.state[0] else ["fall", "rise"]
-        arcs.append(Arc(cell.name, cell.clock, output, "rising_edge", "non_unate", side, edges))
+        follows = cell.function[output] == cell.state[0]
+        for data, side in clock_states(cell):
+            rises = bool(evaluate(next_state(cell), {**side, data: 1})) == follows
+            arcs.append(Arc(cell.name, cell.clock, output, "rising_edge", "non_unate", side,
+                            ["rise", "fall"] if rises else ["fall", "rise"], data=data, clock=cell.clock))
+
+    # clear and preset, with the other asynchronous pins inactive
     for item in cell.asyncs:
-        free = [pin for pin in cell.inputs if pin != item.pin]
+        others = {pin: level for pin, level in inactive.items() if pin != item.pin}
+        free = [pin for pin in cell.inputs if pin != item.pin and pin not in others]
+        store = store_levels(cell, item)
         for output, level in item.sets.items():
-            timing_type = "clear" if level == 0 else "preset"
-            if cell.function[output] != cell.state[0]:
-                timing_type = "preset" if level == 1 else "clear"
-            sense = "positive_unate" if item.active == 0 and level == 0 else "negative_unate"
-            if item.active == 1:
-                sense = "negative_unate" if level == 0 else "positive_unate"
+            timing_type = "preset" if level else "clear"
+            sense = "positive_unate" if level == item.active else "negative_unate"
             for levels in itertools.product((0, 1), repeat=len(free)):
-                state = dict(zip(free, levels))
-                arcs.append(Arc(cell.name, item.pin, output, timing_type, sense, state, [
-                    "rise" if level else "fall"]))
+                side = _ordered(cell, {**dict(zip(free, levels)), **others})
+                arcs.append(Arc(cell.name, item.pin, output, timing_type, sense, side,
+                                ["rise" if level else "fall"], clock=cell.clock, store=store))
     return arcs
 
 

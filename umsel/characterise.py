@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from umsel import capacitance, cells, constraint, crosscheck, delay, kit, liberty, logic, netlist
+from umsel import capacitance, cells, constraint, crosscheck, delay, kit, liberty, logic, netlist, scan
 from umsel.cache import Cache
 
 CORNERS = {
@@ -108,8 +108,11 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
     netlist_path = BUILD / "netlists" / f"{cell.name}.sp"
 
     # logic and pin capacitance
-    logic.check(cell, netlist_path, ports[cell.name], corner, runs_root / "logic", cache)
-    pins = capacitance.measure(cell, netlist_path, ports[cell.name], corner, runs_root / "capacitance", cache)
+    # what the outputs do with every asynchronous pin asserted at once is measured, not assumed
+    asserted = None
+    if logic.needs_asserted(cell):
+        asserted = logic.measure_asserted(cell, netlist_path, ports[cell.name], corner, runs_root / "logic", cache)
+    logic.check(cell, netlist_path, ports[cell.name], corner, runs_root / "logic", cache, asserted=asserted)
 
     delay_template = header["templates"][DELAY_TEMPLATE]
     constraint_template = header["templates"][CONSTRAINT_TEMPLATE]
@@ -174,10 +177,11 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
         print(f"{check.label}: {cost['grid'][0]}x{cost['grid'][1]} grid, {len(searched)} points, {cost['runs']} runs, "
               f"{time.perf_counter() - started:.0f} s", flush=True)
 
-        # pass-fail points, and Nelder-Mead where asked, at the four corners
+        # pass-fail points, and Nelder-Mead where asked, at the four corners of the first side state of a pin
         nelder = options.crosscheck == "all" or check.edge == "rise"
         found = {}
-        for point in constraint.corners(refined.index_1, refined.index_2):
+        first = check.side == firsts[check.pin]
+        for point in constraint.corners(refined.index_1, refined.index_2) if first else []:
             pushout = table.points[point]
             pass_fail = table.pass_fail(point)
             entry = {"pushout": {"value": pushout.value, "runs": pushout.runs},
@@ -201,18 +205,26 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
 
         # numerical convergence at the fastest corner and at the slowest, which runs with the larger step
         convergence = []
-        for point in ((refined.index_1[0], refined.index_2[0]), (refined.index_1[-1], refined.index_2[-1])):
+        ends = ((refined.index_1[0], refined.index_2[0]), (refined.index_1[-1], refined.index_2[-1]))
+        for point in ends if first else []:
             converged = table.convergence(point)
             convergence.append({"point": list(point), **converged.__dict__})
         return check, refined, table, setup.runs, found, convergence, cost
 
     tasks = delay_groups(cell)
     checks = constraint.checks(cell) if cell.storing else []
-    with ThreadPoolExecutor(max_workers=max(1, len(tasks) + len(checks))) as pool:
+    firsts = {}
+    for check in checks:
+        firsts.setdefault(check.pin, check.side)
+    with ThreadPoolExecutor(max_workers=max(1, len(tasks) + len(checks) + 1)) as pool:
+        # the capacitance deck is one ngspice process, so it runs beside the tables
+        pins_future = pool.submit(capacitance.measure, cell, netlist_path, ports[cell.name], corner,
+                                  runs_root / "capacitance", cache, asserted=asserted)
         delay_futures = [pool.submit(run_delay, group) for group in tasks]
         constraint_futures = [pool.submit(run_constraint, check) for check in checks]
         delay_results = [future.result() for future in delay_futures]
         constraint_results = [future.result() for future in constraint_futures]
+        pins = pins_future.result()
 
     # pins
     liberty_pins = []
@@ -253,10 +265,10 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
             report["runs"][name] = {"seconds": result.seconds, "cached": result.cached}
 
     # constraints, folded over side states
-    folded: dict[tuple[str, str, str], dict[str, dict]] = {}
+    report["folds"] = []
+    groups: dict[tuple[str, str, str, str], list] = {}
     for check, refined, table, runs, corners, convergence, cost in constraint_results:
-        key = (check.pin, check.related, check.timing_type)
-        folded.setdefault(key, {}).setdefault(check.table, {})[check.side] = refined
+        groups.setdefault((check.pin, check.related, check.timing_type, check.table), []).append((check, refined, table))
         report["constraint"].append({
             "label": check.label, "pin": check.pin, "related": check.related, "kind": check.kind,
             "edge": check.edge, "side": dict(check.side), "table": report_dict(refined),
@@ -271,17 +283,47 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
         })
         for name, result in runs:
             report["runs"][name] = {"seconds": result.seconds, "cached": result.cached}
-    for (pin, related, timing_type), tables in sorted(folded.items()):
-        written = {}
-        for name, by_state in sorted(tables.items()):
-            table, origin = constraint.fold(by_state)
-            written[name] = table_dict(table)
+
+    # every side state of a written table is searched on the union of their grids, then folded
+    unions = {}
+    with ThreadPoolExecutor(max_workers=max(1, len(constraint_results))) as pool:
+        futures = []
+        for key, group in groups.items():
+            index_1 = sorted({x for _, refined, _ in group for x in refined.index_1})
+            index_2 = sorted({y for _, refined, _ in group for y in refined.index_2})
+            unions[key] = (index_1, index_2)
+            if len(group) > 1:
+                futures += [pool.submit(table.simulate, [(x, y) for x in index_1 for y in index_2], True, "_union")
+                            for _, _, table in group]
+        for future in futures:
+            future.result()
+    written: dict[tuple[str, str, str], dict] = {}
+    for key, group in sorted(groups.items()):
+        index_1, index_2 = unions[key]
+        states = {check.label: constraint.grid.Refined(index_1, index_2, [[table.points[(x, y)].value for y in index_2]
+                                                                          for x in index_1])
+                  for check, _, table in group}
+        table, origin = constraint.fold(states)
+        written.setdefault(key[:3], {})[key[3]] = table_dict(table)
+        if len(group) > 1:
+            report["folds"].append({"pin": key[0], "related": key[1], "timing_type": key[2], "table": key[3],
+                                    "states": {label: table_dict(state) for label, state in states.items()},
+                                    "origin": origin})
+        for _, _, state_table in group:
+            for name, result in state_table.setup.runs:
+                report["runs"][name] = {"seconds": result.seconds, "cached": result.cached}
+    for (pin, related, timing_type), tables in sorted(written.items()):
         timing.append({"pin": pin, "related_pin": related, "timing_type": timing_type,
-                       "template": CONSTRAINT_TEMPLATE, "tables": written})
+                       "template": CONSTRAINT_TEMPLATE, "tables": tables})
 
     model = {"name": cell.name, "area": kit.cell_area(cell.name), "pins": liberty_pins, "timing": timing}
     if cell.ff:
         model["ff"] = dict(cell.ff)
+        if asserted:
+            model["ff"].update(logic.clear_preset_vars(cell, asserted))
+    if cell.scan:
+        # after the ff, so that the two ff groups agree
+        model["test_cell"] = scan.test_cell(cell, model["ff"])
     if cell.latch:
         model["latch"] = dict(cell.latch)
     if cell.gating:
@@ -289,6 +331,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
     report["seconds"] = time.perf_counter() - started
     report["simulated_seconds"] = sum(run["seconds"] for run in report["runs"].values() if not run["cached"])
     report["capacitance"] = pins
+    report["asserted"] = asserted
     return {"model": model, "report": report}
 
 
@@ -309,6 +352,12 @@ def characterise(names: list[str], options: Options, library: str = None, genera
         stored = {entry["label"]: [[probe[0], probe[1], probe[5]] for probe in entry["table"]["probes"]]
                   for entry in result["report"]["constraint"]}
         (out / "probes" / f"{name}.json").write_text(json.dumps(stored, indent=1) + "\n")
+        for fold in result["report"]["folds"]:
+            (out / "fold").mkdir(exist_ok=True)
+            path = out / "fold" / f"{name}.{fold['pin']}.{fold['timing_type']}.{fold['table']}.json"
+            path.write_text(json.dumps({"generated": f"by {generator} (python -m umsel characterise); the side "
+                                                     f"states of one written table on one grid, and the state "
+                                                     f"that set each entry", "cell": name, **fold}, indent=1) + "\n")
         print(f"{name}: {result['report']['seconds']:.0f} s, "
               f"{result['report']['simulated_seconds']:.0f} s simulated", flush=True)
     return out

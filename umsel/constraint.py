@@ -11,7 +11,7 @@ from scipy.interpolate import LinearNDInterpolator
 from scipy.spatial import QhullError
 
 from umsel import crosscheck, grid
-from umsel.cells import Cell
+from umsel.cells import Cell, evaluate
 from umsel.decks import render
 from umsel.spice import Job, run_all
 
@@ -113,8 +113,9 @@ class Check:
         return f"{self.edge}_constraint"
 
     @property
-    def captured(self) -> int:
-        # setup captures the new data value, hold the old one
+    def level(self) -> int:
+        """The level of the constrained pin that the measured edge captures: setup the new one,
+        hold the old one."""
         new = 1 if self.edge == "rise" else 0
         return new if self.kind == "setup" else 1 - new
 
@@ -150,18 +151,33 @@ def checks(cell: Cell) -> list[Check]:
     return found
 
 
+def stored(cell: Cell, check: Check, level: int) -> int:
+    """The value that the cell stores with the constrained pin at `level` in the check's side state:
+    the flip-flop's next_state, or the data input of a latch or a clock gate's latch."""
+    expression = cell.ff["next_state"] if cell.kind == "flipflop" else cell.latch["data_in"]
+    return evaluate(expression, {**dict(check.side), check.pin: level})
+
+
+def captured(cell: Cell, check: Check) -> int:
+    """The value that the measured edge captures. It follows the pin's level through the side
+    state, so a scan enable that selects a 0 over a 1 captures 0 on its rising edge."""
+    return stored(cell, check, check.level)
+
+
 def observed(cell: Cell, check: Check) -> list[dict]:
     outputs = []
-    new = 1 if check.edge == "rise" else 0
+    value = captured(cell, check)
+    # the value that a relaxed run with the pin at its new level stores, for the latch's reference
+    new = stored(cell, check, 1 if check.edge == "rise" else 0)
     for name in cell.outputs:
         function = cell.function[name]
         if cell.kind == "clock_gate":
             # an enabling capture lets the clock through: GCLK rises with CLK
-            final, moved = check.captured, new
+            final, moved = value, new
         elif function == cell.state[0]:
-            final, moved = check.captured, new
+            final, moved = value, new
         elif function == cell.state[1]:
-            final, moved = 1 - check.captured, 1 - new
+            final, moved = 1 - value, 1 - new
         else:
             raise ConstraintError(f"{cell.name}: output {name} is not a stored value")
         key = name.lower()
@@ -185,7 +201,7 @@ def steady(cell: Cell, check: Check) -> bool:
     gate that captures a disabled enable, whose GCLK must stay low."""
     if cell.kind == "latch":
         return check.kind == "hold"
-    return cell.kind == "clock_gate" and check.captured == 0
+    return cell.kind == "clock_gate" and captured(cell, check) == 0
 
 
 def order(points: list[tuple[float, float]]) -> list[tuple[float, float]]:
@@ -723,22 +739,43 @@ def corners(index_1: list[float], index_2: list[float]) -> list[tuple[float, flo
     return [(index_1[0], index_2[0]), (index_1[0], index_2[-1]), (index_1[-1], index_2[0]), (index_1[-1], index_2[-1])]
 
 
-def fold(tables: dict[tuple[str, ...], grid.Refined]) -> tuple[grid.Refined, list[list[str]]]:
-    """Elementwise maximum over side states; the tables must share their grid."""
+def fold(tables: dict) -> tuple[grid.Refined, list[list]]:
+    """Elementwise maximum over side states, and the state that set each entry. The tables must
+    share their grid and hold a finite number at every point."""
     if not tables:
         raise ConstraintError("nothing to fold")
     items = list(tables.items())
-    first = items[0][1]
-    for label, table in items[1:]:
-        if table.index_1 != first.index_1 or table.index_2 != first.index_2:
-            raise ConstraintError(f"side state {label} has another grid than {items[0][0]}")
+    first_label, first = items[0]
+    rows, columns = len(first.index_1), len(first.index_2)
+    for label, table in items:
+        if list(table.index_1) != list(first.index_1) or list(table.index_2) != list(first.index_2):
+            raise ConstraintError(f"side state {label} has another grid than {first_label}")
+        if len(table.values) != rows or any(len(row) != columns for row in table.values):
+            raise ConstraintError(f"side state {label} misses a point of its {rows} x {columns} grid")
+        for row in table.values:
+            for value in row:
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+                    raise ConstraintError(f"side state {label} holds {value!r}, not a constraint in ns")
     values, origin = [], []
-    for i in range(len(first.index_1)):
+    for i in range(rows):
         row, names = [], []
-        for j in range(len(first.index_2)):
+        for j in range(columns):
             label, table = max(items, key=lambda item: item[1].values[i][j])
             row.append(table.values[i][j])
             names.append(label)
         values.append(row)
         origin.append(names)
     return grid.Refined(list(first.index_1), list(first.index_2), values), origin
+
+
+def union(tables: list[Table], grids: list[grid.Refined]) -> list[grid.Refined]:
+    """The tables of the side states of one written table, each searched on the union of their
+    grids: the fold needs one grid, and a coordinate that one state needs serves every state."""
+    index_1 = sorted({x for refined in grids for x in refined.index_1})
+    index_2 = sorted({y for refined in grids for y in refined.index_2})
+    found = []
+    for table, refined in zip(tables, grids):
+        table.simulate([(x, y) for x in index_1 for y in index_2], tag="_union")
+        found.append(grid.Refined(index_1, index_2, [[table.points[(x, y)].value for y in index_2] for x in index_1],
+                                  refined.probes, refined.passes, refined.measured_count))
+    return found

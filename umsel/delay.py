@@ -85,9 +85,11 @@ def stimulus(arc: Arc, inputs: list[str], slew: float, load: float, setup: Setup
         settled = [second - 1e-12, stop - 1e-12]
 
     elif arc.timing_type == "rising_edge":
-        clock, data = arc.related, "D"
+        clock, data = arc.related, arc.data
+        if data is None:
+            raise DelayError(f"{arc.label}: a clock arc needs its data pin")
         waves = Waves(vdd, {**{pin: 0 for pin in inputs}, **arc.side})
-        # store 0, then clock in 1 and 0 with the data settled
+        # store the data pin's low value, then clock in its high and low values with the data settled
         waves.ramp(clock, START, fast, 1)
         waves.ramp(clock, START + fast + PRESET_WIDTH, fast, 0)
         time = START + fast + rest
@@ -104,21 +106,24 @@ def stimulus(arc: Arc, inputs: list[str], slew: float, load: float, setup: Setup
         settled = [first + settle - 1e-12, stop - 1e-12]
 
     elif arc.timing_type in ("clear", "preset"):
-        clock, data = "CLK", "D"
-        levels = {pin: 0 for pin in inputs}
-        levels.update({data: 1, arc.related: 1})
-        waves = Waves(vdd, levels)
-        # store 1, then set the side state: clock first, so a rising clock captures 1 again
+        clock = arc.clock
+        if clock is None or arc.related not in arc.store:
+            raise DelayError(f"{arc.label}: a {arc.timing_type} arc needs its clock and the levels that store "
+                             f"the value it changes")
+        waves = Waves(vdd, {**{pin: 0 for pin in inputs}, **arc.store})
+        # store the value, then set the side state: clock first, so a rising clock stores it again
         waves.ramp(clock, START, fast, 1)
         waves.ramp(clock, START + fast + PRESET_WIDTH, fast, 0)
         time = START + fast + rest
         if arc.side.get(clock, 0):
             waves.ramp(clock, time, fast, 1)
         time += fast + PRESET_REST
-        if not arc.side.get(data, 1):
-            waves.ramp(data, time, fast, 0)
+        for pin, level in arc.side.items():
+            if pin != clock and waves.level(pin) != level * vdd:
+                waves.ramp(pin, time, fast, level)
         first = time + fast + SETTLED_GAP
-        edges.append((arc.edges[0], first, waves.ramp(arc.related, first, ramp, 0)))
+        asserted = 1 - arc.store[arc.related]
+        edges.append((arc.edges[0], first, waves.ramp(arc.related, first, ramp, asserted)))
         stop = first + settle
         settled = [stop - 1e-12]
 

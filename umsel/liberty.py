@@ -45,12 +45,27 @@ CLOCK_GATE_ROLES = {"clock": "input", "enable": "input", "test": "input", "out":
 CLOCK_GATING_TYPES = {"latch_posedge_precontrol", "latch_posedge", "latch_negedge", "latch_negedge_precontrol"}
 INPUT_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 TIMING_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when", "template", "tables"}
-CELL_KEYS = {"name", "area", "pins", "ff", "latch", "timing", "leakage", "clock_gating_integrated_cell"}
+CELL_KEYS = {"name", "area", "pins", "ff", "latch", "timing", "leakage", "clock_gating_integrated_cell",
+             "test_cell"}
 SEQUENTIAL_KEYS = {
     "ff": ("clocked_on", "next_state"),
     "latch": ("enable", "data_in"),
 }
 SEQUENTIAL_OPTIONAL = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
+CLEAR_PRESET_VARS = ("clear_preset_var1", "clear_preset_var2")
+# Liberty also allows N, T and X, but a measured level is low or high
+CLEAR_PRESET_LEVELS = ("L", "H")
+
+# a scan cell's test_cell group, as DFT tools read it
+TEST_CELL_KEYS = {"pins", "ff"}
+TEST_PIN_KEYS = {"name", "direction", "function", "signal_type"}
+SIGNAL_TYPES = {
+    "input": {"test_scan_in", "test_scan_in_inverted", "test_scan_enable", "test_scan_enable_inverted",
+              "test_scan_clock", "test_scan_clock_a", "test_scan_clock_b", "test_clock"},
+    "output": {"test_scan_out", "test_scan_out_inverted"},
+}
+# a scan chain needs one pin of each of these roles, in either polarity
+SCAN_ROLES = ("test_scan_in", "test_scan_enable", "test_scan_out")
 
 ENVIRONMENT = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
@@ -342,13 +357,88 @@ def sequential_context(kind, data, where):
     state = require(data, "state", where)
     if not isinstance(state, (list, tuple)) or len(state) != 2:
         raise LibertyError(f"{where}.state: expected two state variables, got {state!r}")
-    attributes = [(key, text(require(data, key, where), f"{where}.{key}")) for key in required]
-    attributes += [(key, text(data[key], f"{where}.{key}")) for key in SEQUENTIAL_OPTIONAL if key in data]
+
+    # expressions go out quoted, the clear_preset_var levels bare
+    attributes = [(key, f'"{text(require(data, key, where), f"{where}.{key}")}"') for key in required]
+    for key in SEQUENTIAL_OPTIONAL:
+        if key not in data:
+            continue
+        if key not in CLEAR_PRESET_VARS:
+            attributes.append((key, f'"{text(data[key], f"{where}.{key}")}"'))
+        elif data[key] not in CLEAR_PRESET_LEVELS:
+            raise LibertyError(f"{where}.{key}: expected L or H, got {data[key]!r}")
+        else:
+            attributes.append((key, data[key]))
+    given = [key for key in CLEAR_PRESET_VARS if key in data]
+    if given and (len(given) != 2 or "clear" not in data or "preset" not in data):
+        raise LibertyError(f"{where}: clear_preset_var1 and clear_preset_var2 go together, with clear and preset")
     return {
         "kind": kind,
         "state": [name(variable, f"{where}.state") for variable in state],
         "attributes": attributes,
     }
+
+
+def test_cell_context(data, pins, sequential, where):
+    reject_unknown(data, TEST_CELL_KEYS, where)
+    ff = sequential_context("ff", require(data, "ff", where), f"{where}.ff")
+    cell_ff = next((group for group in sequential if group["kind"] == "ff"), None)
+    if cell_ff is None:
+        raise LibertyError(f"{where}: a test_cell needs the cell's own ff group")
+    if ff["state"] != cell_ff["state"]:
+        raise LibertyError(f"{where}.ff.state: {ff['state']} differs from the cell's ff {cell_ff['state']}")
+    own, functional = dict(ff["attributes"]), dict(cell_ff["attributes"])
+    for key in ("clocked_on", *SEQUENTIAL_OPTIONAL):
+        if own.get(key) != functional.get(key):
+            raise LibertyError(f"{where}.ff.{key}: {own.get(key)} differs from the cell's ff {functional.get(key)}")
+
+    given = require(data, "pins", where)
+    if not isinstance(given, list) or not given:
+        raise LibertyError(f"{where}.pins: no pins given")
+    found = {}
+    for position, pin in enumerate(given):
+        where_pin = f"{where}.pins[{position}]"
+        reject_unknown(pin, TEST_PIN_KEYS, where_pin)
+        pin_name = name(require(pin, "name", where_pin), f"{where_pin}.name")
+        where_pin = f"{where_pin} ({pin_name})"
+        if pin_name not in pins:
+            raise LibertyError(f"{where_pin}: not a pin of the cell")
+        if pin_name in found:
+            raise LibertyError(f"{where}: pin {pin_name} is given twice")
+        direction = require(pin, "direction", where_pin)
+        if direction != pins[pin_name]["direction"]:
+            raise LibertyError(f"{where_pin}.direction: {direction!r}, but the cell's pin is an "
+                               f"{pins[pin_name]['direction']}")
+        function = None
+        if direction == "output":
+            function = require(pin, "function", where_pin)
+            if function not in ff["state"] or function != pins[pin_name]["function"]:
+                raise LibertyError(f"{where_pin}.function: {function!r} is not the cell's own "
+                                   f"{pins[pin_name]['function']!r}, one of {ff['state']}")
+        elif "function" in pin:
+            raise LibertyError(f"{where_pin}: an input pin has no function")
+        signal = pin.get("signal_type")
+        if signal is not None and (not isinstance(signal, str) or signal not in SIGNAL_TYPES[direction]):
+            raise LibertyError(f"{where_pin}.signal_type: {signal!r} is no test signal of an {direction} pin")
+        found[pin_name] = {"name": pin_name, "direction": direction, "function": function, "signal_type": signal}
+
+    missing = [pin for pin in pins if pin not in found]
+    if missing:
+        raise LibertyError(f"{where}: no pin group for {', '.join(missing)}")
+    signals = [pin["signal_type"] for pin in found.values() if pin["signal_type"]]
+    repeated = sorted({signal for signal in signals if signals.count(signal) > 1})
+    if repeated:
+        raise LibertyError(f"{where}: {', '.join(repeated)} given on more than one pin")
+    for role in SCAN_ROLES:
+        count = sum(signal in (role, f"{role}_inverted") for signal in signals)
+        if count != 1 and not (role == "test_scan_out" and count == 2):
+            raise LibertyError(f"{where}: {count} pins carry {role} or {role}_inverted")
+
+    # the test ff stores the functional data, so it names no pin with a test role
+    for word in NAME.findall(own["next_state"]):
+        if word not in found or found[word]["direction"] != "input" or found[word]["signal_type"]:
+            raise LibertyError(f"{where}.ff.next_state: {word} is no functional input of the test_cell")
+    return {"pins": list(found.values()), "ff": ff}
 
 
 def cell_context(cell):
@@ -409,6 +499,10 @@ def cell_context(cell):
     elif any(pin["clock_gate"] for pin in pins.values()):
         raise LibertyError(f"{where}: clock-gating pins on a cell that is no clock-gating cell")
 
+    test_cell = None
+    if cell.get("test_cell") is not None:
+        test_cell = test_cell_context(cell["test_cell"], pins, sequential, f"{where}.test_cell")
+
     return {
         "name": cell_name,
         "area": fmt(area),
@@ -416,6 +510,7 @@ def cell_context(cell):
         "clock_gating": gating,
         "pins": list(pins.values()),
         "sequential": sequential,
+        "test_cell": test_cell,
     }
 
 

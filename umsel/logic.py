@@ -23,6 +23,9 @@ MARGIN = 10e-12
 
 CORNER_KEYS = ("name", "section", "vdd", "temperature")
 
+# Liberty's names for a low and a high level (clear_preset_var1 and clear_preset_var2)
+LEVELS = ("L", "H")
+
 
 class LogicError(RuntimeError):
     def __init__(self, message: str, rows: list[Row] | None = None):
@@ -80,10 +83,39 @@ def stored_outputs(cell: Cell, value: int, levels: dict[str, int]) -> dict[str, 
     return _outputs(cell, {**levels, state: value, complement: 1 - value})
 
 
-def expected(cell: Cell, state: dict[str, int]) -> dict[str, int]:
+def clear_and_preset(cell: Cell, levels: dict[str, int]) -> bool:
+    """Whether the clear and the preset of the ff or latch group are both active at these levels."""
+    group = (cell.ff if cell.kind == "flipflop" else cell.latch) or {}
+    try:
+        return all(group.get(key) and evaluate(group[key], levels) for key in ("clear", "preset"))
+    except CellError as error:
+        raise LogicError(f"{cell.name}: {error}") from None
+
+
+def asserted_outputs(cell: Cell, asserted: dict[str, str]) -> dict[str, int]:
+    """Output bits from the levels measured with clear and preset both active ("L" or "H" per output)."""
+    if not isinstance(asserted, dict) or sorted(asserted) != sorted(cell.outputs):
+        raise LogicError(f"{cell.name}: measured levels {asserted!r} must give each of {cell.outputs} once")
+    bits = {}
+    for output in cell.outputs:
+        level = asserted[output]
+        if not isinstance(level, str) or level not in LEVELS:
+            raise LogicError(f"{cell.name}: measured level of {output} is {level!r}, not L or H")
+        bits[output] = LEVELS.index(level)
+    return bits
+
+
+def expected(cell: Cell, state: dict[str, int], asserted: dict[str, str] | None = None) -> dict[str, int]:
+    """Expected outputs in a state. With clear and preset both active the cell list cannot tell,
+    so the levels measured by `measure_asserted` are expected there."""
     inputs = {pin: state[pin] for pin in cell.inputs}
     if not cell.storing:
         return _outputs(cell, inputs)
+    if clear_and_preset(cell, inputs):
+        if asserted is None:
+            raise LogicError(f"{cell.name}: clear and preset both active at {_label(state)}, "
+                             f"and no levels were measured for them")
+        return asserted_outputs(cell, asserted)
 
     # The clock is set first, while the preset data still holds the stored
     # value, so a rising clock edge stores it again and an opening latch passes
@@ -178,9 +210,14 @@ def figure(kind: str, index: int, output: str) -> str:
 
 def deck(cell: Cell, netlist, ports: list[str], corner: dict, indices: list[int]) -> str:
     every = states(cell)
+    return _render(cell, netlist, ports, corner, [(index, every[index]) for index in indices],
+                   f"umsel logic pass {cell.name} corner {corner['name']}")
+
+
+def _render(cell: Cell, netlist, ports: list[str], corner: dict, numbered: list[tuple[int, dict[str, int]]],
+            title: str) -> str:
     rows = []
-    for index in indices:
-        state = every[index]
+    for index, state in numbered:
         entry = {"index": index, "label": _label(state)}
         if cell.storing:
             entry["waves"], *times = waves(cell, state, corner["vdd"])
@@ -190,7 +227,7 @@ def deck(cell: Cell, netlist, ports: list[str], corner: dict, indices: list[int]
         rows.append(entry)
     return decks.render(
         "logic.sp.j2",
-        title=f"umsel logic pass {cell.name} corner {corner['name']}",
+        title=title,
         cell=cell.name,
         corner=corner,
         netlist=str(Path(netlist).resolve()),
@@ -203,11 +240,11 @@ def deck(cell: Cell, netlist, ports: list[str], corner: dict, indices: list[int]
     )
 
 
-def judge(cell: Cell, values: dict[str, float], vdd: float) -> list[Row]:
+def judge(cell: Cell, values: dict[str, float], vdd: float, asserted: dict[str, str] | None = None) -> list[Row]:
     rows = []
     mismatches = []
     for index, state in enumerate(states(cell)):
-        row = Row(state, expected(cell, state), {})
+        row = Row(state, expected(cell, state, asserted), {})
         kinds = ["out", "held"] if cell.storing else ["out"]
         for kind in kinds:
             for output in cell.outputs:
@@ -262,10 +299,17 @@ def check(
     workdir_root,
     cache: Cache | None,
     workers: int | None = None,
+    asserted: dict[str, str] | None = None,
 ) -> list[Row]:
+    """The logic pass. `asserted` holds the levels from `measure_asserted`, which a cell whose
+    clear and preset can both be active needs."""
     _check_inputs(cell, netlist, ports, corner)
     every = states(cell)
     base = f"logic_{cell.name}_{corner['name']}"
+
+    # every expectation is known before anything runs
+    for state in every:
+        expected(cell, state, asserted)
 
     # one deck per stored value, so a storing cell splits over two workers
     groups = {base: list(range(len(every)))}
@@ -287,4 +331,108 @@ def check(
     values = {}
     for result in results:
         values.update(result.values)
-    return judge(cell, values, corner["vdd"])
+    return judge(cell, values, corner["vdd"], asserted)
+
+
+# clear and preset together
+
+def needs_asserted(cell: Cell) -> bool:
+    """Whether some input vector makes clear and preset both active, so the logic pass, the pin
+    capacitance and the ff group need the levels that `measure_asserted` finds."""
+    return cell.storing and any(clear_and_preset(cell, {pin: state[pin] for pin in cell.inputs})
+                                for state in states(cell))
+
+
+def asserted_states(cell: Cell) -> list[dict[str, int]]:
+    """Every asynchronous pin asserted and the other data inputs low, for each stored value and
+    clock level."""
+    pins = {item.pin: item.active for item in cell.asyncs}
+    if len(pins) < 2:
+        raise LogicError(f"{cell.name}: {len(pins)} asynchronous pins, so none are asserted together")
+    unknown = [pin for pin in pins if pin not in cell.inputs]
+    if unknown:
+        raise LogicError(f"{cell.name}: asynchronous pins {', '.join(unknown)} are not inputs")
+    stored = _state_names(cell)[0]
+    clock = _clock(cell)
+    found = []
+    for value in (0, 1):
+        for level in (0, 1):
+            levels = {pin: pins.get(pin, 0) for pin in cell.inputs}
+            levels[clock] = level
+            if not clear_and_preset(cell, levels):
+                raise LogicError(f"{cell.name}: asserting {', '.join(pins)} leaves clear or preset inactive")
+            found.append({stored: value, **levels})
+    return found
+
+
+def read_asserted(cell: Cell, values: dict[str, float], vdd: float) -> dict[str, str]:
+    """The one level ("L" or "H") of each output over the asserted states, from their figures."""
+    every = asserted_states(cell)
+    stored, clock = _state_names(cell)[0], _clock(cell)
+    problems = []
+    found: dict[str, dict[int, str]] = {output: {} for output in cell.outputs}
+    for index, state in enumerate(every):
+        label = _label(state)
+        before = stored_outputs(cell, state[stored], preset_levels(cell, state[stored]))
+        for output in cell.outputs:
+            for kind in ("held", "out"):
+                if figure(kind, index, output) not in values:
+                    raise LogicError(f"{cell.name}: no figure {figure(kind, index, output)} for {output} at {label}")
+            held = values[figure("held", index, output)]
+            if not near_rail(held, before[output], vdd):
+                problems.append(f"{label}: after the preset {output} is {held:.4g} V, expected {before[output]}")
+            measured = values[figure("out", index, output)]
+            levels = [LEVELS[bit] for bit in (0, 1) if near_rail(measured, bit, vdd)]
+            if not levels:
+                problems.append(f"{label}: {output} is {measured:.4g} V, near neither rail")
+            else:
+                found[output][index] = levels[0]
+
+    # Liberty gives one level per state variable, so it must not depend on the stored value or the clock
+    for output, levels in found.items():
+        for first, second in itertools.combinations(sorted(levels), 2):
+            changed = [pin for pin in (stored, clock) if every[first][pin] != every[second][pin]]
+            if len(changed) == 1 and levels[first] != levels[second]:
+                problems.append(f"{output} is {levels[first]} at {_label(every[first])} but {levels[second]} at "
+                                f"{_label(every[second])}, so it depends on {changed[0]}")
+    if problems:
+        pins = ", ".join(item.pin for item in cell.asyncs)
+        raise LogicError(f"{cell.name}: with {pins} asserted together (band {BAND * vdd:.4g} V from the rail):\n"
+                         + "\n".join(problems))
+    return {output: levels[0] for output, levels in found.items()}
+
+
+def measure_asserted(
+    cell: Cell,
+    netlist,
+    ports: list[str],
+    corner: dict,
+    workdir_root,
+    cache: Cache | None,
+    workers: int | None = None,
+) -> dict[str, str]:
+    """Level of each output with every asynchronous pin asserted, from a settled transient per
+    stored value and clock level."""
+    _check_inputs(cell, netlist, ports, corner)
+    every = asserted_states(cell)
+    name = f"asserted_{cell.name}_{corner['name']}"
+    text = _render(cell, netlist, ports, corner, list(enumerate(every)),
+                   f"umsel asserted levels {cell.name} corner {corner['name']}")
+    names = [figure(kind, index, output) for index in range(len(every)) for kind in ("out", "held")
+             for output in cell.outputs]
+    [result] = run_all([Job(name, text, names)], workers=workers, root=Path(workdir_root) / name, cache=cache)
+    return read_asserted(cell, result.values, corner["vdd"])
+
+
+def clear_preset_vars(cell: Cell, asserted: dict[str, str]) -> dict[str, str]:
+    """clear_preset_var1 and clear_preset_var2 of the ff or latch group: the measured levels of
+    the outputs that show each state variable."""
+    bits = asserted_outputs(cell, asserted)
+    found = {}
+    for key, variable in zip(("clear_preset_var1", "clear_preset_var2"), _state_names(cell)):
+        levels = {LEVELS[bits[output]] for output in cell.outputs if cell.function[output] == variable}
+        if len(levels) != 1:
+            raise LogicError(f"{cell.name}: {key} needs outputs that show {variable} at one level, "
+                             f"got {sorted(levels) or 'none'}")
+        found[key] = levels.pop()
+    return found

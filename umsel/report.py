@@ -547,11 +547,40 @@ def method_report(corner: str, cells: list[Source], sweep: Sweep, image: str) ->
                     "seconds"], cost_rows(constraints))
     lines += [""]
 
+    lines += ["## Side-state folds", "",
+              "A written table is the elementwise maximum of its side states' tables, all searched on one grid. "
+              "Each row counts the entries that a state set. The per-cell JSON files name the state of every "
+              "entry.", ""]
+    lines += table(["cell", "table", "side state", "entries set"], fold_rows(cells))
+    lines += [""]
+
     lines += ["## Run counts", "",
               "Seconds are the ngspice time summed over the jobs that were simulated rather than read "
               "from the cache.", ""]
     lines += table(["cell", "jobs", "simulated", "seconds"], runs)
     return "\n".join(lines) + "\n"
+
+
+def fold_rows(cells) -> list[list[str]]:
+    rows = []
+    for source in cells:
+        folds = entry(source.data, "folds", str(source.path))
+        if not isinstance(folds, list):
+            raise ReportError(f"{source.path}: folds: expected a list")
+        for number, fold in enumerate(folds):
+            where = f"{source.path} fold {number}"
+            origin = entry(fold, "origin", where)
+            states = mapping(entry(fold, "states", where), f"{where} states")
+            if not isinstance(origin, list) or not all(isinstance(row, list) for row in origin):
+                raise ReportError(f"{where}: origin: expected rows of state labels")
+            labels = [label for row in origin for label in row]
+            unknown = sorted(set(labels) - set(states))
+            if unknown:
+                raise ReportError(f"{where}: origin names {unknown[0]}, which is not one of its states")
+            name = f"{entry(fold, 'pin', where)} {entry(fold, 'timing_type', where)} {entry(fold, 'table', where)}"
+            for label in states:
+                rows.append([entry(source.data, "cell", str(source.path)), name, label, str(labels.count(label))])
+    return rows
 
 
 def build_report(corner: str, build: Path, out: Path, sweep: str = SWEEP) -> tuple[Path, Path]:

@@ -71,8 +71,28 @@
 {% for group in cell.sequential %}
     {{ group.kind }} ({{ group.state | join(", ") }}) {
 {% for key, value in group.attributes %}
-      {{ key }} : "{{ value }}";
+      {{ key }} : {{ value }};
 {% endfor %}
     }
 {% endfor %}
+{% if cell.test_cell %}
+    test_cell () {
+{% for pin in cell.test_cell.pins %}
+      pin ({{ pin.name }}) {
+        direction : {{ pin.direction }};
+{% if pin.function %}
+        function : "{{ pin.function }}";
+{% endif %}
+{% if pin.signal_type %}
+        signal_type : {{ pin.signal_type }};
+{% endif %}
+      }
+{% endfor %}
+      ff ({{ cell.test_cell.ff.state | join(", ") }}) {
+{% for key, value in cell.test_cell.ff.attributes %}
+        {{ key }} : {{ value }};
+{% endfor %}
+      }
+    }
+{% endif %}
   }
