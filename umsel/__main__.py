@@ -48,6 +48,18 @@ def main(argv=None) -> int:
     validate.add_argument("liberty")
     validate.add_argument("cells", nargs="+")
 
+    unseen = commands.add_parser("leakage-check", help="every leakage state of a written library, run again from its when")
+    unseen.add_argument("--corner", default="tt")
+    unseen.add_argument("--report", default=None)
+    unseen.add_argument("liberty")
+    unseen.add_argument("cells", nargs="+")
+
+    against = commands.add_parser("leakage-kit", help="leakage states of a written library against the kit's")
+    against.add_argument("--corner", default="tt")
+    against.add_argument("--out", required=True, help="folder for the markdown table and the histogram")
+    against.add_argument("liberty")
+    against.add_argument("cells", nargs="+")
+
     arguments = parser.parse_args(argv)
     if arguments.command == "characterise":
         from umsel.characterise import Options, characterise
@@ -72,6 +84,12 @@ def main(argv=None) -> int:
     if arguments.command == "validate":
         from umsel.validate import main as validate_main
         return validate_main(arguments)
+    if arguments.command == "leakage-check":
+        from umsel.leakage_check import unseen_main
+        return unseen_main(arguments)
+    if arguments.command == "leakage-kit":
+        from umsel.leakage_check import kit_main
+        return kit_main(arguments)
     return 2
 
 
