@@ -17,7 +17,7 @@ COMMITTED := liberty/umsel_$(CORNER).lib
 PROBES = $(patsubst %.lib,%.probes.json,$(1))
 STAMP := build/.installed
 
-.PHONY: lib ci merge singles report check test validate mapping sta-gate pending signoff latch-point latch-plain latch-check fold-check install clean
+.PHONY: lib ci merge singles report check test validate mapping sta-gate pending signoff latch-point latch-plain latch-check fold-check leakage-check leakage-kit leakage-inv leakage-inv-check install clean
 
 # unseeded: the kit's grids, refined; the committed library, its probes and the sample's single-cell files
 lib: $(STAMP)
@@ -31,6 +31,7 @@ lib: $(STAMP)
 	mkdir -p tests/cases/fold
 	cp $(BUILT)/fold/$(FOLD_CASE).json tests/cases/fold/
 	$(MAKE) report REPORTS=reports
+	$(MAKE) leakage-kit JUDGED=$(COMMITTED) REPORTS=reports
 
 # seeded from the committed library: its grids, its values as first guesses, its probes as checks;
 # Nelder-Mead on one setup and one hold table, make lib on all of them
@@ -62,9 +63,11 @@ singles:
 
 check: $(STAMP)
 	$(PYTHON) -m umsel.pending signoff/pending
-	$(PYTHON) -m pytest -q
-	$(MAKE) ci
+	# pytest runs beside the sample's characterisation, which leaves cores idle between its phases
+	$(MAKE) -j2 --output-sync=target test ci
 	$(MAKE) validate JUDGED=$(COMMITTED) VALIDATE_CELLS="$(CELLS)"
+	$(MAKE) leakage-check JUDGED=$(COMMITTED)
+	$(MAKE) leakage-kit JUDGED=$(COMMITTED) REPORTS=$(BUILT)/report
 	$(MAKE) mapping JUDGED=$(COMMITTED)
 	$(MAKE) sta-gate JUDGED=$(COMMITTED)
 	$(MAKE) signoff CONFIG=signoff/ci.toml
@@ -88,6 +91,24 @@ sta-gate:
 
 pending:
 	$(PYTHON) -m umsel.pending signoff/pending
+
+# every written leakage state run again from its when, and our states against the kit's
+LEAKAGE_CELLS ?= $(CELLS)
+leakage-check:
+	$(PYTHON) -m umsel leakage-check --corner $(CORNER) --report $(BUILT)/leakage_unseen.md $(JUDGED) $(LEAKAGE_CELLS)
+
+leakage-kit:
+	$(PYTHON) -m umsel leakage-kit --corner $(CORNER) --out $(REPORTS) $(JUDGED) $(LEAKAGE_CELLS)
+
+# sg13g2_inv_1 characterised alone into a library of its own, which the swapped-leakage fault's check reads
+INV_LIB := $(BUILT)/inv/umsel_$(CORNER).lib
+leakage-inv:
+	$(PYTHON) -m umsel characterise --corner $(CORNER) --generator "make leakage-inv" sg13g2_inv_1
+	$(PYTHON) -m umsel.liberty merge --header $(BUILT)/header.lib --out $(INV_LIB) $(BUILT)/cells/sg13g2_inv_1.lib
+
+# both, for a copy whose build may not have run
+leakage-inv-check: leakage-inv
+	$(MAKE) leakage-check JUDGED=$(INV_LIB) LEAKAGE_CELLS=sg13g2_inv_1
 
 # the latch setup at the grid point of the plain GATE-falling testbench, and that testbench on it
 LATCH_POINT ?= $(BUILT)/point/sg13g2_dlhq_1_setup.json

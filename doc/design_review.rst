@@ -105,5 +105,5 @@ Review of the budget change
      - the CI table in ``doc/method.rst`` (Budget)
    * - 13
      - Two faults were no longer caught, because their builds did not characterise what their patches touch, or their checks read the committed library.
-     - Fixed for the latch fault, whose build searches the grid point of the plain testbench in the copy and whose check reads that point. Open for the leakage fault, whose rule stands in the reason of ``spec:fault_swapped_leakage`` in ``signoff/pending``.
-     - the ``latch_setup_gate_rising`` ``[[fault]]``. Not built: ``spec:fault_swapped_leakage``
+     - Fixed. The latch fault's build searches the grid point of the plain testbench in the copy, and its check reads that point. The leakage fault's build characterises sg13g2_inv_1 alone in the copy into a library of its own, and its check runs the unseen-leakage check on that library. Both checks build what they read themselves when the copy's build did not run, because signoff runs a fault's command on a clean copy without its build.
+     - the ``latch_setup_gate_rising`` and ``swapped_leakage`` ``[[fault]]`` entries of ``signoff/umsel.toml``

@@ -100,7 +100,7 @@ The probes of every table are stored beside the library (``liberty/umsel_tt.prob
 Seeded runs
 ~~~~~~~~~~~
 
-``python -m umsel characterise --from LIB`` takes the grids of a written library and its values as the first guesses. With a first step of 0.1 ps, a value that still holds costs two runs (it passes, and 0.1 ps below it fails), and a value that moved is found as any other. The answer never rests on the seed, because both bracket ends are simulated. A seeded run adds no grid point. It judges the stored probes of each table again, with windows from the new values, and when one now misses it fails and names the interval, because only an unseeded ``make lib`` may grow a grid. A seeded rebuild therefore has exactly the committed index, which is what ``[[rebuilt]]`` compares.
+``python -m umsel characterise --from LIB`` takes the grids of a written library and its values as the first guesses. With a first step of 0.1 ps, a value that still holds costs two runs (it passes, and 0.1 ps below it fails), and a value that moved is found as any other. The answer never rests on the seed, because both bracket ends are simulated. A seeded run adds no grid point. It judges the stored probes of each table again, with windows from the new values, and when one now misses it fails and names the interval, because only an unseeded ``make lib`` may grow a grid. A seeded rebuild therefore has exactly the committed index, which is what ``[[rebuilt]]`` compares. The delay and slew tables of a seeded run keep the written grid of each table too: the union of an arc's grids is simulated once, and no probe is run, because signoff's arcs check measures every delay table between grid points on the committed library.
 
 Pass-fail point
 ~~~~~~~~~~~~~~~
@@ -394,6 +394,32 @@ The preset gets the same settling time as a measured edge (0.5 ns plus 50 ns/pF)
 The largest time step is a twentieth of the faster of the input ramp and an estimate of the output edge (20 ps plus 5 ns/pF), between 0.5 and 20 ps. With a fixed 20 ps step the rise transition of sg13g2_inv_1 at 96.6 ps and 1 fF moved by 6 ps when the step was divided by four (development runs before commit 9db1ea7). With this rule the same rerun, at ``reltol`` divided by 10 as well, moved no entry of the inv_1 tables by more than 0.26 of the allowed 1 % or 0.5 ps (a run made while choosing the rule, not repeated in CI). Note that ngspice 45 also stopped with "Timestep too small" at a PWL corner when no maximum step was given, which a maximum step avoids.
 
 Pin capacitance is the charge that the driving source delivers over one full ramp at the smallest slew, divided by VDD, in every side state and stored value, and the largest is written. The charge includes the Miller charge of the switching stage, which a timer sees. As a second simulation, the AC admittance of dfrbp_1 D and inv_1 A is averaged over a bias sweep from 0 to VDD in ``tests/test_capacitance.py``. A plain average of the two rail points came out about 29 % low in development runs of those decks before commit b712b19, because the swing includes the inversion charge near mid-rail, so the sweep is used.
+
+Leakage
+-------
+
+Every cell has one ``leakage_power`` group for each state it can be in, with a ``when`` string that names it, and ``cell_leakage_power``. A state is an input vector and, for a storing cell, the value it holds there. Only states that a preset sequence of the cell list reaches count: a latch with GATE high holds D, a flip-flop with its clear asserted holds 0, and the clock gate with CLK low holds GATE or SCE. The ``when`` string names every input and, for a storing cell, every output, in the cell's pin order (``!CLK&D&RESET_B&Q&!Q_N``).
+
+``umsel/leakage.py`` builds two decks a cell, each holding every state as its own instance with its own supplies and input sources, so one model load serves all states. The first is a preset transient that leaves each instance in its state. Its end voltages become the ``.nodeset`` lines of the second, which solves the operating point with ``gmin`` at 1e-15 S. We wanted both in one deck, but ngspice 45 cannot set nodesets after a transient in the same session, and an ``alterparam`` with ``reset`` in between lost the stored values. A state whose outputs at the operating point disagree with its ``when`` string fails the cell. The leakage of a state is the power that all its sources deliver, written in the library's unit (1 pW), and ``cell_leakage_power`` is their mean, because a timer without activity data takes every state as equally likely.
+
+Two own checks judge the written library, and both are accuracy gates that run in CI on the committed library of every cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - what it runs
+     - bound
+   * - unseen leakage (``make leakage-check``)
+     - every state again, from a deck built from the written ``when`` strings, not from the characterisation's state list
+     - 2 % or 1 pW, each state
+   * - against the kit (``make leakage-kit``)
+     - each of our states against the kit's state of the same meaning at tt (a kit state that names fewer pins matches each of ours that agree on the pins it names)
+     - median error at most 50 %, over all states of all cells
+
+As a hand calculation, ``tests/test_leakage.py`` runs a DC sweep of a lone NMOS and PMOS at the sizes of sg13g2_inv_1 and adds up the currents from VDD. With A low the off NMOS leaks 16.23 pA and the gate of the on PMOS 17.65 pA, 40.65 pW at 1.2 V, against 40.66 pW measured in the cell. With A high it is 46.04 pA and 20.20 pA, 79.49 pW against 79.53 pW. The gate tunnelling of the on device is as large as the off current here, so the off transistor alone would give only 48 % and 69 % of the state. The two states differ by a factor of 1.96, so the test catches swapped states and a factor of 2. These figures come from the test's own runs during development, on top of commit 1977143.
+
+The fault ``swapped_leakage`` of ``signoff/umsel.toml`` writes the two ``when`` strings of sg13g2_inv_1 in each other's place. Its build characterises inv_1 alone in the copy into a library of its own (``make leakage-inv``), and its check runs the unseen-leakage check on that library, so it fails on a value (38.9 pW off, 1 and 1.59 pW allowed).
 
 Grid refinement
 ---------------

@@ -81,3 +81,26 @@ def test_merging_a_garbled_probe_file_fails(tmp_path):
     (tmp_path / "a.json").write_text("[1, 2")
     with pytest.raises(ValueError):
         characterise.merge_probes([tmp_path / "a.json"], tmp_path / "m.json", "make lib")
+
+
+# seeded delay grids
+
+def test_a_seeded_delay_arc_keeps_the_grid_of_each_written_table():
+    from umsel import cells
+    from umsel.characterise import CharacteriseError, delay_grids
+    from umsel.validate import written_tables
+
+    library = Path(__file__).parent.parent / "liberty" / "umsel_tt.lib"
+    written = written_tables(library, "sg13g2_dfrbp_1", delays=True)
+    arc = next(arc for arc in cells.arcs(cells.load()["sg13g2_dfrbp_1"]) if arc.output == "Q_N"
+               and arc.timing_type == "rising_edge")
+    quantities = ["cell_fall", "fall_transition", "cell_rise", "rise_transition"]
+    grids = delay_grids(written, arc, quantities, "lib")
+    for quantity in quantities:
+        table = written[("Q_N", "CLK", "rising_edge", quantity)]
+        assert grids[quantity] == (table["index_1"], table["index_2"])
+    # the written tables of one arc need not share a grid
+    assert len({tuple(map(tuple, grid)) for grid in grids.values()}) > 1
+    del written[("Q_N", "CLK", "rising_edge", "cell_rise")]
+    with pytest.raises(CharacteriseError, match="no rising_edge cell_rise from CLK to Q_N"):
+        delay_grids(written, arc, quantities, "lib")

@@ -357,3 +357,30 @@ def test_one_point_of_each_scan_arc_settles_as_expected(scan, tmp_path):
         assert sorted(figures) == sorted([f"cell_{sense}" for sense in arc.edges] +
                                          [f"{sense}_transition" for sense in arc.edges])
         assert all(0 < value < 2 for value in figures.values()), (arc.label, figures)
+
+
+# a seeded arc keeps the written grids
+
+def test_on_grids_simulates_the_union_once_and_reads_each_quantity_on_its_own_grid(monkeypatch):
+    from umsel import cells, delay
+
+    arc = next(arc for arc in cells.arcs(cells.load()["sg13g2_inv_1"]))
+    group = delay.ArcGroup([arc], ["A"], delay.Setup(corner={"vdd": 1.2}, netlists={}, ports={}, preset_slew=0.0186))
+    asked = []
+
+    def simulate(points):
+        asked.append(list(points))
+        for x, y in points:
+            group.points[(x, y)] = {name: 10 * x + y + number for number, name in enumerate(delay.QUANTITIES)}
+
+    monkeypatch.setattr(group, "simulate", simulate)
+    grids = {"cell_rise": ([0.1, 0.2], [0.01, 0.02]), "rise_transition": ([0.1, 0.3], [0.02]),
+             "cell_fall": ([0.1, 0.2], [0.01, 0.02]), "fall_transition": ([0.2], [0.01, 0.03])}
+    tables = group.on_grids(grids)
+    assert len(asked) == 1 and len(asked[0]) == len(set(asked[0])) == 6
+    assert tables["rise_transition"].index_1 == [0.1, 0.3]
+    assert tables["rise_transition"].values == [[pytest.approx(1.02 + 1)], [pytest.approx(3.02 + 1)]]
+    assert tables["fall_transition"].values == [[pytest.approx(2.01 + 3), pytest.approx(2.03 + 3)]]
+    del grids["cell_fall"]
+    with pytest.raises(delay.DelayError, match="no grid for cell_fall"):
+        group.on_grids(grids)

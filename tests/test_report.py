@@ -332,3 +332,32 @@ def test_a_fold_counts_the_entries_each_state_set(build, tmp_path):
 def test_a_missing_or_garbled_fold_fails(build, tmp_path, change, match):
     edit(build / DFRBP, change)
     fails(build, tmp_path / "reports", match)
+
+
+# later side states of a pin
+
+def second_state(build, keep_first=True):
+    def change(data):
+        later = json.loads(json.dumps(data["constraint"][0]))
+        later["label"] = later["label"] + "_later"
+        later.update(corners={}, convergence=[])
+        data["constraint"].append(later)
+        if not keep_first:
+            data["constraint"][0].update(corners={}, convergence=[])
+    edit(build / DFRBP, change)
+
+
+def test_a_later_side_state_needs_no_cross_checks_of_its_own(build, tmp_path):
+    second_state(build)
+    markdown = report.build_report("tt", build, tmp_path / "reports")[0].read_text()
+    assert not [row for row in rows(markdown, "Pass-fail points") if row[0].endswith("_later")]
+
+
+def test_a_pin_edge_without_any_cross_checked_state_fails(build, tmp_path):
+    second_state(build, keep_first=False)
+    fails(build, tmp_path / "reports", "no side state of sg13g2_dfrbp_1 D setup rise has its cross-checks")
+
+
+def test_corners_without_their_convergence_reruns_fail(build, tmp_path):
+    edit(build / DFRBP, lambda data: data["constraint"][0].update(convergence=[]))
+    fails(build, tmp_path / "reports", "both its corner cross-checks and its convergence reruns, or neither")

@@ -8,8 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from umsel import capacitance, cells, constraint, crosscheck, delay, kit, liberty, logic, netlist, scan
+from umsel import capacitance, cells, constraint, crosscheck, delay, kit, leakage, liberty, logic, netlist, scan
 from umsel.cache import Cache
+from umsel.validate import written_tables
 
 CORNERS = {
     "tt": {"name": "tt", "process": "tt", "section": "mos_tt", "vdd": 1.2, "temperature": 25.0},
@@ -77,8 +78,6 @@ def probes_path(library: Path) -> Path:
 
 def read_seed(library: Path, cell: cells.Cell) -> dict:
     """Constraint tables of one cell from a written library, and its stored probes by table label."""
-    from umsel.validate import written_tables
-
     tables = written_tables(library, cell.name)
     stored = probes_path(library)
     if not stored.exists():
@@ -100,6 +99,18 @@ def read_seed(library: Path, cell: cells.Cell) -> dict:
     return seeds
 
 
+def delay_grids(written: dict, arc: cells.Arc, quantities: list[str], where: str) -> dict:
+    """The grids of an arc's tables in a written library, which a seeded run keeps."""
+    grids = {}
+    for quantity in quantities:
+        key = (arc.output, arc.related, arc.timing_type, quantity)
+        if key not in written:
+            raise CharacteriseError(f"{where}: no {arc.timing_type} {quantity} from {arc.related} to {arc.output} "
+                                    f"on {arc.cell}")
+        grids[quantity] = (written[key]["index_1"], written[key]["index_2"])
+    return grids
+
+
 def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Options, cache: Cache) -> dict:
     corner = CORNERS[options.corner]
     started = time.perf_counter()
@@ -113,6 +124,9 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
     if logic.needs_asserted(cell):
         asserted = logic.measure_asserted(cell, netlist_path, ports[cell.name], corner, runs_root / "logic", cache)
     logic.check(cell, netlist_path, ports[cell.name], corner, runs_root / "logic", cache, asserted=asserted)
+    leaked = leakage.measure(cell, netlist_path, ports[cell.name], corner, runs_root / "leakage", cache,
+                             header["leakage_power_unit"], chosen=leakage.states(cell, asserted),
+                             workers=options.workers)
 
     delay_template = header["templates"][DELAY_TEMPLATE]
     constraint_template = header["templates"][CONSTRAINT_TEMPLATE]
@@ -131,7 +145,10 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                                "root": runs_root / f"delay_{first.related}_{first.output}_{first.timing_type}"})
         arc_group = delay.ArcGroup(group, cell.inputs, setup)
         started = time.perf_counter()
-        tables = arc_group.tables(delay_template["index_1"], delay_template["index_2"], refine=options.refine)
+        if options.seed:
+            tables = arc_group.on_grids(delay_seed(first, arc_group.quantities))
+        else:
+            tables = arc_group.tables(delay_template["index_1"], delay_template["index_2"], refine=options.refine)
         largest = max(tables.values(), key=lambda table: len(table.index_1) * len(table.index_2))
         print(f"{cell.name}.{first.related}.{first.output}.{first.timing_type}: {len(largest.index_1)}x"
               f"{len(largest.index_2)} largest grid, {len(arc_group.points)} points, "
@@ -151,6 +168,10 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
         return group, tables, setup.runs, converged
 
     seeds = read_seed(options.seed, cell) if options.seed and cell.storing else {}
+    written_delays = written_tables(options.seed, cell.name, delays=True) if options.seed else {}
+
+    def delay_seed(arc, quantities):
+        return delay_grids(written_delays, arc, quantities, f"{options.seed}")
 
     def run_constraint(check):
         setup = constraint.Setup(**{**constraint_setup.__dict__, "runs": [],
@@ -316,7 +337,11 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
         timing.append({"pin": pin, "related_pin": related, "timing_type": timing_type,
                        "template": CONSTRAINT_TEMPLATE, "tables": tables})
 
-    model = {"name": cell.name, "area": kit.cell_area(cell.name), "pins": liberty_pins, "timing": timing}
+    model = {"name": cell.name, "area": kit.cell_area(cell.name), "pins": liberty_pins, "timing": timing,
+             "leakage": leaked.liberty()}
+    report["leakage"] = leaked.report()
+    for name, result in leaked.runs:
+        report["runs"][name] = {"seconds": result.seconds, "cached": result.cached}
     if cell.ff:
         model["ff"] = dict(cell.ff)
         if asserted:

@@ -266,6 +266,21 @@ class ArcGroup:
             return [self.points[point][quantity] for point in points]
         return batch
 
+    def on_grids(self, grids: dict[str, tuple[list[float], list[float]]]) -> dict[str, grid.Refined]:
+        """Each quantity on a grid of its own, as a written library holds it, with no refinement:
+        the union of the grids is simulated once."""
+        missing = [quantity for quantity in self.quantities if quantity not in grids]
+        if missing:
+            raise DelayError(f"{self.first.label}: no grid for {', '.join(missing)}")
+        points = list(dict.fromkeys((x, y) for index_1, index_2 in grids.values() for x in index_1 for y in index_2))
+        self.simulate(points)
+        tables = {}
+        for quantity in self.quantities:
+            index_1, index_2 = grids[quantity]
+            values = [[self.points[(x, y)][quantity] for y in index_2] for x in index_1]
+            tables[quantity] = grid.Refined(list(index_1), list(index_2), values, [], 0, len(points))
+        return tables
+
     def tables(self, index_1: list[float], index_2: list[float], refine: bool = True) -> dict[str, grid.Refined]:
         start = [(x, y) for x in index_1 for y in index_2]
         self.simulate(start)

@@ -237,7 +237,8 @@ def read_constraints(source: Source) -> list[Constraint]:
         where = f"{source.path}: {label}"
         names = {key: text(entry(raw, key, where), f"{where} {key}") for key in ("pin", "related", "kind", "edge")}
 
-        # every corner of the table index needs its search results
+        # every corner of the table index needs its search results, except in a later side state of
+        # a pin, which the cross-checks of its first state cover
         index = entry(raw, "table", where)
         index_1 = entry(index, "index_1", f"{where} table")
         index_2 = entry(index, "index_2", f"{where} table")
@@ -245,7 +246,7 @@ def read_constraints(source: Source) -> list[Constraint]:
             raise ReportError(f"{where}: table index is empty or garbled")
         searched = mapping(entry(raw, "corners", where), f"{where} corners")
         corners = [read_corner(key, value, where) for key, value in searched.items()]
-        for x in (index_1[0], index_1[-1]):
+        for x in (index_1[0], index_1[-1]) if corners else []:
             for y in (index_2[0], index_2[-1]):
                 wanted = (number(x, f"{where} index_1"), number(y, f"{where} index_2"))
                 if not any(same_point(wanted, corner.point) for corner in corners):
@@ -256,11 +257,15 @@ def read_constraints(source: Source) -> list[Constraint]:
         reruns = entry(raw, "convergence", where)
         if not isinstance(reruns, list):
             reruns = [reruns]
-        if not reruns:
-            raise ReportError(f"{where}: no convergence rerun")
+        if bool(reruns) != bool(corners):
+            raise ReportError(f"{where}: a table has both its corner cross-checks and its convergence reruns, "
+                              f"or neither")
         found.append(Constraint(cell=cell, label=label, corners=corners,
                                 convergence=[read_convergence(rerun, where) for rerun in reruns],
                                 cost=read_cost(entry(raw, "cost", where), where), **names))
+    for pin, kind, edge in sorted({(item.pin, item.kind, item.edge) for item in found}):
+        if not any(item.corners for item in found if (item.pin, item.kind, item.edge) == (pin, kind, edge)):
+            raise ReportError(f"{source.path}: no side state of {cell} {pin} {kind} {edge} has its cross-checks")
     return found
 
 

@@ -86,8 +86,9 @@ def worst(rows: list[Unseen]) -> Unseen:
     return max(rows, key=lambda row: row.error / row.allowed)
 
 
-def written_tables(liberty_path: Path, cell: str) -> dict[tuple[str, str, str, str], dict]:
-    """Constraint tables of one cell: (pin, related, timing_type, table) -> index and values."""
+def written_tables(liberty_path: Path, cell: str, delays: bool = False) -> dict[tuple[str, str, str, str], dict]:
+    """Constraint tables of one cell, or with `delays` its delay and slew tables:
+    (pin, related, timing_type, table) -> index and values."""
     from liberty.parser import parse_liberty
 
     if not Path(liberty_path).exists():
@@ -101,10 +102,12 @@ def written_tables(liberty_path: Path, cell: str) -> dict[tuple[str, str, str, s
         pin_name = str(pin.args[0]).strip('"')
         for timing in pin.get_groups("timing"):
             timing_type = str(timing["timing_type"]).strip('"')
-            if not timing_type.startswith(("setup", "hold")):
+            if timing_type.startswith(("setup", "hold")) == delays:
                 continue
             related = str(timing["related_pin"]).strip('"')
-            for name in ("rise_constraint", "fall_constraint"):
+            names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if delays else \
+                ("rise_constraint", "fall_constraint")
+            for name in names:
                 found = timing.get_groups(name)
                 if not found:
                     continue

@@ -1,6 +1,6 @@
 # umsel
 
-umsel rebuilds the setup, hold, clock-to-Q, delay and pin-capacitance entries of IHP SG13G2 standard cells from the kit's CDL netlists, with our own ngspice 45 runs, and writes one merged Liberty per corner that OpenSTA and Yosys read. Setup and hold are found by the setup-time method of the reference study (Setup-time optimisation of a TSPC D flip-flop for a time-based SAR ADC, section 2.5 and Appendix A), ported to ngspice and turned into a bracketing search to 0.1 ps on a 10 % clock-to-Q pushout. The method is described in `doc/method.rst`.
+umsel rebuilds the setup, hold, clock-to-Q, delay, pin-capacitance and leakage entries of IHP SG13G2 standard cells from the kit's CDL netlists, with our own ngspice 45 runs, and writes one merged Liberty per corner that OpenSTA and Yosys read. Setup and hold are found by the setup-time method of the reference study (Setup-time optimisation of a TSPC D flip-flop for a time-based SAR ADC, section 2.5 and Appendix A), ported to ngspice and turned into a bracketing search to 0.1 ps on a 10 % clock-to-Q pushout. The method is described in `doc/method.rst`.
 
 ## Use
 
@@ -9,9 +9,9 @@ Two commands do all the set-up on a fresh machine (Python 3.11, ngspice 45, Yosy
 | command | what it does |
 |---|---|
 | `make lib` | characterises every cell of `cells/sg13g2.toml` at tt from the kit's grids, writes `build/tt/umsel_tt.lib`, copies it to `liberty/umsel_tt.lib` with its refinement probes (`liberty/umsel_tt.probes.json`) and one single-cell library for each CI cell (`liberty/tt/`), and writes `reports/method_tt.md` with the study's sweep plot |
-| `make check` | the tests: pytest, the CI sample characterised afresh and seeded from the committed library, the own checks on the committed library (unseen constraint points, the mapping and the OpenSTA run through the clock gate), and `signoff run` on `signoff/ci.toml` and `signoff/umsel.toml` |
+| `make check` | the tests: pytest, the CI sample characterised afresh and seeded from the committed library, the own checks on the committed library (unseen constraint points, unseen leakage states, leakage against the kit, the mapping and the OpenSTA run through the clock gate), and `signoff run` on `signoff/ci.toml` and `signoff/umsel.toml` |
 
-The cells are two combinational cells, three flip-flops with clear, the latch sg13g2_dlhq_1 and the clock gate sg13g2_slgcp_1. `python -m umsel characterise --from liberty/umsel_tt.lib CELL` seeds a run from a written library: its grids are kept, its values are the first guesses of the searches, and its stored probes are judged again, so an unchanged cell costs about two runs a point. `python -m umsel point --kind setup CELL PIN X Y` searches one grid point of both data edges from the study's bracket (`make latch-point` does so for the latch's plain testbench). `python -m umsel sweep sg13g2_dfrbp_1 D` runs the study's 300 ps to 0 sweep on its own, and `make report` turns the latest results into the method report. A characterisation prints a line as each table finishes. `UMSEL_JOBS` sets the number of ngspice processes (default: the cores the process may use). Results are cached under `build/cache`, keyed by each deck and every file it reaches, so a second `make lib` with nothing changed runs no simulation.
+The cells are two combinational cells, three flip-flops with clear, the scan flip-flop sg13g2_sdfbbp_1 with set and clear, the latch sg13g2_dlhq_1 and the clock gate sg13g2_slgcp_1. `python -m umsel characterise --from liberty/umsel_tt.lib CELL` seeds a run from a written library: its grids are kept, its values are the first guesses of the searches, and its stored probes are judged again, so an unchanged cell costs about two runs a point. `python -m umsel point --kind setup CELL PIN X Y` searches one grid point of both data edges from the study's bracket (`make latch-point` does so for the latch's plain testbench). `python -m umsel sweep sg13g2_dfrbp_1 D` runs the study's 300 ps to 0 sweep on its own, and `make report` turns the latest results into the method report. A characterisation prints a line as each table finishes. `UMSEL_JOBS` sets the number of ngspice processes (default: the cores the process may use). Results are cached under `build/cache`, keyed by each deck and every file it reaches, so a second `make lib` with nothing changed runs no simulation.
 
 ## Sign-off
 
@@ -21,7 +21,7 @@ The project needs the `signoff` command, which is installed on the development m
 
 | path | contents |
 |---|---|
-| `umsel/` | the package: netlist, kit, cells, decks, spice, cache, delay, constraint, crosscheck, capacitance, logic, grid, liberty, validate, mapping, pending, report, budget |
+| `umsel/` | the package: netlist, kit, cells, decks, spice, cache, delay, constraint, crosscheck, capacitance, logic, leakage, grid, liberty, scan, validate, leakage_check, mapping, pending, report, budget |
 | `umsel/decks/`, `umsel/templates/` | ngspice deck and Liberty templates |
 | `cells/sg13g2.toml` | the cell list |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
