@@ -368,6 +368,53 @@ The value that an edge captures is now taken from ``next_state`` with the side s
 
 Each state is refined on its own grid. The fold needs one grid, so every state is then searched on the union of the states' grids (the added points start from the state's interpolated value), and the written table is the maximum of the states at each entry. The per-cell report names the state that set each entry, and ``reports/method_tt.md`` counts them. ``make lib`` writes the states of one table, SCE setup rise_constraint, into ``tests/cases/fold/`` with their generator, and ``tests/test_fold.py`` folds them again and compares the result with the committed library, entry by entry. The fault ``fold_min`` of ``signoff/umsel.toml`` makes the fold take the least state, which that test catches on a value. The test first shows that the two states differ by more than the 1.5 % or 1.5 ps bound at some entry. The pass-fail points, Nelder-Mead at the corners and the convergence reruns run on the first side state of each pin.
 
+The cell's logic comes from our own runs. With SET_B and RESET_B both low, the DC pass (``logic.measure_asserted``) finds Q high and Q_N low whatever the stored value and the level of CLK, so the ``ff`` group says ``clear_preset_var1 : H`` and ``clear_preset_var2 : L``, and the logic pass and the capacitance states take those levels where both pins are asserted. The ``test_cell`` group repeats the pins with ``signal_type`` on SCD (``test_scan_in``), SCE (``test_scan_enable``), Q (``test_scan_out``) and Q_N (``test_scan_out_inverted``), and its ``ff`` has D as ``next_state``.
+
+CLK to Q and Q_N is measured in six side states, one for each data pin and level of the others that let it decide the stored value (D with SCE low, SCD with SCE high, SCE with D and SCD apart), and the slowest is written. RESET_B and SET_B each reach Q and Q_N in 16 side states (CLK, D, SCD and SCE at every level, the other asynchronous pin inactive): a clear first stores 1 and a preset 0.
+
+The cell was characterised by ``make lib`` on eight cores of this host, uncached for this cell only, at commit ce1868f (the search of the budget change): 2,695 s and 20,724 ngspice seconds, against 1,729 s and 6,371 ngspice seconds for dfrbp_1 on four cores. Its 24 constraint tables took 15,795 search runs for 3,836 points (4.12 runs a point, grids from 9 x 9 to 11 x 12), its delay tables 5,208 runs, and its capacitance deck 576 runs as one ngspice process (437 s). The fold set these entries from each state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - first state
+     - entries
+     - second state
+     - entries
+   * - D setup rise_constraint
+     - SCD 0
+     - 0
+     - SCD 1
+     - 81
+   * - D setup fall_constraint
+     - SCD 0
+     - 108
+     - SCD 1
+     - 0
+   * - SCD setup rise_constraint
+     - D 0
+     - 81
+     - D 1
+     - 0
+   * - SCE setup rise_constraint
+     - (D, SCD) = (0, 1)
+     - 87
+     - (1, 0)
+     - 33
+   * - SCE setup fall_constraint
+     - (0, 1)
+     - 65
+     - (1, 0)
+     - 67
+   * - SCE hold rise_constraint
+     - (0, 1)
+     - 16
+     - (1, 0)
+     - 105
+
+At (18.6 ps, 18.6 ps) the two SCE setup rise states are 73.6 ps apart (144.55 and 218.16 ps), so SCE setup rise_constraint is the table whose states ``tests/cases/fold/`` keeps. Against the kit's tables at the kit's points, our medians are 2.6 to 5.4 % for the delay tables and 2.9 to 10.8 % for eleven of the twelve constraint tables. SCE hold rise_constraint is 52.2 % off at the median, where the kit's figures lie within a few ps of zero (its 3.6 ps against our 62.0 ps at (18.6 ps, 1.263 ns)). The kit also ships recovery, removal and non-sequential checks between SET_B and RESET_B, which are not built yet (``spec:recovery_removal``). The unseen-point check passed on all twelve written tables, measuring both states at every unseen point, with a worst error of 1.07 ps.
+
 Delay, slew and capacitance
 ---------------------------
 
@@ -418,6 +465,39 @@ Two own checks judge the written library, and both are accuracy gates that run i
      - median error at most 50 %, over all states of all cells
 
 As a hand calculation, ``tests/test_leakage.py`` runs a DC sweep of a lone NMOS and PMOS at the sizes of sg13g2_inv_1 and adds up the currents from VDD. With A low the off NMOS leaks 16.23 pA and the gate of the on PMOS 17.65 pA, 40.65 pW at 1.2 V, against 40.66 pW measured in the cell. With A high it is 46.04 pA and 20.20 pA, 79.49 pW against 79.53 pW. The gate tunnelling of the on device is as large as the off current here, so the off transistor alone would give only 48 % and 69 % of the state. The two states differ by a factor of 1.96, so the test catches swapped states and a factor of 2. These figures come from the test's own runs during development, on top of commit 1977143.
+
+The ``make lib`` run whose library commit df539e3 holds (eight cores, cached for the timing tables, uncached for leakage) measured these states. The unseen-leakage check then passed on 148 figures of the eight cells with a worst miss of 0.0005 pW, and the kit comparison gave a median error of 6.6 % over 76 matched states (``reports/leakage_kit_tt.md`` and the histogram ``reports/leakage_kit_tt.png``). Our states lie below the kit's in all but a few, and the worst is the clock gate's ``!CLK&!GATE&SCE&!GCLK`` at 22.6 %. Four clock-gate states with CLK high (GCLK unlike GATE or SCE) have no kit state of the same meaning and are left out of the median.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - states
+     - ``cell_leakage_power`` (pW)
+   * - sg13g2_inv_1
+     - 2
+     - 60.1
+   * - sg13g2_nand2_1
+     - 4
+     - 77.4
+   * - sg13g2_dfrbp_1
+     - 12
+     - 527.7
+   * - sg13g2_dfrbp_2
+     - 12
+     - 641.1
+   * - sg13g2_dfrbpq_1
+     - 12
+     - 474.1
+   * - sg13g2_dlhq_1
+     - 6
+     - 346.9
+   * - sg13g2_slgcp_1
+     - 12
+     - 406.1
+   * - sg13g2_sdfbbp_1
+     - 80
+     - 724.4
 
 The fault ``swapped_leakage`` of ``signoff/umsel.toml`` writes the two ``when`` strings of sg13g2_inv_1 in each other's place. Its build characterises inv_1 alone in the copy into a library of its own (``make leakage-inv``), and its check runs the unseen-leakage check on that library, so it fails on a value (38.9 pW off, 1 and 1.59 pW allowed).
 
@@ -565,7 +645,7 @@ They were characterised by ``python -m umsel characterise sg13g2_dfrbp_2 sg13g2_
 CI
 ~~
 
-CI characterises inv_1, nand2_1 and dfrbp_1 seeded from the committed library, with Nelder-Mead on two tables, and runs pytest, the unseen-point check and the mapping on the committed library, the sweep and report, and ``signoff run`` on both configurations. Each clean clone below ran ``bash .ci/run`` with an empty HOME under ``taskset -c 0,1``. Other jobs used the other six cores during the first two runs, and only ``python -m umsel.budget`` on one of them during the third.
+CI characterises inv_1, nand2_1 and dfrbp_1 seeded from the committed library, with Nelder-Mead on two tables, and runs pytest, the unseen-point check, both leakage checks, the mapping and the OpenSTA run through the clock gate on the committed library, the sweep and report, and ``signoff run`` on both configurations. Each clean clone below ran ``bash .ci/run`` with an empty HOME under ``taskset -c 0,1``. Other jobs used the other six cores during the first two runs, and only ``python -m umsel.budget`` on one of them during the third.
 
 .. list-table::
    :header-rows: 1
@@ -594,6 +674,18 @@ CI characterises inv_1, nand2_1 and dfrbp_1 seeded from the committed library, w
      - 3,067 s
      - 309 s
      - 2,363 s, 4,609 ngspice seconds
+   * - 4
+     - 1977143, with dlhq_1 and slgcp_1 in the committed library
+     - 23 min 28 s
+     - 1,401 s
+     - 231 s
+     - 936 s, 1,809 ngspice seconds
+   * - 5
+     - df539e3, with sdfbbp_1 and leakage, seeded delay grids, pytest beside ``make ci``
+     - 27 min 52 s
+     - 1,666 s
+     - 433 s, beside the sample
+     - 1,055 s, 2,049 ngspice seconds
 
 The host's unit cost was 0.743 to 1.841 s a run during the second run (the table at the start of this section) and 0.612 to 2.131 s during the third. The second run spent its 3,006 s of ``make check`` as follows. The third spent 19 s more on pytest, 93 s more on the last row, where the unseen-point check and ``signoff/umsel.toml`` now cover the two added cells, and 52 s less on dfrbp_1.
 
@@ -611,4 +703,8 @@ The host's unit cost was 0.743 to 1.841 s a run during the second run (the table
    * - merge, the study's sweep and the report, the unseen-point check and the mapping of the committed library, and ``signoff run`` on both configurations
      - 240 s
 
-That is 50 to 52 minutes on a host as slow as the slow one, within the hour by 8 to 10 minutes, against 94 minutes for b148199 there. The delay arcs of dfrbp_1 are now the largest part, because they are refined afresh in CI while the constraint tables are seeded.
+That is 50 to 52 minutes on a host as slow as the slow one, within the hour by 8 to 10 minutes, against 94 minutes for b148199 there. The delay arcs of dfrbp_1 were then the largest part, because they were refined afresh in CI while the constraint tables were seeded. A seeded run now keeps the written delay grids too.
+
+Runs 4 and 5 ran on the same machine, which had become faster: ``python -m umsel.budget`` on core 7 gave 0.377 to 1.040 s a run during run 4 and 0.272 to 0.857 s during run 5, against 0.612 to 2.131 s during run 3. In run 5, pytest ran beside ``make ci`` (``make -j2 test ci``), and dfrbp_1 took 1,055 s of that phase. The log has no time stamps inside ``make check``, so the rest is an estimate: about 560 s after the sample for the unseen-point check of 36 tables, both leakage checks, the mapping, the OpenSTA run through the clock gate, and ``signoff run`` on both configurations, of which ``signoff/umsel.toml`` took about 140 s with its three faults. Scaled by the unit cost to the slow host (2.2 to 2.5 times), run 5 would take about 61 to 70 minutes there, so CI is within the hour on this host by half an hour, but not with a margin on the slow host. The growth since run 3 is in the own checks and signoff on the three added cells, which CI must judge on the committed library, and not in the fresh sample.
+
+The fresh sample stays inv_1, nand2_1 and dfrbp_1. During run 5, ``python -m umsel characterise --crosscheck one --from liberty/umsel_tt.lib`` of dlhq_1 and slgcp_1, uncached on cores 2 and 3 of a clean clone, took 266 s (521 ngspice seconds) for dlhq_1 and 601 s (1,172 ngspice seconds) for slgcp_1. Either would add 4 to 10 minutes to CI on this host and about 10 to 25 on the slow host, which has no room for them.
