@@ -284,7 +284,7 @@ The searches start at the operating point with CLK low, so the latch is open and
 
 The reference of every table is the enabled clock edge, CLK to GCLK rising, with the enable settled 1 ns before CLK, at each clock slew. The disabled tables use it only for their window length. The pass-fail points, Nelder-Mead at the corners (50 ps start bracket, as for the flip-flop) and the convergence reruns are those of the flip-flop, with the steady criterion of the latch hold for the disabled tables.
 
-The gate was characterised by ``make lib`` on seven cores of this host (the merge of commit cdb3535 into the library commit before it, uncached for this cell only): 334 s and 2,159 ngspice seconds for the cell.
+The gate was characterised by ``make lib`` on seven cores of this host at commit 6690d00, the merge of the gate's commit cdb3535, uncached for this cell only: 334 s and 2,159 ngspice seconds for the cell.
 
 .. list-table::
    :header-rows: 1

@@ -118,7 +118,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
     relative = {name: f"../../../../../netlists/{name}.sp" for name in ports}
     netlist_path = BUILD / "netlists" / f"{cell.name}.sp"
 
-    # logic and pin capacitance
+    # logic and leakage; the pin capacitance runs beside the tables
     # what the outputs do with every asynchronous pin asserted at once is measured, not assumed
     asserted = None
     if logic.needs_asserted(cell):
