@@ -584,3 +584,57 @@ def test_a_cell_with_one_stored_output_gets_the_setup_of_the_q_side(dfrbp, conve
     assert [out["name"] for out in constraint.observed(single, check)] == ["Q"]
     assert alone == pytest.approx(sides["Q"], abs=constraint.RESOLUTION / constraint.NS + 1e-9)
     assert abs(alone - sides["Q_N"]) > 0.5e-3
+
+
+# the value an edge captures through a side state
+
+@pytest.mark.parametrize("side, kind, edge, expected", [
+    ((("D", 1), ("RESET_B", 1), ("SCD", 0), ("SET_B", 1)), "setup", "rise", 0),
+    ((("D", 0), ("RESET_B", 1), ("SCD", 1), ("SET_B", 1)), "setup", "rise", 1),
+    ((("D", 1), ("RESET_B", 1), ("SCD", 0), ("SET_B", 1)), "hold", "rise", 1),
+    ((("D", 0), ("RESET_B", 1), ("SCD", 1), ("SET_B", 1)), "setup", "fall", 0),
+])
+def test_a_scan_enable_captures_the_input_it_selects(side, kind, edge, expected):
+    scan = cells.load()["sg13g2_sdfbbp_1"]
+    check = Check("sg13g2_sdfbbp_1", "SCE", "CLK", kind, edge, side)
+    assert constraint.captured(scan, check) == expected
+    finals = {out["name"]: out["final"] for out in constraint.observed(scan, check)}
+    assert finals == {"Q": expected, "Q_N": 1 - expected}
+
+
+@pytest.mark.parametrize("kind, edge, expected", [("setup", "rise", 1), ("setup", "fall", 0), ("hold", "rise", 0),
+                                                  ("hold", "fall", 1)])
+def test_a_plain_data_pin_captures_its_own_level(dfrbp, kind, edge, expected):
+    assert constraint.captured(dfrbp, Check("sg13g2_dfrbp_1", "D", "CLK", kind, edge, SIDE)) == expected
+
+
+# a steady share that steps across its target
+
+def stepped(monkeypatch, passing, failing, kind="hold", edge="rise"):
+    gate = cells.load()["sg13g2_slgcp_1"]
+    check = Check("sg13g2_slgcp_1", "GATE", "CLK", kind, edge, (("SCE", 0),))
+    table = constraint.Table(gate, check, None)
+    table.points[(0.0186, 0.0186)] = constraint.Search(-0.05, -0.0501, 10, [])
+    runs = []
+
+    def sweep(point, offsets, tag=""):
+        runs.append(offsets)
+        return [constraint.SweepStep(offset, share >= 0.9, True, {"GCLK": share}, {})
+                for offset, share in zip(offsets, (passing, failing))]
+
+    monkeypatch.setattr(table, "sweep", sweep)
+    return table.step((0.0186, 0.0186)), runs
+
+
+@pytest.mark.parametrize("passing, failing, found", [
+    (0.997, 0.0, True), (0.997, 0.5, True), (0.997, 0.5001, False), (0.8999, 0.0, False), (0.9, 0.5, True)])
+def test_a_step_needs_the_passing_end_at_the_target_and_the_failing_end_well_below(monkeypatch, passing, failing,
+                                                                                 found):
+    jump, runs = stepped(monkeypatch, passing, failing)
+    assert runs == [[-0.05, -0.0501]]
+    assert (jump == (passing, failing)) if found else jump is None
+
+
+def test_a_transition_table_is_never_a_step_and_runs_nothing(monkeypatch):
+    jump, runs = stepped(monkeypatch, 0.997, 0.0, kind="setup")
+    assert jump is None and runs == []

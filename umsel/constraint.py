@@ -665,11 +665,13 @@ class Table:
     def step(self, point: tuple[float, float]) -> tuple[float, float] | None:
         """The least shares at the two ends of a steady search's final bracket, where they jump
         across the target by STEP_JUMP or more; else None."""
+        if not steady(self.cell, self.check):
+            return None
         search = self.points[point]
         passing, failing = (min(step.shares.values()) for step in self.sweep(point, [search.value, search.failing],
                                                                               tag="_step"))
         aim = target(self.cell, self.check)
-        if steady(self.cell, self.check) and passing >= aim and failing <= aim - STEP_JUMP:
+        if passing >= aim and failing <= aim - STEP_JUMP:
             return passing, failing
         return None
 
@@ -767,15 +769,3 @@ def fold(tables: dict) -> tuple[grid.Refined, list[list]]:
         origin.append(names)
     return grid.Refined(list(first.index_1), list(first.index_2), values), origin
 
-
-def union(tables: list[Table], grids: list[grid.Refined]) -> list[grid.Refined]:
-    """The tables of the side states of one written table, each searched on the union of their
-    grids: the fold needs one grid, and a coordinate that one state needs serves every state."""
-    index_1 = sorted({x for refined in grids for x in refined.index_1})
-    index_2 = sorted({y for refined in grids for y in refined.index_2})
-    found = []
-    for table, refined in zip(tables, grids):
-        table.simulate([(x, y) for x in index_1 for y in index_2], tag="_union")
-        found.append(grid.Refined(index_1, index_2, [[table.points[(x, y)].value for y in index_2] for x in index_1],
-                                  refined.probes, refined.passes, refined.measured_count))
-    return found

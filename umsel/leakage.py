@@ -63,11 +63,10 @@ def _label(levels: dict[str, int]) -> str:
 
 
 def _both_asserted(cell: Cell, inputs: dict[str, int]) -> bool:
-    group = (cell.ff if cell.kind == "flipflop" else cell.latch) or {}
     try:
-        return all(group.get(key) and evaluate(group[key], inputs) for key in ("clear", "preset"))
-    except CellError as error:
-        raise LeakageError(f"{cell.name}: {error}") from None
+        return logic.clear_and_preset(cell, inputs)
+    except logic.LogicError as error:
+        raise LeakageError(str(error)) from None
 
 
 def stored_outputs(cell: Cell, value: int, inputs: dict[str, int],
