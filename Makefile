@@ -68,7 +68,8 @@ check: $(STAMP)
 	$(MAKE) validate JUDGED=$(COMMITTED) VALIDATE_CELLS="$(CELLS)"
 	$(MAKE) leakage-check JUDGED=$(COMMITTED)
 	$(MAKE) leakage-kit JUDGED=$(COMMITTED) REPORTS=$(BUILT)/report
-	$(MAKE) mapping JUDGED=$(COMMITTED)
+	$(MAKE) mapping JUDGED=$(COMMITTED) ABC_LIBS="$(COMMITTED) $(LIB) \
+		$(foreach cell,$(CI_CELLS),liberty/$(CORNER)/$(cell).lib $(BUILT)/single/$(cell).lib)"
 	$(MAKE) sta-gate JUDGED=$(COMMITTED)
 	$(MAKE) signoff CONFIG=signoff/ci.toml
 	$(MAKE) signoff CONFIG=signoff/umsel.toml
@@ -81,7 +82,10 @@ JUDGED ?= $(COMMITTED)
 validate:
 	$(PYTHON) -m umsel validate --corner $(CORNER) --report $(BUILT)/unseen.md $(JUDGED) $(VALIDATE_CELLS)
 
+# ABC's own reader on every written library, then the counter mapped with the judged one
+ABC_LIBS ?= $(JUDGED)
 mapping:
+	$(PYTHON) -m umsel.mapping read-lib $(ABC_LIBS)
 	$(PYTHON) -m umsel.mapping $(JUDGED) $(BUILT)/synth
 
 # a clock through sg13g2_slgcp_1 to a register in OpenSTA; the script's last line decides

@@ -508,10 +508,19 @@ Every table starts from the kit's index points. Second differences estimate the 
 
 The constraint surfaces of dfrbp_1 are curved on both axes at the scale of a few ps, so the 4x4 kit grid grows to about 10x10 (see the budget below). That is the main cost of the library.
 
+The written library
+-------------------
+
+Refinement gives almost every table its own index, so the writer declares one ``lu_table_template`` for each table shape and every table names the template of its own shape (``delay_9x10``, ``constraint_10x12``, ``constraint_4`` for a one-axis table), its own index values kept. The merge writes these templates after the header, with the index of the first table of that shape. Liberty allows a table to override its template's index with another size, and OpenSTA takes it, but ABC's reader stops on it with an assertion in ``sclLiberty.c``, and ``abc -liberty`` is the step that every Yosys and ORFS flow runs. So ``make mapping`` runs ``yosys-abc -c "read_lib LIB"`` on the committed library, the built sample library and each single-cell library of the sample, and fails on an abort, an error line, a nonzero exit or a missing summary line.
+
+Every input pin carries ``max_transition``, the largest input slew that its own tables were characterised at (the slew axis of its delay arcs, the constrained axis of its constraint tables and the related axis of the constraints it clocks), and every output pin carries ``max_capacitance``, the largest load of its delay tables. The library's ``default_max_transition`` and ``default_max_capacitance`` are the smallest of these, so a pin without a limit of its own gets the narrowest range characterised. These are the characterised ranges, not the kit's limits, because beyond them a timer extrapolates our tables and no run of ours stands behind the number. The kit's limits happen to equal our largest index today (2.5074 ns and 0.3 pF), but a table that is refined or cut to another range must move its limit with it. ``tests/test_sta_limits.py`` runs ``sta/design_rules.tcl``, an inverter into a register with a 4 ns input slew and 1 pF loads, and requires OpenSTA to report each slew and load violation against the limit written for that pin.
+
+Three attributes are not measured. ``cell_footprint`` is the kit's footprint string of the cell, a layout class like its area, and it lets the resizer swap our cells with the kit's other drive strengths under the platform's ``MATCH_CELL_FOOTPRINT``. ``dont_use`` is written where the kit marks the cell so (the clock gate and the scan flip-flop, which the clock-gating step and scan insertion place), so synthesis never picks them. ``nextstate_type`` (``data``, ``scan_in``, ``scan_enable``) on the scan flip-flop's D, SCD and SCE follows from the ``scan`` entry of the cell list and the ``next_state`` function, as DFT tools read it beside ``test_cell``.
+
 Mapping
 -------
 
-Yosys maps ``synth/counter.v`` with our library alone: ``dfflibmap`` for the flip-flops, then ``abc -g NAND`` and a rename of ``$_NAND_`` and ``$_NOT_`` to sg13g2_nand2_1 and sg13g2_inv_1. We do not use ``abc -liberty`` because ABC refuses a library with fewer than three combinational cell classes, and ours has two. The check fails on any instance that is not a library cell.
+Yosys maps ``synth/counter.v`` with our library alone: ``dfflibmap`` for the flip-flops, then ``abc -g NAND`` and a rename of ``$_NAND_`` and ``$_NOT_`` to sg13g2_nand2_1 and sg13g2_inv_1. We do not map with ``abc -liberty`` because ABC refuses a library with fewer than three combinational cell classes, and ours has two. ``make mapping`` still runs ``abc -liberty`` on the counter and prints what it saw, which must be ABC's refusal ("Library with only 2 cell classes cannot be used.") or a mapped netlist. A crash of ABC's reader fails the check. The check fails on any instance that is not a library cell.
 
 Changes to the plan
 -------------------

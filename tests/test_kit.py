@@ -160,3 +160,72 @@ def test_unknown_cell_area_fails():
 def test_missing_lef_file(tmp_path):
     with pytest.raises(KitError, match="LEF file not found"):
         cell_area("demo_inv", tmp_path / "absent.lef")
+
+
+# cell_footprint and dont_use
+
+MARKED = """library (marks) {
+  cell (case_a) {
+    area : 1;
+    cell_footprint : "inv";
+    pin (A) {
+      direction : input;
+    }
+  }
+  cell (case_b) {
+    cell_footprint : "gate";
+    dont_use : true;
+    leakage_power () {
+      when : "A";
+      value : 1;
+    }
+  }
+  cell (case_c) {
+    /* dont_use : true; */
+    pin (Y) {
+      dont_use : true;
+    }
+  }
+}
+"""
+
+
+def test_cell_marks_read_the_cell_level_only(tmp_path):
+    path = tmp_path / "marks.lib"
+    path.write_text(MARKED)
+    assert kit.cell_marks("case_a", path) == {"footprint": "inv", "dont_use": False}
+    assert kit.cell_marks("case_b", path) == {"footprint": "gate", "dont_use": True}
+    assert kit.cell_marks("case_c", path) == {"footprint": None, "dont_use": False}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cell (case_b)", "cell (case_a)", "case_a is defined 2 times"),
+    ('    dont_use : true;\n    leakage', '    dont_use : yes;\n    leakage', "garbled dont_use"),
+    ('    area : 1;\n', '    area : 1;\n    cell_footprint : "buf";\n', "2 cell_footprint"),
+])
+def test_garbled_cell_marks_fail(tmp_path, old, new, message):
+    path = tmp_path / "marks.lib"
+    assert MARKED.count(old) == 1
+    path.write_text(MARKED.replace(old, new))
+    name = "case_a" if "case_a" in message or "cell_footprint" in message else "case_b"
+    with pytest.raises(kit.KitError, match=message):
+        kit.cell_marks(name, path)
+
+
+def test_cell_marks_missing_cell_or_file(tmp_path):
+    path = tmp_path / "marks.lib"
+    path.write_text(MARKED)
+    with pytest.raises(kit.KitError, match="case_z is defined 0 times"):
+        kit.cell_marks("case_z", path)
+    with pytest.raises(kit.KitError, match="not closed"):
+        path.write_text(MARKED[:MARKED.index("      direction : input;")])
+        kit.cell_marks("case_a", path)
+    with pytest.raises(kit.KitError, match="not found"):
+        kit.cell_marks("case_a", tmp_path / "absent.lib")
+
+
+def test_kit_marks_of_the_listed_cells():
+    lib = kit.kit_liberty("tt")
+    assert kit.cell_marks("sg13g2_inv_1", lib) == {"footprint": "inv", "dont_use": False}
+    assert kit.cell_marks("sg13g2_slgcp_1", lib) == {"footprint": "slgcp", "dont_use": True}
+    assert kit.cell_marks("sg13g2_sdfbbp_1", lib) == {"footprint": "sdfbbp", "dont_use": True}

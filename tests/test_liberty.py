@@ -270,7 +270,6 @@ def setter(path, value):
     (missing(["pins", 1, "capacitance"]), "missing required field 'capacitance'"),
     (missing(["pins", 1, "fall_capacitance"]), "missing required field 'fall_capacitance'"),
     (missing(["timing", 0, "timing_sense"]), "missing required field 'timing_sense'"),
-    (missing(["timing", 0, "template"]), "missing required field 'template'"),
     (missing(["timing", 4, "tables", "rise_constraint", "index_2"]), r"shape \(3, 3\) does not match"),
     (missing(["timing", 4, "tables", "rise_constraint", "values"]), "missing required field 'values'"),
     (missing(["ff", "next_state"]), "missing required field 'next_state'"),
@@ -361,18 +360,6 @@ def test_garbled_header(tmp_path, key, value, message):
     assert_header_rejected(header, load("corner"), tmp_path, message)
 
 
-def test_header_templates_not_a_mapping(tmp_path):
-    header = load("header")
-    header["templates"] = list(header["templates"].values())
-    assert_header_rejected(header, load("corner"), tmp_path, "templates: expected a mapping")
-
-
-def test_header_template_not_increasing(tmp_path):
-    header = load("header")
-    header["templates"]["DELAY_3x3"]["index_2"] = [0.001, 0.001, 0.1]
-    assert_header_rejected(header, load("corner"), tmp_path, "DELAY_3x3.index_2: index must be strictly")
-
-
 @pytest.mark.parametrize("key, value, message", [
     ("vdd", 0.0, "vdd: must be greater than 0"),
     ("temperature", float("nan"), "temperature: non-finite"),
@@ -442,11 +429,32 @@ def test_merge_header_is_a_cell(parts):
                           header=parts / "case_dfrbp.lib")
 
 
-def test_merge_undefined_template(parts):
-    cell = copy.deepcopy(load("inv"))
-    cell["timing"][0]["template"] = "DELAY_9x9"
-    liberty.write_cell(cell, parts / "other.lib")
-    assert_merge_rejected(parts, ["other.lib"], "template\\(s\\) DELAY_9x9 not defined")
+def test_merge_template_not_of_the_table_shape(parts):
+    text = (parts / "case_inv.lib").read_text()
+    assert text.count("cell_rise (delay_3x3)") == 1
+    (parts / "other.lib").write_text(text.replace("cell_rise (delay_3x3)", "cell_rise (delay_3x4)"))
+    assert_merge_rejected(parts, ["other.lib"], r"cell_rise \(delay_3x4\) has a 3x3 index")
+
+
+def test_merge_table_without_index(parts):
+    text = (parts / "case_inv.lib").read_text()
+    cut = text.replace('cell_rise (delay_3x3) {\n          index_1 (', 'cell_rise (delay_3x3) {\n          index_3 (', 1)
+    assert cut != text
+    (parts / "other.lib").write_text(cut)
+    assert_merge_rejected(parts, ["other.lib"], r"1 table\(s\) without a readable index")
+
+
+def test_merge_header_with_templates(parts):
+    text = (parts / "header.lib").read_text()
+    (parts / "kit_header.lib").write_text(
+        text + "  lu_table_template (CONSTRAINT_4x4) {\n    variable_1 : constrained_pin_transition;\n  }\n")
+    assert_merge_rejected(parts, ["case_inv.lib"], "holds table templates", header=parts / "kit_header.lib")
+
+
+def test_merge_without_limits(parts):
+    text = (parts / "case_inv.lib").read_text()
+    (parts / "other.lib").write_text(text.replace("      max_capacitance : 0.1;\n", ""))
+    assert_merge_rejected(parts, ["other.lib"], "no pin carries max_capacitance")
 
 
 # scan cell: clear_preset_var and test_cell
@@ -620,3 +628,162 @@ def test_scan_cell_with_one_scan_out(tmp_path):
     written = path.read_text()
     assert "signal_type : test_scan_out;" not in written
     assert written.count("signal_type : test_scan_out_inverted;") == 1
+
+
+# table templates, one for each shape
+
+def test_every_table_names_the_template_of_its_shape(library):
+    parsed = parse_liberty(library.read_text())
+    templates = {group.args[0]: group for group in parsed.get_groups("lu_table_template")}
+    assert sorted(templates) == ["constraint_3", "constraint_3x3", "delay_3x3", "delay_4x3"]
+    assert [str(templates["delay_4x3"][key]) for key in ("variable_1", "variable_2")] == \
+        ["input_net_transition", "total_output_net_capacitance"]
+    assert [str(templates["constraint_3x3"][key]) for key in ("variable_1", "variable_2")] == \
+        ["constrained_pin_transition", "related_pin_transition"]
+    assert templates["constraint_3"]["variable_2"] is None
+    for cell in parsed.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for arc in pin.get_groups("timing"):
+                for kind in liberty.DELAY_TABLES + liberty.CONSTRAINT_TABLES:
+                    for group in arc.get_groups(kind):
+                        template = templates[group.args[0]]
+                        for index in ("index_1", "index_2"):
+                            if group[index] is None:
+                                assert template[index] is None
+                                continue
+                            assert group.get_array(index).size == template.get_array(index).size
+
+
+def test_table_keeps_its_own_index(library):
+    parsed = parse_liberty(library.read_text())
+    rise = table_of(parsed, "case_dfrbp", "Q", "rising_edge", "cell_rise")
+    assert rise.args == ["delay_4x3"]
+    assert rise.get_array("index_1").ravel().tolist() == [0.02, 0.05, 0.2, 1.0]
+    fall = table_of(parsed, "case_dfrbp", "Q", "rising_edge", "cell_fall")
+    assert fall.args == ["delay_3x3"]
+    assert fall.get_array("index_1").ravel().tolist() == [0.02, 0.2, 1.0]
+
+
+def test_abc_reads_library(library):
+    from umsel import mapping
+
+    read = mapping.abc_reads(library)
+    assert read.library == "umsel_tt"
+    assert (read.cells, read.skipped) == (1, 1)
+
+
+# design-rule limits
+
+def ranged_inverter(slews, loads):
+    """case_inv with cell_rise and cell_fall on their own ranges of slew and load."""
+    cell = load("inv")
+    arc = cell["timing"][0]["tables"]
+    for pair, slew, capacitance in ((("cell_rise", "rise_transition"), slews[0], loads[0]),
+                                    (("cell_fall", "fall_transition"), slews[1], loads[1])):
+        for kind in pair:
+            arc[kind]["index_1"] = [0.02, 0.2, slew]
+            arc[kind]["index_2"] = [0.001, 0.01, capacitance]
+    return cell
+
+
+def pin_limits(path, cell_name):
+    cell = parse_liberty(path.read_text())
+    assert cell.group_name == "cell" and cell.args == [cell_name]
+    return {pin.args[0]: {key: float(pin[key]) for key in ("max_transition", "max_capacitance")
+                          if pin[key] is not None}
+            for pin in cell.get_groups("pin")}
+
+
+@pytest.mark.parametrize("slews, loads", [((1.0, 2.5), (0.1, 0.3)), ((2.5, 1.0), (0.3, 0.1))])
+def test_limits_are_the_largest_range_in_either_order(tmp_path, slews, loads):
+    path = tmp_path / "case.lib"
+    liberty.write_cell(ranged_inverter(slews, loads), path)
+    assert pin_limits(path, "case_inv") == {"A": {"max_transition": 2.5}, "Y": {"max_capacitance": 0.3}}
+
+
+def test_constraint_ranges_reach_both_pins(tmp_path):
+    cell = load("dfrbp")
+    setup = cell["timing"][4]["tables"]["rise_constraint"]
+    assert cell["timing"][4]["timing_type"] == "setup_rising"
+    setup["index_1"] = [0.02, 0.2, 1.5]
+    setup["index_2"] = [0.02, 0.2, 3.0]
+    path = tmp_path / "case.lib"
+    liberty.write_cell(cell, path)
+    limits = pin_limits(path, "case_dfrbp")
+    # D by its own slew axis, CLK by the related axis past its delay and pulse-width tables
+    assert limits["D"] == {"max_transition": 1.5}
+    assert limits["CLK"] == {"max_transition": 3.0}
+    assert limits["RESET_B"] == {"max_transition": 1.0}
+    assert limits["Q"] == {"max_capacitance": 0.1} and limits["Q_N"] == {"max_capacitance": 0.1}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_library_defaults_are_the_narrowest_pin_range(tmp_path, order):
+    parts = tmp_path / "parts"
+    liberty.write_header(load("header"), load("corner"), "umsel_tt", parts / "header.lib", "make lib")
+    wide = ranged_inverter((2.5, 2.5), (0.3, 0.3))
+    narrow = ranged_inverter((1.5, 0.8), (0.2, 0.25))
+    narrow["name"] = "case_narrow"
+    liberty.write_cell(wide, parts / "wide.lib")
+    liberty.write_cell(narrow, parts / "narrow.lib")
+    files = [parts / "wide.lib", parts / "narrow.lib"]
+    merged = tmp_path / "merged.lib"
+    liberty.merge(parts / "header.lib", files if order == 0 else files[::-1], merged)
+    parsed = parse_liberty(merged.read_text())
+    assert float(parsed["default_max_transition"]) == 1.5
+    assert float(parsed["default_max_capacitance"]) == 0.25
+
+
+def test_opensta_reads_limits(tmp_path):
+    parts = tmp_path / "parts"
+    liberty.write_header(load("header"), load("corner"), "umsel_tt", parts / "header.lib", "make lib")
+    liberty.write_cell(ranged_inverter((1.0, 2.5), (0.1, 0.3)), parts / "case_inv.lib")
+    liberty.write_cell(load("dfrbp"), parts / "case_dfrbp.lib")
+    merged = tmp_path / "umsel_tt.lib"
+    liberty.merge(parts / "header.lib", [parts / "case_inv.lib", parts / "case_dfrbp.lib"], merged)
+    opensta_reads(merged, tmp_path)
+
+
+# layout class, flow marks and next-state types
+
+def test_footprint_dont_use_and_nextstate_type(tmp_path):
+    cell = scan_case()
+    cell["footprint"] = "sdfbbp"
+    cell["dont_use"] = True
+    for pin in cell["pins"]:
+        pin.update({"D": {"nextstate_type": "data"}, "SCD": {"nextstate_type": "scan_in"},
+                    "SCE": {"nextstate_type": "scan_enable"}}.get(pin["name"], {}))
+    path = tmp_path / "case.lib"
+    liberty.write_cell(cell, path)
+    text = path.read_text()
+    assert '    area : 50;\n    cell_footprint : "sdfbbp";\n    dont_use : true;\n' in text
+    parsed = parse_liberty(text)
+    types = {pin.args[0]: str(pin["nextstate_type"]) for pin in parsed.get_groups("pin")
+             if pin["nextstate_type"] is not None}
+    assert types == {"D": "data", "SCD": "scan_in", "SCE": "scan_enable"}
+
+
+def test_no_footprint_or_dont_use_unless_given(tmp_path):
+    path = tmp_path / "case.lib"
+    liberty.write_cell(load("inv"), path)
+    text = path.read_text()
+    assert "cell_footprint" not in text and "dont_use" not in text and "nextstate_type" not in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (setter(["footprint"], 'in"v'), "footprint: not a usable expression"),
+    (setter(["footprint"], 3), "footprint: not a usable expression"),
+    (setter(["dont_use"], "true"), "dont_use: expected true or false"),
+    (setter(["pins", 1, "nextstate_type"], "scan"), "nextstate_type: unknown type 'scan'"),
+    (setter(["pins", 3, "nextstate_type"], "data"), "'nextstate_type' is only written for input pins"),
+], ids=lambda item: item if isinstance(item, str) else "")
+def test_garbled_marks(tmp_path, change, message):
+    cell = load("dfrbp")
+    change(cell)
+    assert_cell_rejected(cell, tmp_path, message)
+
+
+def test_nextstate_types_from_the_cell_list():
+    listed = cells.load(ROOT / "cells" / "sg13g2.toml")
+    assert scan.nextstate_types(listed["sg13g2_sdfbbp_1"]) == {"D": "data", "SCD": "scan_in", "SCE": "scan_enable"}
+    assert scan.nextstate_types(listed["sg13g2_dfrbp_1"]) == {}

@@ -112,3 +112,91 @@ def test_netlist_lists_generic_cells():
 def test_netlist_with_expression_fails():
     with pytest.raises(MappingError, match="expression"):
         read_netlist(CASES / "expression.v")
+
+
+# ABC's Liberty reader
+
+LIBERTY_CASES = Path(__file__).parent / "cases" / "liberty"
+
+
+@pytest.fixture
+def written(tmp_path):
+    """The writer's two-cell case library: one combinational cell and one flip-flop."""
+    import json
+
+    from umsel import liberty
+
+    def load(name):
+        return json.loads((LIBERTY_CASES / f"{name}.json").read_text())
+
+    parts = tmp_path / "parts"
+    liberty.write_header(load("header"), load("corner"), "umsel_tt", parts / "header.lib", "make lib")
+    liberty.write_cell(load("inv"), parts / "case_inv.lib")
+    liberty.write_cell(load("dfrbp"), parts / "case_dfrbp.lib")
+    merged = tmp_path / "umsel_tt.lib"
+    liberty.merge(parts / "header.lib", [parts / "case_inv.lib", parts / "case_dfrbp.lib"], merged)
+    return merged
+
+
+def resized_template(written, tmp_path):
+    """The case library with a template whose index is longer than its tables', which ABC asserts on."""
+    text = written.read_text()
+    old = '  lu_table_template (delay_3x3) {\n    variable_1 : input_net_transition;\n' \
+          '    variable_2 : total_output_net_capacitance;\n    index_1 ("0.02, 0.2, 1");'
+    assert text.count(old) == 1
+    path = tmp_path / "resized.lib"
+    path.write_text(text.replace(old, old.replace('"0.02, 0.2, 1"', '"0.02, 0.2, 1, 2"')))
+    return path
+
+
+def test_abc_reads_written_library(written):
+    read = mapping.abc_reads(written)
+    assert (read.library, read.cells, read.skipped) == ("umsel_tt", 1, 1)
+    assert read.notes == ("Library with only 1 cell classes cannot be used.",)
+
+
+def test_abc_read_fails_on_its_assertion(written, tmp_path):
+    with pytest.raises(MappingError, match=r"Assertion .*Vec_FltSize\(vIndex1\)"):
+        mapping.abc_reads(resized_template(written, tmp_path))
+
+
+def test_abc_read_fails_on_garbled_and_missing_files(tmp_path):
+    with pytest.raises(MappingError, match="exited with"):
+        mapping.abc_reads(CASES / "garbled.lib")
+    with pytest.raises(MappingError, match="not found"):
+        mapping.abc_reads(tmp_path / "absent.lib")
+
+
+@pytest.mark.parametrize("printed", ["", 'Library "other" from "/tmp/other.lib" has 3 cells (0 skipped: 0 seq)'])
+def test_abc_read_fails_without_its_own_summary(written, tmp_path, monkeypatch, printed):
+    # a stand-in yosys-abc that exits 0 and says nothing of the library it was given
+    stand_in = tmp_path / "bin" / "yosys-abc"
+    stand_in.parent.mkdir()
+    stand_in.write_text(f"#!/bin/sh\necho '{printed}'\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", str(stand_in.parent))
+    with pytest.raises(MappingError, match="printed no summary"):
+        mapping.abc_reads(written)
+
+
+def test_abc_read_fails_without_the_tool(written, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MappingError, match="yosys-abc not found"):
+        mapping.abc_reads(written)
+
+
+def test_abc_liberty_refusal_is_the_cell_count(written, tmp_path):
+    assert mapping.abc_liberty(written, tmp_path) == \
+        "refused: Library with only 1 cell classes cannot be used."
+
+
+def test_abc_liberty_crash_is_no_refusal(written, tmp_path):
+    with pytest.raises(MappingError, match="Assertion"):
+        mapping.abc_liberty(resized_template(written, tmp_path), tmp_path / "out")
+
+
+def test_read_lib_command_fails_on_any_library(written, tmp_path, capsys):
+    assert mapping.main(["read-lib", str(written)]) == 0
+    assert "ABC read passed on 1 libraries" in capsys.readouterr().out
+    assert mapping.main(["read-lib", str(written), str(tmp_path / "absent.lib")]) == 1
+    assert "failed on 1 of 2" in capsys.readouterr().err

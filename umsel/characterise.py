@@ -250,6 +250,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
     # pins
     liberty_pins = []
     roles = {pin: role for role, pin in (cell.gating or {}).items() if role != "type"}
+    nextstate = scan.nextstate_types(cell)
     for pin in cell.inputs:
         entry = {"name": pin, "direction": "input",
                  "capacitance": pins[pin]["capacitance"],
@@ -257,6 +258,8 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                  "fall_capacitance": pins[pin]["fall_capacitance"]}
         if pin == cell.clock:
             entry["clock"] = True
+        if pin in nextstate:
+            entry["nextstate_type"] = nextstate[pin]
         if pin in roles:
             entry["clock_gate"] = roles[pin]
         liberty_pins.append(entry)
@@ -273,7 +276,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
         first = group[0]
         timing.append({
             "pin": first.output, "related_pin": first.related, "timing_type": first.timing_type,
-            "timing_sense": first.timing_sense, "template": DELAY_TEMPLATE,
+            "timing_sense": first.timing_sense,
             "tables": {name: table_dict(table) for name, table in tables.items()},
         })
         report["delay"].append({
@@ -334,11 +337,14 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
             for name, result in state_table.setup.runs:
                 report["runs"][name] = {"seconds": result.seconds, "cached": result.cached}
     for (pin, related, timing_type), tables in sorted(written.items()):
-        timing.append({"pin": pin, "related_pin": related, "timing_type": timing_type,
-                       "template": CONSTRAINT_TEMPLATE, "tables": tables})
+        timing.append({"pin": pin, "related_pin": related, "timing_type": timing_type, "tables": tables})
 
+    # the kit's layout class and flow marks, which no run measures
+    marks = kit.cell_marks(cell.name, kit.kit_liberty(options.corner))
     model = {"name": cell.name, "area": kit.cell_area(cell.name), "pins": liberty_pins, "timing": timing,
-             "leakage": leaked.liberty()}
+             "leakage": leaked.liberty(), "dont_use": marks["dont_use"]}
+    if marks["footprint"]:
+        model["footprint"] = marks["footprint"]
     report["leakage"] = leaked.report()
     for name, result in leaked.runs:
         report["runs"][name] = {"seconds": result.seconds, "cached": result.cached}

@@ -210,3 +210,46 @@ def cell_area(cell: str, lef_path=None) -> float:
     if not (math.isfinite(width) and math.isfinite(height) and width > 0 and height > 0):
         raise KitError(f"{lef_path}: MACRO {cell} SIZE must be positive: SIZE{sizes[0]}")
     return round(width * height, 4)
+
+
+# layout class and flow marks of a kit cell
+
+def cell_marks(cell: str, lib_path) -> dict:
+    """The kit's cell_footprint (None where it has none) and whether it marks the cell dont_use.
+
+    Only the cell's own attributes are read, not those of its pins and tables."""
+    lib_path = Path(lib_path)
+    try:
+        text = lib_path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise KitError(f"Liberty file not found: {lib_path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read Liberty file {lib_path}: {error}") from None
+
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+    starts = [match.end() for match in re.finditer(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text, re.MULTILINE)]
+    if len(starts) != 1:
+        raise KitError(f"{lib_path}: cell {cell} is defined {len(starts)} times, expected once")
+
+    # the cell's top level: everything at depth one of its group
+    own, depth = [], 1
+    for character in text[starts[0]:]:
+        if character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+            if depth == 0:
+                break
+        elif depth == 1:
+            own.append(character)
+    if depth != 0:
+        raise KitError(f"{lib_path}: cell {cell} is not closed")
+    own = "".join(own)
+
+    footprints = re.findall(r"^\s*cell_footprint\s*:\s*\"?([^\";\s]+)\"?\s*;", own, re.MULTILINE)
+    if len(footprints) > 1:
+        raise KitError(f"{lib_path}: cell {cell} has {len(footprints)} cell_footprint attributes")
+    marks = re.findall(r"^\s*dont_use\s*:\s*(\w+)\s*;", own, re.MULTILINE)
+    if len(marks) > 1 or (marks and marks[0] not in ("true", "false")):
+        raise KitError(f"{lib_path}: cell {cell} has a garbled dont_use: {marks}")
+    return {"footprint": footprints[0] if footprints else None, "dont_use": marks == ["true"]}

@@ -39,14 +39,24 @@ THRESHOLDS = (
 UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
 
 PIN_KEYS = {"name", "direction", "clock", "function", "capacitance", "rise_capacitance", "fall_capacitance",
-            "clock_gate"}
+            "clock_gate", "nextstate_type"}
+# what a flip-flop's next_state takes from an input, as scan insertion reads it
+NEXTSTATE_TYPES = {"data", "preset", "clear", "load", "scan_in", "scan_enable"}
 # a clock-gating cell names the role of each pin
 CLOCK_GATE_ROLES = {"clock": "input", "enable": "input", "test": "input", "out": "output"}
 CLOCK_GATING_TYPES = {"latch_posedge_precontrol", "latch_posedge", "latch_negedge", "latch_negedge_precontrol"}
 INPUT_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
-TIMING_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when", "template", "tables"}
-CELL_KEYS = {"name", "area", "pins", "ff", "latch", "timing", "leakage", "clock_gating_integrated_cell",
-             "test_cell"}
+TIMING_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when", "tables"}
+CELL_KEYS = {"name", "area", "footprint", "dont_use", "pins", "ff", "latch", "timing", "leakage",
+             "clock_gating_integrated_cell", "test_cell"}
+
+# Every table names the template of its own shape, because ABC's reader stops on a table whose
+# index sizes differ from its template's. The variables follow the table's family.
+TEMPLATE_VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("constrained_pin_transition", "related_pin_transition"),
+}
+TEMPLATE_NAME = re.compile(r"(%s)_(\d+)(?:x(\d+))?" % "|".join(TEMPLATE_VARIABLES))
 SEQUENTIAL_KEYS = {
     "ff": ("clocked_on", "next_state"),
     "latch": ("enable", "data_in"),
@@ -170,6 +180,8 @@ def table(data, where):
 
     rows = values.reshape(1, -1) if index_2 is None else values
     return {
+        "shape": shape,
+        "largest": (float(index_1[-1]), None if index_2 is None else float(index_2[-1])),
         "index_1": ", ".join(fmt(v) for v in index_1),
         "index_2": None if index_2 is None else ", ".join(fmt(v) for v in index_2),
         "rows": [", ".join(fmt(v) for v in row) for row in rows],
@@ -223,26 +235,6 @@ def header_context(header, corner, library_name, generator):
     vdd = number(require(corner, "vdd", where_corner), f"{where_corner}.vdd", positive=True)
     temperature = number(require(corner, "temperature", where_corner), f"{where_corner}.temperature")
 
-    templates = []
-    given = require(header, "templates", where)
-    if not isinstance(given, dict):
-        raise LibertyError(f"{where}.templates: expected a mapping of template names")
-    for template_name, template in sorted(given.items()):
-        where_template = f"{where}.templates.{name(template_name, f'{where}.templates')}"
-        reject_unknown(template, {"variable_1", "variable_2", "index_1", "index_2"}, where_template)
-        variables = [name(require(template, "variable_1", where_template), f"{where_template}.variable_1")]
-        indices = [vector(require(template, "index_1", where_template), f"{where_template}.index_1")]
-        if "variable_2" in template or "index_2" in template:
-            variables.append(name(require(template, "variable_2", where_template), f"{where_template}.variable_2"))
-            indices.append(vector(require(template, "index_2", where_template), f"{where_template}.index_2"))
-        templates.append({
-            "name": template_name,
-            "variables": variables,
-            "indices": [", ".join(fmt(v) for v in index) for index in indices],
-        })
-    if not templates:
-        raise LibertyError(f"{where}.templates: no lu_table_template given")
-
     return {
         "generator": generator,
         "library": library_name,
@@ -256,7 +248,6 @@ def header_context(header, corner, library_name, generator):
         "nom_temperature": fmt(temperature),
         "operating_conditions": operating_conditions_name(
             {"process": process, "vdd": vdd, "temperature": temperature}),
-        "templates": templates,
     }
 
 
@@ -268,7 +259,7 @@ def pin_context(pin, where):
     where = f"{where} ({pin_name})"
     direction = require(pin, "direction", where)
     context = {"name": pin_name, "direction": direction, "clock": False, "function": None,
-               "capacitances": [], "timing": [], "clock_gate": None}
+               "capacitances": [], "timing": [], "clock_gate": None, "nextstate_type": None, "limits": []}
     if "clock_gate" in pin:
         role = pin["clock_gate"]
         if CLOCK_GATE_ROLES.get(role) != direction:
@@ -282,11 +273,16 @@ def pin_context(pin, where):
         if not isinstance(clock, bool):
             raise LibertyError(f"{where}.clock: expected true or false, got {clock!r}")
         context["clock"] = clock
+        if "nextstate_type" in pin:
+            kind = pin["nextstate_type"]
+            if not isinstance(kind, str) or kind not in NEXTSTATE_TYPES:
+                raise LibertyError(f"{where}.nextstate_type: unknown type {kind!r}")
+            context["nextstate_type"] = kind
         for key in INPUT_CAPACITANCES:
             value = number(require(pin, key, where), f"{where}.{key}", positive=True)
             context["capacitances"].append((key, fmt(value)))
     elif direction == "output":
-        for key in ("clock", *INPUT_CAPACITANCES):
+        for key in ("clock", "nextstate_type", *INPUT_CAPACITANCES):
             if key in pin:
                 raise LibertyError(f"{where}: '{key}' is only written for input pins")
         context["function"] = text(require(pin, "function", where), f"{where}.function")
@@ -325,7 +321,7 @@ def timing_context(arc, pins, where):
     else:
         raise LibertyError(f"{where}.timing_type: unknown timing type {timing_type!r}")
 
-    template = name(require(arc, "template", where), f"{where}.template")
+    family = "delay" if timing_type in DELAY_TYPES else "constraint"
     tables = require(arc, "tables", where)
     if not isinstance(tables, dict) or not tables:
         raise LibertyError(f"{where}.tables: no tables given")
@@ -344,11 +340,40 @@ def timing_context(arc, pins, where):
         "timing_type": timing_type,
         "timing_sense": sense,
         "when": when,
-        "tables": [
-            {"kind": kind, "template": template, **table(tables[kind], f"{where}.{kind}")}
-            for kind in allowed if kind in tables
-        ],
+        "tables": [shaped(family, table(tables[kind], f"{where}.{kind}"), kind)
+                   for kind in allowed if kind in tables],
     }
+
+
+def shaped(family, written, kind):
+    written["kind"] = kind
+    written["template"] = f"{family}_" + "x".join(str(size) for size in written["shape"])
+    return written
+
+
+def design_rule_limits(pins):
+    """max_transition of each input and max_capacitance of each output: the largest slew or load
+    that the pin's own tables were characterised at."""
+    slews = {pin: [] for pin, context in pins.items() if context["direction"] == "input"}
+    loads = {pin: [] for pin, context in pins.items() if context["direction"] == "output"}
+    for pin, context in pins.items():
+        for arc in context["timing"]:
+            for written in arc["tables"]:
+                first, second = written["largest"]
+                if arc["timing_type"] in DELAY_TYPES:
+                    slews[arc["related_pin"]].append(first)
+                    if second is not None:
+                        loads[pin].append(second)
+                else:
+                    slews[pin].append(first)
+                    if second is not None:
+                        slews[arc["related_pin"]].append(second)
+    for pin, found in slews.items():
+        if found:
+            pins[pin]["limits"].append(("max_transition", fmt(max(found))))
+    for pin, found in loads.items():
+        if found:
+            pins[pin]["limits"].append(("max_capacitance", fmt(max(found))))
 
 
 def sequential_context(kind, data, where):
@@ -464,6 +489,14 @@ def cell_context(cell):
     for position, arc in enumerate(arcs):
         context = timing_context(arc, pins, f"{where}.timing[{position}]")
         pins[arc["pin"]]["timing"].append(context)
+    design_rule_limits(pins)
+
+    footprint = None
+    if cell.get("footprint") is not None:
+        footprint = text(cell["footprint"], f"{where}.footprint")
+    dont_use = cell.get("dont_use", False)
+    if not isinstance(dont_use, bool):
+        raise LibertyError(f"{where}.dont_use: expected true or false, got {dont_use!r}")
 
     sequential = [sequential_context(kind, cell[kind], f"{where}.{kind}")
                   for kind in ("ff", "latch") if cell.get(kind) is not None]
@@ -506,6 +539,8 @@ def cell_context(cell):
     return {
         "name": cell_name,
         "area": fmt(area),
+        "footprint": footprint,
+        "dont_use": dont_use,
         "leakage": leakage,
         "clock_gating": gating,
         "pins": list(pins.values()),
@@ -558,18 +593,64 @@ def read_part(path, what):
     return content, strip_comments_and_strings(content)
 
 
+TABLE_GROUP = re.compile(
+    r"\b(%s)\s*\(\s*(\w+)\s*\)\s*\{\s*index_1\s*\(\s*\"([^\"]*)\"\s*\)\s*;"
+    r"(?:\s*index_2\s*\(\s*\"([^\"]*)\"\s*\)\s*;)?" % "|".join(DELAY_TABLES + CONSTRAINT_TABLES))
+LIMIT = re.compile(r"^\s*(max_transition|max_capacitance)\s*:\s*([^;\s]+)\s*;", re.MULTILINE)
+
+
+def table_shapes(content, where, shapes):
+    """Add the template of every table in a cell file to shapes (name -> indices of its first table)."""
+    code = re.sub(r"/\*.*?\*/", " ", content, flags=re.DOTALL)
+    groups = len(re.findall(r"\b(?:%s)\s*\(" % "|".join(DELAY_TABLES + CONSTRAINT_TABLES), code))
+    found = TABLE_GROUP.findall(code)
+    if len(found) != groups:
+        raise LibertyError(f"{where}: {groups - len(found)} table(s) without a readable index")
+    for kind, template, index_1, index_2 in found:
+        shape = TEMPLATE_NAME.fullmatch(template)
+        sizes = [len(index.split(",")) for index in (index_1, index_2) if index]
+        if not shape or [int(size) for size in shape.groups()[1:] if size] != sizes:
+            raise LibertyError(f"{where}: {kind} ({template}) has a {'x'.join(map(str, sizes))} index, "
+                               f"so its template does not name its shape")
+        shapes.setdefault(template, (shape.group(1), [index for index in (index_1, index_2) if index]))
+
+
+def library_context(shapes, limits, where):
+    """Template groups and design-rule defaults of a merged library."""
+    defaults = []
+    families = {family for family, _ in shapes.values()}
+    needed = {"max_transition": bool(families), "max_capacitance": "delay" in families}
+    for key in ("max_transition", "max_capacitance"):
+        found = [float(value) for name, value in limits if name == key]
+        if not found:
+            # a library of cells without tables has no range to limit
+            if needed[key]:
+                raise LibertyError(f"{where}: no pin carries {key}, so default_{key} has no range")
+            continue
+        # a pin without a limit of its own gets the narrowest range characterised
+        defaults.append((f"default_{key}", fmt(min(found))))
+    templates = []
+    for template, (family, indices) in sorted(shapes.items()):
+        variables = TEMPLATE_VARIABLES[family][:len(indices)]
+        templates.append({"name": template, "variables": variables, "indices": indices})
+    return {"defaults": defaults, "templates": templates}
+
+
 def merge(header_path, cell_paths, out_path):
     header, header_code = read_part(header_path, "header")
     if not re.match(r"\s*library\s*\(\s*\w+\s*\)\s*\{", header_code):
         raise LibertyError(f"header {header_path}: does not open a library group")
     if header_code.count("{") - header_code.count("}") != 1:
         raise LibertyError(f"header {header_path}: braces do not leave exactly the library group open")
-    templates = set(re.findall(r"\blu_table_template\s*\(\s*(\w+)\s*\)", header_code))
+    if re.search(r"\blu_table_template\b", header_code):
+        raise LibertyError(f"header {header_path}: holds table templates, which the merge writes")
 
     if not cell_paths:
         raise LibertyError("merge: no cell files given")
-    parts = [header]
+    parts = []
     names = {}
+    shapes = {}
+    limits = []
     for cell_path in cell_paths:
         content, code = read_part(cell_path, "cell")
         found = re.findall(r"^\s*cell\s*\(\s*(\w+)\s*\)\s*\{", code, flags=re.MULTILINE)
@@ -580,15 +661,12 @@ def merge(header_path, cell_paths, out_path):
         if found[0] in names:
             raise LibertyError(f"cell {cell_path}: cell {found[0]} is also in {names[found[0]]}")
         names[found[0]] = cell_path
-        used = set(re.findall(
-            r"\b(?:%s)\s*\(\s*(\w+)\s*\)" % "|".join(DELAY_TABLES + CONSTRAINT_TABLES), code))
-        missing = sorted(used - templates)
-        if missing:
-            raise LibertyError(
-                f"cell {cell_path}: template(s) {', '.join(missing)} not defined in {header_path}")
+        table_shapes(content, f"cell {cell_path}", shapes)
+        limits += LIMIT.findall(code)
         parts.append(content)
-    parts.append("}\n")
-    write_atomic(out_path, "".join(parts))
+    library = ENVIRONMENT.get_template("library.lib.j2").render(
+        **library_context(shapes, limits, f"merge into {out_path}"))
+    write_atomic(out_path, "".join([header, library, *parts, "}\n"]))
 
 
 def main(argv=None):

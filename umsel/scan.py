@@ -31,6 +31,13 @@ def data_pin(cell: Cell) -> str:
     return found[0]
 
 
+def nextstate_types(cell: Cell) -> dict[str, str]:
+    """The nextstate_type of each input that next_state reads, as DFT tools take it beside the test_cell."""
+    if cell.scan is None:
+        return {}
+    return {data_pin(cell): "data", cell.scan["in"]: "scan_in", cell.scan["enable"]: "scan_enable"}
+
+
 def test_cell(cell: Cell, ff: dict) -> dict:
     """The test_cell entry of the Liberty model. `ff` is the cell's own ff group as it is written,
     clear_preset_var1 and clear_preset_var2 included, and the test ff differs from it only in

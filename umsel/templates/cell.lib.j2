@@ -1,5 +1,11 @@
   cell ({{ cell.name }}) {
     area : {{ cell.area }};
+{% if cell.footprint %}
+    cell_footprint : "{{ cell.footprint }}";
+{% endif %}
+{% if cell.dont_use %}
+    dont_use : true;
+{% endif %}
 {% if cell.clock_gating %}
     clock_gating_integrated_cell : "{{ cell.clock_gating }}";
 {% endif %}
@@ -32,7 +38,10 @@
 {% if pin.function is not none %}
       function : "{{ pin.function }}";
 {% endif %}
-{% for key, value in pin.capacitances %}
+{% if pin.nextstate_type %}
+      nextstate_type : {{ pin.nextstate_type }};
+{% endif %}
+{% for key, value in pin.capacitances + pin.limits %}
       {{ key }} : {{ value }};
 {% endfor %}
       related_power_pin : VDD;
