@@ -237,6 +237,34 @@ def test_refine_max_points():
         refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), 0.0, 0.1, max_points=4)
 
 
+def bent(x, y):
+    # x^2 up to 12, then its tangent, so the interval past 12 holds at its midpoint
+    return x * x if x <= 12.0 else 24.0 * x - 144.0
+
+
+@pytest.mark.parametrize("along", [1, 2])
+def test_refine_default_limit_takes_exactly_25_points(along):
+    # 13 points and 12 missed midpoints give 25; one straight interval more would give 26
+    def measure(points):
+        return [bent(x, y) if along == 1 else bent(y, x) for x, y in points]
+
+    def run(count):
+        index = [float(k) for k in range(count)]
+        indices = (index, [0.0, 1.0]) if along == 1 else ([0.0, 1.0], index)
+        return refine(*indices, measure, 0.0, 0.1)
+
+    result = run(13)
+    grown = result.index_1 if along == 1 else result.index_2
+    assert len(grown) == 25 and grown[-2:] == [11.5, 12.0]
+
+    # off both grids in the last interval: x^2 at 11.75 against 138.0625, 1/16 off
+    x, y = (11.75, 0.5) if along == 1 else (0.5, 11.75)
+    assert bilinear(result.index_1, result.index_2, result.values, x, y) == pytest.approx(138.125, abs=1e-9)
+
+    with pytest.raises(RefineError, match=f"index_{along} would grow to 26 points, above the limit of 25$"):
+        run(14)
+
+
 def test_refine_max_passes():
     # abs_ = 0.05 needs two passes: the h = 0.5 midpoints miss by 0.0625
     result = refine([0.0, 1.0, 2.0], [0.0, 1.0], Recorder(square), 0.0, 0.05, max_passes=2)
@@ -382,6 +410,25 @@ def test_lines_probe_every_line_that_flags_an_interval_when_the_first_holds():
     assert splitting_x[0] == [(0.5, 1.0), (1.5, 1.0)]
     assert splitting_x[1] == [(0.5, 0.0), (0.5, 2.0), (1.5, 0.0), (1.5, 2.0)]
     assert result.index_1 == [0.0, 1.0, 2.0]
+
+
+def flat_at_three(x, y):
+    # curved along y by 0.3 - 0.15 x, so only the line x = 0 flags, and linear along x
+    return (0.3 - 0.15 * x) * y * y
+
+
+def test_lines_probe_axis_2_on_the_lines_of_index_1():
+    # x = 0 flags both intervals of index_2 and holds (0.075 against 0.1), so the kit line x = 3
+    # is probed next; the lines of index_2 (y = 0, 2) must not be taken as coordinates of index_1
+    result = refine([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0], Recorder(flat_at_three), 0.0, 0.1,
+                    lines=([0.0, 3.0], [0.0, 2.0]))
+    assert sorted((probe.x, probe.y) for probe in result.probes if probe.axis == 2) == \
+        [(0.0, 0.5), (0.0, 1.5), (3.0, 0.5), (3.0, 1.5)]
+    assert all(probe.axis == 2 and not probe.missed for probe in result.probes)
+    assert (result.index_1, result.index_2) == ([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0])
+
+    # off both grids in the last interval: -0.075 y^2 at y = 1.5 against -0.16875
+    assert bilinear(result.index_1, result.index_2, result.values, 2.5, 1.5) == pytest.approx(-0.1875, abs=1e-12)
 
 
 def test_lines_judge_each_probe_once():
