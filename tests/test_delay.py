@@ -104,6 +104,36 @@ def test_group_keeps_the_slowest_side_state_in_both_orders(order, monkeypatch):
     assert group.worst[(0.1, 0.01)]["cell_fall"] == slow.label
 
 
+def test_rerun_at_a_tenth_of_reltol_and_a_quarter_of_the_step_adds_its_runs(monkeypatch):
+    arc = Arc("c", "A", "Y", "combinational", "negative_unate", {}, ["fall", "rise"])
+    setup = delay.Setup(corner=CORNER, netlists={"c": "c.sp"}, ports={"c": ["A", "Y", "VDD", "VSS"]},
+                        preset_slew=0.0186, reltol=2e-4, step_scale=0.5, runs=[("earlier", None)])
+    decks = []
+
+    def fake_run_all(jobs, **_):
+        class Result:
+            def __init__(self, values):
+                self.values, self.seconds, self.cached = values, 0.0, False
+        decks.extend(job.deck for job in jobs)
+        return [Result({**figures(0.0), **figures(1.2, "rise")}) for _ in jobs]
+
+    monkeypatch.setattr(delay, "run_all", fake_run_all)
+    group = delay.ArcGroup([arc], ["A"], setup)
+    found = group.rerun((0.3294, 0.0648))
+    assert found == {"cell_fall": pytest.approx(0.1), "fall_transition": pytest.approx(0.05),
+                     "cell_rise": pytest.approx(0.1), "rise_transition": pytest.approx(0.05)}
+
+    # a 17.2 ps output step at half scale is 8.6 ps, and a quarter of that in the rerun
+    assert len(decks) == 1
+    assert ".options reltol=2e-05 abstol=1e-13" in decks[0].splitlines()
+    assert [line.split()[-1] for line in decks[0].splitlines() if line.startswith("tran ")] == ["2.15e-12"]
+
+    # the rerun's run joins the caller's list, and the caller's settings and points stay as they were
+    assert len(setup.runs) == 2 and setup.runs[0] == ("earlier", None)
+    assert setup.runs[1][0].startswith("delay_c_A_Y_0_") and setup.runs[1][1].values["cell_fall_0"] == 1e-10
+    assert (setup.reltol, setup.step_scale, group.points) == (2e-4, 0.5, {})
+
+
 def test_flipflop_arcs_cover_clock_and_reset():
     dfrbp = cells.load()["sg13g2_dfrbp_1"]
     found = {(arc.related, arc.output, arc.timing_type, arc.timing_sense) for arc in cells.arcs(dfrbp)}
