@@ -210,6 +210,12 @@ def test_histogram_is_the_same_file_on_every_run(tmp_path):
     assert first.startswith(b"\x89PNG") and b"tEXt" not in first and b"tIME" not in first
 
 
+@pytest.mark.parametrize("errors, ends, count", [([3.0, 20.0], [50.0, 52.5], 22), ([12.0, 61.0], [60.0, 62.5], 26)])
+def test_histogram_bins_are_two_and_a_half_percent_wide_past_the_limit_and_the_worst(errors, ends, count):
+    bins = leakage_check.histogram_bins(errors)
+    assert (bins[:3], bins[-2:], len(bins)) == ([0.0, 2.5, 5.0], ends, count)
+
+
 def test_kit_command_fails_on_a_library_without_the_cell(tmp_path, capsys):
     code = main(["leakage-kit", "--out", str(tmp_path), str(SMALL), "sg13g2_dfrbp_1"])
     assert code == 1

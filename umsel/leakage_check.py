@@ -268,6 +268,13 @@ def kit_markdown(rows: list[KitRow], library, kit_library) -> str:
     return "\n".join(lines) + "\n"
 
 
+def histogram_bins(errors: list[float]) -> list[float]:
+    """Bin edges in percent, from 0 to past the largest error and the limit."""
+    top = max(100 * KIT_MEDIAN, *errors)
+    width = 2.5
+    return [width * step for step in range(int(top // width) + 2)]
+
+
 def histogram(rows: list[KitRow], path) -> Path:
     import matplotlib
 
@@ -276,11 +283,8 @@ def histogram(rows: list[KitRow], path) -> Path:
 
     errors = [100 * row.error for row in rows if row.kit is not None]
     median = 100 * median_error(rows)
-    top = max(100 * KIT_MEDIAN, *errors)
-    width = 2.5
-    bins = [width * step for step in range(int(top // width) + 2)]
     figure, axes = plt.subplots(figsize=(4.5, 3.0), dpi=100)
-    axes.hist(errors, bins=bins, color="#4a7ab5", edgecolor="white")
+    axes.hist(errors, bins=histogram_bins(errors), color="#4a7ab5", edgecolor="white")
     axes.axvline(median, color="black", linestyle="--", label=f"median {median:.1f} %")
     axes.axvline(100 * KIT_MEDIAN, color="#b54a4a", label=f"limit {100 * KIT_MEDIAN:.0f} %")
     axes.set_xlabel("leakage error against the kit (%)")
