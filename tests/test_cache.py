@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from umsel.cache import Cache, CacheError
+from umsel.cache import Cache, CacheError, Stored
 
 CASES = Path(__file__).parent / "cases" / "spice"
 VERSION = "** ngspice-45 : Circuit level simulation program"
@@ -52,7 +52,7 @@ def key_of(kit, **changes) -> str:
 
 def test_changed_model_byte_misses_cache(kit):
     before = key_of(kit)
-    kit.cache.put(before, {"v_out": 0.75})
+    kit.cache.put(before, {"v_out": 0.75}, 1.5)
 
     flip_byte(kit.models / "parm.lib", b"0.45", b"0.46")
     after = key_of(kit)
@@ -61,7 +61,7 @@ def test_changed_model_byte_misses_cache(kit):
 
     flip_byte(kit.models / "parm.lib", b"0.46", b"0.45")
     assert key_of(kit) == before
-    assert kit.cache.get(before) == {"v_out": 0.75}
+    assert kit.cache.get(before).values == {"v_out": 0.75}
 
 
 def test_changed_osdi_misses_cache(kit):
@@ -160,8 +160,8 @@ def test_put_then_get(tmp_path):
     cache = Cache(tmp_path, version=VERSION)
     key = "ab" + "0" * 62
     assert cache.get(key) is None
-    cache.put(key, {"tcq_q_3": 1.78e-10, "v_out": 0.75})
-    assert cache.get(key) == {"tcq_q_3": 1.78e-10, "v_out": 0.75}
+    cache.put(key, {"tcq_q_3": 1.78e-10, "v_out": 0.75}, 2.25)
+    assert cache.get(key) == Stored({"tcq_q_3": 1.78e-10, "v_out": 0.75}, 2.25)
     assert [path.relative_to(tmp_path) for path in tmp_path.rglob("*") if path.is_file()] == [
         Path("ab") / f"{key}.json"
     ]
@@ -183,8 +183,29 @@ def test_garbled_entry_raises(tmp_path):
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
 def test_put_refuses_non_finite(tmp_path, value):
     with pytest.raises(ValueError, match="v_out"):
-        Cache(tmp_path, version=VERSION).put("ef" + "2" * 62, {"v_out": value})
+        Cache(tmp_path, version=VERSION).put("ef" + "2" * 62, {"v_out": value}, 1.0)
     assert not any(tmp_path.rglob("*.json"))
+
+
+@pytest.mark.parametrize("seconds", [math.nan, -0.5, "1.0", True])
+def test_put_refuses_a_garbled_run_time(tmp_path, seconds):
+    with pytest.raises(ValueError, match="not a run time"):
+        Cache(tmp_path, version=VERSION).put("ef" + "2" * 62, {"v_out": 0.75}, seconds)
+    assert not any(tmp_path.rglob("*.json"))
+
+
+def test_entry_without_seconds_is_a_miss_and_garbled_seconds_fail(tmp_path):
+    cache = Cache(tmp_path, version=VERSION)
+    key = "cd" + "3" * 62
+    cache.path(key).parent.mkdir(parents=True)
+    cache.path(key).write_text(json.dumps({"values": {"v_out": 0.75}}))
+    assert cache.get(key) is None
+    cache.path(key).write_text(json.dumps({"values": {"v_out": 0.75}, "seconds": -1.0}))
+    with pytest.raises(CacheError, match="not a run time"):
+        cache.get(key)
+    cache.path(key).write_text(json.dumps({"values": {"v_out": 0.75}, "seconds": "slow"}))
+    with pytest.raises(CacheError, match="not a run time"):
+        cache.get(key)
 
 
 def test_bad_key_raises(tmp_path):

@@ -177,6 +177,8 @@ def test_second_run_is_served_from_cache(tmp_path):
     second = run(job, tmp_path / "run", cache)
     assert second.cached
     assert second.values == first.values
+    # the seconds of the run that made the values, not of the cache read
+    assert second.seconds == first.seconds > 0
     assert not log.exists()
 
 

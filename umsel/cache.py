@@ -209,6 +209,12 @@ def _frame(digest, label: str, data: bytes) -> None:
     digest.update(label.encode() + b"\0" + str(len(data)).encode() + b"\0" + data)
 
 
+@dataclass(frozen=True)
+class Stored:
+    values: dict[str, float]
+    seconds: float
+
+
 class Cache:
     def __init__(self, root: Path = Path("build/cache"), *, version: str | None = None):
         self.root = Path(root)
@@ -245,7 +251,10 @@ class Cache:
             raise CacheError(f"not a cache key: '{key}'")
         return self.root / key[:2] / f"{key}.json"
 
-    def get(self, key: str) -> dict[str, float] | None:
+    def get(self, key: str) -> Stored | None:
+        """The stored values and the ngspice seconds of the run that made them.
+
+        An entry written before the seconds were kept counts as a miss, so its deck runs again."""
         path = self.path(key)
         try:
             text = path.read_text()
@@ -255,13 +264,22 @@ class Cache:
             stored = json.loads(text)
             values = stored["values"]
             _check(values)
+            if "seconds" not in stored:
+                return None
+            seconds = stored["seconds"]
+            if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not seconds >= 0 \
+                    or not math.isfinite(seconds):
+                raise ValueError(f"seconds = {seconds!r} is not a run time")
         except (ValueError, KeyError, TypeError) as exc:
             raise CacheError(f"cache entry {path} is unreadable: {exc}") from None
-        return values
+        return Stored(values, float(seconds))
 
-    def put(self, key: str, values: dict[str, float]) -> None:
+    def put(self, key: str, values: dict[str, float], seconds: float) -> None:
         path = self.path(key)
         _check(values)
+        if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not seconds >= 0 \
+                or not math.isfinite(seconds):
+            raise ValueError(f"seconds = {seconds!r} is not a run time")
         path.parent.mkdir(parents=True, exist_ok=True)
 
         # write beside the entry, then rename, so readers never see half a file
@@ -270,7 +288,7 @@ class Cache:
         )
         try:
             with handle:
-                json.dump({"values": values}, handle, indent=1, sort_keys=True)
+                json.dump({"values": values, "seconds": seconds}, handle, indent=1, sort_keys=True)
             os.replace(handle.name, path)
         except BaseException:
             Path(handle.name).unlink(missing_ok=True)

@@ -67,6 +67,7 @@ class Job:
 @dataclass
 class Result:
     values: dict[str, float]
+    # ngspice seconds of the run that made the values, also when they were read from the cache
     seconds: float
     cached: bool
 
@@ -151,7 +152,6 @@ def ngspice_version() -> str:
 
 
 def run(job: Job, workdir: Path, cache: Cache | None = None) -> Result:
-    start = time.perf_counter()
     if not _JOB_NAME.fullmatch(job.name):
         raise ValueError(f"job name '{job.name}' is not usable as a file name")
 
@@ -168,8 +168,8 @@ def run(job: Job, workdir: Path, cache: Cache | None = None) -> Result:
     if cache is not None:
         key = cache.key(job.deck, spiceinit, workdir)
         stored = cache.get(key)
-        if stored is not None and all(name in stored for name in job.expected):
-            return Result(stored, time.perf_counter() - start, cached=True)
+        if stored is not None and all(name in stored.values for name in job.expected):
+            return Result(stored.values, stored.seconds, cached=True)
 
     # simulation
     environment = dict(os.environ, PDK=PDK)
@@ -203,7 +203,7 @@ def run(job: Job, workdir: Path, cache: Cache | None = None) -> Result:
         raise SpiceError(f"no value printed for {', '.join(missing)}", deck, log)
 
     if cache is not None:
-        cache.put(key, values)
+        cache.put(key, values, spent)
     return Result(values, spent, cached=False)
 
 
