@@ -104,3 +104,26 @@ def test_a_seeded_delay_arc_keeps_the_grid_of_each_written_table():
     del written[("Q_N", "CLK", "rising_edge", "cell_rise")]
     with pytest.raises(CharacteriseError, match="no rising_edge cell_rise from CLK to Q_N"):
         delay_grids(written, arc, quantities, "lib")
+
+
+def test_setup_and_hold_of_one_data_edge_share_one_grid():
+    from umsel.characterise import shared_grids
+    from umsel.grid import Refined
+
+    def grid(index_1, index_2):
+        return Refined(list(index_1), list(index_2), [[0.0] * len(index_2) for _ in index_1])
+
+    grids = {
+        ("D", "CLK", "setup_rising", "rise_constraint"): [grid((0.1, 1.0), (0.1, 2.0)), grid((0.1, 0.5, 1.0), (0.1, 2.0))],
+        ("D", "CLK", "hold_rising", "rise_constraint"): [grid((0.1, 1.0), (0.1, 0.7, 2.0))],
+        ("D", "CLK", "setup_rising", "fall_constraint"): [grid((0.1, 0.3, 1.0), (0.1, 2.0))],
+        ("D", "CLK", "hold_rising", "fall_constraint"): [grid((0.1, 1.0), (0.1, 2.0))],
+        ("SCE", "CLK", "hold_rising", "rise_constraint"): [grid((0.1, 0.9, 1.0), (0.1, 2.0))],
+    }
+    unions = shared_grids(grids)
+    rise = ([0.1, 0.5, 1.0], [0.1, 0.7, 2.0])
+    assert unions[("D", "CLK", "setup_rising", "rise_constraint")] == rise
+    assert unions[("D", "CLK", "hold_rising", "rise_constraint")] == rise
+    # the other data edge and the other pin keep their own
+    assert unions[("D", "CLK", "hold_rising", "fall_constraint")] == ([0.1, 0.3, 1.0], [0.1, 2.0])
+    assert unions[("SCE", "CLK", "hold_rising", "rise_constraint")] == ([0.1, 0.9, 1.0], [0.1, 2.0])

@@ -91,8 +91,8 @@ def test_pass_fail_convergence_sweep_and_run_rows(build, tmp_path):
     assert rows(markdown, "Sweep") == [["rise", "50.0", "45.6", "23.9", "7"], ["fall", "40.0", "33.2", "18.7", "7"]]
     assert "![clock to Q against data to clock](sweep_sg13g2_dfrbp_1_D.png)" in markdown
 
-    # one of the four dfrbp_1 jobs came from the cache
-    assert rows(markdown, "Run counts") == [["sg13g2_dfrbp_1", "4", "3", "8.2"], ["sg13g2_inv_1", "1", "1", "0.5"]]
+    # one of the four dfrbp_1 jobs came from the cache, and its 3 s still count
+    assert rows(markdown, "Run counts") == [["sg13g2_dfrbp_1", "4", "1", "11.2"], ["sg13g2_inv_1", "1", "0", "0.5"]]
 
 
 def test_rerun_gives_the_same_files(build, tmp_path):
@@ -271,13 +271,31 @@ def test_a_list_of_convergence_reruns_gives_a_row_each(tmp_path):
 def test_cost_gives_runs_a_point_over_searched_and_held_points(build, tmp_path):
     markdown_path, _ = report.build_report("tt", build, tmp_path / "reports")
     found = rows(markdown_path.read_text(), "Constraint search cost")
-    assert found[0] == [SETUP_RISE, "no", "10 x 10", "100", "60", "640", "4.00", "512.5"]
-    assert found[1][1:] == ["yes", "11 x 9", "99", "0", "250", "2.53", "180.0"]
+    assert found[0] == [SETUP_RISE, "no", "10 x 10", "100", "60", "640", "4.00", "512.5", "40", "0"]
+    # read back from the cache, still with the seconds of the runs that made it
+    assert found[1][1:] == ["yes", "11 x 9", "99", "0", "250", "2.53", "180.0", "25", "25"]
 
 
 def test_missing_cost_fails(build, tmp_path):
     edit(build / DFRBP, lambda data: data["constraint"][0].pop("cost"))
     fails(build, tmp_path / "reports", "cost")
+
+
+@pytest.mark.parametrize("change", [{"cached": 41}, {"jobs": -1}, {"cached": 2.5}])
+def test_more_cached_jobs_than_jobs_or_garbled_counts_fail(build, tmp_path, change):
+    edit(build / DFRBP, lambda data: data["constraint"][0]["cost"].update(change))
+    fails(build, tmp_path / "reports", "cost")
+
+
+def test_run_counts_give_every_job_its_seconds(build, tmp_path):
+    def cache_one(data):
+        data["runs"]["delay_a"]["cached"] = True
+    edit(build / DFRBP, cache_one)
+    markdown_path, _ = report.build_report("tt", build, tmp_path / "reports")
+    found = {row[0]: row[1:] for row in rows(markdown_path.read_text(), "Run counts")}
+    runs = json.loads((build / DFRBP).read_text())["runs"]
+    assert sum(run["cached"] for run in runs.values()) == 2
+    assert found["sg13g2_dfrbp_1"] == [str(len(runs)), "2", f"{sum(run['seconds'] for run in runs.values()):.1f}"]
 
 
 @pytest.mark.parametrize("runs", [159, -1])

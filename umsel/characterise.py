@@ -111,6 +111,20 @@ def delay_grids(written: dict, arc: cells.Arc, quantities: list[str], where: str
     return grids
 
 
+def shared_grids(grids: dict[tuple[str, str, str, str], list]) -> dict[tuple[str, str, str, str], tuple[list, list]]:
+    """One grid for every (pin, related, timing_type, table) key: the union of the refined grids of
+    all its side states and of the other timing types of the same pin, related pin and data edge."""
+    members: dict[tuple[str, str, str], list] = {}
+    for (pin, related, _, table), refined in grids.items():
+        members.setdefault((pin, related, table), []).extend(refined)
+    unions = {}
+    for (pin, related, timing_type, table) in grids:
+        found = members[(pin, related, table)]
+        unions[(pin, related, timing_type, table)] = (sorted({x for grid in found for x in grid.index_1}),
+                                                      sorted({y for grid in found for y in grid.index_2}))
+    return unions
+
+
 def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Options, cache: Cache) -> dict:
     corner = CORNERS[options.corner]
     started = time.perf_counter()
@@ -192,8 +206,9 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
         searched = [*table.points.values(), *table.held.values()]
         cost = {"grid": [len(refined.index_1), len(refined.index_2)], "points": len(table.points),
                 "held": len(table.held), "runs": sum(search.runs for search in searched),
-                "seconds": sum(result.seconds for name, result in setup.runs
-                               if name.startswith("constraint_") and not result.cached),
+                "seconds": sum(result.seconds for name, result in setup.runs if name.startswith("constraint_")),
+                "jobs": sum(name.startswith("constraint_") for name, _ in setup.runs),
+                "cached": sum(name.startswith("constraint_") and result.cached for name, result in setup.runs),
                 "seeded": bool(seed)}
         print(f"{check.label}: {cost['grid'][0]}x{cost['grid'][1]} grid, {len(searched)} points, {cost['runs']} runs, "
               f"{time.perf_counter() - started:.0f} s", flush=True)
@@ -308,17 +323,16 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
         for name, result in runs:
             report["runs"][name] = {"seconds": result.seconds, "cached": result.cached}
 
-    # every side state of a written table is searched on the union of their grids, then folded
-    unions = {}
+    # Every side state of a written table, and the setup with the hold of the same data edge, is
+    # searched on the union of their grids, so that the fold and the sum of a pair are taken on the
+    # same points. The setup and hold tables are then folded apart.
+    unions = shared_grids({key: [refined for _, refined, _ in group] for key, group in groups.items()})
     with ThreadPoolExecutor(max_workers=max(1, len(constraint_results))) as pool:
         futures = []
         for key, group in groups.items():
-            index_1 = sorted({x for _, refined, _ in group for x in refined.index_1})
-            index_2 = sorted({y for _, refined, _ in group for y in refined.index_2})
-            unions[key] = (index_1, index_2)
-            if len(group) > 1:
-                futures += [pool.submit(table.simulate, [(x, y) for x in index_1 for y in index_2], True, "_union")
-                            for _, _, table in group]
+            union = [(x, y) for x in unions[key][0] for y in unions[key][1]]
+            futures += [pool.submit(table.simulate, union, True, "_union")
+                        for _, _, table in group if any(point not in table.points for point in union)]
         for future in futures:
             future.result()
     written: dict[tuple[str, str, str], dict] = {}
