@@ -80,6 +80,8 @@ test: $(STAMP)
 # own checks take the library they judge
 JUDGED ?= $(COMMITTED)
 validate:
+	mkdir -p $(BUILT)
+	$(PYTHON) -m umsel.window $(JUDGED) $(BUILT)/window.md
 	$(PYTHON) -m umsel validate --corner $(CORNER) --report $(BUILT)/unseen.md $(JUDGED) $(VALIDATE_CELLS)
 
 # ABC's own reader on every written library, then the counter mapped with the judged one

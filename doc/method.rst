@@ -102,6 +102,13 @@ Seeded runs
 
 ``python -m umsel characterise --from LIB`` takes the grids of a written library and its values as the first guesses. With a first step of 0.1 ps, a value that still holds costs two runs (it passes, and 0.1 ps below it fails), and a value that moved is found as any other. The answer never rests on the seed, because both bracket ends are simulated. A seeded run adds no grid point. It judges the stored probes of each table again, with windows from the new values, and when one now misses it fails and names the interval, because only an unseeded ``make lib`` may grow a grid. A seeded rebuild therefore has exactly the committed index, which is what ``[[rebuilt]]`` compares. The delay and slew tables of a seeded run keep the written grid of each table too: the union of an arc's grids is simulated once, and no probe is run, because signoff's arcs check measures every delay table between grid points on the committed library.
 
+Shared grids and the window check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The setup and the hold of one data edge mark the two ends of the window in which the data must be stable, and their sum is its width. In one run the edge is captured either new or old, so that width can never be negative. Each table is refined on its own, but the two are then searched on one grid, the union of both refined grids (and of every side state's grid, see The scan flip-flop), so the sum is measured at every written point. Before this rule, sg13g2_dlhq_1 D rise_constraint had the data slew 1.8852 ns in its hold table only, and at (1.8852 ns, 18.6 ps) the hold value written there plus the setup interpolated between 1.263 and 2.5074 ns came to -0.83 ps, while the sums at the shared grid points were 3.25 to 5.0 ps (the committed library of commit 47dd972). Two tables that each hold their 1.5 ps bound can close so narrow a window between them.
+
+``python -m umsel.window LIB``, run by ``make validate``, checks every setup and hold pair of the written library (setup_falling with hold_falling for the latch) at every point of the union of the two grids and at the midpoint of every cell of it. It fails when a sum is below zero, naming the pair and the point, and when the two tables do not share one grid. The grid points decide: on each cell of the union grid both tables are bilinear, so their sum is bilinear as well, and a bilinear function on a cell is a convex combination of its four corner values, so it is never below the least of them. The midpoints are checked all the same. Recovery with removal and the non-sequential setup with hold join the same rule once they are written.
+
 Pass-fail point
 ~~~~~~~~~~~~~~~
 
@@ -366,7 +373,7 @@ sg13g2_sdfbbp_1 has a multiplexer in front of its flip-flop (SCE selects SCD ove
 
 The value that an edge captures is now taken from ``next_state`` with the side state, not from the data edge alone, so an SCE rise with (D, SCD) = (1, 0) captures 0, and Q falls in its search and references. For every other cell this gives the value it gave before, and their decks are unchanged.
 
-Each state is refined on its own grid. The fold needs one grid, so every state is then searched on the union of the states' grids (the added points start from the state's interpolated value), and the written table is the maximum of the states at each entry. The per-cell report names the state that set each entry, and ``reports/method_tt.md`` counts them. ``make lib`` writes the states of one table, SCE setup rise_constraint, into ``tests/cases/fold/`` with their generator, and ``tests/test_fold.py`` folds them again and compares the result with the committed library, entry by entry. The fault ``fold_min`` of ``signoff/umsel.toml`` makes the fold take the least state, which that test catches on a value. The test first shows that the two states differ by more than the 1.5 % or 1.5 ps bound at some entry. The pass-fail points, Nelder-Mead at the corners and the convergence reruns run on the first side state of each pin.
+Each state is refined on its own grid. The fold needs one grid, so every state is then searched on the union of the states' grids and of the grids of the other timing type of the same pin and data edge (the added points start from the state's interpolated value), and the written table is the maximum of the states at each entry. The per-cell report names the state that set each entry, and ``reports/method_tt.md`` counts them. ``make lib`` writes the states of one table, SCE setup rise_constraint, into ``tests/cases/fold/`` with their generator, and ``tests/test_fold.py`` folds them again and compares the result with the committed library, entry by entry. The fault ``fold_min`` of ``signoff/umsel.toml`` makes the fold take the least state, which that test catches on a value. The test first shows that the two states differ by more than the 1.5 % or 1.5 ps bound at some entry. The pass-fail points, Nelder-Mead at the corners and the convergence reruns run on the first side state of each pin.
 
 The cell's logic comes from our own runs. With SET_B and RESET_B both low, the DC pass (``logic.measure_asserted``) finds Q high and Q_N low whatever the stored value and the level of CLK, so the ``ff`` group says ``clear_preset_var1 : H`` and ``clear_preset_var2 : L``, and the logic pass and the capacitance states take those levels where both pins are asserted. The ``test_cell`` group repeats the pins with ``signal_type`` on SCD (``test_scan_in``), SCE (``test_scan_enable``), Q (``test_scan_out``) and Q_N (``test_scan_out_inverted``), and its ``ff`` has D as ``next_state``.
 
@@ -539,6 +546,9 @@ Changes to the plan
 * The latch's runs start with the latch open at the operating point, and its Nelder-Mead starts from the 20 ps bracket (see The latch).
 * The runner accepts one ngspice failure: "Timestep too small" at exactly the stop time that a constraint deck echoed before the run (``stop time T``). ngspice 45 ended two of the first latch runs so, after the last time point had been computed at the stop time, and every measure of a step ends 1 ps before it. Rounding the stop time to whole ps did not avoid it, and a run that reaches its stop time is complete. Any other failure, or one before the stop time, still fails the job.
 * A folded table's side states are searched on the union of their grids, which the plan left open, and the method's cross-checks cover the first side state of each pin.
+* The setup and hold tables of one pin and data edge share one grid, the union of both, and the window check of their sum runs on the written library (see Shared grids and the window check). The plan gave each table its own grid, on which the window of the latch closed between grid points.
+* The cache keeps the ngspice seconds of the run that made each result, and an entry written before that counts as a miss. The report's seconds are those of the runs that made the values, with the number of jobs read back from the cache beside them, where the plan's report counted only the jobs that ran in the build that wrote it.
+* Every table names a template of its own shape, written by the merge, because ABC's reader stops on an index of another size than its template's (see The written library).
 * Parts not built stand in ``signoff/pending`` under ``spec:PART``. signoff reports a row under its own name as stale when nothing fails under it, and it leaves keys of other names to the project.
 
 Budget
