@@ -25,7 +25,8 @@ def seeded(tmp_path, dfrbp):
 
 
 def test_probes_lie_beside_their_library():
-    assert characterise.probes_path(Path("liberty/umsel_tt.lib")) == Path("liberty/umsel_tt.probes.json")
+    from umsel.workspace import probes_path
+    assert probes_path(Path("liberty/umsel_tt.lib")) == Path("liberty/umsel_tt.probes.json")
 
 
 def test_seed_gives_each_table_its_grid_values_and_probes(seeded, dfrbp):
@@ -88,7 +89,7 @@ def test_merging_a_garbled_probe_file_fails(tmp_path):
 def test_a_seeded_delay_arc_keeps_the_grid_of_each_written_table():
     from umsel import cells
     from umsel.characterise import CharacteriseError, delay_grids
-    from umsel.validate import written_tables
+    from umsel.liberty import written_tables
 
     library = Path(__file__).parent.parent / "liberty" / "umsel_tt.lib"
     written = written_tables(library, "sg13g2_dfrbp_1", delays=True)

@@ -6,7 +6,7 @@ import pytest
 
 from umsel import constraint, grid
 from umsel.constraint import ConstraintError
-from umsel.validate import written_tables
+from umsel.liberty import written_tables
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "fold"

@@ -620,3 +620,40 @@ def test_scan_cell_with_one_scan_out(tmp_path):
     written = path.read_text()
     assert "signal_type : test_scan_out;" not in written
     assert written.count("signal_type : test_scan_out_inverted;") == 1
+
+
+# reading written tables
+
+COMMITTED = ROOT / "liberty" / "umsel_tt.lib"
+
+
+def test_written_constraint_and_delay_tables_are_read_apart():
+    constraints = liberty.written_tables(COMMITTED, "sg13g2_dfrbp_1")
+    assert sorted(constraints) == [("D", "CLK", kind, table) for kind in ("hold_rising", "setup_rising")
+                                   for table in ("fall_constraint", "rise_constraint")]
+    table = constraints[("D", "CLK", "setup_rising", "rise_constraint")]
+    assert table["index_1"][0] == 0.0186 and table["index_2"][-1] == 2.5074
+    assert len(table["values"]) == len(table["index_1"])
+    assert all(len(row) == len(table["index_2"]) for row in table["values"])
+    delays = liberty.written_tables(COMMITTED, "sg13g2_dfrbp_1", delays=True)
+    assert ("Q", "CLK", "rising_edge", "cell_rise") in delays
+    assert not any(key[2].startswith(("setup", "hold")) for key in delays)
+
+
+def test_reading_a_missing_library_fails(tmp_path):
+    with pytest.raises(LibertyError, match="not found"):
+        liberty.written_tables(tmp_path / "none.lib", "sg13g2_dfrbp_1")
+
+
+def test_reading_a_garbled_library_fails(tmp_path):
+    path = tmp_path / "bad.lib"
+    path.write_text("library (x) { cell (sg13g2_dfrbp_1) { pin (D) { timing ( { } }\n")
+    with pytest.raises(Exception):
+        liberty.written_tables(path, "sg13g2_dfrbp_1")
+
+
+def test_reading_a_library_without_the_cell_fails(tmp_path):
+    path = tmp_path / "empty.lib"
+    path.write_text("library (x) {\n  cell (sg13g2_inv_1) {\n    area : 1;\n  }\n}\n")
+    with pytest.raises(LibertyError, match="no cell sg13g2_dfrbp_1"):
+        liberty.written_tables(path, "sg13g2_dfrbp_1")

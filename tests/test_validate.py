@@ -72,25 +72,6 @@ def test_unseen_points_need_two_per_axis():
         validate.unseen_points([0.1, 0.2], [0.1, 0.2], [], seed=1, count=1)
 
 
-def test_missing_library_fails(tmp_path):
-    with pytest.raises(ValidateError):
-        validate.written_tables(tmp_path / "none.lib", "sg13g2_dfrbp_1")
-
-
-def test_garbled_library_fails(tmp_path):
-    path = tmp_path / "bad.lib"
-    path.write_text("library (x) { cell (sg13g2_dfrbp_1) { pin (D) { timing ( { } }\n")
-    with pytest.raises(Exception):
-        validate.written_tables(path, "sg13g2_dfrbp_1")
-
-
-def test_library_without_the_cell_fails(tmp_path):
-    path = tmp_path / "empty.lib"
-    path.write_text("library (x) {\n  cell (sg13g2_inv_1) {\n    area : 1;\n  }\n}\n")
-    with pytest.raises(ValidateError):
-        validate.written_tables(path, "sg13g2_dfrbp_1")
-
-
 # stored probes beside the judged library
 
 @pytest.fixture

@@ -8,7 +8,7 @@ import time
 
 from umsel import constraint
 from umsel.cache import Cache
-from umsel.characterise import BUILD, CONSTRAINT_TEMPLATE, CORNERS, prepare
+from umsel.workspace import BUILD, CONSTRAINT_TEMPLATE, CORNERS, prepare
 
 
 def measure(cell_name: str, corner: str, kind: str, edge: str) -> list[dict]:

@@ -8,18 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from umsel import capacitance, cells, constraint, crosscheck, delay, kit, leakage, liberty, logic, netlist, scan
+from umsel import capacitance, cells, constraint, crosscheck, delay, kit, leakage, liberty, logic, scan
 from umsel.cache import Cache
-from umsel.validate import written_tables
-
-CORNERS = {
-    "tt": {"name": "tt", "process": "tt", "section": "mos_tt", "vdd": 1.2, "temperature": 25.0},
-    "ss": {"name": "ss", "process": "ss", "section": "mos_ss", "vdd": 1.08, "temperature": 125.0},
-    "ff": {"name": "ff", "process": "ff", "section": "mos_ff", "vdd": 1.32, "temperature": -40.0},
-}
-DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
-CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
-BUILD = Path("build")
+from umsel.liberty import written_tables
+from umsel.workspace import BUILD, CONSTRAINT_TEMPLATE, CORNERS, DELAY_TEMPLATE, prepare, probes_path
 
 
 class CharacteriseError(RuntimeError):
@@ -49,31 +41,11 @@ def report_dict(refined) -> dict:
             "probes": [list(probe) for probe in refined.probes]}
 
 
-def prepare(names: list[str], corner: str) -> tuple[dict, dict[str, cells.Cell], dict[str, list[str]]]:
-    if corner not in CORNERS:
-        raise CharacteriseError(f"unknown corner {corner}")
-    header = kit.read_header(kit.kit_liberty("tt"))
-    cell_list = cells.load()
-    unknown = [name for name in names if name not in cell_list]
-    if unknown:
-        raise CharacteriseError(f"not in the cell list: {', '.join(unknown)}")
-    ports = {}
-    for name in names:
-        ports[name] = netlist.convert(kit.kit_cdl(), name, BUILD / "netlists" / f"{name}.sp")
-    return header, {name: cell_list[name] for name in names}, ports
-
-
 def delay_groups(cell: cells.Cell) -> list[list[cells.Arc]]:
     groups: dict[tuple[str, str, str], list[cells.Arc]] = {}
     for arc in cells.arcs(cell):
         groups.setdefault((arc.related, arc.output, arc.timing_type), []).append(arc)
     return list(groups.values())
-
-
-def probes_path(library: Path) -> Path:
-    """The stored probes of a written library, beside it."""
-    library = Path(library)
-    return library.with_name(library.name.removesuffix(".lib") + ".probes.json")
 
 
 def read_seed(library: Path, cell: cells.Cell) -> dict:

@@ -303,7 +303,7 @@ def _failed(what: str, reason) -> int:
 
 def unseen_main(arguments) -> int:
     from umsel.cache import Cache
-    from umsel.characterise import BUILD, CORNERS, prepare
+    from umsel.workspace import BUILD, CORNERS, prepare
 
     what = "unseen leakage check"
     try:

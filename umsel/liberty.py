@@ -610,3 +610,40 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# reading written tables
+
+def written_tables(liberty_path: Path, cell: str, delays: bool = False) -> dict[tuple[str, str, str, str], dict]:
+    """Constraint tables of one cell in a written library, or with `delays` its delay and slew
+    tables, by (pin, related pin, timing_type, table) with their indices and values."""
+    from liberty.parser import parse_liberty
+
+    liberty_path = Path(liberty_path)
+    if not liberty_path.exists():
+        raise LibertyError(f"library {liberty_path} not found")
+    library = parse_liberty(liberty_path.read_text())
+    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if not groups:
+        raise LibertyError(f"{liberty_path}: no cell {cell}")
+    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if delays else \
+        ("rise_constraint", "fall_constraint")
+    tables = {}
+    for pin in groups[0].get_groups("pin"):
+        pin_name = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            timing_type = str(timing["timing_type"]).strip('"')
+            if timing_type.startswith(("setup", "hold")) == delays:
+                continue
+            related = str(timing["related_pin"]).strip('"')
+            for name in names:
+                found = timing.get_groups(name)
+                if not found:
+                    continue
+                group = found[0]
+                tables[(pin_name, related, timing_type, name)] = {
+                    "index_1": [float(value) for value in group.get_array("index_1")[0]],
+                    "index_2": [float(value) for value in group.get_array("index_2")[0]],
+                    "values": [[float(value) for value in row] for row in group.get_array("values")],
+                }
+    return tables

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from umsel import cells, constraint, grid
+from umsel import cells, constraint, grid, liberty
+from umsel.workspace import probes_path
 
 # unseen constraint points must lie within 5 % or 3 ps of the written table
 UNSEEN_REL = 0.05
@@ -86,40 +87,6 @@ def worst(rows: list[Unseen]) -> Unseen:
     return max(rows, key=lambda row: row.error / row.allowed)
 
 
-def written_tables(liberty_path: Path, cell: str, delays: bool = False) -> dict[tuple[str, str, str, str], dict]:
-    """Constraint tables of one cell, or with `delays` its delay and slew tables:
-    (pin, related, timing_type, table) -> index and values."""
-    from liberty.parser import parse_liberty
-
-    if not Path(liberty_path).exists():
-        raise ValidateError(f"library {liberty_path} not found")
-    library = parse_liberty(Path(liberty_path).read_text())
-    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
-    if not groups:
-        raise ValidateError(f"{liberty_path}: no cell {cell}")
-    tables = {}
-    for pin in groups[0].get_groups("pin"):
-        pin_name = str(pin.args[0]).strip('"')
-        for timing in pin.get_groups("timing"):
-            timing_type = str(timing["timing_type"]).strip('"')
-            if timing_type.startswith(("setup", "hold")) == delays:
-                continue
-            related = str(timing["related_pin"]).strip('"')
-            names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if delays else \
-                ("rise_constraint", "fall_constraint")
-            for name in names:
-                found = timing.get_groups(name)
-                if not found:
-                    continue
-                group = found[0]
-                tables[(pin_name, related, timing_type, name)] = {
-                    "index_1": [float(v) for v in group.get_array("index_1")[0]],
-                    "index_2": [float(v) for v in group.get_array("index_2")[0]],
-                    "values": [[float(v) for v in row] for row in group.get_array("values")],
-                }
-    return tables
-
-
 def unseen_constraints(liberty_path: Path, cell: cells.Cell, setup: constraint.Setup, probes: dict,
                        seed: int) -> list[Unseen]:
     """Search every side state afresh at unseen points, each table in parallel, and fold them.
@@ -127,7 +94,7 @@ def unseen_constraints(liberty_path: Path, cell: cells.Cell, setup: constraint.S
     Each search starts from the table's own interpolated value, but its answer rests on both of
     its bracket ends, which are simulated.
     """
-    tables = written_tables(liberty_path, cell.name)
+    tables = liberty.written_tables(liberty_path, cell.name)
     by_table: dict[tuple, list[constraint.Check]] = {}
     for check in constraint.checks(cell):
         by_table.setdefault((check.pin, check.related, check.timing_type, check.table), []).append(check)
@@ -167,8 +134,6 @@ def unseen_constraints(liberty_path: Path, cell: cells.Cell, setup: constraint.S
 
 def stored_probes(liberty_path: Path, cell: cells.Cell) -> dict[str, list]:
     """The stored probes of a written library by written table, from the file beside it."""
-    from umsel.characterise import probes_path
-
     path = probes_path(liberty_path)
     if not path.exists():
         raise ValidateError(f"{path} not found: the library's probes are needed to keep unseen points off them")
@@ -183,8 +148,8 @@ def stored_probes(liberty_path: Path, cell: cells.Cell) -> dict[str, list]:
 
 
 def main(arguments) -> int:
-    from umsel.characterise import BUILD, CORNERS, CONSTRAINT_TEMPLATE, prepare
     from umsel.cache import Cache
+    from umsel.workspace import BUILD, CONSTRAINT_TEMPLATE, CORNERS, prepare
 
     header, cell_map, ports = prepare(arguments.cells, arguments.corner)
     template = header["templates"][CONSTRAINT_TEMPLATE]
