@@ -43,7 +43,6 @@ def main(argv=None) -> int:
 
     validate = commands.add_parser("validate", help="own checks on a written library")
     validate.add_argument("--corner", default="tt")
-    validate.add_argument("--seed", type=int, default=20261219)
     validate.add_argument("--report", default=None)
     validate.add_argument("liberty")
     validate.add_argument("cells", nargs="+")

@@ -1,4 +1,4 @@
-"""Own checks on a written library: constraints at unseen slew pairs."""
+"""Own check on a written library: its constraint tables at unseen slew pairs."""
 
 from __future__ import annotations
 
@@ -12,9 +12,17 @@ import numpy as np
 from umsel import cells, constraint, grid, liberty
 from umsel.workspace import probes_path
 
-# unseen constraint points must lie within 5 % or 3 ps of the written table
+# an unseen constraint point must lie within 5 % or 3 ps of the written table
 UNSEEN_REL = 0.05
 UNSEEN_ABS = 0.003
+
+# Every constraint table is judged at these two slew pairs (data, clock) in ns, one in the first
+# interval of the kit's grid on both axes and one in its last. They were drawn once with
+# numpy.random.default_rng(20261219): uniform over the kit's first interval for the data slew,
+# then the clock slew, then likewise over its last interval, each rounded to five significant
+# digits. None of the four draws fell on a coordinate or stored probe of liberty/umsel_tt.lib.
+# The check never draws again: a point that falls on a table's coordinate or probe fails it.
+POINTS = {"first": (0.12385, 0.37235), "last": (1.2835, 1.4032)}
 
 
 class ValidateError(RuntimeError):
@@ -23,113 +31,100 @@ class ValidateError(RuntimeError):
 
 @dataclass
 class Unseen:
+    """One point of one written table, with the window of answers that the table holds there.
+    A point whose window held has no measured value."""
     label: str
     x: float
     y: float
     table: float
-    measured: float
+    low: float
+    high: float
+    measured: float | None = None
+    runs: int = 0
 
     @property
-    def error(self) -> float:
-        return abs(self.table - self.measured)
+    def held(self) -> bool:
+        return self.measured is None
 
     @property
-    def allowed(self) -> float:
-        return grid.bound(self.measured, UNSEEN_REL, UNSEEN_ABS)
+    def error(self) -> float | None:
+        return None if self.held else abs(self.table - self.measured)
+
+    @property
+    def allowed(self) -> float | None:
+        return None if self.held else grid.bound(self.measured, UNSEEN_REL, UNSEEN_ABS)
 
     @property
     def ok(self) -> bool:
-        return self.error <= self.allowed
+        return self.held or self.error <= self.allowed
 
 
-def unseen_points(index_1, index_2, probes, seed: int, count: int = 2) -> list[tuple[float, float]]:
-    """Slew pairs off every grid line and probe, one in the last interval of each axis."""
-    if count < 2:
-        raise ValidateError("at least two unseen points are needed, one per axis end")
-    index_1, index_2 = list(index_1), list(index_2)
-    if len(index_1) < 2 or len(index_2) < 2:
-        raise ValidateError("a table needs two points on each axis")
-    taken_1 = set(index_1) | {probe[0] for probe in probes}
-    taken_2 = set(index_2) | {probe[1] for probe in probes}
-    generator = np.random.default_rng(seed)
-
-    def draw(low, high, taken):
-        for _ in range(100):
-            value = float(f"{generator.uniform(low, high):.5g}")
-            if low < value < high and value not in taken:
-                return value
-        raise ValidateError(f"no free coordinate between {low} and {high}")
-
-    points = [
-        (draw(index_1[-2], index_1[-1], taken_1), draw(index_2[0], index_2[-1], taken_2)),
-        (draw(index_1[0], index_1[-1], taken_1), draw(index_2[-2], index_2[-1], taken_2)),
-    ]
-    while len(points) < count:
-        points.append((draw(index_1[0], index_1[-1], taken_1), draw(index_2[0], index_2[-1], taken_2)))
-    return points
+def window(table: dict, point: tuple[float, float]) -> tuple[float, float, float]:
+    """The interpolated value of a written table at a point, and the low and high ends of the
+    answers that it holds within the bound."""
+    interpolated = grid.bilinear(table["index_1"], table["index_2"], table["values"], *point)
+    return (interpolated, *grid.window(interpolated, UNSEEN_REL, UNSEEN_ABS))
 
 
-def judge(label: str, table: dict, measured: dict[tuple[float, float], float]) -> list[Unseen]:
-    if not measured:
-        raise ValidateError(f"{label}: no unseen point was measured")
+def place(label: str, where: str, point: tuple[float, float], kit: tuple[list, list], table: dict,
+          probes: list) -> None:
+    """Fail unless a fixed point lies inside the kit's `where` ("first" or "last") interval on both
+    axes and shares no coordinate with the table's grid or its stored probes."""
+    x, y = point
+    for axis, (value, index) in enumerate(zip(point, kit), start=1):
+        if len(index) < 2:
+            raise ValidateError(f"{label}: the kit's axis {axis} has fewer than two points")
+        lower = 0 if where == "first" else len(index) - 2
+        if not index[lower] < value < index[lower + 1]:
+            raise ValidateError(f"{label}: unseen point ({x:g}, {y:g}) lies outside the kit's {where} "
+                                f"interval [{index[lower]:g}, {index[lower + 1]:g}] of axis {axis}")
+    if constraint.on_grid(x, table["index_1"]) or constraint.on_grid(y, table["index_2"]):
+        raise ValidateError(f"{label}: unseen point ({x:g}, {y:g}) lies on a written coordinate")
+    if constraint.on_grid(x, [probe[0] for probe in probes]) or constraint.on_grid(y, [probe[1] for probe in probes]):
+        raise ValidateError(f"{label}: unseen point ({x:g}, {y:g}) lies on the line of a stored probe")
+
+
+def judge(label: str, table: dict, states: dict[str, dict[tuple[float, float], constraint.Search]]) -> list[Unseen]:
+    """Judge a written table at its unseen points from the window searches of its side states.
+
+    The written value is the greatest of the states, so the window holds when its high end passes
+    in every state and its low end fails in at least one. Otherwise the point takes the greatest
+    answer of the states that were searched on. A state above the window lies above every state
+    that held, and when none held, every state was searched.
+    """
+    if not states:
+        raise ValidateError(f"{label}: no side state was judged")
+    points = list(next(iter(states.values())))
+    if not points:
+        raise ValidateError(f"{label}: no unseen point was judged")
+    for state, results in states.items():
+        if set(results) != set(points):
+            raise ValidateError(f"{label}: side state {state} was judged at other points")
+
     rows = []
-    for (x, y), value in measured.items():
-        if value is None or not np.isfinite(value):
-            raise ValidateError(f"{label}: no usable result at ({x}, {y})")
-        interpolated = grid.bilinear(table["index_1"], table["index_2"], table["values"], x, y)
-        rows.append(Unseen(label, x, y, interpolated, value))
+    for point in points:
+        interpolated, low, high = window(table, point)
+        found = [results[point] for results in states.values()]
+        for search in found:
+            if not search.held and not np.isfinite(search.value):
+                raise ValidateError(f"{label}: no usable answer at {point}")
+        searched = [search.value for search in found if not search.held]
+        runs = sum(search.runs for search in found)
+        if len(searched) < len(found) and not any(value > high for value in searched):
+            rows.append(Unseen(label, *point, interpolated, low, high, runs=runs))
+        else:
+            rows.append(Unseen(label, *point, interpolated, low, high, max(searched), runs))
     return rows
 
 
 def worst(rows: list[Unseen]) -> Unseen:
+    """The searched point furthest past its bound as a share of it, else a point that held."""
     if not rows:
         raise ValidateError("no unseen rows to judge")
-    return max(rows, key=lambda row: row.error / row.allowed)
-
-
-def unseen_constraints(liberty_path: Path, cell: cells.Cell, setup: constraint.Setup, probes: dict,
-                       seed: int) -> list[Unseen]:
-    """Search every side state afresh at unseen points, each table in parallel, and fold them.
-
-    Each search starts from the table's own interpolated value, but its answer rests on both of
-    its bracket ends, which are simulated.
-    """
-    tables = liberty.written_tables(liberty_path, cell.name)
-    by_table: dict[tuple, list[constraint.Check]] = {}
-    for check in constraint.checks(cell):
-        by_table.setdefault((check.pin, check.related, check.timing_type, check.table), []).append(check)
-    for key in by_table:
-        if key not in tables:
-            raise ValidateError(f"{cell.name}: the library has no {key[2]} {key[3]} table on {key[0]}")
-
-    def search(key, check, points):
-        table = tables[key]
-        guesses = {point: grid.bilinear(table["index_1"], table["index_2"], table["values"], *point)
-                   for point in points}
-        found = constraint.Table(cell, check, setup, seed=guesses, seed_step=constraint.GUESS_STEP)
-        return found.simulate(points, tag="_unseen")
-
-    plans = []
-    for key, group in sorted(by_table.items()):
-        table = tables[key]
-        label = f"{cell.name}.{key[0]}.{key[2]}.{key[3]}"
-        if label not in probes:
-            raise ValidateError(f"{label}: no stored probes")
-        points = unseen_points(table["index_1"], table["index_2"], probes[label], seed)
-        plans.append((key, label, points, group))
-    with ThreadPoolExecutor(max_workers=max(1, sum(len(group) for *_, group in plans))) as pool:
-        futures = {(label, check): pool.submit(search, key, check, points)
-                   for key, label, points, group in plans for check in group}
-        results = {name: future.result() for name, future in futures.items()}
-
-    rows = []
-    for key, label, points, group in plans:
-        measured = {}
-        for check in group:
-            for point, found in zip(points, results[(label, check)]):
-                measured[point] = max(measured.get(point, found.value), found.value)
-        rows += judge(label, tables[key], measured)
-    return rows
+    searched = [row for row in rows if not row.held]
+    if not searched:
+        return rows[0]
+    return max(searched, key=lambda row: row.error / row.allowed)
 
 
 def stored_probes(liberty_path: Path, cell: cells.Cell) -> dict[str, list]:
@@ -147,45 +142,115 @@ def stored_probes(liberty_path: Path, cell: cells.Cell) -> dict[str, list]:
     return probes
 
 
-def main(arguments) -> int:
-    from umsel.cache import Cache
-    from umsel.workspace import BUILD, CONSTRAINT_TEMPLATE, CORNERS, prepare
+def unseen_constraints(tables: dict, cell: cells.Cell, setup: constraint.Setup, probes: dict,
+                       kit: tuple[list, list], points: dict = POINTS) -> list[Unseen]:
+    """Judge every written table of a cell at the fixed points, each side state in parallel.
 
-    header, cell_map, ports = prepare(arguments.cells, arguments.corner)
-    template = header["templates"][CONSTRAINT_TEMPLATE]
-    setup = constraint.Setup(
-        corner=CORNERS[arguments.corner],
-        netlists={name: f"../../../../../netlists/{name}.sp" for name in ports},
-        ports=ports, preset_slew=template["index_1"][0], slowest_data_slew=template["index_1"][-1],
-        root=BUILD / "runs" / arguments.corner / "validate", cache=Cache(BUILD / "cache"))
+    Each state runs the refinement's window judgement. Only a window that missed is searched on
+    to 0.1 ps, from the end that did not hold.
+    """
+    by_table: dict[tuple, list[constraint.Check]] = {}
+    for check in constraint.checks(cell):
+        by_table.setdefault((check.pin, check.related, check.timing_type, check.table), []).append(check)
+
+    plans = []
+    for key, group in sorted(by_table.items()):
+        label = f"{cell.name}.{key[0]}.{key[2]}.{key[3]}"
+        if key not in tables:
+            raise ValidateError(f"{label}: the library has no {key[2]} {key[3]} table on {key[0]}")
+        if label not in probes:
+            raise ValidateError(f"{label}: no stored probes")
+        for where, point in points.items():
+            place(label, where, point, kit, tables[key], probes[label])
+        plans.append((key, label, group))
+
+    def run(key, check):
+        windows = [(*point, *window(tables[key], point)[1:]) for point in points.values()]
+        state = constraint.Table(cell, check, setup)
+        state.judge(windows, tag="_unseen")
+        return {point: state.held[point] if point in state.held else state.points[point]
+                for point in points.values()}
+
+    with ThreadPoolExecutor(max_workers=max(1, sum(len(group) for *_, group in plans))) as pool:
+        futures = {(label, check): pool.submit(run, key, check) for key, label, group in plans for check in group}
+        results = {name: future.result() for name, future in futures.items()}
 
     rows = []
-    for name, cell in cell_map.items():
+    for key, label, group in plans:
+        states = {check.label: results[(label, check)] for check in group}
+        rows += judge(label, tables[key], states)
+    return rows
+
+
+def check_library(library: Path, cell_map: dict[str, cells.Cell], setup: constraint.Setup, kit: tuple[list, list],
+          points: dict = POINTS) -> list[Unseen]:
+    """Every constraint table of the named cells in a written library, at the fixed points.
+    `kit` holds the two axes of the kit's constraint template."""
+    rows = []
+    for cell in cell_map.values():
         if not cell.storing:
             continue
-        probes = stored_probes(Path(arguments.liberty), cell)
-        rows += unseen_constraints(Path(arguments.liberty), cell, setup, probes, arguments.seed)
+        tables = liberty.written_tables(library, cell.name)
+        rows += unseen_constraints(tables, cell, setup, stored_probes(library, cell), kit, points)
     if not rows:
-        raise ValidateError(f"{arguments.liberty}: none of {', '.join(arguments.cells)} has a constraint table")
+        raise ValidateError(f"{library}: none of {', '.join(cell_map)} has a constraint table")
+    return rows
 
-    lines = ["| table | data slew (ns) | clock slew (ns) | table (ns) | search (ns) | error (ps) | allowed (ps) |",
-             "|---|---|---|---|---|---|---|"]
+
+def report(rows: list[Unseen]) -> str:
+    lines = ["| table | data slew (ns) | clock slew (ns) | table (ns) | window (ns) | judged by | search (ns) | "
+             "error (ps) | allowed (ps) | runs |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        lines.append(f"| {row.label} | {row.x:g} | {row.y:g} | {row.table:.5f} | {row.measured:.5f} | "
-                     f"{row.error * 1e3:.2f} | {row.allowed * 1e3:.2f} |")
-    text = "\n".join(lines)
-    print(text)
-    if arguments.report:
-        Path(arguments.report).write_text(text + "\n")
+        start = f"| {row.label} | {row.x:g} | {row.y:g} | {row.table:.5f} | {row.low:.5f} to {row.high:.5f} |"
+        if row.held:
+            lines.append(f"{start} window (held) | | | | {row.runs} |")
+        else:
+            lines.append(f"{start} search | {row.measured:.5f} | {row.error * 1e3:.2f} | {row.allowed * 1e3:.2f} | "
+                         f"{row.runs} |")
+    return "\n".join(lines)
+
+
+def failures(rows: list[Unseen]) -> list[str]:
+    """The tables whose worst point lies past the bound."""
     failed = []
-    tables = sorted({row.label for row in rows})
-    for label in tables:
+    for label in sorted({row.label for row in rows}):
         row = worst([item for item in rows if item.label == label])
         if not row.ok:
             failed.append(f"{label}: {row.error * 1e3:.2f} ps at ({row.x:g}, {row.y:g}) ns, "
                           f"allowed {row.allowed * 1e3:.2f} ps")
-    if failed:
-        print("unseen constraint check FAILED:\n  " + "\n  ".join(failed))
+    return failed
+
+
+def main(arguments) -> int:
+    from umsel.cache import Cache
+    from umsel.workspace import BUILD, CONSTRAINT_TEMPLATE, CORNERS, prepare
+
+    what = "unseen constraint check"
+    try:
+        header, cell_map, ports = prepare(arguments.cells, arguments.corner)
+        template = header["templates"][CONSTRAINT_TEMPLATE]
+        setup = constraint.Setup(
+            corner=CORNERS[arguments.corner],
+            netlists={name: f"../../../../../netlists/{name}.sp" for name in ports},
+            ports=ports, preset_slew=template["index_1"][0], slowest_data_slew=template["index_1"][-1],
+            root=BUILD / "runs" / arguments.corner / "validate", cache=Cache(BUILD / "cache"))
+        rows = check_library(Path(arguments.liberty), cell_map, setup, (template["index_1"], template["index_2"]))
+    except Exception as error:
+        print(f"{what} FAILED: {type(error).__name__}: {error}")
         return 1
-    print(f"unseen constraint check passed on {len(tables)} tables")
+
+    text = report(rows)
+    print(text)
+    if arguments.report:
+        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.report).write_text(text + "\n")
+    simulated = [result for _, result in setup.runs if not result.cached]
+    print(f"{len(setup.runs)} decks, {len(simulated)} simulated in {sum(result.seconds for result in simulated):.0f} s")
+    failed = failures(rows)
+    if failed:
+        print(f"{what} FAILED:\n  " + "\n  ".join(failed))
+        return 1
+    tables = len({row.label for row in rows})
+    print(f"{what} passed on {tables} tables, {sum(row.held for row in rows)} of {len(rows)} points by window")
     return 0
