@@ -21,7 +21,7 @@ The project needs the `signoff` command, which is installed on the development m
 
 | path | contents |
 |---|---|
-| `umsel/` | the package: netlist, kit, cells, decks, spice, cache, delay, constraint, crosscheck, capacitance, logic, leakage, grid, liberty, scan, validate, leakage_check, mapping, pending, report, budget |
+| `umsel/` | the package: workspace, netlist, kit, cells, decks, spice, cache, delay, constraint, crosscheck, capacitance, logic, leakage, grid, liberty, scan, validate, leakage_check, mapping, pending, report, budget |
 | `umsel/decks/`, `umsel/templates/` | ngspice deck and Liberty templates |
 | `cells/sg13g2.toml` | the cell list |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
