@@ -187,6 +187,7 @@ GRID = {"index_1": [0.0186, 0.2, 0.51636, 1.263, 2.5074], "index_2": [0.0186, 0.
     ("first", (1.5, 0.3), "lies outside the kit's first interval"),
     ("last", (1.5, 0.3), "lies outside the kit's last interval"),
     ("first", (0.0186, 0.3), "lies outside the kit's first interval"),
+    ("middle", (0.8, 0.8), "names no kit interval"),
 ])
 def test_a_point_on_a_coordinate_or_probe_or_outside_its_kit_interval_fails(kit_axes, where, point, message):
     probes = [[0.3, 1.263, 1], [1.263, 2.2, 2]]

@@ -71,6 +71,8 @@ def place(label: str, where: str, point: tuple[float, float], kit: tuple[list, l
     """Fail unless a fixed point lies inside the kit's `where` ("first" or "last") interval on both
     axes and shares no coordinate with the table's grid or its stored probes."""
     x, y = point
+    if where not in ("first", "last"):
+        raise ValidateError(f"{label}: unseen point ({x:g}, {y:g}) names no kit interval: {where!r}")
     for axis, (value, index) in enumerate(zip(point, kit), start=1):
         if len(index) < 2:
             raise ValidateError(f"{label}: the kit's axis {axis} has fewer than two points")
