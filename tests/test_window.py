@@ -91,3 +91,58 @@ def test_library_pairs_need_both_tables_and_say_when_they_share_a_grid():
         window.library_windows(tables(setup_rising=flat(0.1)), "cell")
     with pytest.raises(WindowError, match="no setup_rising table"):
         window.library_windows(tables(hold_rising=flat(0.1)), "cell")
+
+
+# the command on a written library
+
+def written(tmp_path, setup, hold):
+    """A one-cell library whose D setup_falling and hold_falling rise_constraint are the given tables."""
+    import json
+    from pathlib import Path
+
+    from umsel import liberty
+
+    cases = Path(__file__).parent / "cases" / "liberty"
+
+    def load(name):
+        return json.loads((cases / f"{name}.json").read_text())
+
+    cell = load("dfrbp")
+    cell["timing"] = [arc for arc in cell["timing"] if arc["timing_type"] in ("rising_edge", "clear", "preset")]
+    for timing_type, table in (("setup_falling", setup), ("hold_falling", hold)):
+        cell["timing"].append({"pin": "D", "related_pin": "CLK", "timing_type": timing_type,
+                               "tables": {"rise_constraint": table}})
+    parts = tmp_path / "parts"
+    liberty.write_header(load("header"), load("corner"), "umsel_tt", parts / "header.lib", "make lib")
+    liberty.write_cell(cell, parts / "cell.lib")
+    library = tmp_path / "umsel_tt.lib"
+    liberty.merge(parts / "header.lib", [parts / "cell.lib"], library)
+    return library
+
+
+def test_command_fails_on_the_latch_pair(tmp_path, capsys):
+    library = written(tmp_path, LATCH_SETUP, LATCH_HOLD)
+    assert window.main([str(library), str(tmp_path / "window.md")]) == 1
+    out = capsys.readouterr().out
+    assert "setup plus hold is -0.83 ps at (1.8852, 0.0186) ns" in out
+    assert "the two tables are not on one grid" in out
+    assert "| case_dfrbp.D.setup_falling+hold_falling.rise_constraint | 8 | no | -0.83 |" in \
+        (tmp_path / "window.md").read_text()
+
+
+def test_command_passes_a_pair_on_one_grid(tmp_path, capsys):
+    # the setup searched at 1.8852 ns as well, 0.96 ps above the hold there
+    setup = {**LATCH_HOLD, "values": [[0.289896, 0.281048], [0.3352, 0.3259], [0.376917, 0.36745]]}
+    library = written(tmp_path, setup, LATCH_HOLD)
+    assert window.main([str(library)]) == 0
+    assert "window check passed on 1 pairs" in capsys.readouterr().out
+
+
+def test_command_fails_on_a_missing_library_or_one_without_pairs(tmp_path, capsys):
+    assert window.main([str(tmp_path / "absent.lib")]) == 1
+    assert "not found" in capsys.readouterr().err
+    library = written(tmp_path, LATCH_SETUP, LATCH_HOLD)
+    text = library.read_text()
+    library.write_text(text.replace("timing_type : hold_falling;", "timing_type : hold_rising;"))
+    assert window.main([str(library)]) == 1
+    assert "no hold_falling table" in capsys.readouterr().err
