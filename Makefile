@@ -61,18 +61,24 @@ singles:
 	$(foreach cell,$(CI_CELLS),$(PYTHON) -m umsel.liberty merge --header $(BUILT)/header.lib \
 		--out $(BUILT)/single/$(cell).lib $(BUILT)/cells/$(cell).lib &&) true
 
+# each part of the check prints its wall time, which the CI budget of doc/method.rst is kept in
+define timed
+	@started=$$(date +%s); echo "== part $(1)"; $(2); status=$$?; \
+	echo "== part $(1) took $$(( $$(date +%s) - started )) s"; exit $$status
+endef
+
 check: $(STAMP)
 	$(PYTHON) -m umsel.pending signoff/pending
 	# pytest runs beside the sample's characterisation, which leaves cores idle between its phases
-	$(MAKE) -j2 --output-sync=target test ci
-	$(MAKE) validate JUDGED=$(COMMITTED) VALIDATE_CELLS="$(CELLS)"
-	$(MAKE) leakage-check JUDGED=$(COMMITTED)
-	$(MAKE) leakage-kit JUDGED=$(COMMITTED) REPORTS=$(BUILT)/report
-	$(MAKE) mapping JUDGED=$(COMMITTED) ABC_LIBS="$(COMMITTED) $(LIB) \
-		$(foreach cell,$(CI_CELLS),liberty/$(CORNER)/$(cell).lib $(BUILT)/single/$(cell).lib)"
-	$(MAKE) sta-gate JUDGED=$(COMMITTED)
-	$(MAKE) signoff CONFIG=signoff/ci.toml
-	$(MAKE) signoff CONFIG=signoff/umsel.toml
+	$(call timed,test and ci,$(MAKE) -j2 --output-sync=target test ci)
+	$(call timed,validate,$(MAKE) validate JUDGED=$(COMMITTED) VALIDATE_CELLS="$(CELLS)")
+	$(call timed,leakage-check,$(MAKE) leakage-check JUDGED=$(COMMITTED))
+	$(call timed,leakage-kit,$(MAKE) leakage-kit JUDGED=$(COMMITTED) REPORTS=$(BUILT)/report)
+	$(call timed,mapping,$(MAKE) mapping JUDGED=$(COMMITTED) ABC_LIBS="$(COMMITTED) $(LIB) \
+		$(foreach cell,$(CI_CELLS),liberty/$(CORNER)/$(cell).lib $(BUILT)/single/$(cell).lib)")
+	$(call timed,sta-gate,$(MAKE) sta-gate JUDGED=$(COMMITTED))
+	$(call timed,signoff ci,$(MAKE) signoff CONFIG=signoff/ci.toml)
+	$(call timed,signoff umsel,$(MAKE) signoff CONFIG=signoff/umsel.toml)
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q

@@ -107,3 +107,19 @@ Review of the budget change
      - Two faults were no longer caught, because their builds did not characterise what their patches touch, or their checks read the committed library.
      - Fixed. The latch fault's build searches the grid point of the plain testbench in the copy, and its check reads that point. The leakage fault's build characterises sg13g2_inv_1 alone in the copy into a library of its own, and its check runs the unseen-leakage check on that library. Both checks build what they read themselves when the copy's build did not run, because signoff runs a fault's command on a clean copy without its build.
      - the ``latch_setup_gate_rising`` and ``swapped_leakage`` ``[[fault]]`` entries of ``signoff/umsel.toml``
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - case
+     - outcome
+     - covered by
+   * - 18
+     - The CI hour is already spent on the slow host, and each later item adds work: 36 min at 0.442 to 1.190 s a run is 50 to 65 min at 0.612 to 2.131 s, and the two corners, the new tables and the doubled unseen points would take it to 90 to 125 min.
+     - The end-state budget is written first, in ``doc/method.rst`` (CI budget), with an allowance for every part of ``.ci/run`` at the slow host's unit cost, summing to at most 50 minutes. Unseen points are judged by the two-run window of a refinement probe and searched on only when it misses, so they cost about 2 runs a point instead of 8.
+     - the CI budget table in ``doc/method.rst``, the two-core CI run recorded under it with the host's unit cost, and ``tests/test_validate.py`` (windows just held and just missed in both directions)
