@@ -109,6 +109,13 @@ The setup and the hold of one data edge mark the two ends of the window in which
 
 ``python -m umsel.window LIB``, run by ``make validate``, checks every setup and hold pair of the written library (setup_falling with hold_falling for the latch) at every point of the union of the two grids and at the midpoint of every cell of it. It fails when a sum is below zero, naming the pair and the point, and when the two tables do not share one grid. The grid points decide: on each cell of the union grid both tables are bilinear, so their sum is bilinear as well, and a bilinear function on a cell is a convex combination of its four corner values, so it is never below the least of them. The midpoints are checked all the same. Recovery with removal and the non-sequential setup with hold join the same rule once they are written.
 
+Unseen points
+~~~~~~~~~~~~~
+
+``make validate`` judges every written constraint table of the committed library at two slew pairs that no table was built on, (0.12385 ns, 0.37235 ns) in the first interval of the kit's 4 x 4 grid on both axes and (1.2835 ns, 1.4032 ns) in its last, so both end intervals of each axis keep a point. The first interval of the clock axis is where the tables bend most. The points were drawn once with a fixed seed (``umsel/validate.py`` says how) and are kept as a fixed list. A point that lies on a written coordinate or on the line of a stored probe of the table it judges fails the check, rather than being drawn again.
+
+A point is judged by the window of a refinement probe (see Refinement probes), with the unseen-point bound of 5 % or 3 ps: the upper end of the window must pass and the lower end must fail, which costs two runs. Where a table folds several side states, the upper end must pass in every state and the lower end must fail in at least one, because the written value is the greatest of them. Only a window that misses is searched on to 0.1 ps, so that the miss is reported with its measured error. ``build/tt/unseen.md`` says for every point whether its window held or it was searched. The worst errors quoted in the cell sections below come from the earlier form of this check, which searched two random points of each table to 0.1 ps.
+
 Pass-fail point
 ~~~~~~~~~~~~~~~
 
