@@ -712,6 +712,12 @@ CI characterises inv_1, nand2_1 and dfrbp_1 seeded from the committed library, w
      - 1,666 s
      - 433 s, beside the sample
      - 1,055 s, 2,049 ngspice seconds
+   * - 6
+     - f291899, shared setup and hold grids, unseen points by window, ABC's reader, the window check
+     - 35 min 23 s
+     - 2,118 s
+     - 650 s, beside the sample
+     - 1,434 s, 2,755 ngspice seconds
 
 The host's unit cost was 0.743 to 1.841 s a run during the second run (the table at the start of this section) and 0.612 to 2.131 s during the third. The second run spent its 3,006 s of ``make check`` as follows. The third spent 19 s more on pytest, 93 s more on the last row, where the unseen-point check and ``signoff/umsel.toml`` now cover the two added cells, and 52 s less on dfrbp_1.
 
@@ -734,3 +740,89 @@ That is 50 to 52 minutes on a host as slow as the slow one, within the hour by 8
 Runs 4 and 5 ran on the same machine, which had become faster: ``python -m umsel.budget`` on core 7 gave 0.377 to 1.040 s a run during run 4 and 0.272 to 0.857 s during run 5, against 0.612 to 2.131 s during run 3. In run 5, pytest ran beside ``make ci`` (``make -j2 test ci``), and dfrbp_1 took 1,055 s of that phase. The log has no time stamps inside ``make check``, so the rest is an estimate: about 560 s after the sample for the unseen-point check of 36 tables, both leakage checks, the mapping, the OpenSTA run through the clock gate, and ``signoff run`` on both configurations, of which ``signoff/umsel.toml`` took about 140 s with its three faults. Scaled by the unit cost to the slow host (2.2 to 2.5 times), run 5 would take about 61 to 70 minutes there, so CI is within the hour on this host by half an hour, but not with a margin on the slow host. The growth since run 3 is in the own checks and signoff on the three added cells, which CI must judge on the committed library, and not in the fresh sample.
 
 The fresh sample stays inv_1, nand2_1 and dfrbp_1. During run 5, ``python -m umsel characterise --crosscheck one --from liberty/umsel_tt.lib`` of dlhq_1 and slgcp_1, uncached on cores 2 and 3 of a clean clone, took 266 s (521 ngspice seconds) for dlhq_1 and 601 s (1,172 ngspice seconds) for slgcp_1. Either would add 4 to 10 minutes to CI on this host and about 10 to 25 on the slow host, which has no room for them.
+
+In run 6 the host gave 0.375 to 1.074, 0.457 to 1.381 and 0.428 to 1.338 s a run in three calls of ``python -m umsel.budget`` on core 2 (at the start, in the middle and near the end), so 0.375 to 1.381 s a run. It was the only other job on the machine.
+
+CI budget
+~~~~~~~~~
+
+CI must end within the hour on two cores of the slowest host seen, which gave 0.612 to 2.131 s a run. We keep the budget at 50 minutes there, which leaves a margin of 10 minutes. A time measured on another host is projected by the ratio of the unit costs at the two ends of the range. For run 6 that is 0.612 / 0.375 = 1.63 and 2.131 / 1.381 = 1.54, so a part that took 100 s there counts as 154 to 163 s on the slow host. ``make check`` prints the wall time of each part (``== part NAME took N s``).
+
+The first table holds the parts of ``.ci/run`` as run 6 measured them on two cores (``taskset -c 0,1``) of a host at 0.375 to 1.381 s a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - run 6
+     - slow host
+   * - install, lock and the pending list
+     - 5 s
+     - 0.1 min
+   * - pytest (1,425 tests) beside the seeded sample (inv_1 14 s, nand2_1 25 s, dfrbp_1 1,434 s with 2,755 ngspice seconds)
+     - 1,547 s
+     - 39.7 to 42.0 min
+   * - ``make validate``: window check, unseen points of 36 tables by window (96 decks, 523 ngspice seconds)
+     - 274 s
+     - 7.0 to 7.4 min
+   * - unseen leakage, 148 figures
+     - 126 s
+     - 3.2 to 3.4 min
+   * - kit leakage, ABC's reader on 8 libraries and the mapping, the OpenSTA run through the gate
+     - 6 s
+     - 0.2 min
+   * - ``signoff run`` on ``ci.toml`` and ``umsel.toml`` (logic 45 s, arcs 85 s, faults 54 s)
+     - 158 s
+     - 4.1 to 4.3 min
+   * - whole ``.ci/run``
+     - 2,123 s
+     - 54.5 to 57.7 min
+
+The 2,755 ngspice seconds of the seeded dfrbp_1 split into constraint grid points at two runs a point (886 s), delay and slew tables (885 s), references (380 s), stored probes judged again (239 s), pass-fail points (214 s), and Nelder-Mead and convergence reruns (147 s). So CI is within the hour on the slow host today, but not within the 50 minutes, and ``signoff/pending`` keeps the row ``budget:ci_hour:slow_host``.
+
+The end state adds two corners, recovery, removal and pulse widths, and the timed paths. The second table gives each part of the complete ``.ci/run`` its allowance on the slow host, beside its estimate from run 6. An estimate for a part not built yet counts its runs by analogy with a measured part, as each row says.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part at the end state
+     - estimate on the slow host
+     - allowance
+   * - install, lock, pending list, kit leakage, ABC's reader, mapping, gate STA, window checks
+     - 0.4 min
+     - 0.5 min
+   * - pytest beside the seeded tt sample, the sample's D tables as today
+     - 39.7 to 42.0 min
+     - 20 min
+   * - recovery, removal and pulse widths of dfrbp_1 in the sample (2 two-axis and 3 one-axis tables, about 1,060 ngspice seconds by the cost of the four D tables a table, and a tenth of that for a one-axis table)
+     - 13.6 to 14.4 min
+     - 4 min
+   * - unseen points and unseen leakage at tt, with the new tables of the four flip-flops (about 40 % more tables)
+     - 13.1 to 13.8 min
+     - 6 min
+   * - timed paths: about 40 path decks, the whole counter and its period search (about 150 ngspice seconds)
+     - 1.9 to 2.0 min
+     - 2 min
+   * - ``signoff run`` at tt, with the corner samples' configuration
+     - 4.1 to 4.3 min
+     - 4.5 min
+   * - ss: signoff's logic and arcs on the committed library (about 130 s as at tt), unseen points and unseen leakage (as at tt), inv_1 afresh (14 s)
+     - 16.7 to 17.7 min
+     - 6.5 min
+   * - ff: as ss
+     - 16.7 to 17.7 min
+     - 6.5 min
+   * - whole ``.ci/run``
+     - 106 to 112 min
+     - 50 min
+
+The allowances sum to 50 minutes, and the estimates to about twice that. The window judgement of unseen points is taken (about 2 runs a point where the search took about 8, see Unseen points), and ABC's reader, the window check and the design-rule run cost seconds. The cuts still to be made, each of which keeps every bound, are these.
+
+* The pass-fail searches of the sample seeded from stored values, as the constraint searches are (about 170 of the 214 ngspice seconds).
+* The stored probes of the sample judged once by a deck that holds every probe of a table, rather than one deck for every four (about half of the 239 ngspice seconds, which are mostly model loads).
+* The unseen-point references shared between the tables of one side state (today each table runs its own at the two unseen clock slews, as many decks as the windows).
+* A folded table's unseen point stops once one side state has held and none lies above the window (today a state below the window is searched on to 0.1 ps, 10 to 20 runs on the SCE tables of sg13g2_sdfbbp_1).
+* The corners judged by their own checks only where a corner library changed since the last landing, with the fresh inv_1 sample of every corner always run, which needs a committed record of the check that CI can compare, and is a change of design that the specification's reviewers must accept first.
+
+Even with all of them, the sample's seeded dfrbp_1 alone is over its allowance, so the end state does not fit in 50 minutes as designed. Until it does, the row ``budget:ci_hour:slow_host`` stays in ``signoff/pending`` with the measured figure, and every change reports its measured time projected to the slow host against the allowance of its part.
+
