@@ -138,14 +138,18 @@ def _template(library, name: str, where: str) -> dict:
     return template
 
 
+def _read(path: Path, kind: str) -> str:
+    try:
+        return path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise KitError(f"{kind} file not found: {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read {kind} file {path}: {error}") from None
+
+
 def read_header(lib_path) -> dict:
     lib_path = Path(lib_path)
-    try:
-        text = lib_path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise KitError(f"Liberty file not found: {lib_path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"cannot read Liberty file {lib_path}: {error}") from None
+    text = _read(lib_path, "Liberty")
 
     # The kit files run to 33,000 lines, so we parse only the library
     # attributes and templates ahead of the first cell group.
@@ -186,12 +190,7 @@ def read_header(lib_path) -> dict:
 
 def cell_area(cell: str, lef_path=None) -> float:
     lef_path = Path(lef_path) if lef_path is not None else kit_lef()
-    try:
-        text = lef_path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise KitError(f"LEF file not found: {lef_path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"cannot read LEF file {lef_path}: {error}") from None
+    text = _read(lef_path, "LEF")
 
     macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.MULTILINE | re.DOTALL)
     if not macro:
@@ -219,12 +218,7 @@ def cell_marks(cell: str, lib_path) -> dict:
 
     Only the cell's own attributes are read, not those of its pins and tables."""
     lib_path = Path(lib_path)
-    try:
-        text = lib_path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise KitError(f"Liberty file not found: {lib_path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"cannot read Liberty file {lib_path}: {error}") from None
+    text = _read(lib_path, "Liberty")
 
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
     starts = [match.end() for match in re.finditer(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text, re.MULTILINE)]
