@@ -821,7 +821,7 @@ The allowances sum to 50 minutes, and the estimates to about twice that. The win
 * The pass-fail searches of the sample seeded from stored values, as the constraint searches are (about 170 of the 214 ngspice seconds).
 * The stored probes of the sample judged once by a deck that holds every probe of a table, rather than one deck for every four (about half of the 239 ngspice seconds, which are mostly model loads).
 * The unseen-point references shared between the tables of one side state (today each table runs its own at the two unseen clock slews, as many decks as the windows).
-* A folded table's unseen point stops once one side state has held and none lies above the window (today a state below the window is searched on to 0.1 ps, 10 to 20 runs on the SCE tables of sg13g2_sdfbbp_1).
+* A folded table's unseen point stops once one side state has held and none lies above the window (today a state below the window is searched on to 0.1 ps, which took up to 18 runs a point on the SCE setup tables of sg13g2_sdfbbp_1 in run 6, against 4 where every state held).
 * The corners judged by their own checks only where a corner library changed since the last landing, with the fresh inv_1 sample of every corner always run, which needs a committed record of the check that CI can compare, and is a change of design that the specification's reviewers must accept first.
 
 Even with all of them, the sample's seeded dfrbp_1 alone is over its allowance, so the end state does not fit in 50 minutes as designed. Until it does, the row ``budget:ci_hour:slow_host`` stays in ``signoff/pending`` with the measured figure, and every change reports its measured time projected to the slow host against the allowance of its part.

@@ -683,8 +683,7 @@ def written_tables(liberty_path: Path, cell: str, delays: bool = False) -> dict[
     groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
     if not groups:
         raise LibertyError(f"{liberty_path}: no cell {cell}")
-    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if delays else \
-        ("rise_constraint", "fall_constraint")
+    names = DELAY_TABLES if delays else CONSTRAINT_TABLES
     tables = {}
     for pin in groups[0].get_groups("pin"):
         pin_name = str(pin.args[0]).strip('"')
