@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 
 # every cell of the list, and the sample that CI characterises afresh
 CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('cells/sg13g2.toml', 'rb'))['cell']))")
-CI_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_dfrbp_1
+CI_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_dfrbpq_1
 # the side states of one written table, which tests/test_fold.py folds again
 FOLD_CASE := sg13g2_sdfbbp_1.SCE.setup_rising.rise_constraint
 
@@ -33,20 +33,22 @@ lib: $(STAMP)
 	$(MAKE) report REPORTS=reports
 	$(MAKE) leakage-kit JUDGED=$(COMMITTED) REPORTS=reports
 
-# seeded from the committed library: its grids, its values as first guesses, its probes as checks;
-# Nelder-Mead on one setup and one hold table, make lib on all of them
+# seeded from the committed library: its grids, its values and pass-fail points as first guesses, its
+# probes as checks; Nelder-Mead and the convergence reruns at the slowest corner of one setup and one
+# hold table, where make lib runs them at every corner
 ci: $(STAMP)
 	$(PYTHON) -m umsel characterise --corner $(CORNER) --crosscheck one --from $(COMMITTED) \
 		--generator "make ci" $(CI_CELLS)
 	$(MAKE) merge MERGE_CELLS="$(CI_CELLS)" GENERATOR="make ci"
 	$(MAKE) singles GENERATOR="make ci"
-	$(MAKE) report REPORTS=$(BUILT)/report
+	$(MAKE) report REPORTS=$(BUILT)/report SWEEP_CELL=sg13g2_dfrbpq_1
 
-# the study's sweep of sg13g2_dfrbp_1 D and the method report
+# the study's sweep of a flip-flop's D and the method report
 REPORTS ?= reports
+SWEEP_CELL ?= sg13g2_dfrbp_1
 report:
-	$(PYTHON) -m umsel sweep --corner $(CORNER) sg13g2_dfrbp_1 D
-	$(PYTHON) -m umsel.report --corner $(CORNER) --build build --out $(REPORTS)
+	$(PYTHON) -m umsel sweep --corner $(CORNER) $(SWEEP_CELL) D
+	$(PYTHON) -m umsel.report --corner $(CORNER) --build build --out $(REPORTS) --sweep $(SWEEP_CELL)_D
 
 GENERATOR ?= make lib
 merge:

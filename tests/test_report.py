@@ -376,6 +376,11 @@ def test_a_pin_edge_without_any_cross_checked_state_fails(build, tmp_path):
     fails(build, tmp_path / "reports", "no side state of sg13g2_dfrbp_1 D setup rise has its cross-checks")
 
 
-def test_corners_without_their_convergence_reruns_fail(build, tmp_path):
+def test_corners_without_convergence_reruns_are_reported(build, tmp_path):
     edit(build / DFRBP, lambda data: data["constraint"][0].update(convergence=[]))
-    fails(build, tmp_path / "reports", "both its corner cross-checks and its convergence reruns, or neither")
+    assert report.build_report("tt", build, tmp_path / "reports")[0].exists()
+
+
+def test_convergence_reruns_without_corners_fail(build, tmp_path):
+    edit(build / DFRBP, lambda data: data["constraint"][0].update(corners={}))
+    fails(build, tmp_path / "reports", "convergence reruns but no corner cross-checks")

@@ -25,7 +25,8 @@ class Options:
     workers: int | None = None
     step_scale: float = 1.0
     reltol: float = 1e-4
-    # Nelder-Mead on every constraint table ("all"), or on the first setup and hold tables ("one")
+    # Nelder-Mead and the convergence reruns at the corners of every constraint table ("all"), or at
+    # the slowest-slew corner of the first setup and hold tables ("one")
     crosscheck: str = "all"
     # a written library whose constraint grids and values seed the searches, and its stored probes
     seed: Path | None = None
@@ -56,6 +57,7 @@ def read_seed(library: Path, cell: cells.Cell) -> dict:
         raise CharacteriseError(f"{stored} not found: a seed library needs its stored probes")
     probes = json.loads(stored.read_text())
     probes.pop("generated", None)
+    pass_fail = probes.pop("pass_fail", {})
     seeds = {}
     for check in constraint.checks(cell):
         key = (check.pin, check.related, check.timing_type, check.table)
@@ -67,8 +69,17 @@ def read_seed(library: Path, cell: cells.Cell) -> dict:
         values = {(x, y): table["values"][i][j] for i, x in enumerate(table["index_1"])
                   for j, y in enumerate(table["index_2"])}
         seeds[check] = {"index_1": table["index_1"], "index_2": table["index_2"], "values": values,
-                        "probes": [tuple(probe) for probe in probes[check.label]]}
+                        "probes": [tuple(probe) for probe in probes[check.label]],
+                        "pass_fail": {(x, y): value for x, y, value in pass_fail.get(check.label, [])}}
     return seeds
+
+
+def stored_pass_fail(seed: dict | None, point: tuple[float, float]) -> float | None:
+    """The pass-fail value that a seed library stored at a table corner, if any."""
+    for (x, y), value in (seed or {}).get("pass_fail", {}).items():
+        if constraint.on_grid(x, [point[0]]) and constraint.on_grid(y, [point[1]]):
+            return value
+    return None
 
 
 def delay_grids(written: dict, arc: cells.Arc, quantities: list[str], where: str) -> dict:
@@ -185,16 +196,22 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
         print(f"{check.label}: {cost['grid'][0]}x{cost['grid'][1]} grid, {len(searched)} points, {cost['runs']} runs, "
               f"{time.perf_counter() - started:.0f} s", flush=True)
 
-        # pass-fail points, and Nelder-Mead where asked, at the four corners of the first side state of a pin
-        nelder = options.crosscheck == "all" or check.edge == "rise"
-        found = {}
+        # pass-fail points at the four corners of the first side state of a pin; Nelder-Mead and the
+        # convergence reruns there too, or only at the slowest corner of the rise tables
         first = check.side == firsts[check.pin]
+        slowest = (refined.index_1[-1], refined.index_2[-1])
+        if options.crosscheck == "all":
+            checked = constraint.corners(refined.index_1, refined.index_2)
+            converged = [(refined.index_1[0], refined.index_2[0]), slowest]
+        else:
+            checked = converged = [slowest] if check.edge == "rise" else []
+        found = {}
         for point in constraint.corners(refined.index_1, refined.index_2) if first else []:
             pushout = table.points[point]
-            pass_fail = table.pass_fail(point)
+            pass_fail = table.pass_fail(point, stored_pass_fail(seed, point))
             entry = {"pushout": {"value": pushout.value, "runs": pushout.runs},
                      "pass_fail": {"value": pass_fail.value, "runs": pass_fail.runs}}
-            if nelder:
+            if point in checked:
                 result, start, step = table.nelder_mead(point)
                 entry["nelder_mead"] = {"value": result.value, "evaluations": result.evaluations,
                                         "figure": result.figure, "counted": result.counted,
@@ -213,8 +230,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
 
         # numerical convergence at the fastest corner and at the slowest, which runs with the larger step
         convergence = []
-        ends = ((refined.index_1[0], refined.index_2[0]), (refined.index_1[-1], refined.index_2[-1]))
-        for point in ends if first else []:
+        for point in converged if first else []:
             converged = table.convergence(point)
             convergence.append({"point": list(point), **converged.__dict__})
         return check, refined, table, setup.runs, found, convergence, cost
@@ -368,6 +384,10 @@ def characterise(names: list[str], options: Options, library: str = None, genera
         (out / "probes").mkdir(exist_ok=True)
         stored = {entry["label"]: [[probe[0], probe[1], probe[5]] for probe in entry["table"]["probes"]]
                   for entry in result["report"]["constraint"]}
+        # the pass-fail points, which a seeded run starts its searches from
+        stored["pass_fail"] = {entry["label"]: [[*map(float, key.split(",")), corner["pass_fail"]["value"]]
+                                                for key, corner in entry["corners"].items()]
+                               for entry in result["report"]["constraint"] if entry["corners"]}
         (out / "probes" / f"{name}.json").write_text(json.dumps(stored, indent=1) + "\n")
         for fold in result["report"]["folds"]:
             (out / "fold").mkdir(exist_ok=True)
@@ -384,12 +404,18 @@ def merge_probes(paths: list[Path], out: Path, generator: str) -> Path:
     """One probe file for a merged library, from the per-cell files."""
     merged = {"generated": f"by {generator} (python -m umsel probes); the refinement probes of every "
                            f"constraint table, as (index_1, index_2, axis)"}
+    pass_fail = {}
     for path in paths:
         found = json.loads(Path(path).read_text())
+        for label, points in found.pop("pass_fail", {}).items():
+            if label in pass_fail:
+                raise CharacteriseError(f"{path}: pass-fail points of {label} are stored twice")
+            pass_fail[label] = points
         for label, probes in found.items():
             if label in merged:
                 raise CharacteriseError(f"{path}: probes of {label} are stored twice")
             merged[label] = probes
+    merged["pass_fail"] = pass_fail
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(merged, indent=1) + "\n")
     return out

@@ -67,6 +67,10 @@ MAX_STEP = 5e-12
 SLOW_MAX_STEP = 10e-12
 SLOW_SLEW = 0.5
 OBSERVED_LOAD = 0.001
+# A reference run has no delay to size its window by, so it takes this placeholder until its first
+# capture is measured: a 2 ns tail at the pushout's ten delays, where clock to output at 1 fF is
+# a few hundred ps.
+REFERENCE_PLACEHOLDER = 0.2e-9
 POINTS_PER_JOB = 4
 
 
@@ -217,7 +221,8 @@ def order(points: list[tuple[float, float]]) -> list[tuple[float, float]]:
 def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Setup,
          neighbour: bool = True, guesses: dict | None = None, references: dict | None = None,
          clocks: list[float] | None = None, criterion: str = "pushout", brackets: dict | None = None,
-         sweep: list[float] | None = None, windows: dict | None = None) -> tuple[str, list[str]]:
+         sweep: list[float] | None = None, windows: dict | None = None,
+         fresh: set | None = None) -> tuple[str, list[str]]:
     """One constraint job. `references` maps a reference slew (`reference_slew`) to its reference
     delays (s) by output, and `clocks` names more reference slews to measure.
 
@@ -227,8 +232,8 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
     that did not hold.
     `brackets` sets (low, high, width, start phase) of a point in ns, where the start phase
     "low" means that the high end is known to pass. Other points start from the study's bracket
-    (the first) or from the answer before them. `sweep` runs those offsets (ns) at every point
-    instead of a search.
+    (the first, and those in `fresh`) or from the answer before them. `sweep` runs those offsets
+    (ns) at every point instead of a search.
     """
     if criterion not in CRITERIA:
         raise ConstraintError(f"unknown criterion {criterion}")
@@ -250,7 +255,7 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
         elif guess is not None:
             value, first_step = guess
             search = {"mode": "guess", "guess": f"{value * NS:.9g}", "step": f"{first_step:.6g}"}
-        elif number == 0 or not neighbour:
+        elif number == 0 or not neighbour or (data_slew, clock_slew) in (fresh or ()):
             low, high = FIRST_BRACKET
             search.update(low=f"{low:g}", high=f"{high:g}", width=f"{high - low:g}")
         else:
@@ -310,6 +315,7 @@ def deck(cell: Cell, check: Check, points: list[tuple[float, float]], setup: Set
                  "known": {name: f"{value:.6e}" for name, value in references[key].items()}
                  if key in references else None} for slew, data_slew, key in reference_edges],
         settled_gap=f"{SETTLED_GAP:g}",
+        placeholder=f"{REFERENCE_PLACEHOLDER:g}",
         points=entries,
         closed_width=f"{CLOSED_WIDTH:.7g}",
         margin=f"{SECANT_MARGIN:g}",
@@ -518,29 +524,25 @@ class Table:
         todo = order([point for point in dict.fromkeys(points) if point not in self.points])
         self.reference(sorted({reference_slew(self.cell, point) for point in todo}))
         if todo:
-            # Split the batch into parts of a fixed size, not by the number of cores, so that the
-            # brackets, and so the answers to the last 0.1 ps, are the same on every machine.
-            chunks = [todo[start:start + POINTS_PER_JOB] for start in range(0, len(todo), POINTS_PER_JOB)]
-            jobs = []
-            for chunk in chunks:
-                guesses, brackets = {}, {}
+            # The batch is planned in parts of a fixed size, not by the number of cores, so that the
+            # brackets, and so the answers to the last 0.1 ps, are the same on every machine. Each
+            # part starts as a deck of its own would, and one deck runs them all.
+            guesses, brackets, fresh = {}, {}, set()
+            for start in range(0, len(todo), POINTS_PER_JOB):
+                chunk = todo[start:start + POINTS_PER_JOB]
+                fresh.add(chunk[0])
                 if neighbour:
-                    guesses = {point: self.guess(point) for point in chunk}
-                    guesses = {point: value for point, value in guesses.items() if value is not None}
+                    found = {point: self.guess(point) for point in chunk}
+                    guesses.update({point: value for point, value in found.items() if value is not None})
                     nearest = self.closest(chunk[0])
                     if chunk[0] not in guesses and nearest is not None:
                         half = NEIGHBOUR_BRACKET / NS
                         brackets[chunk[0]] = (nearest - half, nearest + half, half, "high")
-                text, expected = deck(self.cell, self.check, chunk, self.setup, neighbour, guesses, self.refs,
-                                      brackets=brackets)
-                digest = hashlib.sha1(text.encode()).hexdigest()[:10]
-                jobs.append(Job(f"constraint_{self.check.label.replace('.', '_')}{tag}_{digest}", text, expected))
-            root = self.setup.root / f"constraint_{self.check.label}"
-            results = run_all(jobs, workers=len(jobs), root=root, cache=self.setup.cache)
-            for job, chunk, result in zip(jobs, chunks, results):
-                self.setup.runs.append((job.name, result))
-                for point, search in zip(chunk, read(result.values, self.check, chunk)):
-                    self.points[point] = search
+            text, expected = deck(self.cell, self.check, todo, self.setup, neighbour, guesses, self.refs,
+                                  brackets=brackets, fresh=fresh)
+            result = self.run_one(f"constraint{tag}", text, expected)
+            for point, search in zip(todo, read(result.values, self.check, todo)):
+                self.points[point] = search
         return [self.points[point] for point in points]
 
     def judge(self, probes: list[tuple[float, float, float, float]], tag: str = "_probe") -> list[int]:
@@ -552,28 +554,21 @@ class Table:
         windows = {(x, y): (low, high) for x, y, low, high in probes}
         todo = order([point for point in windows if point not in self.points and point not in self.held])
         self.reference(sorted({reference_slew(self.cell, point) for point in todo}))
-        chunks = [todo[start:start + POINTS_PER_JOB] for start in range(0, len(todo), POINTS_PER_JOB)]
-        jobs = []
-        for chunk in chunks:
+        if todo:
+            known = {key: search.value for key, search in self.points.items()}
             plan = {}
-            for point in chunk:
+            for point in todo:
                 low, high = windows[point]
-                estimate = interpolate({key: search.value for key, search in self.points.items()}, point)
+                estimate = interpolate(known, point)
                 first = "window_high" if estimate is not None and estimate > (low + high) / 2 else "window_low"
                 plan[point] = (low, high, GUESS_STEP, first)
-            text, expected = deck(self.cell, self.check, chunk, self.setup, references=self.refs, windows=plan)
-            digest = hashlib.sha1(text.encode()).hexdigest()[:10]
-            jobs.append(Job(f"constraint_{self.check.label.replace('.', '_')}{tag}_{digest}", text, expected))
-        if jobs:
-            results = run_all(jobs, workers=len(jobs), root=self.setup.root / f"constraint_{self.check.label}",
-                              cache=self.setup.cache)
-            for job, chunk, result in zip(jobs, chunks, results):
-                self.setup.runs.append((job.name, result))
-                for point, search in zip(chunk, read(result.values, self.check, chunk)):
-                    if search.held:
-                        self.held[point] = search
-                    else:
-                        self.points[point] = search
+            text, expected = deck(self.cell, self.check, todo, self.setup, references=self.refs, windows=plan)
+            result = self.run_one(f"constraint{tag}", text, expected)
+            for point, search in zip(todo, read(result.values, self.check, todo)):
+                if search.held:
+                    self.held[point] = search
+                else:
+                    self.points[point] = search
         verdicts = []
         for x, y, low, high in probes:
             if (x, y) in self.held:
@@ -600,20 +595,25 @@ class Table:
         timed = not steady(self.cell, self.check)
         return read_sweep(result.values, self.check, observed(self.cell, self.check), 0, timed)
 
-    def pass_fail(self, point: tuple[float, float]) -> Search:
+    def pass_fail(self, point: tuple[float, float], seed: float | None = None) -> Search:
         """The smallest offset at which every output still reaches its value within ten references.
 
         The bracket comes from the pushout search's own runs: its answer passes the weaker
-        criterion, and its lowest offset is the first guess for the failing end.
+        criterion, and its lowest offset is the first guess for the failing end. A seeded table
+        starts from the stored pass-fail value instead, as its pushout searches do.
         """
         if point not in self.points:
             self.simulate([point])
         pushout = self.points[point]
-        low = min([offset for offset, _ in pushout.trace] + [pushout.value - NEIGHBOUR_BRACKET / NS])
-        width = pushout.value - low
         self.reference([reference_slew(self.cell, point)])
-        text, expected = deck(self.cell, self.check, [point], self.setup, references=self.refs,
-                              criterion="passfail", brackets={point: (low, pushout.value, width, "high")})
+        if seed is not None:
+            text, expected = deck(self.cell, self.check, [point], self.setup, references=self.refs,
+                                  criterion="passfail", guesses={point: (seed, self.seed_step)})
+        else:
+            low = min([offset for offset, _ in pushout.trace] + [pushout.value - NEIGHBOUR_BRACKET / NS])
+            text, expected = deck(self.cell, self.check, [point], self.setup, references=self.refs,
+                                  criterion="passfail",
+                                  brackets={point: (low, pushout.value, pushout.value - low, "high")})
         found = read(self.run_one("passfail", text, expected).values, self.check, [point])[0]
         if found.value > pushout.value + RESOLUTION / NS:
             raise ConstraintError(

@@ -24,6 +24,13 @@ START = 0.1 * NS
 PRESET_WIDTH = 0.5 * NS
 PRESET_REST = 0.3 * NS
 SETTLED_GAP = 0.5 * NS
+# Settling after an edge, per pF of load. The flip-flop outputs are within 0.1 % of the rail
+# 4.5 ns after the ramp at 0.3 pF, so the clock arcs take half the combinational rule. A reset
+# arc keeps the full rule for its preset and takes 15 ns/pF after its measured edge, where only
+# the settled check follows.
+SETTLE_PER_PF = 50 * NS
+CLOCK_SETTLE_PER_PF = 25 * NS
+LAST_SETTLE_PER_PF = 15 * NS
 MAX_STEP = 20e-12
 MIN_STEP = 0.5e-12
 POINTS_PER_JOB = 7
@@ -60,9 +67,9 @@ def max_step(ramp: float, load: float, scale: float = 1.0) -> float:
     return scale * min(MAX_STEP, max(MIN_STEP, step))
 
 
-def settle_time(ramp: float, load: float) -> float:
+def settle_time(ramp: float, load: float, per_pf: float = SETTLE_PER_PF) -> float:
     """Time after an input edge starts until the output has surely settled (load in pF)."""
-    return ramp + 0.5 * NS + 50 * NS * load
+    return ramp + 0.5 * NS + per_pf * load
 
 
 def stimulus(arc: Arc, inputs: list[str], slew: float, load: float, setup: Setup):
@@ -88,6 +95,8 @@ def stimulus(arc: Arc, inputs: list[str], slew: float, load: float, setup: Setup
         clock, data = arc.related, arc.data
         if data is None:
             raise DelayError(f"{arc.label}: a clock arc needs its data pin")
+        settle = settle_time(ramp, load, CLOCK_SETTLE_PER_PF)
+        rest = settle_time(fast, load, CLOCK_SETTLE_PER_PF)
         waves = Waves(vdd, {**{pin: 0 for pin in inputs}, **arc.side})
         # store the data pin's low value, then clock in its high and low values with the data settled
         waves.ramp(clock, START, fast, 1)
@@ -124,7 +133,7 @@ def stimulus(arc: Arc, inputs: list[str], slew: float, load: float, setup: Setup
         first = time + fast + SETTLED_GAP
         asserted = 1 - arc.store[arc.related]
         edges.append((arc.edges[0], first, waves.ramp(arc.related, first, ramp, asserted)))
-        stop = first + settle
+        stop = first + settle_time(ramp, load, LAST_SETTLE_PER_PF)
         settled = [stop - 1e-12]
 
     else:

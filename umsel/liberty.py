@@ -674,35 +674,46 @@ def merge(header_path, cell_paths, out_path):
 def written_tables(liberty_path: Path, cell: str, delays: bool = False) -> dict[tuple[str, str, str, str], dict]:
     """Constraint tables of one cell in a written library, or with `delays` its delay and slew
     tables, by (pin, related pin, timing_type, table) with their indices and values."""
+    found = library_tables(liberty_path, delays, [cell])
+    if cell not in found:
+        raise LibertyError(f"{liberty_path}: no cell {cell}")
+    return found[cell]
+
+
+def library_tables(liberty_path: Path, delays: bool = False,
+                   cells: list[str] | None = None) -> dict[str, dict[tuple[str, str, str, str], dict]]:
+    """The tables of `written_tables` for every cell of a written library, or for the named ones,
+    from one parse."""
     from liberty.parser import parse_liberty
 
     liberty_path = Path(liberty_path)
     if not liberty_path.exists():
         raise LibertyError(f"library {liberty_path} not found")
     library = parse_liberty(liberty_path.read_text())
-    groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
-    if not groups:
-        raise LibertyError(f"{liberty_path}: no cell {cell}")
     names = DELAY_TABLES if delays else CONSTRAINT_TABLES
-    tables = {}
-    for pin in groups[0].get_groups("pin"):
-        pin_name = str(pin.args[0]).strip('"')
-        for timing in pin.get_groups("timing"):
-            timing_type = str(timing["timing_type"]).strip('"')
-            if timing_type.startswith(("setup", "hold")) == delays:
-                continue
-            related = str(timing["related_pin"]).strip('"')
-            for name in names:
-                found = timing.get_groups(name)
-                if not found:
+    found = {}
+    for group in library.get_groups("cell"):
+        cell = str(group.args[0]).strip('"')
+        if cells is not None and cell not in cells:
+            continue
+        tables = found.setdefault(cell, {})
+        for pin in group.get_groups("pin"):
+            pin_name = str(pin.args[0]).strip('"')
+            for timing in pin.get_groups("timing"):
+                timing_type = str(timing["timing_type"]).strip('"')
+                if timing_type.startswith(("setup", "hold")) == delays:
                     continue
-                group = found[0]
-                tables[(pin_name, related, timing_type, name)] = {
-                    "index_1": [float(value) for value in group.get_array("index_1")[0]],
-                    "index_2": [float(value) for value in group.get_array("index_2")[0]],
-                    "values": [[float(value) for value in row] for row in group.get_array("values")],
-                }
-    return tables
+                related = str(timing["related_pin"]).strip('"')
+                for name in names:
+                    table = timing.get_groups(name)
+                    if not table:
+                        continue
+                    tables[(pin_name, related, timing_type, name)] = {
+                        "index_1": [float(value) for value in table[0].get_array("index_1")[0]],
+                        "index_2": [float(value) for value in table[0].get_array("index_2")[0]],
+                        "values": [[float(value) for value in row] for row in table[0].get_array("values")],
+                    }
+    return found
 
 
 def main(argv=None):

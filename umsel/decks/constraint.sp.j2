@@ -255,11 +255,14 @@ cl_{{ out.name|lower }} {{ out.name|lower }} 0 {{ load }}p
 {% endif %}
   destroy all
 {% endmacro %}
-{% macro reference() %}
+{% macro reference(known=false) %}
+{% if not known %}
+  * placeholder delays until one is measured, which end the window {{ tail }} of them after the ramps
 {% for out in outputs %}
-  let ref_{{ out.key }} = 1e-9
+  let ref_{{ out.key }} = {{ placeholder }}
 {% endfor %}
-  let refmax = 2e-9
+  let refmax = {{ placeholder }}
+{% endif %}
 {% if sequential != 'flipflop' %}
 {{ step(true) }}
 {% else %}
@@ -392,7 +395,7 @@ let off = rd / 2 + rc / 2 + {{ settled_gap }}
   destroy all
 {% if kind == 'hold' and sequential == 'flipflop' %}
 let off = 10 * refmax
-{{ reference() }}
+{{ reference(true) }}
   destroy all
 {% endif %}
 {% for out in outputs %}

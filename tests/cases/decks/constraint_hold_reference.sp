@@ -86,9 +86,10 @@ let tmax = 5e-12
 let rc = 0.0186e-9 / 0.6
 let rd = 2.5074e-9 / 0.6
 let off = rd / 2 + rc / 2 + 1e-09
-  let ref_q = 1e-9
-  let ref_q_n = 1e-9
-  let refmax = 2e-9
+  * placeholder delays until one is measured, which end the window 10 of them after the ramps
+  let ref_q = 2e-10
+  let ref_q_n = 2e-10
+  let refmax = 2e-10
   * edges for this offset
   let tc = tfree + rf + tsettle + rc / 2
   if tfree + rf + 0.2e-9 - off + rd / 2 gt tc
@@ -153,9 +154,6 @@ let off = rd / 2 + rc / 2 + 1e-09
 
   destroy all
 let off = 10 * refmax
-  let ref_q = 1e-9
-  let ref_q_n = 1e-9
-  let refmax = 2e-9
   * edges for this offset
   let tc = tfree + rf + tsettle + rc / 2
   if tfree + rf + 0.2e-9 - off + rd / 2 gt tc

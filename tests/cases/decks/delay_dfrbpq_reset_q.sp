@@ -19,20 +19,20 @@ alter @vclk[pwl] = [ 0 0 1e-10 0 1.31e-10 1.2 6.31e-10 1.2 6.62e-10 0 ]
 alter @vd[pwl] = [ 0 1.2 ]
 alter @vreset_b[pwl] = [ 0 1.2 1.574e-09 1.2 1.605e-09 0 ]
 alter cload = 0.001e-12
-tran 1e-12 2.155e-09 0 1.25e-12
+tran 1e-12 2.12e-09 0 1.25e-12
 meas tran cell_fall_0 trig at=1.5895e-09 targ v(q) val=0.6 fall=1 td=1.574e-09
 meas tran fall_transition_0 trig v(q) val=0.96 fall=1 td=1.574e-09 targ v(q) val=0.24 fall=1 td=1.574e-09
-meas tran settle_fall_0 find v(q) at=2.154e-09
+meas tran settle_fall_0 find v(q) at=2.119e-09
 destroy all
 * point 1: slew 2.5074 ns, load 0.3 pF
 alter @vclk[pwl] = [ 0 0 1e-10 0 1.31e-10 1.2 6.31e-10 1.2 6.62e-10 0 ]
 alter @vd[pwl] = [ 0 1.2 ]
 alter @vreset_b[pwl] = [ 0 1.2 1.6524e-08 1.2 2.0703e-08 0 ]
 alter cload = 0.3e-12
-tran 1e-12 3.6203e-08 0 2e-11
+tran 1e-12 2.5703e-08 0 2e-11
 meas tran cell_fall_1 trig at=1.86135e-08 targ v(q) val=0.6 fall=1 td=1.6524e-08
 meas tran fall_transition_1 trig v(q) val=0.96 fall=1 td=1.6524e-08 targ v(q) val=0.24 fall=1 td=1.6524e-08
-meas tran settle_fall_1 find v(q) at=3.6202e-08
+meas tran settle_fall_1 find v(q) at=2.5702e-08
 destroy all
 .endc
 .end

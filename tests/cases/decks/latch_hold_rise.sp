@@ -90,8 +90,9 @@ let tmax = 5e-12
 let rc = 0.0186e-9 / 0.6
 let rd = 2.5074e-9 / 0.6
 let off = rd / 2 + rc / 2 + 1e-09
-  let ref_q = 1e-9
-  let refmax = 2e-9
+  * placeholder delays until one is measured, which end the window 10 of them after the ramps
+  let ref_q = 2e-10
+  let refmax = 2e-10
   * edges for this offset
   let tc = tfree + rc / 2
   if tfree + off + rd / 2 gt tc
