@@ -525,7 +525,7 @@ The constraint surfaces of dfrbp_1 are curved on both axes at the scale of a few
 The written library
 -------------------
 
-Refinement gives almost every table its own index, so the writer declares one ``lu_table_template`` for each table shape and every table names the template of its own shape (``delay_9x10``, ``constraint_10x12``, ``constraint_4`` for a one-axis table), its own index values kept. The merge writes these templates after the header, with the index of the first table of that shape. Liberty allows a table to override its template's index with another size, and OpenSTA takes it, but ABC's reader stops on it with an assertion in ``sclLiberty.c``, and ``abc -liberty`` is the step that every Yosys and ORFS flow runs. So ``make mapping`` runs ``yosys-abc -c "read_lib LIB"`` on the committed library, the built sample library and each single-cell library of the sample, and fails on an abort, an error line, a nonzero exit or a missing summary line.
+Refinement gives almost every table its own index, so the writer declares one ``lu_table_template`` for each table shape and every table names the template of its own shape (``delay_9x10``, ``constraint_10x12``, ``constraint_4`` for a one-axis table), its own index values kept. The merge writes these templates after the header, with the index of the first table of that shape. Liberty allows a table to override its template's index with another size, and OpenSTA takes it, but ABC's reader stops on it with an assertion in ``sclLiberty.c``, and ``abc -liberty`` is the step that every Yosys and ORFS flow runs. So ``make mapping`` runs ``yosys-abc -c "read_lib LIB"`` on the committed library, the built sample library and each single-cell library of the sample, and fails on an abort, an error line, a nonzero exit or a missing summary line. ABC's reader skips a sequential cell before it reads its tables (``yosys-abc -c "read_lib liberty/umsel_tt.lib"`` reports "2 cells (6 skipped: 6 seq ...)"), so this read covers the combinational cells only, and OpenSTA's clean read is what covers the tables of the flip-flops, the latch and the clock gate.
 
 Every input pin carries ``max_transition``, the largest input slew that its own tables were characterised at (the slew axis of its delay arcs, the constrained axis of its constraint tables and the related axis of the constraints it clocks), and every output pin carries ``max_capacitance``, the largest load of its delay tables. The library's ``default_max_transition`` and ``default_max_capacitance`` are the smallest of these, so a pin without a limit of its own gets the narrowest range characterised. These are the characterised ranges, not the kit's limits, because beyond them a timer extrapolates our tables and no run of ours stands behind the number. The kit's limits happen to equal our largest index today (2.5074 ns and 0.3 pF), but a table that is refined or cut to another range must move its limit with it. ``tests/test_sta_limits.py`` runs ``sta/design_rules.tcl``, an inverter into a register with a 4 ns input slew and 1 pF loads, and requires OpenSTA to report each slew and load violation against the limit written for that pin.
 
