@@ -17,7 +17,7 @@ COMMITTED := liberty/umsel_$(CORNER).lib
 PROBES = $(patsubst %.lib,%.probes.json,$(1))
 STAMP := build/.installed
 
-.PHONY: lib ci merge singles report check test validate mapping sta-gate pending signoff latch-point latch-plain latch-check fold-check leakage-check leakage-kit leakage-inv leakage-inv-check install clean
+.PHONY: lib ci merge singles report check test validate window records records-check mapping sta-gate pending signoff latch-point latch-plain latch-check fold-check leakage-check leakage-kit leakage-inv leakage-inv-check install clean
 
 # unseeded: the kit's grids, refined; the committed library, its probes and the sample's single-cell files
 lib: $(STAMP)
@@ -32,6 +32,7 @@ lib: $(STAMP)
 	cp $(BUILT)/fold/$(FOLD_CASE).json tests/cases/fold/
 	$(MAKE) report REPORTS=reports
 	$(MAKE) leakage-kit JUDGED=$(COMMITTED) REPORTS=reports
+	$(MAKE) records
 
 # seeded from the committed library: its grids, its values as first guesses, its probes as checks;
 # Nelder-Mead on one setup and one hold table, make lib on all of them
@@ -71,8 +72,10 @@ check: $(STAMP)
 	$(PYTHON) -m umsel.pending signoff/pending
 	# pytest runs beside the sample's characterisation, which leaves cores idle between its phases
 	$(call timed,test and ci,$(MAKE) -j2 --output-sync=target test ci)
-	$(call timed,validate,$(MAKE) validate JUDGED=$(COMMITTED) VALIDATE_CELLS="$(CELLS)")
-	$(call timed,leakage-check,$(MAKE) leakage-check JUDGED=$(COMMITTED))
+	$(call timed,window,$(MAKE) window JUDGED=$(COMMITTED))
+	$(call timed,records-check,$(MAKE) records-check)
+	$(call timed,validate,$(MAKE) validate JUDGED=$(LIB) VALIDATE_CELLS="$(CI_CELLS)")
+	$(call timed,leakage-check,$(MAKE) leakage-check JUDGED=$(LIB) LEAKAGE_CELLS="$(CI_CELLS)")
 	$(call timed,leakage-kit,$(MAKE) leakage-kit JUDGED=$(COMMITTED) REPORTS=$(BUILT)/report)
 	$(call timed,mapping,$(MAKE) mapping JUDGED=$(COMMITTED) ABC_LIBS="$(COMMITTED) $(LIB) \
 		$(foreach cell,$(CI_CELLS),liberty/$(CORNER)/$(cell).lib $(BUILT)/single/$(cell).lib)")
@@ -85,10 +88,20 @@ test: $(STAMP)
 
 # own checks take the library they judge
 JUDGED ?= $(COMMITTED)
-validate:
+validate: window
+	$(PYTHON) -m umsel validate --corner $(CORNER) --report $(BUILT)/unseen.md $(JUDGED) $(VALIDATE_CELLS)
+
+window:
 	mkdir -p $(BUILT)
 	$(PYTHON) -m umsel.window $(JUDGED) $(BUILT)/window.md
-	$(PYTHON) -m umsel validate --corner $(CORNER) --report $(BUILT)/unseen.md $(JUDGED) $(VALIDATE_CELLS)
+
+# the unseen constraint points and leakage states of the committed library, run once by make lib
+# into reports/checks_$(CORNER).json, and that record checked against the library, code and kit
+records: $(STAMP)
+	$(PYTHON) -m umsel.records make --corner $(CORNER) $(COMMITTED)
+
+records-check: $(STAMP)
+	$(PYTHON) -m umsel.records verify --corner $(CORNER) $(COMMITTED)
 
 # ABC's own reader on every written library, then the counter mapped with the judged one
 ABC_LIBS ?= $(JUDGED)

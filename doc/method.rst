@@ -112,9 +112,18 @@ The setup and the hold of one data edge mark the two ends of the window in which
 Unseen points
 ~~~~~~~~~~~~~
 
-``make validate`` judges every written constraint table of the committed library at two slew pairs that no table was built on, (0.12385 ns, 0.37235 ns) in the first interval of the kit's 4 x 4 grid on both axes and (1.2835 ns, 1.4032 ns) in its last, so both end intervals of each axis keep a point. The first interval of the clock axis is where the tables bend most. The points were drawn once with a fixed seed (``umsel/validate.py`` says how) and are kept as a fixed list. A point that lies on a written coordinate or on the line of a stored probe of the table it judges fails the check, rather than being drawn again.
+The unseen-point check (``make validate``) judges every written constraint table of a library at two slew pairs that no table was built on, (0.12385 ns, 0.37235 ns) in the first interval of the kit's 4 x 4 grid on both axes and (1.2835 ns, 1.4032 ns) in its last, so both end intervals of each axis keep a point. The first interval of the clock axis is where the tables bend most. The points were drawn once with a fixed seed (``umsel/validate.py`` says how) and are kept as a fixed list. A point that lies on a written coordinate or on the line of a stored probe of the table it judges fails the check, rather than being drawn again.
 
 A point is judged by the window of a refinement probe (see Refinement probes), with the unseen-point bound of 5 % or 3 ps: the upper end of the window must pass and the lower end must fail, which costs two runs. Where a table folds several side states, the upper end must pass in every state and the lower end must fail in at least one, because the written value is the greatest of them. Only a window that misses is searched on to 0.1 ps, so that the miss is reported with its measured error. ``build/tt/unseen.md`` says for every point whether its window held or it was searched. The worst errors quoted in the cell sections below come from the earlier form of this check, which searched two random points of each table to 0.1 ps.
+
+Committed records
+~~~~~~~~~~~~~~~~~
+
+The unseen points and the unseen leakage states (see Leakage) run ngspice for minutes, so CI does not run them on the committed library. ``make lib`` ends with ``make records CORNER=tt`` (``python -m umsel.records make``), which runs both through ``umsel/validate.py`` and ``umsel/leakage_check.py`` on every cell of ``cells/sg13g2.toml`` that the committed library holds, and writes ``reports/checks_tt.json``. The record holds the SHA-256 of the library file, a key, each check's verdict, point count and worst figure (for the constraint tables the worst error in ps against its bound, with its table and point, or that every window held; for leakage the worst error against its allowance), the tables and states it judged (every constraint table by the check's label, and every ``when`` state of each cell with ``cell_leakage_power``), and the run that made it: the command line, the commit with a flag for uncommitted changes, and the date, which are kept for the reader and not verified.
+
+The key is a SHA-256 over the sorted names and SHA-256 of every file that can change a verdict, and the ngspice version line. The files are the library's probes file, ``cells/sg13g2.toml``, every module of the package and every deck template, the converted netlists in ``build/netlists`` and the kit CDL they come from, the kit's ``.spiceinit``, and every model file that a deck reaches from it and from its ``.lib cornerMOSlv.lib`` line, followed by the same code that keys the result cache. Kit files are named relative to ``$PDK_ROOT`` and project files relative to the project, so a record made under another ``PDK_ROOT`` with the same content still matches.
+
+A record is stale when the library's bytes or the key differ from the record's: a changed byte in any of those files, a module or template added or removed, another ngspice. It is incomplete when the library holds a table or state that the record did not judge, or the record judged one that the library does not hold. ``make records-check`` (``python -m umsel.records verify``) recomputes the hashes and the key, reads the library's tables (``umsel.liberty.written_tables``) and states, and fails when the record is missing, stale, unreadable, incomplete or holds a failing verdict, with one line a problem and a last line that names ``make records CORNER=tt``. ``make check`` runs it on the committed library, keeps the window check live there, as it runs no simulation, and runs the unseen points and leakage states live only on the library that CI has just built from the sample (``build/tt/umsel_tt.lib``, the cells of ``CI_CELLS``). So a committed library lands only with a passing check of exactly its bytes by exactly the current code and kit, and a change to any module or deck template lands only with a record made again.
 
 Pass-fail point
 ~~~~~~~~~~~~~~~
@@ -463,7 +472,7 @@ Every cell has one ``leakage_power`` group for each state it can be in, with a `
 
 ``umsel/leakage.py`` builds two decks a cell, each holding every state as its own instance with its own supplies and input sources, so one model load serves all states. The first is a preset transient that leaves each instance in its state. Its end voltages become the ``.nodeset`` lines of the second, which solves the operating point with ``gmin`` at 1e-15 S. We wanted both in one deck, but ngspice 45 cannot set nodesets after a transient in the same session, and an ``alterparam`` with ``reset`` in between lost the stored values. A state whose outputs at the operating point disagree with its ``when`` string fails the cell. The leakage of a state is the power that all its sources deliver, written in the library's unit (1 pW), and ``cell_leakage_power`` is their mean, because a timer without activity data takes every state as equally likely.
 
-Two own checks judge the written library, and both are accuracy gates that run in CI on the committed library of every cell.
+Two own checks judge the written library, and both are accuracy gates on the committed library of every cell: the unseen leakage through its record (see Committed records), the comparison with the kit live in CI.
 
 .. list-table::
    :header-rows: 1

@@ -205,6 +205,15 @@ class _Walk:
             raise CacheError(f"{where}: {path} has no section '{section}'")
 
 
+def reached_files(deck_text: str, spiceinit_text: str, deck_dir: Path) -> dict[Path, str]:
+    """Absolute path and SHA-256 of every file that a deck in `deck_dir` reads through the `.lib`,
+    `.include` and `osdi` lines of the .spiceinit and the deck, in the order reached."""
+    walk = _Walk(deck_dir)
+    walk.spiceinit(spiceinit_text)
+    walk.deck(deck_text)
+    return walk.reached
+
+
 def _frame(digest, label: str, data: bytes) -> None:
     digest.update(label.encode() + b"\0" + str(len(data)).encode() + b"\0" + data)
 
@@ -230,10 +239,7 @@ class Cache:
 
     def reached_files(self, deck_text: str, spiceinit_text: str, deck_dir: Path) -> dict[Path, str]:
         """Absolute path and SHA-256 of every file the deck reads, in the order reached."""
-        walk = _Walk(deck_dir)
-        walk.spiceinit(spiceinit_text)
-        walk.deck(deck_text)
-        return walk.reached
+        return reached_files(deck_text, spiceinit_text, deck_dir)
 
     def key(self, deck_text: str, spiceinit_text: str, deck_dir: Path) -> str:
         reached = self.reached_files(deck_text, spiceinit_text, deck_dir)

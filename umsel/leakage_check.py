@@ -305,17 +305,24 @@ def _failed(what: str, reason) -> int:
     return 1
 
 
-def unseen_main(arguments) -> int:
+def run_unseen(library, names: list[str], corner: str) -> tuple[list[Unseen], str]:
+    """The unseen check on the named cells of a written library, with the netlists, runs and cache
+    of the build folder: its rows, and the library's leakage_power_unit."""
     from umsel.cache import Cache
     from umsel.workspace import BUILD, CORNERS, prepare
 
+    _, cell_map, ports = prepare(names, corner)
+    netlists = {name: BUILD / "netlists" / f"{name}.sp" for name in ports}
+    rows = unseen(Path(library), cell_map, netlists, ports, CORNERS[corner],
+                  BUILD / "runs" / corner / "leakage_check", Cache(BUILD / "cache"))
+    unit, _ = read_library(library, [])
+    return rows, unit
+
+
+def unseen_main(arguments) -> int:
     what = "unseen leakage check"
     try:
-        _, cell_map, ports = prepare(arguments.cells, arguments.corner)
-        netlists = {name: BUILD / "netlists" / f"{name}.sp" for name in ports}
-        rows = unseen(Path(arguments.liberty), cell_map, netlists, ports, CORNERS[arguments.corner],
-                      BUILD / "runs" / arguments.corner / "leakage_check", Cache(BUILD / "cache"))
-        unit, _ = read_library(arguments.liberty, [])
+        rows, unit = run_unseen(arguments.liberty, arguments.cells, arguments.corner)
     except Exception as error:
         return _failed(what, error)
 

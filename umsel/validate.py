@@ -224,20 +224,27 @@ def failures(rows: list[Unseen]) -> list[str]:
     return failed
 
 
-def main(arguments) -> int:
+def run(library: Path, names: list[str], corner: str) -> tuple[list[Unseen], constraint.Setup]:
+    """The check on the named cells of a written library, with the netlists, runs and cache of the
+    build folder: its rows, and the setup that holds its runs."""
     from umsel.cache import Cache
     from umsel.workspace import BUILD, CONSTRAINT_TEMPLATE, CORNERS, prepare
 
+    header, cell_map, ports = prepare(names, corner)
+    template = header["templates"][CONSTRAINT_TEMPLATE]
+    setup = constraint.Setup(
+        corner=CORNERS[corner],
+        netlists={name: f"../../../../../netlists/{name}.sp" for name in ports},
+        ports=ports, preset_slew=template["index_1"][0], slowest_data_slew=template["index_1"][-1],
+        root=BUILD / "runs" / corner / "validate", cache=Cache(BUILD / "cache"))
+    rows = check_library(Path(library), cell_map, setup, (template["index_1"], template["index_2"]))
+    return rows, setup
+
+
+def main(arguments) -> int:
     what = "unseen constraint check"
     try:
-        header, cell_map, ports = prepare(arguments.cells, arguments.corner)
-        template = header["templates"][CONSTRAINT_TEMPLATE]
-        setup = constraint.Setup(
-            corner=CORNERS[arguments.corner],
-            netlists={name: f"../../../../../netlists/{name}.sp" for name in ports},
-            ports=ports, preset_slew=template["index_1"][0], slowest_data_slew=template["index_1"][-1],
-            root=BUILD / "runs" / arguments.corner / "validate", cache=Cache(BUILD / "cache"))
-        rows = check_library(Path(arguments.liberty), cell_map, setup, (template["index_1"], template["index_2"]))
+        rows, setup = run(Path(arguments.liberty), arguments.cells, arguments.corner)
     except Exception as error:
         print(f"{what} FAILED: {type(error).__name__}: {error}")
         return 1
