@@ -164,6 +164,26 @@ def test_run_is_not_verified(made, capsys):
     assert verify(made, capsys)[0] == 0
 
 
+def test_run_names_the_commit_and_changes_other_than_the_record(tmp_path):
+    import subprocess
+
+    def git(*arguments):
+        subprocess.run(["git", "-c", "user.name=t", "-c", "user.email=t@t", *arguments], cwd=tmp_path, check=True,
+                       capture_output=True)
+    git("init", "-q")
+    (tmp_path / "a.txt").write_text("a\n")
+    git("add", "a.txt")
+    git("commit", "-q", "-m", "a")
+    record = tmp_path / "reports" / "checks_tt.json"
+    record.parent.mkdir()
+    record.write_text("{}\n")
+    run = records.run_info("python -m umsel.records make", tmp_path, record)
+    assert re.fullmatch(r"[0-9a-f]{40}", run["commit"]) and run["uncommitted_changes"] is False
+    assert run["command"] == "python -m umsel.records make" and run["date"]
+    (tmp_path / "a.txt").write_text("b\n")
+    assert records.run_info("c", tmp_path, record)["uncommitted_changes"] is True
+
+
 # stale
 
 @pytest.mark.parametrize("where, old, new, named", [

@@ -195,8 +195,9 @@ def leakage_summary(rows: list[leakage_check.Unseen], unit: str) -> dict:
     }
 
 
-def run_info(command: str, root: Path = Path(".")) -> dict:
-    """The command, the commit the tree was at and whether it had uncommitted changes, the date."""
+def run_info(command: str, root: Path = Path("."), record: Path | None = None) -> dict:
+    """The command, the commit the tree was at and whether it had uncommitted changes other than
+    the record itself, the date."""
     def git(*arguments) -> str | None:
         try:
             done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
@@ -205,7 +206,8 @@ def run_info(command: str, root: Path = Path(".")) -> dict:
         return done.stdout if done.returncode == 0 else None
 
     commit = git("rev-parse", "HEAD")
-    status = git("status", "--porcelain")
+    mine = [] if record is None else [f":(exclude){_absolute(record)}"]
+    status = git("status", "--porcelain", "--", _absolute(root).as_posix(), *mine)
     return {"command": command, "commit": commit.strip() if commit else None,
             "uncommitted_changes": None if status is None else bool(status.strip()),
             "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
@@ -437,7 +439,7 @@ def make(library: Path, corner: str, path: Path, command: str, root: Path = Path
                               + ", ".join(_differences(found, after, "", "")))
         version = spice.ngspice_version()
         record = build(library, corner, names, constraint_rows, leakage_rows, unit, found, version,
-                       run_info(command, root), root)
+                       run_info(command, root, path), root)
     except Exception as error:
         print(f"{what} FAILED: {type(error).__name__}: {error}")
         return 1
