@@ -1,13 +1,4 @@
-"""Committed records of the own checks that run ngspice on a written library.
-
-`python -m umsel.records make --corner C LIB` runs the unseen constraint points (umsel.validate) and
-the unseen leakage states (umsel.leakage_check) on every cell of the cell list that LIB holds, and
-writes reports/checks_C.json: the SHA-256 of LIB, a key of everything that can change a verdict, each
-check's verdict, point count, worst figure and the tables and states it judged, and the run that made
-it. `python -m umsel.records verify --corner C LIB` recomputes the hashes and the key, compares the
-judged lists with what LIB holds now, and fails on a record that is missing, stale, unreadable,
-incomplete or failing, with one line a problem.
-"""
+"""Committed records of the own checks that run ngspice on a written library."""
 
 from __future__ import annotations
 
