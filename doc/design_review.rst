@@ -123,3 +123,35 @@ Third review
      - The CI hour is already spent on the slow host, and each later item adds work: 36 min at 0.442 to 1.190 s a run is 50 to 65 min at 0.612 to 2.131 s, and the two corners, the new tables and the doubled unseen points would take it to 90 to 125 min.
      - The end-state budget is written first, in ``doc/method.rst`` (CI budget), with an allowance for every part of ``.ci/run`` at the slow host's unit cost, summing to at most 50 minutes. Unseen points are judged by the two-run window of a refinement probe and searched on only when it misses, so they cost about 2 runs a point instead of 8.
      - the CI budget table in ``doc/method.rst``, the two-core CI run recorded under it with the host's unit cost, and ``tests/test_validate.py`` (windows just held and just missed in both directions)
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - case
+     - outcome
+     - covered by
+   * - 19
+     - No library that CI writes could be mapped by ``abc -liberty``: with an inverter and a NAND2 ABC stops with "Library with only 2 cell classes cannot be used", so the mapping and the timed paths never judged fresh models.
+     - Not built yet. sg13g2_buf_1 joins the cell list and every sample, and the counter is mapped with ``abc -liberty`` on the library that CI has just written.
+     - ``signoff/pending``, row ``spec:cell_buf_1``
+   * - 20
+     - A record of the own checks could stay fresh while the inputs of its verdict changed: a kit update of one cell's CDL, or a new side state in ``cells/sg13g2.toml``, changes neither the library, nor the check modules, nor the model files. A key built like the result cache's would also hold the absolute kit path.
+     - Fixed. The key of ``reports/checks_CORNER.json`` hashes the library's probes file, the cell list, every module and deck template, the converted netlists and the kit CDL, the ``.spiceinit``, the model files and the ngspice version, with kit paths relative to ``PDK_ROOT``. The record lists the tables and states it judged, and CI compares that list with the library.
+     - ``tests/test_records.py``: ``test_one_changed_byte_makes_the_record_stale`` (the library, the cell list, a converted netlist, a deck template, a module), ``test_record_made_under_another_pdk_root_matches``, ``test_table_missing_from_the_judged_list_fails``, ``test_table_added_to_the_library_fails``, ``test_missing_record_fails``, ``test_garbled_record_fails``, ``test_failing_constraint_verdict_fails`` and ``test_committed_record_is_fresh_and_passing``, and ``make records-check`` in every CI run
+   * - 21
+     - The ported TSPC sizes left five devices without contacts: 0.27 um scaled by 0.13/0.18 is 0.195 um, where the kit's PCells draw no contact row.
+     - Not built yet. Widths round to 10 nm, and the layout script fails on a device without a contact.
+     - ``signoff/pending``, row ``spec:tspc_flip_flop``
+   * - 22
+     - The custom cell could not be signed off: a ``cells`` configuration without ``[routed]`` fails its routed check, and nothing gated the custom library.
+     - Not built yet. ``make routed`` places and routes a shift register of the cell with the installed flow, CI runs ``signoff/custom.toml``, and the custom library has a record of its own.
+     - ``signoff/pending``, row ``spec:tspc_flip_flop``
+   * - 23
+     - Sharding by job could not finish a cell whose tables share a grid or a fold, because the shared-grid decks exist only once jobs on other shards have finished.
+     - Not built yet. The shard unit is a group that shares a grid or a fold, and the Slurm test includes a flip-flop whose setup and hold share a grid.
+     - ``signoff/pending``, row ``spec:shard``
