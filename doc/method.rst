@@ -461,7 +461,7 @@ Leakage
 
 Every cell has one ``leakage_power`` group for each state it can be in, with a ``when`` string that names it, and ``cell_leakage_power``. A state is an input vector and, for a storing cell, the value it holds there. Only states that a preset sequence of the cell list reaches count: a latch with GATE high holds D, a flip-flop with its clear asserted holds 0, and the clock gate with CLK low holds GATE or SCE. The ``when`` string names every input and, for a storing cell, every output, in the cell's pin order (``!CLK&D&RESET_B&Q&!Q_N``).
 
-``umsel/leakage.py`` builds two decks a cell, each holding every state as its own instance with its own supplies and input sources, so one model load serves all states. The first is a preset transient that leaves each instance in its state. Its end voltages become the ``.nodeset`` lines of the second, which solves the operating point with ``gmin`` at 1e-15 S. We wanted both in one deck, but ngspice 45 cannot set nodesets after a transient in the same session, and an ``alterparam`` with ``reset`` in between lost the stored values. A state whose outputs at the operating point disagree with its ``when`` string fails the cell. The leakage of a state is the power that all its sources deliver, written in the library's unit (1 pW), and ``cell_leakage_power`` is their mean, because a timer without activity data takes every state as equally likely.
+``umsel/leakage.py`` builds one deck a cell, holding every state as its own instance with its own supplies and input sources, so one ngspice run and one read of the models serve all states. A preset transient leaves each instance in its state, and every undriven node has a ``.nodeset`` on a parameter of its own, at VDD until the transient has run: the control block sets each parameter to the node's end voltage with ``alterparam`` and rebuilds the circuit with ``reset``, then alters the input sources to the state's levels and solves the operating point with ``gmin`` at 1e-15 S. The source alters and the op options come after the ``reset``, because ngspice 45 drops those made before it, and a figure of each state checks that its inputs sit at their levels there. Against the preset and op decks of commit af2552c, two development runs at tt on one loaded core (not repeated in CI) gave the same states of inv_1, dfrbp_1, dlhq_1, slgcp_1 and sdfbbp_1, the same values for the first three and values within 0.0012 pW (1 fA, the op's ``abstol``) for the other two, in 78.8 and 78.6 s of ngspice against 110.2 and 120.1 s. Nearly all of that gain is sdfbbp_1's (69 to 71 s against 101 to 111 s), and it comes from saving only the vectors that the control block reads: saving all of them, the one deck took 121 to 128 s there. A state whose outputs at the operating point disagree with its ``when`` string fails the cell. The leakage of a state is the power that all its sources deliver, written in the library's unit (1 pW), and ``cell_leakage_power`` is their mean, because a timer without activity data takes every state as equally likely.
 
 Two own checks judge the written library, and both are accuracy gates that run in CI on the committed library of every cell.
 

@@ -11,7 +11,7 @@ import pytest
 
 from umsel import cells, kit, leakage, leakage_check, liberty, logic, netlist
 from umsel.leakage import LeakageError
-from umsel.spice import Job, run
+from umsel.spice import Job, SpiceError, run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "leakage"
@@ -161,47 +161,88 @@ def test_internal_nets_in_order(tmp_path):
         leakage.nets(tmp_path / "none.sp", "cell", ["Y", "A", "VDD", "VSS"])
 
 
-def inv_decks(cell_list, tmp_path):
+def inv_deck(cell_list, tmp_path):
     cell = cell_list["sg13g2_inv_1"]
     path = tmp_path / "inv.sp"
     path.write_text(NETLIST.replace("cell", "sg13g2_inv_1"))
     chosen = leakage.states(cell)
     internal = leakage.nets(path, cell.name, ["Y", "A", "VDD", "VSS"])
-    preset, ends = leakage.preset_deck(cell, path, ["Y", "A", "VDD", "VSS"], CORNER, chosen, internal, "t")
-    values = {name: 0.5 for name in ends}
-    op, figures = leakage.op_deck(cell, path, ["Y", "A", "VDD", "VSS"], CORNER, chosen, internal, values, "t")
-    return preset, ends, op, figures
+    return leakage.deck(cell, path, ["Y", "A", "VDD", "VSS"], CORNER, chosen, internal, "t")
+
+
+def control(text):
+    return text[text.index("\n.control\n"):].splitlines()
 
 
 def test_every_state_is_an_instance_with_its_own_sources(cell_list, tmp_path):
-    preset, ends, op, figures = inv_decks(cell_list, tmp_path)
+    text, figures = inv_deck(cell_list, tmp_path)
     for index, level in ((0, 0), (1, 1.2)):
-        assert f"vvdd_{index} vdd_{index} 0 1.2" in op
-        assert f"vvss_{index} vss_{index} 0 0" in op
-        assert f"va_{index} a_{index} 0 {level:g}\n" in op
-        assert f"xs{index} y_{index} a_{index} vdd_{index} vss_{index} sg13g2_inv_1" in op
-        assert f".nodeset v(y_{index})=0.5 v(xs{index}.mid)=0.5 v(xs{index}.abar)=0.5" in op
-    assert ".options gmin=1e-15" in op and op.count("\nop\n") == 1
-    assert preset.count("\ntran ") == 1 and ".nodeset" not in preset
-    assert ends == ["end_0_0", "end_0_1", "end_0_2", "end_1_0", "end_1_1", "end_1_2"]
-    assert "current_1_a" in figures and "out_0_y" in figures
+        assert f"vvdd_{index} vdd_{index} 0 1.2" in text
+        assert f"vvss_{index} vss_{index} 0 0" in text
+        assert f"va_{index} a_{index} 0 pwl(0 {level:g} 1e-09 {level:g})\n" in text
+        assert f"xs{index} y_{index} a_{index} vdd_{index} vss_{index} sg13g2_inv_1" in text
+        # every undriven node has a nodeset on a parameter of its own, which starts at VDD
+        assert f".param nodeset_{index}_0=1.2 nodeset_{index}_1=1.2 nodeset_{index}_2=1.2\n" in text
+        assert (f".nodeset v(y_{index})={{nodeset_{index}_0}} v(xs{index}.mid)={{nodeset_{index}_1}} "
+                f"v(xs{index}.abar)={{nodeset_{index}_2}}\n") in text
+        assert f"alter va_{index} pwl = [ 0 {level:g} ]" in text
+        assert f"let inputs_{index} = abs(v(a_{index}) - {level:g})" in text
+    assert ".options reltol=0.0001 abstol=1e-13\n" in text and ".options gmin" not in text
+    assert figures == ["end_0_0", "end_0_1", "end_0_2", "current_0_vdd", "current_0_vss", "current_0_a", "out_0_y",
+                       "inputs_0", "end_1_0", "end_1_1", "end_1_2", "current_1_vdd", "current_1_vss", "current_1_a",
+                       "out_1_y", "inputs_1"]
 
 
-def test_a_missing_end_voltage_fails(cell_list, tmp_path):
-    cell = cell_list["sg13g2_inv_1"]
-    path = tmp_path / "inv.sp"
-    path.write_text(NETLIST.replace("cell", "sg13g2_inv_1"))
-    with pytest.raises(LeakageError, match="the preset of A printed no end_1_0"):
-        leakage.op_deck(cell, path, ["Y", "A", "VDD", "VSS"], CORNER, leakage.states(cell), [],
-                        {"end_0_0": 1.2}, "t")
+def test_the_op_follows_the_preset_in_one_control_block(cell_list, tmp_path):
+    """ngspice 45 keeps the alterparams across a reset but loses the option and source alters made
+    before it, so the end voltages go into the nodeset parameters before the reset, and the op
+    options and the inputs' levels after it."""
+    lines = control(inv_deck(cell_list, tmp_path)[0])
+    first = {word: next(number for number, line in enumerate(lines) if line.split(" ", 1)[0] == word)
+             for word in ("tran", "alterparam", "reset", "alter", "option", "op")}
+    assert [word for word, _ in sorted(first.items(), key=lambda item: item[1])] == \
+        ["tran", "alterparam", "reset", "alter", "option", "op"]
+    assert [line.split(" ", 1)[0] for line in lines].count("reset") == 1
+    assert lines[first["option"]] == "option gmin=1e-15 reltol=1e-06 abstol=1e-15"
+    reset = first["reset"]
+    assert all(number < reset for number, line in enumerate(lines) if line.startswith(("alterparam", "let end_")))
+    assert all(number > reset for number, line in enumerate(lines) if line.startswith(("alter ", "let current_")))
 
+
+def test_every_nodeset_parameter_takes_its_end_voltage(cell_list, tmp_path):
+    lines = control(inv_deck(cell_list, tmp_path)[0])
+    for index, nodes in ((0, ["y_0", "xs0.mid", "xs0.abar"]), (1, ["y_1", "xs1.mid", "xs1.abar"])):
+        for number, node in enumerate(nodes):
+            measured = lines.index(f"let end_{index}_{number} = v({node})[last]")
+            assert lines[measured + 1] == f"alterparam nodeset_{index}_{number} = $&end_{index}_{number}"
+        assert f"print end_{index}_0 end_{index}_1 end_{index}_2" in lines
+        assert f"print current_{index}_vdd current_{index}_vss current_{index}_a out_{index}_y inputs_{index}" in lines
+
+
+
+def test_each_analysis_saves_what_its_figures_read(cell_list, tmp_path):
+    """Every let searches the saved vectors, so each analysis saves only what its lets read, and a
+    vector that a let reads but no save names fails the figure."""
+    lines = control(inv_deck(cell_list, tmp_path)[0])
+    tran = next(number for number, line in enumerate(lines) if line.startswith("tran "))
+    reset = lines.index("reset")
+
+    def vectors(part, word):
+        return set(re.findall(r"[vi]\([^)]*\)", " ".join(line for line in part if line.startswith(word))))
+
+    assert vectors(lines[:tran], "save ") == vectors(lines[tran:reset], "let ") == \
+        {"v(y_0)", "v(xs0.mid)", "v(xs0.abar)", "v(y_1)", "v(xs1.mid)", "v(xs1.abar)"}
+    assert vectors(lines[reset:], "save ") == vectors(lines[reset:], "let ") == \
+        {f"{kind}({name}_{index})" for index in (0, 1)
+         for kind, name in (("i", "vvdd"), ("i", "vvss"), ("i", "va"), ("v", "y"), ("v", "a"))}
+    assert lines.index("destroy all") < reset
 
 def test_ports_beyond_the_pins_and_supplies_fail(cell_list, tmp_path):
     cell = cell_list["sg13g2_inv_1"]
     path = tmp_path / "inv.sp"
     path.write_text(NETLIST.replace("cell", "sg13g2_inv_1"))
     with pytest.raises(LeakageError, match="unknown \\['VPB'\\]"):
-        leakage.preset_deck(cell, path, ["Y", "A", "VDD", "VSS", "VPB"], CORNER, leakage.states(cell), [], "t")
+        leakage.deck(cell, path, ["Y", "A", "VDD", "VSS", "VPB"], CORNER, leakage.states(cell), [], "t")
 
 
 # power from the figures
@@ -210,7 +251,9 @@ def inv_figures(**changes):
     # A low: VDD delivers 30 pA, 12 pA of it into the input source at 0 V
     # A high: VDD delivers 40 pA and the input 20 pA, all of it leaving through VSS
     values = {"current_0_vdd": -30e-12, "current_0_vss": 18e-12, "current_0_a": 12e-12, "out_0_y": 1.2,
-              "current_1_vdd": -40e-12, "current_1_vss": 60e-12, "current_1_a": -20e-12, "out_1_y": 1e-7}
+              "inputs_0": 0.0,
+              "current_1_vdd": -40e-12, "current_1_vss": 60e-12, "current_1_a": -20e-12, "out_1_y": 1e-7,
+              "inputs_1": 2e-16}
     values.update(changes)
     return values
 
@@ -244,7 +287,7 @@ def test_outputs_that_disagree_with_the_when_fail(cell_list):
     flop = cell_list["sg13g2_dfrbp_1"]
     chosen = [state for state in leakage.states(flop) if state.when == "!CLK&D&RESET_B&Q&!Q_N"]
     values = {"current_0_vdd": -5e-10, "current_0_vss": 5e-10, "current_0_clk": 0.0, "current_0_d": 0.0,
-              "current_0_reset_b": 0.0, "out_0_q": 0.0, "out_0_q_n": 1.2}
+              "current_0_reset_b": 0.0, "out_0_q": 0.0, "out_0_q_n": 1.2, "inputs_0": 0.0}
     with pytest.raises(LeakageError) as caught:
         leakage.judge(flop, chosen, values, VDD, "1pW")
     message = str(caught.value)
@@ -261,6 +304,20 @@ def test_a_missing_figure_or_no_power_fails(cell_list):
         leakage.judge(cell, leakage.states(cell), values, VDD, "1pW")
     with pytest.raises(LeakageError, match="!A: the sources deliver 0 W"):
         leakage.judge(cell, leakage.states(cell), inv_figures(current_0_vdd=0.0), VDD, "1pW")
+    values = inv_figures()
+    del values["inputs_0"]
+    with pytest.raises(LeakageError, match="no figure inputs_0 at !A"):
+        leakage.judge(cell, leakage.states(cell), values, VDD, "1pW")
+
+
+def test_an_input_away_from_its_level_fails(cell_list):
+    """An input source whose alter did not hold sits at its preset's first level at the op."""
+    cell = cell_list["sg13g2_inv_1"]
+    with pytest.raises(LeakageError, match=r"A: the inputs are 1.2 V from their levels at the operating point"):
+        leakage.judge(cell, leakage.states(cell), inv_figures(inputs_1=1.2), VDD, "1pW")
+    assert leakage.judge(cell, leakage.states(cell), inv_figures(inputs_1=0.9e-6), VDD, "1pW")
+    with pytest.raises(LeakageError, match="1 of 2 leakage states fail"):
+        leakage.judge(cell, leakage.states(cell), inv_figures(inputs_1=1.1e-6), VDD, "1pW")
 
 
 # ngspice
@@ -281,7 +338,8 @@ def inv_measured(cell_list, tmp_path_factory):
 def test_inv_1_states_are_measured_and_differ_beyond_the_unseen_bound(inv_measured):
     low, high = inv_measured.rows
     assert (low.when, high.when) == ("!A", "A")
-    assert [name.rsplit("_", 1)[1] for name, _ in inv_measured.runs] == ["preset", "op"]
+    # the preset and the operating point of both states are one ngspice run
+    assert [name for name, _ in inv_measured.runs] == ["leakage_sg13g2_inv_1_tt"]
     assert inv_measured.mean == pytest.approx((low.value + high.value) / 2)
 
     # the swapped-leakage fault puts each value under the other when, so each must miss the other
@@ -339,6 +397,19 @@ def test_a_wrong_function_fails_at_the_operating_point(cell_list, tmp_path):
     assert "2 of 2 leakage states fail" in message
     assert re.search(r"^!A: Y is 1.2 V at the operating point, expected 0$", message, re.MULTILINE)
 
+
+
+@pytest.mark.spice
+def test_a_preset_that_leaves_no_end_voltage_fails(cell_list, tmp_path):
+    """Without its end voltage a nodeset parameter cannot be set, and ngspice says so."""
+    cell = cell_list["sg13g2_inv_1"]
+    path, ports = converted(tmp_path, cell.name)
+    text, figures = leakage.deck(cell, path, ports, CORNER, leakage.states(cell), leakage.nets(path, cell.name, ports),
+                                 "umsel no end voltage")
+    line = "let end_1_0 = v(y_1)[last]\n"
+    assert line in text
+    with pytest.raises(SpiceError, match="end_1_0: no such variable"):
+        run(Job("no_end", text.replace(line, ""), figures), tmp_path / "runs")
 
 # Liberty readers
 

@@ -19,6 +19,19 @@ GMIN = 1e-15
 OP_RELTOL = 1e-6
 OP_ABSTOL = 1e-15
 
+# the sources hold the inputs exactly, so any distance from the state's levels is a source left unset
+INPUT_TOLERANCE = 1e-6
+
+# the preset transient's tolerances
+PRESET_RELTOL = 1e-4
+PRESET_ABSTOL = 1e-13
+
+# Every nodeset parameter starts at VDD until the preset's end voltage replaces it. The cards are
+# in the deck from the start, so they also hold every undriven node at that level in the first
+# iterations of the transient's initial operating point; the preset then drives every stored value.
+# From 0 V that operating point of dfrbp_1 fell back to gmin stepping (304 iterations against 58
+# without nodesets), from VDD it took 30, and either start gave the same states and leakage.
+
 # preset transient of a cell that stores nothing: the vector is held from the start
 HOLD = 1e-9
 
@@ -243,59 +256,63 @@ def output_figure(index: int, output: str) -> str:
     return f"out_{index}_{output.lower()}"
 
 
+def input_figure(index: int) -> str:
+    """How far the inputs of one instance are from the state's levels at the operating point, in
+    volts summed over the inputs: the source alters after `reset` set them, and an alter that does
+    not hold would leave a source at its preset's first level."""
+    return f"inputs_{index}"
+
+
 def nodes(cell: Cell, internal: list[str], index: int) -> list[str]:
     """The nodes of one instance that are not driven: its outputs and its internal nets."""
     return [_node(output, index) for output in cell.outputs] + [f"xs{index}.{net}" for net in internal]
 
 
-def preset_deck(cell: Cell, netlist, ports: list[str], corner: dict, chosen: list[State],
-                internal: list[str], title: str) -> tuple[str, list[str]]:
+def nodeset_parameter(index: int, node: int) -> str:
+    return f"nodeset_{index}_{node}"
+
+
+def deck(cell: Cell, netlist, ports: list[str], corner: dict, chosen: list[State], internal: list[str],
+         title: str) -> tuple[str, list[str]]:
+    """One deck of every state: the preset transient, then the operating point with the inputs
+    at the state's levels and the preset's end voltages as nodesets.
+
+    Each undriven node has a `.nodeset` on a parameter of its own. The control block sets each
+    parameter to the node's end voltage with `alterparam`, and `reset` builds the circuit again
+    with those nodesets. ngspice 45 loses the option and source alters made before a reset, so the
+    op options and the inputs' DC levels are set after it. The transient saves only the undriven
+    nodes and the op only what its figures read: every `let` and `print` searches the saved
+    vectors, which took most of the ngspice seconds of sdfbbp_1's control block when all were saved.
+    """
+    vdd = corner["vdd"]
     rows = []
     figures = []
     stop = 0.0
     for index, state in enumerate(chosen):
-        waves, end = _waves(cell, state, corner["vdd"])
+        waves, end = _waves(cell, state, vdd)
         stop = max(stop, end)
-        ends = [(end_figure(index, number), node) for number, node in enumerate(nodes(cell, internal, index))]
-        figures += [name for name, _ in ends]
-        rows.append({
-            "index": index, "when": state.when, "ports": _ports(cell, ports, index),
-            "sources": {_node(pin, index): f"pwl({' '.join(wave)})" for pin, wave in waves.items()},
-            "ends": ends,
-        })
-    text = decks.render(
-        "leakage.sp.j2", phase="preset", title=title,
-        cell=cell.name, corner=corner, netlist=str(Path(netlist).resolve()), states=rows,
-        stop=f"{stop:.6g}", max_step=logic.MAX_STEP,
-    )
-    return text, figures
-
-
-def op_deck(cell: Cell, netlist, ports: list[str], corner: dict, chosen: list[State], internal: list[str],
-            ends: dict[str, float], title: str) -> tuple[str, list[str]]:
-    vdd = corner["vdd"]
-    rows = []
-    figures = []
-    for index, state in enumerate(chosen):
-        nodeset = []
-        for number, node in enumerate(nodes(cell, internal, index)):
-            name = end_figure(index, number)
-            if name not in ends:
-                raise LeakageError(f"{cell.name}: the preset of {state.when} printed no {name}")
-            nodeset.append((node, f"{ends[name]:.7g}"))
+        ends = [(end_figure(index, number), node, nodeset_parameter(index, number))
+                for number, node in enumerate(nodes(cell, internal, index))]
         measured = [(current_figure(index, source), f"i(v{_node(source, index)})")
                     for source in [*SUPPLIES, *cell.inputs]]
         measured += [(output_figure(index, output), f"v({_node(output, index)})") for output in cell.outputs]
-        figures += [name for name, _ in measured]
+        levels = {_node(pin, index): f"{level * vdd:.6g}" for pin, level in state.inputs.items()}
+        measured.append((input_figure(index),
+                         " + ".join(f"abs(v({node}) - {level})" for node, level in levels.items()) or "0"))
+        figures += [name for name, _, _ in ends] + [name for name, _ in measured]
+        saved = [f"i(v{_node(source, index)})" for source in [*SUPPLIES, *cell.inputs]]
+        saved += [f"v({_node(pin, index)})" for pin in [*cell.outputs, *cell.inputs]]
         rows.append({
             "index": index, "when": state.when, "ports": _ports(cell, ports, index),
-            "sources": {_node(pin, index): f"{level * vdd:.6g}" for pin, level in state.inputs.items()},
-            "nodeset": nodeset, "measured": measured,
+            "sources": {_node(pin, index): f"pwl({' '.join(wave)})" for pin, wave in waves.items()},
+            "levels": levels,
+            "ends": ends, "measured": measured, "saved": saved,
         })
     text = decks.render(
-        "leakage.sp.j2", phase="op", title=title,
+        "leakage.sp.j2", title=title,
         cell=cell.name, corner=corner, netlist=str(Path(netlist).resolve()), states=rows,
-        gmin=GMIN, reltol=OP_RELTOL, abstol=OP_ABSTOL,
+        stop=f"{stop:.6g}", max_step=logic.MAX_STEP, preset_reltol=PRESET_RELTOL, preset_abstol=PRESET_ABSTOL,
+        start=f"{vdd:.6g}", gmin=GMIN, reltol=OP_RELTOL, abstol=OP_ABSTOL,
     )
     return text, figures
 
@@ -344,7 +361,7 @@ def judge(cell: Cell, chosen: list[State], values: dict[str, float], vdd: float,
     mismatches = []
     for index, state in enumerate(chosen):
         names = [current_figure(index, source) for source in [*SUPPLIES, *cell.inputs]]
-        names += [output_figure(index, output) for output in cell.outputs]
+        names += [output_figure(index, output) for output in cell.outputs] + [input_figure(index)]
         absent = [name for name in names if name not in values]
         if absent:
             raise LeakageError(f"{cell.name}: no figure {', '.join(absent)} at {state.when}")
@@ -362,6 +379,9 @@ def judge(cell: Cell, chosen: list[State], values: dict[str, float], vdd: float,
                                   f"expected {level}")
         if not power > 0:
             mismatches.append(f"{state.when}: the sources deliver {power:.4g} W")
+        if not abs(values[input_figure(index)]) <= INPUT_TOLERANCE:
+            mismatches.append(f"{state.when}: the inputs are {values[input_figure(index)]:.4g} V from their levels "
+                              f"at the operating point")
         rows.append(Row(state.when, state.preset, power, power / scale, delivered, outputs))
 
     if mismatches:
@@ -385,8 +405,8 @@ def measure(
 ) -> Leakage:
     """Leakage of every state of one cell at one corner, in `unit` (the library's leakage_power_unit).
 
-    A preset transient of all states leaves each instance in its state, and its end voltages
-    are the nodesets of one op deck of all states.
+    One deck holds all states: a preset transient leaves each instance in its state, and its end
+    voltages are the nodesets of the operating point that follows in the same ngspice run.
     """
     missing = [key for key in logic.CORNER_KEYS if key not in corner]
     if missing:
@@ -400,11 +420,8 @@ def measure(
     root = Path(workdir_root) / base
 
     # the job name is in the title, so a check's deck never shares a cache entry with the characterisation
-    text, figures = preset_deck(cell, netlist, ports, corner, chosen, internal, f"umsel {base}_preset")
-    [preset] = run_all([Job(f"{base}_preset", text, figures)], workers=workers, root=root, cache=cache)
-
-    text, figures = op_deck(cell, netlist, ports, corner, chosen, internal, preset.values, f"umsel {base}_op")
-    [point] = run_all([Job(f"{base}_op", text, figures)], workers=workers, root=root, cache=cache)
+    text, figures = deck(cell, netlist, ports, corner, chosen, internal, f"umsel {base}")
+    [point] = run_all([Job(base, text, figures)], workers=workers, root=root, cache=cache)
 
     rows = judge(cell, chosen, point.values, corner["vdd"], unit)
-    return Leakage(cell.name, unit, rows, [(f"{base}_preset", preset), (f"{base}_op", point)])
+    return Leakage(cell.name, unit, rows, [(base, point)])

@@ -1,13 +1,10 @@
 {{ title }}
-* {{ cell }} leakage, {{ states|length }} states, each an instance with its own sources
+* {{ cell }} leakage, {{ states|length }} states, each an instance with its own sources:
+* a preset transient, then the operating point with the preset's end voltages as nodesets
 .lib cornerMOSlv.lib {{ corner.section }}
 .include {{ netlist }}
 .temp {{ corner.temperature }}
-{% if phase == "preset" %}
-.options reltol=1e-4 abstol=1e-13
-{% else %}
-.options gmin={{ gmin }} reltol={{ reltol }} abstol={{ abstol }}
-{% endif %}
+.options reltol={{ preset_reltol }} abstol={{ preset_abstol }}
 
 {% for state in states %}
 * state {{ state.index }}: {{ state.when }}
@@ -17,30 +14,48 @@ vvss_{{ state.index }} vss_{{ state.index }} 0 0
 v{{ node }} {{ node }} 0 {{ source }}
 {% endfor %}
 xs{{ state.index }} {{ state.ports|join(' ') }} {{ cell }}
-{% if phase == "op" %}
-.nodeset{% for node, level in state.nodeset %} v({{ node }})={{ level }}{% endfor %}
+.param{% for name, node, parameter in state.ends %} {{ parameter }}={{ start }}{% endfor %}
 
-{% endif %}
+.nodeset{% for name, node, parameter in state.ends %} v({{ node }})={{ '{' }}{{ parameter }}{{ '}' }}{% endfor %}
+
 
 {% endfor %}
 .control
-{% if phase == "preset" %}
+* the transient keeps only the undriven nodes, and the op only what its figures read
+{% for state in states %}
+save{% for name, node, parameter in state.ends %} v({{ node }}){% endfor %}
+
+{% endfor %}
 tran 1e-12 {{ stop }} 0 {{ max_step }}
 let last = length(time) - 1
 {% for state in states %}
-{% for name, node in state.ends %}
+{% for name, node, parameter in state.ends %}
 let {{ name }} = v({{ node }})[last]
-print {{ name }}
+alterparam {{ parameter }} = $&{{ name }}
+{% endfor %}
+print{% for name, node, parameter in state.ends %} {{ name }}{% endfor %}
+
+{% endfor %}
+* the transient's vectors are read
+destroy all
+* reset builds the circuit again with the new nodesets; option and source alters before it are lost
+reset
+{% for state in states %}
+save {{ state.saved|join(' ') }}
+{% endfor %}
+{% for state in states %}
+{% for node, level in state.levels.items() %}
+alter v{{ node }} pwl = [ 0 {{ level }} ]
 {% endfor %}
 {% endfor %}
-{% else %}
+option gmin={{ gmin }} reltol={{ reltol }} abstol={{ abstol }}
 op
 {% for state in states %}
 {% for name, expression in state.measured %}
 let {{ name }} = {{ expression }}
-print {{ name }}
 {% endfor %}
+print{% for name, expression in state.measured %} {{ name }}{% endfor %}
+
 {% endfor %}
-{% endif %}
 .endc
 .end
