@@ -99,6 +99,8 @@ class Arc:
     data: str | None = None
     clock: str | None = None
     store: dict[str, int] = field(default_factory=dict)
+    # the kind of the cell, which sets how long its outputs take to settle
+    kind: str = ""
 
     @property
     def label(self) -> str:
@@ -265,7 +267,8 @@ def flipflop_arcs(cell: Cell) -> list[Arc]:
         for data, side in clock_states(cell):
             rises = bool(evaluate(next_state(cell), {**side, data: 1})) == follows
             arcs.append(Arc(cell.name, cell.clock, output, "rising_edge", "non_unate", side,
-                            ["rise", "fall"] if rises else ["fall", "rise"], data=data, clock=cell.clock))
+                            ["rise", "fall"] if rises else ["fall", "rise"], data=data, clock=cell.clock,
+                            kind=cell.kind))
 
     # clear and preset, with the other asynchronous pins inactive
     for item in cell.asyncs:
