@@ -3,6 +3,7 @@ import math
 from pathlib import Path
 
 import pytest
+from side_by_side import side_by_side
 
 from umsel import capacitance, cells, kit, netlist
 from umsel.capacitance import CapacitanceError, deck, measure, plan, read, states, worst
@@ -391,15 +392,32 @@ def transient(cell_list, cell: str, folder: Path) -> dict:
     return measure(cell_list[cell], path, ports, CORNER, folder / "runs", None)
 
 
+@pytest.fixture(scope="module")
+def transients(cell_list, tmp_path_factory):
+    """The transient figures of each cell that a test below checks, those of the scan cell's runs
+    with set and clear asserted, and the AC capacitances that two tests compare with. Each is one
+    deck on one core, so they run two at a time, the longest first; a test's result() gives its
+    figures or raises its error."""
+    folder = tmp_path_factory.mktemp("transients")
+    work = {cell: lambda cell=cell: transient(cell_list, cell, folder / cell)
+            for cell in ["sg13g2_dfrbp_1", "sg13g2_slgcp_1"]}
+    work["scan_asserted"] = lambda: asserted_figures(cell_list, folder / "scan_asserted")
+    work.update({cell: lambda cell=cell: transient(cell_list, cell, folder / cell)
+                 for cell in ["sg13g2_dlhq_1", "sg13g2_inv_1"]})
+    work.update({case: lambda case=case, cell=cell: ac_capacitance(case, cell, folder / case)
+                 for case, cell in [("ac_dfrbp_d", "sg13g2_dfrbp_1"), ("ac_inv_a", "sg13g2_inv_1")]})
+    return side_by_side(work)
+
+
 @pytest.mark.spice
-def test_dfrbp_d_matches_ac_admittance(cell_list, tmp_path):
-    figures = transient(cell_list, "sg13g2_dfrbp_1", tmp_path)
+def test_dfrbp_d_matches_ac_admittance(transients):
+    figures = transients["sg13g2_dfrbp_1"].result()
     assert set(figures) == {"CLK", "D", "RESET_B"}
     for pin, result in figures.items():
         assert result["rise_capacitance"] == max(state["rise"] for state in result["states"].values())
         assert result["fall_capacitance"] == max(state["fall"] for state in result["states"].values())
 
-    reference = ac_capacitance("ac_dfrbp_d", "sg13g2_dfrbp_1", tmp_path / "ac")
+    reference = transients["ac_dfrbp_d"].result()
     for label in ("CLK0_RESET_B1_Q0", "CLK0_RESET_B1_Q1"):
         state = figures["D"]["states"][label]
         mean = (state["rise"] + state["fall"]) / 2
@@ -407,16 +425,16 @@ def test_dfrbp_d_matches_ac_admittance(cell_list, tmp_path):
 
 
 @pytest.mark.spice
-def test_inv_a_matches_ac_admittance(cell_list, tmp_path):
-    figures = transient(cell_list, "sg13g2_inv_1", tmp_path)
-    reference = ac_capacitance("ac_inv_a", "sg13g2_inv_1", tmp_path / "ac")
+def test_inv_a_matches_ac_admittance(transients):
+    figures = transients["sg13g2_inv_1"].result()
+    reference = transients["ac_inv_a"].result()
     mean = figures["A"]["capacitance"]
     assert abs(mean - reference) <= 0.25 * reference, f"A: {mean:.5f} pF, AC {reference:.5f} pF"
 
 
 @pytest.mark.spice
-def test_latch_pins(cell_list, tmp_path):
-    figures = transient(cell_list, "sg13g2_dlhq_1", tmp_path)
+def test_latch_pins(cell_list, transients):
+    figures = transients["sg13g2_dlhq_1"].result()
     assert set(figures) == {"D", "GATE"}
     for pin, result in figures.items():
         assert set(result["states"]) == {label for label, _, _ in states(cell_list["sg13g2_dlhq_1"], pin)}
@@ -429,8 +447,8 @@ def test_latch_pins(cell_list, tmp_path):
 
 
 @pytest.mark.spice
-def test_clock_gate_pins(cell_list, tmp_path):
-    figures = transient(cell_list, "sg13g2_slgcp_1", tmp_path)
+def test_clock_gate_pins(cell_list, transients):
+    figures = transients["sg13g2_slgcp_1"].result()
     assert set(figures) == {"CLK", "GATE", "SCE"}
 
     # the kit's Liberty figures, printed beside ours and never checked against them
@@ -532,25 +550,36 @@ def test_existing_cells_keep_their_plans(cell_list):
         assert plan(cell, VDD) == plan(cell, VDD, {output: "H" for output in cell.outputs})
 
 
-@pytest.mark.spice
-def test_scan_edges_with_set_and_clear_asserted(cell_list, tmp_path):
-    sdfbbp = cell_list[SCAN]
-    path = tmp_path / "netlist" / f"{SCAN}.sp"
-    ports = netlist.convert(kit.kit_cdl(), SCAN, path)
-
-    # The first run of each pin and edge that starts or ends with both asserted, which the
-    # output checks of read() judge against the measured levels. A PWL list ends in the level
-    # after the measured edge, two entries after the level before it.
+def asserted_runs(sdfbbp):
+    """The first run of each pin and edge that starts or ends with both asserted, which the
+    output checks of read() judge against the measured levels. A PWL list ends in the level
+    after the measured edge, two entries after the level before it."""
     chosen = {}
     for item in plan(sdfbbp, VDD, MEASURED):
         end = [item.waves[pin][-1] for pin in ("RESET_B", "SET_B")]
         start = [item.waves[pin][-3] if item.pin == pin else item.waves[pin][-1] for pin in ("RESET_B", "SET_B")]
         if "0 0" in (" ".join(start), " ".join(end)) and (item.pin, item.edge) not in chosen:
             chosen[(item.pin, item.edge)] = item
-    assert len(chosen) == 12
+    return chosen
+
+
+def asserted_figures(cell_list, folder: Path) -> dict:
+    """The figures of the asserted runs, from one deck of them."""
+    sdfbbp = cell_list[SCAN]
+    path = folder / "netlist" / f"{SCAN}.sp"
+    ports = netlist.convert(kit.kit_cdl(), SCAN, path)
+    chosen = asserted_runs(sdfbbp)
     text, expected = deck(sdfbbp, path, ports, CORNER, list(chosen.values()))
-    result = run(Job("scan_asserted", text, expected), tmp_path / "runs")
-    figures = read(result.values, list(chosen.values()), VDD, SCAN)
+    result = run(Job("scan_asserted", text, expected), folder / "runs")
+    return read(result.values, list(chosen.values()), VDD, SCAN)
+
+
+@pytest.mark.spice
+def test_scan_edges_with_set_and_clear_asserted(cell_list, transients):
+    chosen = asserted_runs(cell_list[SCAN])
+    assert len(chosen) == 12
+    # the deck of the chosen runs, run in the transients fixture
+    figures = transients["scan_asserted"].result()
     for (pin, edge), item in chosen.items():
         value = figures[pin][item.state][edge]
         assert math.isfinite(value) and value > 0

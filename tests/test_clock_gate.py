@@ -1,4 +1,5 @@
 import pytest
+from side_by_side import side_by_side
 
 from umsel import cells, constraint, kit, netlist
 from umsel.constraint import Check
@@ -20,9 +21,9 @@ def converted(tmp_path_factory):
     return folder / f"{CELL}.sp", ports
 
 
-def make_setup(path, ports, root):
+def make_setup(path, ports, root, cache=None):
     return constraint.Setup(corner=CORNER, netlists={CELL: str(path)}, ports={CELL: ports}, preset_slew=FAST,
-                            slowest_data_slew=SLOW, root=root, workers=2)
+                            slowest_data_slew=SLOW, root=root, workers=2, cache=cache)
 
 
 def check_of(kind, edge, pin="GATE"):
@@ -89,11 +90,26 @@ def test_every_gate_reference_times_the_enabled_clock_edge(gate, converted, tmp_
 
 # ngspice: each of the four criteria on both sides of its point
 
+CASES = [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
+
+
+@pytest.fixture(scope="module")
+def swept(gate, converted, tmp_path_factory, spice_cache):
+    """Each case's sweep of 300 ps on either side of 0 at the fast corner. A sweep holds one
+    core, so they run two at a time; their references serve the searches below from the cache."""
+    root = tmp_path_factory.mktemp("swept")
+
+    def sweep(kind, edge):
+        setup = make_setup(*converted, root / f"{kind}_{edge}", spice_cache)
+        return lambda: constraint.Table(gate, check_of(kind, edge), setup).sweep((FAST, FAST), [0.3, -0.3])
+
+    return side_by_side({case: sweep(*case) for case in CASES})
+
+
 @pytest.mark.spice
-@pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")])
-def test_each_criterion_passes_far_on_the_safe_side_and_fails_far_on_the_other(gate, converted, tmp_path, kind, edge):
-    table = constraint.Table(gate, check_of(kind, edge), make_setup(*converted, tmp_path))
-    steps = table.sweep((FAST, FAST), [0.3, -0.3])
+@pytest.mark.parametrize("kind, edge", CASES)
+def test_each_criterion_passes_far_on_the_safe_side_and_fails_far_on_the_other(gate, swept, kind, edge):
+    steps = swept[(kind, edge)].result()
     assert [step.passed for step in steps] == [True, False]
     steady = constraint.steady(gate, check_of(kind, edge))
     # a disabled gate keeps GCLK low, an enabled one lets it rise on time
@@ -105,11 +121,16 @@ def test_each_criterion_passes_far_on_the_safe_side_and_fails_far_on_the_other(g
 
 
 @pytest.mark.spice
-def test_gate_searches_close_on_a_bracket_at_the_fast_corner(gate, converted, tmp_path):
-    setup = make_setup(*converted, tmp_path)
+def test_gate_searches_close_on_a_bracket_at_the_fast_corner(gate, converted, tmp_path, spice_cache):
+    def search(kind, edge):
+        setup = make_setup(*converted, tmp_path / f"{kind}_{edge}", spice_cache)
+        return lambda: constraint.Table(gate, check_of(kind, edge), setup).simulate([(FAST, FAST)], neighbour=False)[0]
+
+    # the four searches hold one core each, so they run two at a time
+    searches = side_by_side({case: search(*case) for case in CASES})
     found = {}
-    for kind, edge in [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]:
-        search = constraint.Table(gate, check_of(kind, edge), setup).simulate([(FAST, FAST)], neighbour=False)[0]
+    for kind, edge in CASES:
+        search = searches[(kind, edge)].result()
         assert 0 < search.value - search.failing <= 1e-4 + 1e-9
         found[(kind, edge)] = search.value
     # the enable must settle some gate delay before CLK rises, and may move a little before it after

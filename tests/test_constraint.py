@@ -1,6 +1,8 @@
+import dataclasses
 import re
 
 import pytest
+from side_by_side import side_by_side
 
 from umsel import cells, constraint, grid, kit, netlist
 from umsel.constraint import Check, ConstraintError
@@ -22,15 +24,52 @@ def converted(tmp_path_factory):
     return folder, ports
 
 
-def make_setup(converted, root):
+def make_setup(converted, root, cache=None):
     folder, ports = converted
     return constraint.Setup(corner=CORNER, netlists={"sg13g2_dfrbp_1": str(folder / "sg13g2_dfrbp_1.sp")},
                             ports={"sg13g2_dfrbp_1": ports}, preset_slew=0.0186, slowest_data_slew=2.5074,
-                            root=root, workers=2)
+                            root=root, workers=2, cache=cache)
 
 
 def control(text):
     return text[text.index(".control"):]
+
+
+# the module's searches that hold one core each and need nothing from one another, run two at a
+# time; the searches of later tests that run the same decks take their results from the cache
+
+POINT = (0.0186, 0.0186)
+SLOW_DATA = (2.5074, 0.0186)
+# the outputs that a setup fall search judges, and their order
+PICKS = {"q": ["Q"], "q_n": ["Q_N"], "both": ["Q", "Q_N"], "swapped": ["Q_N", "Q"]}
+
+
+@pytest.fixture(scope="module")
+def searched(dfrbp, converted, tmp_path_factory, spice_cache):
+    """Nelder-Mead at SLOW_DATA after its search, the setup rise search at POINT, and the setup fall
+    answer at POINT of each pick of outputs, each on one core and two at a time."""
+    root = tmp_path_factory.mktemp("searched")
+
+    def table(name, kind, edge, cell=dfrbp):
+        check = Check("sg13g2_dfrbp_1", "D", "CLK", kind, edge, SIDE)
+        return constraint.Table(cell, check, make_setup(converted, root / name, spice_cache))
+
+    def nelder_mead():
+        slow = table("nelder_mead", "setup", "fall")
+        search = slow.simulate([SLOW_DATA], neighbour=False)[0]
+        return search, *slow.nelder_mead(SLOW_DATA)
+
+    def setup_rise():
+        fast = table("setup_rise", "setup", "rise")
+        return fast, fast.simulate([POINT], neighbour=False)[0]
+
+    def judged(pick):
+        # a cell of these outputs alone is judged on them alone, in this order
+        return lambda: table(f"pick_{'_'.join(pick)}", "setup", "fall",
+                             dataclasses.replace(dfrbp, outputs=pick)).simulate([POINT], neighbour=False)[0].value
+
+    return side_by_side({"nelder_mead": nelder_mead, "setup_rise": setup_rise,
+                         **{name: judged(pick) for name, pick in PICKS.items()}})
 
 
 # deck content
@@ -156,11 +195,10 @@ def test_snake_order_keeps_neighbours_together():
 # simulations
 
 @pytest.mark.spice
-def test_a_bracket_end_that_does_not_capture_is_an_outcome(dfrbp, converted, tmp_path):
+def test_a_bracket_end_that_does_not_capture_is_an_outcome(setup_rise):
     """Design review finding 6: at (18.6 ps, 18.6 ps) the 0 ps end does not capture; the search goes on."""
-    setup = make_setup(converted, tmp_path)
-    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)
-    search = constraint.Table(dfrbp, check, setup).simulate([(0.0186, 0.0186)], neighbour=False)[0]
+    # setup rise at (0.0186, 0.0186), searched from the study's bracket
+    _, search = setup_rise
     assert (0.0, False) in search.trace
     assert search.failing < search.value
     assert search.value - search.failing <= 1e-4 + 1e-9
@@ -178,20 +216,15 @@ def test_a_reference_whose_output_never_switches_is_an_error(dfrbp, converted, t
 
 
 @pytest.mark.spice
-def test_unequal_outputs_in_both_orders_give_the_worse_answer(dfrbp, converted, tmp_path, monkeypatch):
+def test_unequal_outputs_in_both_orders_give_the_worse_answer(dfrbp, searched):
     """The search passes only when every output passes, whatever their order."""
-    setup = make_setup(converted, tmp_path)
     check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "fall", SIDE)
-    point = [(0.0186, 0.0186)]
-    original = constraint.observed
+    outputs = {out["name"]: out for out in constraint.observed(dfrbp, check)}
     answers = {}
-    for name, pick in {"q": ["Q"], "q_n": ["Q_N"], "both": ["Q", "Q_N"], "swapped": ["Q_N", "Q"]}.items():
-        def observed(cell, check, pick=pick):
-            outputs = {out["name"]: out for out in original(cell, check)}
-            return [outputs[pin] for pin in pick]
-        monkeypatch.setattr(constraint, "observed", observed)
-        answers[name] = constraint.Table(dfrbp, check, setup).simulate(point, neighbour=False)[0].value
-    monkeypatch.setattr(constraint, "observed", original)
+    for name, pick in PICKS.items():
+        # the searched cell judges the picked outputs of the flip-flop alone, in the picked order
+        assert constraint.observed(dataclasses.replace(dfrbp, outputs=pick), check) == [outputs[pin] for pin in pick]
+        answers[name] = searched[name].result()
     assert answers["q"] != pytest.approx(answers["q_n"], abs=0.5e-3)
     assert answers["both"] == pytest.approx(max(answers["q"], answers["q_n"]), abs=0.15e-3)
     assert answers["swapped"] == pytest.approx(answers["both"], abs=0.15e-3)
@@ -268,8 +301,8 @@ def test_sweep_of_a_deck_that_errors_names_the_deck(dfrbp, converted, tmp_path, 
 
 
 @pytest.mark.spice
-def test_sweep_reports_a_step_that_does_not_capture(dfrbp, converted, tmp_path):
-    setup = make_setup(converted, tmp_path)
+def test_sweep_reports_a_step_that_does_not_capture(dfrbp, converted, tmp_path, spice_cache):
+    setup = make_setup(converted, tmp_path, spice_cache)
     check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)
     steps = constraint.Table(dfrbp, check, setup).sweep((0.0186, 0.0186), [0.3, 0.0])
     assert steps[0].captured and steps[0].passed
@@ -280,14 +313,10 @@ def test_sweep_reports_a_step_that_does_not_capture(dfrbp, converted, tmp_path):
 
 
 @pytest.mark.spice
-def test_nelder_mead_agrees_with_the_bisection_at_the_slow_data_corner(dfrbp, converted, tmp_path):
+def test_nelder_mead_agrees_with_the_bisection_at_the_slow_data_corner(searched):
     """Design review finding 4: setup fall at (2.5074 ns, 18.6 ps), pushout near 630 ps."""
-    setup = make_setup(converted, tmp_path)
-    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "fall", SIDE)
-    table = constraint.Table(dfrbp, check, setup)
-    point = (2.5074, 0.0186)
-    search = table.simulate([point], neighbour=False)[0]
-    result, start, step = table.nelder_mead(point)
+    # the search and Nelder-Mead of the fixture's table at SLOW_DATA
+    search, result, start, step = searched["nelder_mead"].result()
     assert start > search.value > start - 4 * step
     assert result.counted, result.message
     assert abs(result.value - search.value) <= 5e-4
@@ -360,6 +389,19 @@ def test_guess_corrects_by_the_residual_on_the_crossing_line():
     bump = 0.004
     known[(1.5, 0.0)] = parabola_in_x(1.5, 0.0) + bump
     assert constraint.interpolate(known, (1.5, 2.0)) == pytest.approx(parabola_in_x(1.5, 2.0) + bump, abs=1e-12)
+
+
+@pytest.mark.parametrize("near, far", [(0.004, 0.001), (0.001, 0.004)])
+def test_guess_takes_the_residual_of_the_nearest_crossing_line_below(near, far):
+    # rows x = 0, 1, 2 of the plane at y = 0, 1 and 3, and a new column x = 1.5 with answers at
+    # y = 0 (residual `far`) and y = 1 (residual `near`), both below the point (1.5, 3). Along the
+    # row y = 3 the cubic gives the plane exactly, 0.1 + 0.2 * 1.5 + 0.3 * 3 = 1.3, and no crossing
+    # line lies above, so the guess is 1.3 plus the residual at y = 1: 1.304 or 1.301.
+    # The column x = 1.5 has no answer around y = 3, so only the row makes a guess.
+    known = {(x, y): plane(x, y) for x in GRID for y in (0.0, 1.0, 3.0)}
+    known[(1.5, 0.0)] = plane(1.5, 0.0) + far
+    known[(1.5, 1.0)] = plane(1.5, 1.0) + near
+    assert constraint.interpolate(known, (1.5, 3.0)) == pytest.approx(1.3 + near, abs=1e-12)
 
 
 def test_no_guess_from_too_few_answers_or_outside_them():
@@ -486,48 +528,75 @@ def test_a_written_coordinate_is_on_the_grid_to_six_digits(value, on):
 
 # the step-out search on the kit, at the fastest corner, where a run is cheapest
 
-POINT = (0.0186, 0.0186)
-
-
 @pytest.fixture(scope="module")
-def setup_rise(dfrbp, converted, tmp_path_factory):
-    """The setup rise table at the fastest corner, searched once from the study's bracket."""
-    setup = make_setup(converted, tmp_path_factory.mktemp("step_out"))
-    check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "rise", SIDE)
-    table = constraint.Table(dfrbp, check, setup)
-    answer = table.simulate([POINT], neighbour=False)[0]
-    return table, answer
+def setup_rise(searched):
+    """The setup rise table at POINT, searched once from the study's bracket."""
+    return searched["setup_rise"].result()
 
 
-def search_from(setup_rise, dfrbp, start, first_step):
+def search_from(setup_rise, dfrbp, start, first_step, root):
     table, _ = setup_rise
-    fresh = constraint.Table(dfrbp, table.check, table.setup, seed={POINT: start}, seed_step=first_step)
+    setup = dataclasses.replace(table.setup, root=root, runs=[])
+    fresh = constraint.Table(dfrbp, table.check, setup, seed={POINT: start}, seed_step=first_step)
     fresh.refs = table.refs
     return fresh.simulate([POINT], tag=f"_from_{start:.6f}_{first_step:g}")[0]
 
 
-@pytest.mark.spice
-def test_a_seed_that_still_holds_costs_two_runs(setup_rise, dfrbp):
+GUESS_OFFSETS = [2e-3, -2e-3]
+SEED_OFFSETS = [0.3e-3, -0.3e-3]
+# 12 doublings of 0.001 ps reach about 8 ps, and the answer lies 200 ps above the start
+NEVER_CHANGES = (-0.2, 1e-15)
+
+
+def probe_misses(setup_rise, dfrbp, root):
+    # a grid of the two ends of the data slew axis: the probe at 1.263 ns lies tens of ps off
+    # their straight line, as the refined tables show, so its window cannot hold
+    table, answer = setup_rise
+    setup = dataclasses.replace(table.setup, root=root, runs=[])
+    seeded = constraint.Table(dfrbp, table.check, setup, seed={POINT: answer.value, (2.5074, 0.0186): 0.5764})
+    seeded.refs = table.refs
+    return seeded.refined([0.0186, 2.5074], [0.0186], probes=[(1.263, 0.0186, 1)])
+
+
+@pytest.fixture(scope="module")
+def from_answer(setup_rise, dfrbp, tmp_path_factory):
+    """The runs of the tests below, each on one core, two at a time: the seeded table whose stored
+    probe misses, and the searches by the offset of their start from the setup rise answer (ns) and
+    their first step (s)."""
+    root = tmp_path_factory.mktemp("from_answer")
     _, answer = setup_rise
-    found = search_from(setup_rise, dfrbp, answer.value, constraint.SEED_STEP)
+    starts = [(0.0, constraint.SEED_STEP), (0.0, constraint.GUESS_STEP), NEVER_CHANGES]
+    starts += [(offset, constraint.GUESS_STEP) for offset in GUESS_OFFSETS]
+    starts += [(offset, constraint.SEED_STEP) for offset in SEED_OFFSETS]
+    work = {"probe_misses": lambda: probe_misses(setup_rise, dfrbp, root / "probe_misses")}
+    work.update({(offset, step): lambda offset=offset, step=step, number=number: search_from(
+        setup_rise, dfrbp, answer.value + offset, step, root / str(number))
+        for number, (offset, step) in enumerate(starts)})
+    return side_by_side(work)
+
+
+@pytest.mark.spice
+def test_a_seed_that_still_holds_costs_two_runs(setup_rise, from_answer):
+    _, answer = setup_rise
+    found = from_answer[(0.0, constraint.SEED_STEP)].result()
     assert found.runs == 2
     assert found.value == pytest.approx(answer.value, abs=1e-6)
     assert found.value - found.failing <= constraint.CLOSED_WIDTH / constraint.NS
 
 
 @pytest.mark.spice
-def test_a_guess_at_the_answer_closes_in_a_few_runs(setup_rise, dfrbp):
+def test_a_guess_at_the_answer_closes_in_a_few_runs(setup_rise, from_answer):
     _, answer = setup_rise
-    found = search_from(setup_rise, dfrbp, answer.value, constraint.GUESS_STEP)
+    found = from_answer[(0.0, constraint.GUESS_STEP)].result()
     assert found.runs <= 4
     assert abs(found.value - answer.value) <= 1e-4 + 1e-9
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("offset", [2e-3, -2e-3])
-def test_a_guess_off_by_more_than_the_first_step_steps_out_and_closes(setup_rise, dfrbp, offset):
+@pytest.mark.parametrize("offset", GUESS_OFFSETS)
+def test_a_guess_off_by_more_than_the_first_step_steps_out_and_closes(setup_rise, from_answer, offset):
     _, answer = setup_rise
-    found = search_from(setup_rise, dfrbp, answer.value + offset, constraint.GUESS_STEP)
+    found = from_answer[(offset, constraint.GUESS_STEP)].result()
     # the first run is on the wrong side of the answer, the next ones walk towards it
     first, passed = found.trace[0]
     assert first == pytest.approx(answer.value + offset, abs=1e-6)
@@ -537,39 +606,33 @@ def test_a_guess_off_by_more_than_the_first_step_steps_out_and_closes(setup_rise
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("offset", [0.3e-3, -0.3e-3])
-def test_a_seed_off_by_a_third_of_a_ps_ends_at_the_unseeded_answer(setup_rise, dfrbp, offset):
+@pytest.mark.parametrize("offset", SEED_OFFSETS)
+def test_a_seed_off_by_a_third_of_a_ps_ends_at_the_unseeded_answer(setup_rise, from_answer, offset):
     _, answer = setup_rise
-    found = search_from(setup_rise, dfrbp, answer.value + offset, constraint.SEED_STEP)
+    found = from_answer[(offset, constraint.SEED_STEP)].result()
     assert abs(found.value - answer.value) <= 1e-4 + 1e-9
 
 
 @pytest.mark.spice
-def test_a_verdict_that_never_changes_fails_naming_the_point(setup_rise, dfrbp):
-    # 12 doublings of 0.001 ps reach about 8 ps, and the answer lies 200 ps above the start
-    _, answer = setup_rise
+def test_a_verdict_that_never_changes_fails_naming_the_point(from_answer):
+    # the search from 200 ps below the answer with a first step of 0.001 ps
     with pytest.raises(ConstraintError, match=r"at \(0\.0186, 0\.0186\): verdict did not change in 12 widenings"):
-        search_from(setup_rise, dfrbp, answer.value - 0.2, 1e-15)
+        from_answer[NEVER_CHANGES].result()
 
 
 @pytest.mark.spice
-def test_a_seeded_run_whose_stored_probe_now_misses_fails_naming_the_interval(setup_rise, dfrbp):
-    # a grid of the two ends of the data slew axis: the probe at 1.263 ns lies tens of ps off
-    # their straight line, as the refined tables show, so its window cannot hold
-    table, answer = setup_rise
-    seeded = constraint.Table(dfrbp, table.check, table.setup, seed={POINT: answer.value, (2.5074, 0.0186): 0.5764})
-    seeded.refs = table.refs
+def test_a_seeded_run_whose_stored_probe_now_misses_fails_naming_the_interval(from_answer):
+    # the seeded table of probe_misses, refined on the two ends of the data slew axis
     with pytest.raises(ConstraintError, match=r"index_1 interval \[0\.0186, 2\.5074\] at index_2 = 0\.0186"):
-        seeded.refined([0.0186, 2.5074], [0.0186], probes=[(1.263, 0.0186, 1)])
+        from_answer["probe_misses"].result()
 
 
 @pytest.mark.spice
-def test_a_cell_with_one_stored_output_gets_the_setup_of_the_q_side(dfrbp, converted, tmp_path, monkeypatch):
+def test_a_cell_with_one_stored_output_gets_the_setup_of_the_q_side(dfrbp, converted, tmp_path, monkeypatch,
+                                                                   spice_cache):
     """A Q-only cell (as sg13g2_dfrbpq_1) runs its references, criterion and fold on Q alone, and so
     finds what the two-output search finds when it judges Q alone; Q_N alone finds another answer."""
-    import dataclasses
-
-    setup = make_setup(converted, tmp_path)
+    setup = make_setup(converted, tmp_path, spice_cache)
     check = Check("sg13g2_dfrbp_1", "D", "CLK", "setup", "fall", SIDE)
     single = dataclasses.replace(dfrbp, outputs=["Q"], function={"Q": "IQ"})
     alone = constraint.Table(single, check, setup).simulate([POINT], neighbour=False)[0].value

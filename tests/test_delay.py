@@ -134,6 +134,18 @@ def test_rerun_at_a_tenth_of_reltol_and_a_quarter_of_the_step_adds_its_runs(monk
     assert (setup.reltol, setup.step_scale, group.points) == (2e-4, 0.5, {})
 
 
+def test_a_fast_input_into_a_heavy_load_steps_by_the_input_ramp():
+    # At 18.6 ps and 0.3 pF the input ramp is the faster edge: 18.6 ps / 0.6 = 31 ps full ramp,
+    # against 20 ps + 5 ns/pF * 0.3 pF = 1520 ps at the output. A twentieth of 31 ps is 1.55 ps,
+    # inside the 0.5 to 20 ps bounds. A step that followed the output edge alone would be
+    # 1520 ps / 20 = 76 ps, held at 20 ps.
+    arc = Arc("c", "A", "Y", "combinational", "negative_unate", {}, ["fall", "rise"])
+    setup = delay.Setup(corner=CORNER, netlists={"c": "c.sp"}, ports={"c": ["A", "Y", "VDD", "VSS"]},
+                        preset_slew=0.0186)
+    text, _ = delay.deck(arc, ["A"], [(0, 0.0186, 0.3)], setup)
+    assert [line.split()[-1] for line in text.splitlines() if line.startswith("tran ")] == ["1.55e-12"]
+
+
 def test_flipflop_arcs_cover_clock_and_reset():
     dfrbp = cells.load()["sg13g2_dfrbp_1"]
     found = {(arc.related, arc.output, arc.timing_type, arc.timing_sense) for arc in cells.arcs(dfrbp)}

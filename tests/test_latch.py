@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 import pytest
+from side_by_side import side_by_side
 
 from umsel import cells, constraint, kit, netlist
 from umsel.constraint import Check
@@ -24,9 +25,9 @@ def converted(tmp_path_factory):
     return folder / "sg13g2_dlhq_1.sp", ports
 
 
-def make_setup(path, ports, root):
+def make_setup(path, ports, root, cache=None):
     return constraint.Setup(corner=CORNER, netlists={"sg13g2_dlhq_1": str(path)}, ports={"sg13g2_dlhq_1": ports},
-                            preset_slew=FAST, slowest_data_slew=SLOW, root=root, workers=2)
+                            preset_slew=FAST, slowest_data_slew=SLOW, root=root, workers=2, cache=cache)
 
 
 def check_of(kind, edge):
@@ -108,8 +109,8 @@ def test_steady_targets_apply_to_the_latch_hold_only(latch, criterion, expected)
 
 @pytest.mark.spice
 @pytest.mark.parametrize("order", [[FAST, SLOW], [SLOW, FAST]])
-def test_searches_at_two_data_slews_measure_unequal_references(latch, converted, tmp_path, order):
-    setup = make_setup(*converted, tmp_path)
+def test_searches_at_two_data_slews_measure_unequal_references(latch, converted, tmp_path, spice_cache, order):
+    setup = make_setup(*converted, tmp_path, spice_cache)
     table = constraint.Table(latch, check_of("setup", "rise"), setup)
     table.reference(order)
     assert set(table.refs) == {FAST, SLOW}
@@ -127,9 +128,13 @@ def test_a_latch_reference_whose_q_never_moves_fails(latch, converted, tmp_path)
 
 @pytest.mark.spice
 def test_latch_setup_and_hold_close_on_a_bracket_at_the_fast_corner(latch, converted, tmp_path):
-    setup = make_setup(*converted, tmp_path)
-    setup_rise = constraint.Table(latch, check_of("setup", "rise"), setup).simulate([(FAST, FAST)], neighbour=False)[0]
-    hold_rise = constraint.Table(latch, check_of("hold", "rise"), setup).simulate([(FAST, FAST)], neighbour=False)[0]
+    def search(kind):
+        setup = make_setup(*converted, tmp_path / kind)
+        return lambda: constraint.Table(latch, check_of(kind, "rise"), setup).simulate([(FAST, FAST)], neighbour=False)[0]
+
+    # the two searches hold one core each, so they run side by side
+    searches = side_by_side({kind: search(kind) for kind in ("setup", "hold")})
+    setup_rise, hold_rise = searches["setup"].result(), searches["hold"].result()
     for search in (setup_rise, hold_rise):
         assert 0 < search.value - search.failing <= 1e-4 + 1e-9
     # D may still move a little before GATE falls, and must arrive some D-to-Q time before it
@@ -139,30 +144,20 @@ def test_latch_setup_and_hold_close_on_a_bracket_at_the_fast_corner(latch, conve
 # the wrong-edge fault
 
 @pytest.mark.spice
-def test_the_wrong_edge_fault_ends_on_a_number_that_the_plain_testbench_rejects(tmp_path):
+def test_the_wrong_edge_fault_ends_on_a_number_that_the_plain_testbench_rejects(wrong_edge_build, tmp_path):
     """Design review finding 5: the patched search widens until it ends, so the catch is on a value."""
     import json
     import math
-    import os
-    import shutil
-    import subprocess
-    import sys
 
     import latch_plain
 
-    root = Path(__file__).parent.parent
-    copy = tmp_path / "copy"
-    for folder in ("umsel", "cells"):
-        shutil.copytree(root / folder, copy / folder)
-    patch = root / "tests" / "faults" / "latch_setup_gate_rising.patch"
-    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    # tests/faults/latch_setup_gate_rising.patch applied to a copy of umsel and cells, and the copy's
+    # `umsel point --out point.json sg13g2_dlhq_1 D 0.0186 0.0186`, started with the session
+    applied = wrong_edge_build.applied
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    out = copy / "point.json"
-    built = subprocess.run([sys.executable, "-m", "umsel", "point", "--out", str(out), "sg13g2_dlhq_1", "D",
-                            str(FAST), str(FAST)], cwd=copy, capture_output=True, text=True,
-                           env={**os.environ, "PYTHONPATH": str(copy)})
+    built = wrong_edge_build.built()
     assert built.returncode == 0, built.stdout + built.stderr
-    found = json.loads(out.read_text())
+    found = json.loads(wrong_edge_build.out.read_text())
 
     # the search ran past the GATE-high phase that follows the rising edge
     for table in ("rise_constraint", "fall_constraint"):

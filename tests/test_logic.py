@@ -347,14 +347,29 @@ def converted(tmp_path, name):
     return out, netlist.convert(kit.kit_cdl(), name, out)
 
 
+@pytest.fixture(scope="module")
+def kit_netlists(tmp_path_factory):
+    """Each kit cell's netlist, converted once for the module: a planted cell differs from the kit's
+    only in its logic description, which decides the judging and not the deck, so its decks are the
+    kit cell's text and come from the session's cache."""
+    folder = tmp_path_factory.mktemp("kit_netlists")
+    found = {}
+
+    def converted_once(name):
+        if name not in found:
+            found[name] = converted(folder, name)
+        return found[name]
+    return converted_once
+
+
 @pytest.mark.spice
 @pytest.mark.parametrize("name", [
     "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1",
 ])
-def test_kit_cell_passes(cell_list, tmp_path, name):
+def test_kit_cell_passes(cell_list, kit_netlists, spice_cache, tmp_path, name):
     cell = cell_list[name]
-    subcircuit, ports = converted(tmp_path, name)
-    rows = check(cell, subcircuit, ports, CORNER, tmp_path / "runs", None, workers=2)
+    subcircuit, ports = kit_netlists(name)
+    rows = check(cell, subcircuit, ports, CORNER, tmp_path / "runs", spice_cache, workers=2)
     assert len(rows) == len(states(cell))
     for row in rows:
         for output, level in row.expected.items():
@@ -362,11 +377,11 @@ def test_kit_cell_passes(cell_list, tmp_path, name):
 
 
 @pytest.mark.spice
-def test_wrong_function_fails(cell_list, tmp_path):
+def test_wrong_function_fails(cell_list, kit_netlists, spice_cache, tmp_path):
     planted = dataclasses.replace(cell_list["sg13g2_nand2_1"], function={"Y": "A&B"})
-    subcircuit, ports = converted(tmp_path, "sg13g2_nand2_1")
+    subcircuit, ports = kit_netlists("sg13g2_nand2_1")
     with pytest.raises(LogicError) as caught:
-        check(planted, subcircuit, ports, CORNER, tmp_path / "runs", None, workers=2)
+        check(planted, subcircuit, ports, CORNER, tmp_path / "runs", spice_cache, workers=2)
     message = str(caught.value)
     assert "4 logic mismatches" in message
     assert "A=0 B=0: Y is 1.2 V, expected 0" in message
@@ -374,12 +389,12 @@ def test_wrong_function_fails(cell_list, tmp_path):
 
 
 @pytest.mark.spice
-def test_latch_open_on_the_wrong_level_fails(cell_list, tmp_path):
+def test_latch_open_on_the_wrong_level_fails(cell_list, kit_netlists, spice_cache, tmp_path):
     cell = cell_list["sg13g2_dlhq_1"]
     planted = dataclasses.replace(cell, latch={**cell.latch, "enable": "!GATE"})
-    subcircuit, ports = converted(tmp_path, "sg13g2_dlhq_1")
+    subcircuit, ports = kit_netlists("sg13g2_dlhq_1")
     with pytest.raises(LogicError) as caught:
-        check(planted, subcircuit, ports, CORNER, tmp_path / "runs", None, workers=2)
+        check(planted, subcircuit, ports, CORNER, tmp_path / "runs", spice_cache, workers=2)
 
     # only the vectors with D unlike the stored value tell the two apart
     message = str(caught.value)
@@ -390,12 +405,12 @@ def test_latch_open_on_the_wrong_level_fails(cell_list, tmp_path):
 
 
 @pytest.mark.spice
-def test_clock_gate_open_on_the_wrong_level_fails(cell_list, tmp_path):
+def test_clock_gate_open_on_the_wrong_level_fails(cell_list, kit_netlists, spice_cache, tmp_path):
     cell = cell_list["sg13g2_slgcp_1"]
     planted = dataclasses.replace(cell, latch={**cell.latch, "enable": "CLK"})
-    subcircuit, ports = converted(tmp_path, "sg13g2_slgcp_1")
+    subcircuit, ports = kit_netlists("sg13g2_slgcp_1")
     with pytest.raises(LogicError) as caught:
-        check(planted, subcircuit, ports, CORNER, tmp_path / "runs", None, workers=2)
+        check(planted, subcircuit, ports, CORNER, tmp_path / "runs", spice_cache, workers=2)
 
     # only the vectors with CLK high and GATE|SCE unlike the stored value tell the two apart
     message = str(caught.value)

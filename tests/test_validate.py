@@ -156,16 +156,18 @@ def test_fixed_points_lie_in_the_first_and_last_kit_intervals(kit_axes):
 def test_fixed_points_are_off_every_coordinate_and_probe_of_the_committed_library(kit_axes, cell_list):
     names = [name for name, cell in cell_list.items() if cell.storing]
     stored = json.loads(PROBES.read_text())
+    # each cell's tables read once, for the placing and for the count
+    written = {name: liberty.written_tables(LIBRARY, name) for name in names}
     judged = 0
     for name in names:
-        tables = liberty.written_tables(LIBRARY, name)
+        tables = written[name]
         probes = validate.stored_probes(LIBRARY, cell_list[name])
         for key, table in tables.items():
             label = f"{name}.{key[0]}.{key[2]}.{key[3]}"
             for where, point in POINTS.items():
                 validate.place(label, where, point, kit_axes, table, probes[label])
                 judged += 1
-    assert judged == 2 * sum(len(liberty.written_tables(LIBRARY, name)) for name in names) > 0
+    assert judged == 2 * sum(len(written[name]) for name in names) > 0
     # and every stored probe coordinate, whichever table it belongs to
     for label, found in stored.items():
         if label == "generated":
