@@ -130,7 +130,7 @@ The first record, of the library that commit af2552c holds, came from ``make rec
 Pass-fail point
 ~~~~~~~~~~~~~~~
 
-The pass-fail point is the smallest offset at which every output still reaches the captured value (within 10 % of the swing) ten reference delays after the clock and holds it to the end of the window. It is found by the same search to 0.1 ps, aimed at a share of 0.9 ten reference delays after the clock, at the four corner points of every table. Its bracket comes from the pushout search's own runs: the pushout point is the passing end, and the lowest offset that search tried, or 25 ps below the pushout point where that is lower, is the first failing end. A seeded search tries only 0.1 ps below its answer, hence the 25 ps. The pass-fail criterion is weaker than the pushout criterion, so the pass-fail point must not lie above the pushout point, and a table whose pass-fail point does fails the job. ``reports/method_tt.md`` lists both at every corner.
+The pass-fail point is the smallest offset at which every output still reaches the captured value (within 10 % of the swing) ten reference delays after the clock and holds it to the end of the window. It is found by the same search to 0.1 ps, aimed at a share of 0.9 ten reference delays after the clock, at the four corner points of every table. Its bracket comes from the pushout search's own runs: the pushout point is the passing end, and the lowest offset that search tried, or 25 ps below the pushout point where that is lower, is the first failing end. A seeded search tries only 0.1 ps below its answer, hence the 25 ps. A seeded table starts its pass-fail searches from the pass-fail values that ``make lib`` stored beside the library (the ``pass_fail`` entry of the probes file), with a first step of 0.1 ps, as its pushout searches start from the written values. The pass-fail criterion is weaker than the pushout criterion, so the pass-fail point must not lie above the pushout point, and a table whose pass-fail point does fails the job. ``reports/method_tt.md`` lists both at every corner.
 
 Nelder-Mead cross-check
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -139,12 +139,12 @@ scipy's Nelder-Mead searches the offset again, with a different objective, as a 
 
 The share can be measured in every run, whether the output switched or not. Near the knee it slopes on both sides, and on the passing side it keeps a slope some way out at fast clock slews, because the outputs are still moving at 1.10 reference delays (a development sweep at the smallest slews, setup rise, before commit 5e80fa1, showed the Q_N share falling from about 0.77 at 300 ps to 0.55 at 130 ps). Far from the knee it is flat on both sides: 0 once the capture is lost, and close to 1 at slow clock slews. In a development sweep at setup fall, (2.5074 ns, 2.5074 ns), before commit 5e80fa1, the least share stayed between 0.987 and 0.990 from 400 to 800 ps and was not monotone there, and a simplex started at 600 ps, the passing end of the study's first bracket after one widening, wandered up to 745 ps (a ``make lib`` run during development, which failed on it). The transition there is only about 30 ps wide (0.01 at 320 ps, 0.51 at 340 ps, 0.93 at 360 ps).
 
-So the simplex starts at the passing end of the search's bracket at the first moment it is 50 ps wide or narrower, replayed from the search's own trace, with an initial step of a quarter of that bracket towards the failing end. It stops when the simplex is 0.01 ps wide (at most 60 runs). The plan said 0.1 ps, but near the knee at slow clock slews the share moves by about 0.025 a ps, and at setup fall (18.6 ps, 2.5074 ns) a 0.1 ps simplex ended with a figure of 0.4977, 0.1 ps from the search's answer but outside the 0.002 that lets an answer count. Its answer counts only when the final share is within 0.002 of one half, and it must then agree with the search within 0.5 ps, or the job fails. ``make ci`` runs it at the four corners of the rise_constraint setup and hold tables, and ``make lib`` on every table.
+So the simplex starts at the passing end of the search's bracket at the first moment it is 50 ps wide or narrower, replayed from the search's own trace, with an initial step of a quarter of that bracket towards the failing end. It stops when the simplex is 0.01 ps wide (at most 60 runs). The plan said 0.1 ps, but near the knee at slow clock slews the share moves by about 0.025 a ps, and at setup fall (18.6 ps, 2.5074 ns) a 0.1 ps simplex ended with a figure of 0.4977, 0.1 ps from the search's answer but outside the 0.002 that lets an answer count. Its answer counts only when the final share is within 0.002 of one half, and it must then agree with the search within 0.5 ps, or the job fails. ``make lib`` runs it at the four corners of every table, and ``make ci`` at the slowest-slew corner of the rise_constraint setup and hold tables only.
 
 Numerical convergence
 ~~~~~~~~~~~~~~~~~~~~~
 
-For the fastest corner of every table, where the 0.5 ps floor is tightest, and for the slowest corner of every constraint table, which runs with the larger step, we rerun with ``reltol`` divided by 10 and the maximum step divided by 4. The constraint search restarts from a 2 ps bracket around its answer. The table fails when the point moves by more than 1 % or 0.5 ps, whichever is larger.
+For the fastest corner of every table, where the 0.5 ps floor is tightest, and for the slowest corner of every constraint table, which runs with the larger step, ``make lib`` reruns with ``reltol`` divided by 10 and the maximum step divided by 4. The constraint search restarts from a 2 ps bracket around its answer. The table fails when the point moves by more than 1 % or 0.5 ps, whichever is larger. ``make ci`` reruns the delay tables the same way and the constraint tables at the slowest corner of the rise_constraint setup and hold tables only.
 
 The constraint decks use ``reltol=1e-4`` and a maximum step of 5 ps where the data or the clock slew is below 0.5 ns, and 10 ps where both are slower. We started with 10 ps everywhere, and the first ``make lib`` with the convergence rerun failed on it: the hold rise_constraint point at (18.6 ps, 18.6 ps) moved by 0.55 ps. Single searches at the four corners of that table (hold rise, one core each, uncached, during development before commit 5e80fa1) gave these answers. A 5 ps step stays within the bound of the quarter-step rerun at every corner, and 10 ps is enough only where both edges are slow, so the rerun is made at the slowest corner of every table as well.
 
@@ -461,7 +461,7 @@ One transient per (input slew, load) point gives both output edges of an arc. In
      - store 1, set CLK then D to the side state, RESET_B falls
      - all four (CLK, D), slowest kept
 
-The preset gets the same settling time as a measured edge (0.5 ns plus 50 ns/pF). A shorter fixed rest left Q still moving from the preset at 0.3 pF, and the CLK to Q delay came out 17 % low at that load (a development run of the CLK to Q table before commit 9db1ea7).
+The preset gets the same settling time as a measured edge, 0.5 ns plus 50 ns/pF after the ramp. A shorter fixed rest left Q still moving from the preset at 0.3 pF, and the CLK to Q delay came out 17 % low at that load (a development run of the CLK to Q table before commit 9db1ea7). The flip-flops' clock arcs take 25 ns/pF for both, and a reset arc takes 15 ns/pF after its measured edge, where only the settled check follows, and the full rule for its preset. The flip-flop outputs settle to within 0.1 % of the rail 4.5 ns after the ramp at 0.3 pF, where the full rule allots 15.5 ns. The latch's GATE to Q keeps the full rule: at 25 ns/pF its cell_rise moved by 0.1 ps and its rise_transition by 0.079 ps (the unseeded library build of commit d3c0bea against the library of commit af2552c), because an internal node of the latch relaxes for tens of ns (see The latch).
 
 The largest time step is a twentieth of the faster of the input ramp and an estimate of the output edge (20 ps plus 5 ns/pF), between 0.5 and 20 ps. With a fixed 20 ps step the rise transition of sg13g2_inv_1 at 96.6 ps and 1 fF moved by 6 ps when the step was divided by four (development runs before commit 9db1ea7). With this rule the same rerun, at ``reltol`` divided by 10 as well, moved no entry of the inv_1 tables by more than 0.26 of the allowed 1 % or 0.5 ps (a run made while choosing the rule, not repeated in CI). Note that ngspice 45 also stopped with "Timestep too small" at a PWL corner when no maximum step was given, which a maximum step avoids.
 
@@ -559,7 +559,7 @@ Changes to the plan
 * The counter is mapped with ``abc -g NAND`` and a rename, not ``abc -liberty``.
 * Nelder-Mead starts from the search's bracket once it is 50 ps wide, not from its first bracket, because the share objective is flat far from the knee at slow clock slews, and its simplex closes to 0.01 ps rather than 0.1 ps.
 * The constraint decks set a maximum step (5 ps, or 10 ps where both edges are slow), because the convergence rerun failed at 10 ps everywhere.
-* Constraint batches are split into parts of four points whatever the number of cores, so that the answers do not depend on the machine.
+* Constraint batches are planned in parts of four points whatever the number of cores, so that the answers do not depend on the machine, and one deck runs every part of a batch, each part starting as a deck of its own would.
 * The AC capacitance cross-check averages a bias sweep, not the two rails.
 * The latch's runs start with the latch open at the operating point, and its Nelder-Mead starts from the 20 ps bracket (see The latch).
 * The runner accepts one ngspice failure: "Timestep too small" at exactly the stop time that a constraint deck echoed before the run (``stop time T``). ngspice 45 ended two of the first latch runs so, after the last time point had been computed at the stop time, and every measure of a step ends 1 ps before it. Rounding the stop time to whole ps did not avoid it, and a run that reaches its stop time is complete. Any other failure, or one before the stop time, still fails the job.
