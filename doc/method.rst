@@ -57,6 +57,8 @@ A hold step first stores the opposite of the old value with a fast clock pulse, 
 
 The references are run in a deck of their own before the search decks of a table, and their values are written into every later deck of the table, so all points of a table see exactly the same references.
 
+A reference run ends its window like a search step, ten reference delays after both ramps. The first run of a clock slew has no delay to go by, so it takes a placeholder of 0.2 ns and ends 2 ns after the ramps, which is several times the clock-to-output delay at 1 fF. The second hold run takes ten times the delay that the first one measured. The placeholder was 2 ns before (a 20 ns tail in a run of 26 to 31 ns). On the hold fall_constraint table of sg13g2_dfrbp_1 (the kit's 16 points, 12 points between them and one pass-fail point, uncached, one core each, commit d3c0bea against af2552c) the shorter tails, together with one deck a batch (see Search), gave the same answer at every point with the same 206 runs, in 121.0 ngspice seconds against 127.9.
+
 Search
 ~~~~~~
 
