@@ -463,7 +463,7 @@ One transient per (input slew, load) point gives both output edges of an arc. In
      - store 1, set CLK then D to the side state, RESET_B falls
      - all four (CLK, D), slowest kept
 
-The preset gets the same settling time as a measured edge, 0.5 ns plus 50 ns/pF after the ramp. A shorter fixed rest left Q still moving from the preset at 0.3 pF, and the CLK to Q delay came out 17 % low at that load (a development run of the CLK to Q table before commit 9db1ea7). The flip-flops' clock arcs take 25 ns/pF for both, and a reset arc takes 15 ns/pF after its measured edge, where only the settled check follows, and the full rule for its preset. The flip-flop outputs settle to within 0.1 % of the rail 4.5 ns after the ramp at 0.3 pF, where the full rule allots 15.5 ns. The latch's GATE to Q keeps the full rule: at 25 ns/pF its cell_rise moved by 0.1 ps and its rise_transition by 0.079 ps (the unseeded library build of commit d3c0bea against the library of commit af2552c), because an internal node of the latch relaxes for tens of ns (see The latch).
+The preset gets the same settling time as a measured edge, 0.5 ns plus 50 ns/pF after the ramp. A shorter fixed rest left Q still moving from the preset at 0.3 pF, and the CLK to Q delay came out 17 % low at that load (a development run of the CLK to Q table before commit 9db1ea7). The clock arcs of the flip-flops without a scan mux take 25 ns/pF for both, and a reset arc takes 15 ns/pF after its measured edge, where only the settled check follows, and the full rule for its preset. The flip-flop outputs settle to within 0.1 % of the rail 4.5 ns after the ramp at 0.3 pF, where the full rule allots 15.5 ns. The latch's GATE to Q and the scan flip-flop's CLK to Q keep the full rule. At 25 ns/pF the latch's cell_rise moved by 0.1 ps and its rise_transition by 0.079 ps, because an internal node of the latch relaxes for tens of ns (see The latch), and the scan flip-flop's rise_transition moved by 0.092 ps and its fall_transition by 0.058 ps, against the 0.05 ps that a deck change may move an entry (the unseeded library build of commit d3c0bea against the library of commit af2552c, ``python -m umsel.compare``).
 
 The largest time step is a twentieth of the faster of the input ramp and an estimate of the output edge (20 ps plus 5 ns/pF), between 0.5 and 20 ps. With a fixed 20 ps step the rise transition of sg13g2_inv_1 at 96.6 ps and 1 fF moved by 6 ps when the step was divided by four (development runs before commit 9db1ea7). With this rule the same rerun, at ``reltol`` divided by 10 as well, moved no entry of the inv_1 tables by more than 0.26 of the allowed 1 % or 0.5 ps (a run made while choosing the rule, not repeated in CI). Note that ngspice 45 also stopped with "Timestep too small" at a PWL corner when no maximum step was given, which a maximum step avoids.
 

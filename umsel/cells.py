@@ -99,8 +99,9 @@ class Arc:
     data: str | None = None
     clock: str | None = None
     store: dict[str, int] = field(default_factory=dict)
-    # the kind of the cell, which sets how long its outputs take to settle
+    # the kind of the cell and whether it has a scan mux, which set how long its outputs take to settle
     kind: str = ""
+    scan: bool = False
 
     @property
     def label(self) -> str:
@@ -268,7 +269,7 @@ def flipflop_arcs(cell: Cell) -> list[Arc]:
             rises = bool(evaluate(next_state(cell), {**side, data: 1})) == follows
             arcs.append(Arc(cell.name, cell.clock, output, "rising_edge", "non_unate", side,
                             ["rise", "fall"] if rises else ["fall", "rise"], data=data, clock=cell.clock,
-                            kind=cell.kind))
+                            kind=cell.kind, scan=cell.scan is not None))
 
     # clear and preset, with the other asynchronous pins inactive
     for item in cell.asyncs:

@@ -25,10 +25,11 @@ PRESET_WIDTH = 0.5 * NS
 PRESET_REST = 0.3 * NS
 SETTLED_GAP = 0.5 * NS
 # Settling after an edge, per pF of load. The flip-flop outputs are within 0.1 % of the rail
-# 4.5 ns after the ramp at 0.3 pF, so the flip-flops' clock arcs take half the combinational rule.
-# The latch keeps the full rule on GATE to Q, because an internal node of it relaxes for tens of ns
-# and half the rule moved its GATE to Q entries by up to 0.1 ps. A reset arc keeps the full rule
-# for its preset and takes 15 ns/pF after its measured edge, where only the settled check follows.
+# 4.5 ns after the ramp at 0.3 pF, so the clock arcs of the flip-flops without a scan mux take half
+# the combinational rule. Half the rule moved the latch's GATE to Q entries by up to 0.1 ps, because
+# an internal node of it relaxes for tens of ns, and the scan flip-flop's CLK to Q transitions by
+# up to 0.092 ps, so both keep the full rule. A reset arc keeps the full rule for its preset and
+# takes 15 ns/pF after its measured edge, where only the settled check follows.
 SETTLE_PER_PF = 50 * NS
 CLOCK_SETTLE_PER_PF = 25 * NS
 LAST_SETTLE_PER_PF = 15 * NS
@@ -96,7 +97,7 @@ def stimulus(arc: Arc, inputs: list[str], slew: float, load: float, setup: Setup
         clock, data = arc.related, arc.data
         if data is None:
             raise DelayError(f"{arc.label}: a clock arc needs its data pin")
-        if arc.kind == "flipflop":
+        if arc.kind == "flipflop" and not arc.scan:
             settle = settle_time(ramp, load, CLOCK_SETTLE_PER_PF)
             rest = settle_time(fast, load, CLOCK_SETTLE_PER_PF)
         waves = Waves(vdd, {**{pin: 0 for pin in inputs}, **arc.side})
