@@ -46,6 +46,29 @@ def test_clock_to_q_data_is_settled_before_each_measured_edge():
     assert data_edges[2][0] < starts[0] and data_edges[4][0] < starts[1]
 
 
+def clock_stop(cell, kind, scan=False):
+    arc = Arc(cell, "CLK", "Q", "rising_edge", "non_unate", {}, ["rise", "fall"], data="D", clock="CLK",
+              kind=kind, scan=scan)
+    return delay.stimulus(arc, ["CLK", "D"], 0.0186, 0.3, make_setup())[2]
+
+
+def test_only_the_plain_flip_flops_settle_at_half_the_rule():
+    # at 0.3 pF the full rule settles 50 ns/pF x 0.3 pF = 15 ns and half of it 7.5 ns; a clock arc
+    # waits out the preset and both measured edges, so it ends 3 x 7.5 = 22.5 ns sooner at half
+    plain = clock_stop("sg13g2_dfrbp_1", "flipflop")
+    assert clock_stop("sg13g2_sdfbbp_1", "flipflop", scan=True) - plain == pytest.approx(22.5e-9)
+    assert clock_stop("sg13g2_dlhq_1", "latch") - plain == pytest.approx(22.5e-9)
+    assert clock_stop("sg13g2_dfrbp_1", "") - plain == pytest.approx(22.5e-9)
+
+
+def test_a_reset_arc_settles_at_15_ns_a_pf_after_its_measured_edge():
+    arc = Arc("sg13g2_dfrbp_1", "RESET_B", "Q", "clear", "positive_unate", {"CLK": 1, "D": 0}, ["fall"],
+              clock="CLK", store={"D": 1, "RESET_B": 1})
+    _, edges, stop = delay.stimulus(arc, ["CLK", "D", "RESET_B"], 0.0186, 0.3, make_setup())
+    # the ramp (31 ps) and 0.5 ns, then 15 ns/pF x 0.3 pF = 4.5 ns
+    assert stop - float(edges[0]["start"]) == pytest.approx(0.031e-9 + 0.5e-9 + 4.5e-9)
+
+
 def test_reset_stimulus_stores_one_then_sets_the_side_state():
     arc = Arc("sg13g2_dfrbp_1", "RESET_B", "Q", "clear", "positive_unate", {"CLK": 1, "D": 0}, ["fall"],
               clock="CLK", store={"D": 1, "RESET_B": 1})
