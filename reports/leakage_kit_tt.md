@@ -87,5 +87,5 @@ These states have no kit state of the same meaning, so they are left out of the 
 | sg13g2_sdfbbp_1 | CLK&D&RESET_B&SCD&!SCE&!SET_B&Q&!Q_N | 701.32 |
 | sg13g2_sdfbbp_1 | CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N | 762.60 |
 | sg13g2_sdfbbp_1 | CLK&D&RESET_B&SCD&SCE&!SET_B&Q&!Q_N | 709.92 |
-| sg13g2_sdfbbp_1 | CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N | 856.09 |
+| sg13g2_sdfbbp_1 | CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N | 856.10 |
 | sg13g2_sdfbbp_1 | CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N | 771.20 |

@@ -472,54 +472,54 @@ Runs are the search runs of a table's grid points and probes. A probe whose wind
 
 | table | seeded | grid | points searched | windows held | search runs | runs a point | seconds | jobs | from cache |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 69 | 679 | 4.02 | 388.8 | 47 | 0 |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | no | 10 x 12 | 120 | 66 | 784 | 4.22 | 455.1 | 51 | 3 |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | no | 11 x 9 | 99 | 80 | 718 | 4.01 | 445.5 | 50 | 0 |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 83 | 787 | 3.88 | 505.6 | 54 | 0 |
-| sg13g2_dfrbp_2.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 68 | 677 | 4.03 | 381.1 | 47 | 0 |
-| sg13g2_dfrbp_2.D.setup.fall.RESET_B1 | no | 10 x 11 | 112 | 65 | 737 | 4.16 | 407.5 | 48 | 0 |
-| sg13g2_dfrbp_2.D.hold.rise.RESET_B1 | no | 12 x 10 | 120 | 84 | 783 | 3.84 | 479.2 | 56 | 0 |
-| sg13g2_dfrbp_2.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 81 | 787 | 3.92 | 504.6 | 53 | 0 |
-| sg13g2_dfrbpq_1.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 68 | 684 | 4.07 | 331.3 | 47 | 0 |
-| sg13g2_dfrbpq_1.D.setup.fall.RESET_B1 | no | 10 x 12 | 120 | 62 | 762 | 4.19 | 356.2 | 50 | 0 |
-| sg13g2_dfrbpq_1.D.hold.rise.RESET_B1 | no | 11 x 9 | 99 | 73 | 671 | 3.90 | 351.8 | 46 | 0 |
-| sg13g2_dfrbpq_1.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 87 | 811 | 3.92 | 426.0 | 55 | 0 |
-| sg13g2_dlhq_1.D.setup.rise.none | no | 8 x 8 | 64 | 67 | 477 | 3.64 | 116.7 | 38 | 0 |
-| sg13g2_dlhq_1.D.setup.fall.none | no | 11 x 12 | 132 | 106 | 910 | 3.82 | 221.6 | 64 | 0 |
-| sg13g2_dlhq_1.D.hold.rise.none | no | 10 x 8 | 80 | 66 | 720 | 4.93 | 176.5 | 43 | 0 |
-| sg13g2_dlhq_1.D.hold.fall.none | no | 11 x 12 | 132 | 111 | 1391 | 5.72 | 320.0 | 65 | 0 |
-| sg13g2_sdfbbp_1.D.setup.rise.RESET_B1_SCD0_SCE0_SET_B1 | no | 9 x 9 | 81 | 60 | 602 | 4.27 | 615.6 | 39 | 0 |
-| sg13g2_sdfbbp_1.D.setup.fall.RESET_B1_SCD0_SCE0_SET_B1 | no | 9 x 12 | 108 | 61 | 653 | 3.86 | 620.0 | 45 | 0 |
-| sg13g2_sdfbbp_1.D.hold.rise.RESET_B1_SCD0_SCE0_SET_B1 | no | 10 x 9 | 90 | 47 | 616 | 4.50 | 626.9 | 39 | 0 |
-| sg13g2_sdfbbp_1.D.hold.fall.RESET_B1_SCD0_SCE0_SET_B1 | no | 11 x 11 | 121 | 82 | 789 | 3.89 | 859.6 | 54 | 0 |
-| sg13g2_sdfbbp_1.D.setup.rise.RESET_B1_SCD1_SCE0_SET_B1 | no | 9 x 9 | 81 | 60 | 606 | 4.30 | 566.7 | 39 | 0 |
-| sg13g2_sdfbbp_1.D.setup.fall.RESET_B1_SCD1_SCE0_SET_B1 | no | 9 x 12 | 108 | 61 | 661 | 3.91 | 556.2 | 45 | 0 |
-| sg13g2_sdfbbp_1.D.hold.rise.RESET_B1_SCD1_SCE0_SET_B1 | no | 10 x 9 | 90 | 47 | 613 | 4.47 | 599.5 | 39 | 0 |
-| sg13g2_sdfbbp_1.D.hold.fall.RESET_B1_SCD1_SCE0_SET_B1 | no | 11 x 11 | 121 | 82 | 793 | 3.91 | 833.9 | 54 | 0 |
-| sg13g2_sdfbbp_1.SCD.setup.rise.D0_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 46 | 574 | 4.52 | 553.4 | 34 | 0 |
-| sg13g2_sdfbbp_1.SCD.setup.fall.D0_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 52 | 649 | 4.01 | 596.4 | 44 | 0 |
-| sg13g2_sdfbbp_1.SCD.hold.rise.D0_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 31 | 534 | 4.77 | 547.7 | 31 | 0 |
-| sg13g2_sdfbbp_1.SCD.hold.fall.D0_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 57 | 682 | 4.08 | 738.8 | 46 | 0 |
-| sg13g2_sdfbbp_1.SCD.setup.rise.D1_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 46 | 560 | 4.41 | 569.0 | 34 | 0 |
-| sg13g2_sdfbbp_1.SCD.setup.fall.D1_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 54 | 659 | 4.02 | 640.3 | 44 | 0 |
-| sg13g2_sdfbbp_1.SCD.hold.rise.D1_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 35 | 540 | 4.66 | 582.6 | 32 | 0 |
-| sg13g2_sdfbbp_1.SCD.hold.fall.D1_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 57 | 688 | 4.12 | 737.2 | 46 | 0 |
-| sg13g2_sdfbbp_1.SCE.setup.rise.D0_RESET_B1_SCD1_SET_B1 | no | 9 x 9 | 81 | 52 | 584 | 4.39 | 578.3 | 35 | 0 |
-| sg13g2_sdfbbp_1.SCE.setup.fall.D0_RESET_B1_SCD1_SET_B1 | no | 10 x 12 | 120 | 67 | 725 | 3.88 | 613.4 | 50 | 0 |
-| sg13g2_sdfbbp_1.SCE.hold.rise.D0_RESET_B1_SCD1_SET_B1 | no | 10 x 9 | 90 | 45 | 605 | 4.48 | 656.7 | 38 | 0 |
-| sg13g2_sdfbbp_1.SCE.hold.fall.D0_RESET_B1_SCD1_SET_B1 | no | 11 x 11 | 121 | 75 | 760 | 3.88 | 859.9 | 51 | 0 |
-| sg13g2_sdfbbp_1.SCE.setup.rise.D1_RESET_B1_SCD0_SET_B1 | no | 9 x 11 | 99 | 95 | 697 | 3.59 | 706.0 | 52 | 0 |
-| sg13g2_sdfbbp_1.SCE.setup.fall.D1_RESET_B1_SCD0_SET_B1 | no | 10 x 9 | 90 | 77 | 690 | 4.13 | 641.7 | 45 | 0 |
-| sg13g2_sdfbbp_1.SCE.hold.rise.D1_RESET_B1_SCD0_SET_B1 | no | 11 x 11 | 121 | 103 | 858 | 3.83 | 874.7 | 60 | 0 |
-| sg13g2_sdfbbp_1.SCE.hold.fall.D1_RESET_B1_SCD0_SET_B1 | no | 10 x 9 | 90 | 68 | 657 | 4.16 | 599.3 | 43 | 0 |
-| sg13g2_slgcp_1.GATE.setup.rise.SCE0 | no | 8 x 8 | 64 | 62 | 492 | 3.90 | 123.2 | 37 | 0 |
-| sg13g2_slgcp_1.GATE.setup.fall.SCE0 | no | 10 x 9 | 91 | 77 | 820 | 4.88 | 209.7 | 47 | 0 |
-| sg13g2_slgcp_1.GATE.hold.rise.SCE0 | no | 10 x 9 | 90 | 65 | 1013 | 6.54 | 260.9 | 45 | 0 |
-| sg13g2_slgcp_1.GATE.hold.fall.SCE0 | no | 10 x 10 | 100 | 70 | 830 | 4.88 | 222.9 | 46 | 0 |
-| sg13g2_slgcp_1.SCE.setup.rise.GATE0 | no | 8 x 8 | 64 | 60 | 486 | 3.92 | 123.0 | 36 | 0 |
-| sg13g2_slgcp_1.SCE.setup.fall.GATE0 | no | 11 x 9 | 99 | 83 | 844 | 4.64 | 216.6 | 49 | 0 |
-| sg13g2_slgcp_1.SCE.hold.rise.GATE0 | no | 9 x 8 | 72 | 60 | 901 | 6.83 | 238.7 | 37 | 0 |
-| sg13g2_slgcp_1.SCE.hold.fall.GATE0 | no | 11 x 10 | 110 | 68 | 882 | 4.96 | 228.8 | 49 | 0 |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 69 | 679 | 4.02 | 579.8 | 12 | 12 |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | no | 10 x 12 | 120 | 66 | 784 | 4.22 | 593.1 | 11 | 11 |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | no | 11 x 9 | 99 | 80 | 718 | 4.01 | 647.2 | 12 | 12 |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 83 | 787 | 3.88 | 780.1 | 10 | 10 |
+| sg13g2_dfrbp_2.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 68 | 677 | 4.03 | 568.1 | 12 | 12 |
+| sg13g2_dfrbp_2.D.setup.fall.RESET_B1 | no | 10 x 11 | 112 | 65 | 737 | 4.16 | 675.2 | 11 | 11 |
+| sg13g2_dfrbp_2.D.hold.rise.RESET_B1 | no | 12 x 10 | 120 | 84 | 783 | 3.84 | 621.0 | 14 | 14 |
+| sg13g2_dfrbp_2.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 81 | 787 | 3.92 | 788.2 | 10 | 10 |
+| sg13g2_dfrbpq_1.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 68 | 684 | 4.07 | 540.8 | 12 | 12 |
+| sg13g2_dfrbpq_1.D.setup.fall.RESET_B1 | no | 10 x 12 | 120 | 62 | 762 | 4.19 | 550.6 | 11 | 11 |
+| sg13g2_dfrbpq_1.D.hold.rise.RESET_B1 | no | 11 x 9 | 99 | 73 | 671 | 3.90 | 620.3 | 12 | 12 |
+| sg13g2_dfrbpq_1.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 87 | 811 | 3.92 | 760.5 | 10 | 10 |
+| sg13g2_dlhq_1.D.setup.rise.none | no | 8 x 8 | 64 | 67 | 477 | 3.64 | 221.7 | 14 | 14 |
+| sg13g2_dlhq_1.D.setup.fall.none | no | 11 x 12 | 132 | 106 | 910 | 3.82 | 443.8 | 11 | 11 |
+| sg13g2_dlhq_1.D.hold.rise.none | no | 10 x 8 | 80 | 66 | 720 | 4.93 | 355.0 | 14 | 14 |
+| sg13g2_dlhq_1.D.hold.fall.none | no | 11 x 12 | 132 | 111 | 1391 | 5.72 | 608.6 | 11 | 11 |
+| sg13g2_sdfbbp_1.D.setup.rise.RESET_B1_SCD0_SCE0_SET_B1 | no | 9 x 9 | 81 | 60 | 602 | 4.27 | 591.9 | 11 | 11 |
+| sg13g2_sdfbbp_1.D.setup.fall.RESET_B1_SCD0_SCE0_SET_B1 | no | 9 x 12 | 108 | 61 | 653 | 3.86 | 657.4 | 10 | 10 |
+| sg13g2_sdfbbp_1.D.hold.rise.RESET_B1_SCD0_SCE0_SET_B1 | no | 10 x 9 | 90 | 47 | 616 | 4.50 | 619.6 | 11 | 11 |
+| sg13g2_sdfbbp_1.D.hold.fall.RESET_B1_SCD0_SCE0_SET_B1 | no | 11 x 11 | 121 | 82 | 789 | 3.89 | 772.6 | 9 | 9 |
+| sg13g2_sdfbbp_1.D.setup.rise.RESET_B1_SCD1_SCE0_SET_B1 | no | 9 x 9 | 81 | 60 | 606 | 4.30 | 541.5 | 11 | 11 |
+| sg13g2_sdfbbp_1.D.setup.fall.RESET_B1_SCD1_SCE0_SET_B1 | no | 9 x 12 | 108 | 61 | 661 | 3.91 | 557.9 | 10 | 10 |
+| sg13g2_sdfbbp_1.D.hold.rise.RESET_B1_SCD1_SCE0_SET_B1 | no | 10 x 9 | 90 | 47 | 613 | 4.47 | 619.0 | 11 | 11 |
+| sg13g2_sdfbbp_1.D.hold.fall.RESET_B1_SCD1_SCE0_SET_B1 | no | 11 x 11 | 121 | 82 | 793 | 3.91 | 798.9 | 9 | 9 |
+| sg13g2_sdfbbp_1.SCD.setup.rise.D0_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 46 | 574 | 4.52 | 515.9 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCD.setup.fall.D0_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 52 | 649 | 4.01 | 654.1 | 8 | 8 |
+| sg13g2_sdfbbp_1.SCD.hold.rise.D0_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 31 | 534 | 4.77 | 530.0 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCD.hold.fall.D0_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 57 | 682 | 4.08 | 659.8 | 9 | 9 |
+| sg13g2_sdfbbp_1.SCD.setup.rise.D1_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 46 | 560 | 4.41 | 520.2 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCD.setup.fall.D1_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 54 | 659 | 4.02 | 581.4 | 8 | 8 |
+| sg13g2_sdfbbp_1.SCD.hold.rise.D1_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 35 | 540 | 4.66 | 617.7 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCD.hold.fall.D1_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 57 | 688 | 4.12 | 697.4 | 9 | 9 |
+| sg13g2_sdfbbp_1.SCE.setup.rise.D0_RESET_B1_SCD1_SET_B1 | no | 9 x 9 | 81 | 52 | 584 | 4.39 | 559.6 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCE.setup.fall.D0_RESET_B1_SCD1_SET_B1 | no | 10 x 12 | 120 | 67 | 725 | 3.88 | 604.2 | 9 | 9 |
+| sg13g2_sdfbbp_1.SCE.hold.rise.D0_RESET_B1_SCD1_SET_B1 | no | 10 x 9 | 90 | 45 | 605 | 4.48 | 579.5 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCE.hold.fall.D0_RESET_B1_SCD1_SET_B1 | no | 11 x 11 | 121 | 75 | 760 | 3.88 | 725.0 | 9 | 9 |
+| sg13g2_sdfbbp_1.SCE.setup.rise.D1_RESET_B1_SCD0_SET_B1 | no | 9 x 11 | 99 | 95 | 697 | 3.59 | 574.7 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCE.setup.fall.D1_RESET_B1_SCD0_SET_B1 | no | 10 x 9 | 90 | 77 | 690 | 4.13 | 622.3 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCE.hold.rise.D1_RESET_B1_SCD0_SET_B1 | no | 11 x 11 | 121 | 103 | 858 | 3.83 | 803.2 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCE.hold.fall.D1_RESET_B1_SCD0_SET_B1 | no | 10 x 9 | 90 | 68 | 657 | 4.16 | 641.8 | 11 | 11 |
+| sg13g2_slgcp_1.GATE.setup.rise.SCE0 | no | 8 x 8 | 64 | 62 | 492 | 3.90 | 179.3 | 14 | 14 |
+| sg13g2_slgcp_1.GATE.setup.fall.SCE0 | no | 10 x 9 | 91 | 77 | 820 | 4.88 | 336.0 | 11 | 11 |
+| sg13g2_slgcp_1.GATE.hold.rise.SCE0 | no | 10 x 9 | 90 | 65 | 1013 | 6.54 | 423.1 | 14 | 14 |
+| sg13g2_slgcp_1.GATE.hold.fall.SCE0 | no | 10 x 10 | 100 | 70 | 830 | 4.88 | 348.4 | 8 | 8 |
+| sg13g2_slgcp_1.SCE.setup.rise.GATE0 | no | 8 x 8 | 64 | 60 | 486 | 3.92 | 197.7 | 14 | 14 |
+| sg13g2_slgcp_1.SCE.setup.fall.GATE0 | no | 11 x 9 | 99 | 83 | 844 | 4.64 | 347.3 | 11 | 11 |
+| sg13g2_slgcp_1.SCE.hold.rise.GATE0 | no | 9 x 8 | 72 | 60 | 901 | 6.83 | 367.9 | 11 | 11 |
+| sg13g2_slgcp_1.SCE.hold.fall.GATE0 | no | 11 x 10 | 110 | 68 | 882 | 4.96 | 353.1 | 11 | 11 |
 
 ## Side-state folds
 
@@ -558,11 +558,11 @@ Seconds are the ngspice time of the runs that made every job's values, whether t
 
 | cell | jobs | from cache | seconds |
 |---|---|---|---|
-| sg13g2_dfrbp_1 | 694 | 94 | 3831.0 |
-| sg13g2_dfrbp_2 | 689 | 48 | 3536.0 |
-| sg13g2_dfrbpq_1 | 628 | 40 | 2811.2 |
-| sg13g2_dlhq_1 | 573 | 22 | 1318.6 |
-| sg13g2_inv_1 | 29 | 29 | 17.6 |
-| sg13g2_nand2_1 | 54 | 54 | 52.3 |
-| sg13g2_sdfbbp_1 | 3272 | 127 | 30821.1 |
-| sg13g2_slgcp_1 | 1070 | 64 | 2739.7 |
+| sg13g2_dfrbp_1 | 516 | 516 | 4224.4 |
+| sg13g2_dfrbp_2 | 509 | 509 | 4287.2 |
+| sg13g2_dfrbpq_1 | 460 | 460 | 3710.1 |
+| sg13g2_dlhq_1 | 409 | 409 | 2198.6 |
+| sg13g2_inv_1 | 28 | 28 | 27.3 |
+| sg13g2_nand2_1 | 53 | 53 | 73.8 |
+| sg13g2_sdfbbp_1 | 2382 | 2262 | 25853.4 |
+| sg13g2_slgcp_1 | 788 | 788 | 3890.7 |
