@@ -170,7 +170,7 @@ def test_fixed_points_are_off_every_coordinate_and_probe_of_the_committed_librar
     assert judged == 2 * sum(len(written[name]) for name in names) > 0
     # and every stored probe coordinate, whichever table it belongs to
     for label, found in stored.items():
-        if label == "generated":
+        if label in ("generated", "pass_fail"):
             continue
         for x, y, _ in found:
             for point in POINTS.values():
