@@ -756,6 +756,57 @@ The fresh sample stays inv_1, nand2_1 and dfrbp_1. During run 5, ``python -m ums
 
 In run 6 the host gave 0.375 to 1.074, 0.457 to 1.381 and 0.428 to 1.338 s a run in three calls of ``python -m umsel.budget`` on core 2 (at the start, in the middle and near the end), so 0.375 to 1.381 s a run. It was the only other job on the machine.
 
+Cheaper decks and the rebuild
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three deck changes cut ngspice seconds without touching a bound: the reference tails (see References), settling by arc kind (see Delay, slew and capacitance) and one deck for every part of a constraint batch (see Search). Two more cut runs: a seeded table starts its pass-fail searches from the stored pass-fail values (see Pass-fail point), and the leakage states of a cell run in one deck (see Leakage).
+
+Each was checked by an unseeded rebuild of the whole library against the library it replaces. The cells of commit d3c0bea were characterised from the kit's grids with an empty result cache, several cells at once on six cores of this host, and ``make lib`` at commit 5b802b6 then read them back from the cache, running again only the decks that the later commits changed (the leakage decks, the latch's GATE to Q and the scan flip-flop's CLK to Q). ``python -m umsel.compare`` of the library of commit af2552c against the new one found every table on the same grid, and no entry moved by more than 0.05 ps. Every constraint search took the same runs as before, table by table (``reports/method_tt.md``, Constraint search cost), and the leakage values moved by at most 0.002 pW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table kind
+     - entries
+     - largest change (ps)
+   * - clear cell_fall
+     - 252
+     - 0
+   * - clear fall_transition
+     - 266
+     - 0
+   * - preset cell_rise
+     - 210
+     - 0
+   * - preset rise_transition
+     - 217
+     - 0
+   * - combinational, every delay and slew table
+     - 1303
+     - 0
+   * - rising_edge cell_rise
+     - 399
+     - 0.010
+   * - rising_edge cell_fall
+     - 420
+     - 0.033
+   * - rising_edge rise_transition
+     - 399
+     - 0.001
+   * - rising_edge fall_transition
+     - 427
+     - 0.003
+   * - setup_rising and hold_rising, both tables
+     - 3812
+     - 0
+   * - setup_falling and hold_falling, both tables
+     - 424
+     - 0
+
+The clock arcs move because their stimulus moves in time. The largest change, 0.033 ps, is at sg13g2_dfrbp_1 Q_N cell_fall, (0.174 ns, 0.0648 pF). The seconds in ``reports/method_tt.md`` come from this rebuild, whose processes shared six cores with up to nine ngspice runs at once, so they are about twice what a core of its own gives.
+
+A seeded sg13g2_dfrbpq_1, as ``make ci`` runs it with ``--crosscheck one``, took 479 s and 917 ngspice seconds on two cores (a trial in the working tree of this change, ``UMSEL_JOBS=2``, ``taskset -c 6,7``, seeded from the rebuilt cell). A seeded run of the same cell with the decks of commit ee8ff56, made on two cores apart from CI before this change and not repeated here, spent 1,948 ngspice seconds.
+
 CI budget
 ~~~~~~~~~
 
