@@ -127,7 +127,7 @@ The key is a SHA-256 over the sorted names and SHA-256 of every file that can ch
 
 A record is stale when the library's bytes or the key differ from the record's: a changed byte in any of those files, a module or template added or removed, another ngspice. It is incomplete when the library holds a table or state that the record did not judge, or the record judged one that the library does not hold. ``make records-check`` (``python -m umsel.records verify``) recomputes the hashes and the key, reads the library's tables (``umsel.liberty.written_tables``) and states, and fails when the record is missing, stale, unreadable, incomplete or holds a failing verdict, with one line a problem and a last line that names ``make records CORNER=tt``. ``make check`` runs it on the committed library, keeps the window check live there, as it runs no simulation, and runs the unseen points and leakage states live only on the library that CI has just built from the sample (``build/tt/umsel_tt.lib``, the cells of ``CI_CELLS``). So a committed library lands only with a passing check of exactly its bytes by exactly the current code and kit, and a change to any module or deck template lands only with a record made again.
 
-The first record, of the library that commit af2552c holds, came from ``make records`` on two cores (``taskset -c 4,5``, ``UMSEL_JOBS=2``) with an empty result cache in 395 s: all 72 unseen points of the 36 constraint tables held by window, and the 148 leakage figures of the eight cells were met again, the worst against its allowance being sg13g2_nand2_1 ``A&B`` at 0.00036 pW of the allowed 3.18 pW. ``make records-check`` takes 2 to 3 s on the same host.
+The committed record is that of the library of commit 8ad8593, which ``make lib`` wrote and judged on eight cores: all 72 unseen points of the 36 constraint tables held by window, and the 148 leakage figures of the eight cells were met again, the worst against its allowance being sg13g2_nand2_1 ``A&B`` at 0.00036 pW of the allowed 3.18 pW. With an empty result cache, ``make records`` took 395 s on two cores (``taskset -c 4,5``, ``UMSEL_JOBS=2``) for the library of commit af2552c, with the same verdicts. ``make records-check`` takes 2 s in CI.
 
 Pass-fail point
 ~~~~~~~~~~~~~~~
