@@ -1,6 +1,4 @@
-"""Committed records of the own checks that run ngspice: made from stubbed check results on a tiny
-case, and verified against temporary copies of the project and of the few kit files they name. Only
-the last test reads the committed record, the committed library and the real kit; none runs a deck."""
+"""Records of the own checks, from stubbed check results on a small case; none runs a deck."""
 
 import json
 import os
@@ -159,7 +157,7 @@ def test_record_holds_the_library_key_verdicts_judged_lists_and_run(made):
 
 def test_run_is_not_verified(made, capsys):
     def change(record):
-        record["run"].update(command="by hand", commit="0" * 40, uncommitted_changes=True, date="1970-01-01")
+        record["run"].update(command="python -m umsel.records make --corner tt other.lib", commit="0" * 40, uncommitted_changes=True, date="1970-01-01")
     edit_record(made, change)
     assert verify(made, capsys)[0] == 0
 
