@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 
 # every cell of the list, and the sample that CI characterises afresh
 CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('cells/sg13g2.toml', 'rb'))['cell']))")
-CI_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_dfrbpq_1
+CI_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_buf_1 sg13g2_dfrbpq_1
 # the side states of one written table, which tests/test_fold.py folds again
 FOLD_CASE := sg13g2_sdfbbp_1.SCE.setup_rising.rise_constraint
 

@@ -531,7 +531,9 @@ The fault ``swapped_leakage`` of ``signoff/umsel.toml`` writes the two ``when`` 
 Grid refinement
 ---------------
 
-Every table starts from the kit's index points. Second differences estimate the interpolation error of each interval (``|f''| h^2 / 8``). Where the estimate is above half the bound, the interval midpoint is probed along the whole other axis, and only the coordinates of probes that bilinear interpolation misses by more than the bound join the index. The bound is 2.5 % or 1 ps for delays and slews, 1.5 % or 1.5 ps for constraints. An axis may grow to 25 points in four passes.
+Every table starts from the index of the kit's table of the same cell, pin, related pin, timing type, condition and kind at that corner (``kit.cell_indices``), and only a table that the kit lacks starts from the header's template of its kind. The kit overrides its templates for stronger drives: the delay and slew tables of sg13g2_dfrbp_2 run to 0.6 pF, where ``TIMING_DELAY_7x7ds1`` stops at 0.3 pF. Of the nine listed cells at tt, dfrbp_2 is the only one whose kit index differs from the template, in all of its delay and slew tables (CLK to Q and Q_N, RESET_B to Q and Q_N), so those are the only tables that this rule changed. Second differences estimate the interpolation error of each interval (``|f''| h^2 / 8``). Where the estimate is above half the bound, the interval midpoint is probed along the whole other axis, and only the coordinates of probes that bilinear interpolation misses by more than the bound join the index. The bound is 2.5 % or 1 ps for delays and slews, 1.5 % or 1.5 ps for constraints. An axis may grow to 25 points in four passes.
+
+The estimate of an outer interval rests on the one inner point that it shares with its neighbour, so a bend inside the outer interval goes unseen. That happened at the small-load end of the dfrbp_2 tables, whose first load interval (1 to 46.8 fF) is twice the other cells': signoff's run between grid points found the Q_N rise_transition at 951.9 ps and 12.45 fF 2.65 ps above the table (5.5 %, 2.42 ps allowed), where the output slew turns from the cell's own to one set by the load. Delay and slew tables therefore probe the two outer intervals of each axis whenever they are candidates, whatever their estimate says. Constraint tables keep the estimate alone, because their unseen points lie in the first-by-first and last-by-last cells of the grid and judge exactly those intervals.
 
 The constraint surfaces of dfrbp_1 are curved on both axes at the scale of a few ps, so the 4x4 kit grid grows to about 10x10 (see the budget below). That is the main cost of the library.
 
@@ -540,9 +542,11 @@ The written library
 
 Refinement gives almost every table its own index, so the writer declares one ``lu_table_template`` for each table shape and every table names the template of its own shape (``delay_9x10``, ``constraint_10x12``, ``constraint_4`` for a one-axis table), its own index values kept. The merge writes these templates after the header, with the index of the first table of that shape. Liberty allows a table to override its template's index with another size, and OpenSTA takes it, but ABC's reader stops on it with an assertion in ``sclLiberty.c``, and ``abc -liberty`` is the step that every Yosys and ORFS flow runs. So ``make mapping`` runs ``yosys-abc -c "read_lib LIB"`` on the committed library, the built sample library and each single-cell library of the sample, and fails on an abort, an error line, a nonzero exit or a missing summary line. ABC's reader skips a sequential cell before it reads its tables (``yosys-abc -c "read_lib liberty/umsel_tt.lib"`` reports "2 cells (6 skipped: 6 seq ...)"), so this read covers the combinational cells only, and OpenSTA's clean read is what covers the tables of the flip-flops, the latch and the clock gate.
 
-Every input pin carries ``max_transition``, the largest input slew that its own tables were characterised at (the slew axis of its delay arcs, the constrained axis of its constraint tables and the related axis of the constraints it clocks), and every output pin carries ``max_capacitance``, the largest load of its delay tables. The library's ``default_max_transition`` and ``default_max_capacitance`` are the smallest of these, so a pin without a limit of its own gets the narrowest range characterised. These are the characterised ranges, not the kit's limits, because beyond them a timer extrapolates our tables and no run of ours stands behind the number. The kit's limits happen to equal our largest index today (2.5074 ns and 0.3 pF), but a table that is refined or cut to another range must move its limit with it. ``tests/test_sta_limits.py`` runs ``sta/design_rules.tcl``, an inverter into a register with a 4 ns input slew and 1 pF loads, and requires OpenSTA to report each slew and load violation against the limit written for that pin.
+Every input pin carries ``max_transition``, the largest input slew that its own tables were characterised at (the slew axis of its delay arcs, the constrained axis of its constraint tables and the related axis of the constraints it clocks), and every output pin carries ``max_capacitance``, the largest load of its delay tables, and ``min_capacitance``, the smallest. The library's ``default_max_transition`` and ``default_max_capacitance`` are the smallest of these, so a pin without a limit of its own gets the narrowest range characterised. These are the characterised ranges, not the kit's limits, because beyond them a timer extrapolates our tables and no run of ours stands behind the number. The kit's limits equal our largest index today (2.5074 ns, and 0.3 pF or 0.6 pF for dfrbp_2), but a table that is refined or cut to another range must move its limit with it. ``tests/test_sta_limits.py`` runs ``sta/design_rules.tcl``, an inverter into a register with a 4 ns input slew and 1 pF loads, and requires OpenSTA to report each slew and load violation against the limit written for that pin.
 
-Three attributes are not measured. ``cell_footprint`` is the kit's footprint string of the cell, a layout class like its area, and it lets the resizer swap our cells with the kit's other drive strengths under the platform's ``MATCH_CELL_FOOTPRINT``. ``dont_use`` is written where the kit marks the cell so (the clock gate and the scan flip-flop, which the clock-gating step and scan insertion place), so synthesis never picks them. ``nextstate_type`` (``data``, ``scan_in``, ``scan_enable``) on the scan flip-flop's D, SCD and SCE follows from the ``scan`` entry of the cell list and the ``next_state`` function, as DFT tools read it beside ``test_cell``.
+Four attributes are not measured. ``cell_footprint`` is the kit's footprint string of the cell, a layout class like its area, and it lets the resizer swap our cells with the kit's other drive strengths under the platform's ``MATCH_CELL_FOOTPRINT``. ``dont_touch`` and ``dont_use`` are written where the kit marks the cell so (the clock gate and the scan flip-flop, which the clock-gating step and scan insertion place), so synthesis and the resizer leave them alone. ``nextstate_type`` follows from the cell list and the ``next_state`` function, as DFT tools read it: ``data`` on the D pin of each flip-flop, and on the scan flip-flop ``scan_in`` and ``scan_enable`` on SCD and SCE, beside ``test_cell``.
+
+sg13g2_sdfbbp_1 has, beside its unconditional CLK to Q and Q_N arcs, the same arcs with ``when : "SCE"`` and ``sdf_cond : "SCE == 1'b1"``, as the kit writes them, so that an SDF of a scan-mode path gets a COND entry of its own. A scan-mode table is the worst of the two states that hold SCE high while SCD carries the data (D at 0 and at 1), and it is refined on its own. The unconditional table stays the worst of all six clock states (D with SCE low, SCD with SCE high, and SCE itself as the data). The scan-mode states are the same decks as in the unconditional group, so they come from the cache.
 
 Mapping
 -------
@@ -564,7 +568,8 @@ Changes to the plan
 * Constraint batches are planned in parts of four points whatever the number of cores, so that the answers do not depend on the machine, and one deck runs every part of a batch, each part starting as a deck of its own would.
 * The AC capacitance cross-check averages a bias sweep, not the two rails.
 * The latch's runs start with the latch open at the operating point, and its Nelder-Mead starts from the 20 ps bracket (see The latch).
-* The runner accepts one ngspice failure: "Timestep too small" at exactly the stop time that a constraint deck echoed before the run (``stop time T``). ngspice 45 ended two of the first latch runs so, after the last time point had been computed at the stop time, and every measure of a step ends 1 ps before it. Rounding the stop time to whole ps did not avoid it, and a run that reaches its stop time is complete. Any other failure, or one before the stop time, still fails the job.
+* Delay and slew tables probe both outer intervals of each axis whenever they are candidates (the plan probes an interval only where the curvature estimate flags it), because the estimate of an outer interval missed a bend in the dfrbp_2 tables (see Grid refinement).
+* The runner accepts one ngspice failure: "Timestep too small" at exactly the stop time that a constraint or delay deck echoed before the run (``stop time T``). ngspice 45 ended two of the first latch runs so, after the last time point had been computed at the stop time, and every measure of a step ends 1 ps before it. Rounding the stop time to whole ps did not avoid it, and a run that reaches its stop time is complete. When the last transient of a deck ends so, ngspice adds "Error: incomplete or empty netlist" and exits with status 1, and the runner accepts that status and that line only right after such a late step. The delay decks echo their stop times since the end-interval probes of this release, because the inverter's probe at 1.263 ns and 2.4 fF, the last point of its deck, ended so (``tests/cases/spice/late_step.sp`` holds that run). Any other failure, or one before the stop time, still fails the job.
 * A folded table's side states are searched on the union of their grids, which the plan left open, and the method's cross-checks cover the first side state of each pin.
 * The setup and hold tables of one pin and data edge share one grid, the union of both, and the window check of their sum runs on the written library (see Shared grids and the window check). The plan gave each table its own grid, on which the window of the latch closed between grid points.
 * The cache keeps the ngspice seconds of the run that made each result, and an entry written before that counts as a miss. The report's seconds are those of the runs that made the values, with the number of jobs read back from the cache beside them, where the plan's report counted only the jobs that ran in the build that wrote it.

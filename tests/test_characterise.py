@@ -6,6 +6,7 @@ import pytest
 
 from umsel import cells, characterise, constraint
 from umsel.characterise import CharacteriseError
+from umsel.liberty import LibertyError
 
 LIBRARY = Path(__file__).parent.parent / "liberty" / "umsel_tt.lib"
 
@@ -47,8 +48,15 @@ def test_seed_without_its_probes_fails(seeded, dfrbp):
 
 def test_seed_without_a_table_fails(seeded, dfrbp):
     text = seeded.read_text()
-    seeded.write_text(text.replace("timing_type : hold_rising", "timing_type : setup_rising"))
+    seeded.write_text(text.replace("timing_type : hold_rising", "timing_type : removal_rising"))
     with pytest.raises(CharacteriseError, match="no hold_rising"):
+        characterise.read_seed(seeded, dfrbp)
+
+
+def test_seed_with_a_table_given_twice_fails(seeded, dfrbp):
+    text = seeded.read_text()
+    seeded.write_text(text.replace("timing_type : hold_rising", "timing_type : setup_rising"))
+    with pytest.raises(LibertyError, match="two setup_rising rise_constraint tables from CLK to D"):
         characterise.read_seed(seeded, dfrbp)
 
 
@@ -105,6 +113,30 @@ def test_a_seeded_delay_arc_keeps_the_grid_of_each_written_table():
     del written[("Q_N", "CLK", "rising_edge", "cell_rise")]
     with pytest.raises(CharacteriseError, match="no rising_edge cell_rise from CLK to Q_N"):
         delay_grids(written, arc, quantities, "lib")
+
+
+def test_the_scan_mode_arcs_form_groups_of_their_own():
+    groups = characterise.delay_groups(cells.load()["sg13g2_sdfbbp_1"])
+    keys = [(group[0].related, group[0].output, group[0].timing_type, group[0].when) for group in groups]
+    assert len(keys) == len(set(keys))
+    for output in ("Q", "Q_N"):
+        plain = next(group for group in groups if group[0].output == output and group[0].related == "CLK"
+                     and group[0].when is None)
+        scan_mode = next(group for group in groups if group[0].output == output and group[0].when == "SCE")
+        assert len(plain) == 6 and len(scan_mode) == 2
+        assert all(arc.side["SCE"] == 1 and arc.timing_type == "rising_edge" for arc in scan_mode)
+
+
+def test_a_seeded_scan_mode_arc_takes_the_grid_of_its_conditional_table():
+    from umsel.characterise import delay_grids
+
+    scan_mode = next(arc for arc in cells.arcs(cells.load()["sg13g2_sdfbbp_1"]) if arc.when == "SCE")
+    written = {(scan_mode.output, "CLK", "rising_edge", "cell_rise"): {"index_1": [1.0], "index_2": [2.0]},
+               (scan_mode.output, "CLK", "rising_edge when SCE", "cell_rise"): {"index_1": [3.0], "index_2": [4.0]}}
+    assert delay_grids(written, scan_mode, ["cell_rise"], "lib") == {"cell_rise": ([3.0], [4.0])}
+    del written[(scan_mode.output, "CLK", "rising_edge when SCE", "cell_rise")]
+    with pytest.raises(CharacteriseError, match="no rising_edge when SCE cell_rise"):
+        delay_grids(written, scan_mode, ["cell_rise"], "lib")
 
 
 def test_setup_and_hold_of_one_data_edge_share_one_grid():

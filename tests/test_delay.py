@@ -184,8 +184,9 @@ def scan():
     return cells.load()[SCAN]
 
 
-def clock_arcs(cell, output):
-    return [arc for arc in cells.arcs(cell) if arc.timing_type == "rising_edge" and arc.output == output]
+def clock_arcs(cell, output, when=None):
+    return [arc for arc in cells.arcs(cell)
+            if arc.timing_type == "rising_edge" and arc.output == output and arc.when == when]
 
 
 def test_scan_clock_arcs_take_each_data_pin_where_it_decides_the_stored_value(scan):
@@ -203,6 +204,16 @@ def test_scan_clock_arcs_take_each_data_pin_where_it_decides_the_stored_value(sc
         }
         assert {arc.clock for arc in clock_arcs(scan, output)} == {"CLK"}
         assert {arc.timing_sense for arc in clock_arcs(scan, output)} == {"non_unate"}
+
+
+def test_scan_mode_arcs_are_the_clock_arcs_with_scan_enable_held_high(scan):
+    for output in ("Q", "Q_N"):
+        conditional = clock_arcs(scan, output, when="SCE")
+        assert {arc.sdf_cond for arc in conditional} == {"SCE == 1'b1"}
+        plain = [dataclasses.replace(arc, when=None, sdf_cond=None) for arc in conditional]
+        assert plain == [arc for arc in clock_arcs(scan, output) if arc.side.get("SCE") == 1]
+        assert [arc.data for arc in plain] == ["SCD", "SCD"]
+    assert {arc.when for arc in cells.arcs(scan) if arc.timing_type != "rising_edge"} == {None}
 
 
 def test_scan_set_and_clear_arcs_hold_the_other_pin_inactive(scan):

@@ -307,6 +307,38 @@ def test_refine_adds_only_missed_probes(rel_abs):
             assert error <= bound(parabola(x, y), *rel_abs)
 
 
+def kink(x, y):
+    return max(x, 0.5)
+
+
+def test_refine_ends_probes_the_outer_intervals_that_the_estimate_misses():
+    # f'' at x = 1 is 0.5, an estimate of 0.0625 against half the bound 0.1, so only the end rule
+    # probes x = 0.5, where the kink leaves the interpolation 0.25 off
+    plain = refine([0.0, 1.0, 2.0, 3.0], [0.0, 1.0], Recorder(kink), 0.0, 0.2)
+    assert plain.index_1 == [0.0, 1.0, 2.0, 3.0] and plain.probes == []
+
+    measure = Recorder(kink)
+    result = refine([0.0, 1.0, 2.0, 3.0], [0.0, 1.0], measure, 0.0, 0.2, ends=True)
+    assert result.index_1 == [0.0, 0.5, 1.0, 2.0, 3.0]
+    assert result.index_2 == [0.0, 1.0]
+    assert result.passes == 1
+    missed = sorted((probe.x, probe.y) for probe in result.probes if probe.missed)
+    assert missed == [(0.5, 0.0), (0.5, 1.0)]
+    # the last interval of axis 1, the one interval of axis 2, and the new first interval held
+    held = {(probe.x, probe.y) for probe in result.probes if not probe.missed}
+    assert {(2.5, 0.0), (2.5, 1.0), (0.0, 0.5), (3.0, 0.5), (0.25, 0.0), (0.25, 1.0)} <= held
+
+
+def test_refine_ends_add_nothing_where_the_end_probes_hold():
+    measure = Recorder(lambda x, y: 0.02 + 0.3 * x + 0.5 * y + 0.7 * x * y)
+    result = refine(SLEW, LOAD, measure, *DELAY, ends=True)
+    assert result.index_1 == SLEW and result.index_2 == LOAD
+    assert result.passes == 0
+    # both outer intervals of each axis, along every line of the other
+    assert len(result.probes) == 2 * len(LOAD) + 2 * len(SLEW)
+    assert not any(probe.missed for probe in result.probes)
+
+
 def test_refine_bilinear_function_adds_and_probes_nothing():
     measure = Recorder(lambda x, y: 0.02 + 0.3 * x + 0.5 * y + 0.7 * x * y)
     result = refine(SLEW, LOAD, measure, *DELAY)

@@ -174,6 +174,7 @@ MARKED = """library (marks) {
   }
   cell (case_b) {
     cell_footprint : "gate";
+    dont_touch : true;
     dont_use : true;
     leakage_power () {
       when : "A";
@@ -193,14 +194,15 @@ MARKED = """library (marks) {
 def test_cell_marks_read_the_cell_level_only(tmp_path):
     path = tmp_path / "marks.lib"
     path.write_text(MARKED)
-    assert kit.cell_marks("case_a", path) == {"footprint": "inv", "dont_use": False}
-    assert kit.cell_marks("case_b", path) == {"footprint": "gate", "dont_use": True}
-    assert kit.cell_marks("case_c", path) == {"footprint": None, "dont_use": False}
+    assert kit.cell_marks("case_a", path) == {"footprint": "inv", "dont_touch": False, "dont_use": False}
+    assert kit.cell_marks("case_b", path) == {"footprint": "gate", "dont_touch": True, "dont_use": True}
+    assert kit.cell_marks("case_c", path) == {"footprint": None, "dont_touch": False, "dont_use": False}
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("cell (case_b)", "cell (case_a)", "case_a is defined 2 times"),
     ('    dont_use : true;\n    leakage', '    dont_use : yes;\n    leakage', "garbled dont_use"),
+    ('    dont_touch : true;\n', '    dont_touch : true;\n    dont_touch : false;\n', "garbled dont_touch"),
     ('    area : 1;\n', '    area : 1;\n    cell_footprint : "buf";\n', "2 cell_footprint"),
 ])
 def test_garbled_cell_marks_fail(tmp_path, old, new, message):
@@ -226,6 +228,90 @@ def test_cell_marks_missing_cell_or_file(tmp_path):
 
 def test_kit_marks_of_the_listed_cells():
     lib = kit.kit_liberty("tt")
-    assert kit.cell_marks("sg13g2_inv_1", lib) == {"footprint": "inv", "dont_use": False}
-    assert kit.cell_marks("sg13g2_slgcp_1", lib) == {"footprint": "slgcp", "dont_use": True}
-    assert kit.cell_marks("sg13g2_sdfbbp_1", lib) == {"footprint": "sdfbbp", "dont_use": True}
+    assert kit.cell_marks("sg13g2_inv_1", lib) == {"footprint": "inv", "dont_touch": False, "dont_use": False}
+    assert kit.cell_marks("sg13g2_slgcp_1", lib) == {"footprint": "slgcp", "dont_touch": True, "dont_use": True}
+    assert kit.cell_marks("sg13g2_sdfbbp_1", lib) == {"footprint": "sdfbbp", "dont_touch": True, "dont_use": True}
+
+
+# the index of each kit table
+
+INDEXED = """library (indexed) {
+  cell (case_a) {
+    pin (Y) {
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_2x3) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.3, 0.6");
+          values ("1, 2, 3", "4, 5, 6");
+        }
+        rise_transition (delay_2x3) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.3, 0.6");
+          values ("1, 2, 3", "4, 5, 6");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        when : "SCE";
+        cell_fall (delay_2x2) {
+          index_1 ("0.02, 0.2");
+          index_2 ("0.001, 0.3");
+          values ("1, 2", "3, 4");
+        }
+      }
+    }
+  }
+}
+"""
+TEMPLATE = {"index_1": [0.0186, 2.5074], "index_2": [0.001, 0.3]}
+
+
+def test_cell_indices_by_arc_and_condition(tmp_path):
+    path = tmp_path / "indexed.lib"
+    path.write_text(INDEXED)
+    indices = kit.cell_indices("case_a", path)
+    assert indices[("Y", "A", "combinational", None, "cell_rise")] == ([0.01, 0.1], [0.001, 0.3, 0.6])
+    assert indices[("Y", "CLK", "rising_edge", "SCE", "cell_fall")] == ([0.02, 0.2], [0.001, 0.3])
+    assert len(indices) == 3
+
+
+def test_start_index_takes_the_kit_table_else_the_template(tmp_path):
+    path = tmp_path / "indexed.lib"
+    path.write_text(INDEXED)
+    indices = kit.cell_indices("case_a", path)
+    keys = [("Y", "A", "combinational", None, kind) for kind in ("cell_rise", "rise_transition")]
+    assert kit.start_index(indices, keys, TEMPLATE) == ([0.01, 0.1], [0.001, 0.3, 0.6], "kit")
+    other = [("Y", "CLK", "rising_edge", None, "cell_fall")]
+    assert kit.start_index(indices, other, TEMPLATE) == ([0.0186, 2.5074], [0.001, 0.3], "template")
+
+
+def test_start_index_fails_on_tables_that_disagree_or_half_found(tmp_path):
+    path = tmp_path / "indexed.lib"
+    path.write_text(INDEXED.replace('index_2 ("0.001, 0.3, 0.6");\n          values ("1, 2, 3", "4, 5, 6");\n        }\n      }',
+                                    'index_2 ("0.001, 0.3, 0.7");\n          values ("1, 2, 3", "4, 5, 6");\n        }\n      }'))
+    indices = kit.cell_indices("case_a", path)
+    keys = [("Y", "A", "combinational", None, kind) for kind in ("cell_rise", "rise_transition")]
+    with pytest.raises(kit.KitError, match="different indices"):
+        kit.start_index(indices, keys, TEMPLATE)
+    with pytest.raises(kit.KitError, match="but not"):
+        kit.start_index(indices, keys + [("Y", "A", "combinational", None, "cell_fall")], TEMPLATE)
+
+
+def test_cell_indices_garbled_or_missing(tmp_path):
+    path = tmp_path / "indexed.lib"
+    path.write_text(INDEXED.replace('index_1 ("0.02, 0.2");', 'index_1 ("0.2, 0.02");'))
+    with pytest.raises(kit.KitError, match="not strictly increasing"):
+        kit.cell_indices("case_a", path)
+    path.write_text(INDEXED)
+    with pytest.raises(kit.KitError, match="case_z is defined 0 times"):
+        kit.cell_indices("case_z", path)
+    with pytest.raises(kit.KitError, match="not found"):
+        kit.cell_indices("case_a", tmp_path / "absent.lib")
+
+
+def test_kit_indices_of_the_stronger_flip_flop():
+    indices = kit.cell_indices("sg13g2_dfrbp_2", kit.kit_liberty("tt"))
+    assert indices[("Q", "CLK", "rising_edge", None, "cell_rise")][1][-1] == 0.6
+    assert indices[("D", "CLK", "setup_rising", None, "rise_constraint")][0][-1] == 2.5074

@@ -717,6 +717,19 @@ def test_constraint_ranges_reach_both_pins(tmp_path):
     assert limits["Q"] == {"max_capacitance": 0.1} and limits["Q_N"] == {"max_capacitance": 0.1}
 
 
+@pytest.mark.parametrize("first, second", [(0.002, 0.004), (0.004, 0.002)])
+def test_min_capacitance_is_the_smallest_load_in_either_order(tmp_path, first, second):
+    cell = ranged_inverter((2.5, 2.5), (0.3, 0.3))
+    for kinds, smallest in ((("cell_rise", "rise_transition"), first), (("cell_fall", "fall_transition"), second)):
+        for kind in kinds:
+            cell["timing"][0]["tables"][kind]["index_2"][0] = smallest
+    path = tmp_path / "case.lib"
+    liberty.write_cell(cell, path)
+    pins = {pin.args[0]: pin for pin in parse_liberty(path.read_text()).get_groups("pin")}
+    assert float(pins["Y"]["min_capacitance"]) == 0.002
+    assert pins["A"]["min_capacitance"] is None
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_library_defaults_are_the_narrowest_pin_range(tmp_path, order):
     parts = tmp_path / "parts"
@@ -749,6 +762,7 @@ def test_opensta_reads_limits(tmp_path):
 def test_footprint_dont_use_and_nextstate_type(tmp_path):
     cell = scan_case()
     cell["footprint"] = "sdfbbp"
+    cell["dont_touch"] = True
     cell["dont_use"] = True
     for pin in cell["pins"]:
         pin.update({"D": {"nextstate_type": "data"}, "SCD": {"nextstate_type": "scan_in"},
@@ -756,7 +770,7 @@ def test_footprint_dont_use_and_nextstate_type(tmp_path):
     path = tmp_path / "case.lib"
     liberty.write_cell(cell, path)
     text = path.read_text()
-    assert '    area : 50;\n    cell_footprint : "sdfbbp";\n    dont_use : true;\n' in text
+    assert '    area : 50;\n    cell_footprint : "sdfbbp";\n    dont_touch : true;\n    dont_use : true;\n' in text
     parsed = parse_liberty(text)
     types = {pin.args[0]: str(pin["nextstate_type"]) for pin in parsed.get_groups("pin")
              if pin["nextstate_type"] is not None}
@@ -768,12 +782,14 @@ def test_no_footprint_or_dont_use_unless_given(tmp_path):
     liberty.write_cell(load("inv"), path)
     text = path.read_text()
     assert "cell_footprint" not in text and "dont_use" not in text and "nextstate_type" not in text
+    assert "dont_touch" not in text
 
 
 @pytest.mark.parametrize("change, message", [
     (setter(["footprint"], 'in"v'), "footprint: not a usable expression"),
     (setter(["footprint"], 3), "footprint: not a usable expression"),
     (setter(["dont_use"], "true"), "dont_use: expected true or false"),
+    (setter(["dont_touch"], 1), "dont_touch: expected true or false"),
     (setter(["pins", 1, "nextstate_type"], "scan"), "nextstate_type: unknown type 'scan'"),
     (setter(["pins", 3, "nextstate_type"], "data"), "'nextstate_type' is only written for input pins"),
 ], ids=lambda item: item if isinstance(item, str) else "")
@@ -786,7 +802,9 @@ def test_garbled_marks(tmp_path, change, message):
 def test_nextstate_types_from_the_cell_list():
     listed = cells.load(ROOT / "cells" / "sg13g2.toml")
     assert scan.nextstate_types(listed["sg13g2_sdfbbp_1"]) == {"D": "data", "SCD": "scan_in", "SCE": "scan_enable"}
-    assert scan.nextstate_types(listed["sg13g2_dfrbp_1"]) == {}
+    assert scan.nextstate_types(listed["sg13g2_dfrbp_1"]) == {"D": "data"}
+    assert scan.nextstate_types(listed["sg13g2_dlhq_1"]) == {}
+    assert scan.nextstate_types(listed["sg13g2_inv_1"]) == {}
 
 
 # reading written tables
@@ -824,3 +842,40 @@ def test_reading_a_library_without_the_cell_fails(tmp_path):
     path.write_text("library (x) {\n  cell (sg13g2_inv_1) {\n    area : 1;\n  }\n}\n")
     with pytest.raises(LibertyError, match="no cell sg13g2_dfrbp_1"):
         liberty.written_tables(path, "sg13g2_dfrbp_1")
+
+
+# conditional arcs
+
+def test_conditional_arc_carries_when_and_sdf_cond(tmp_path):
+    cell = load("dfrbp")
+    arc = next(arc for arc in cell["timing"] if arc["timing_type"] == "rising_edge")
+    cell["timing"].append({**arc, "when": "D", "sdf_cond": "D == 1'b1"})
+    path = tmp_path / "case.lib"
+    liberty.write_cell(cell, path)
+    text = path.read_text()
+    assert text.count('        when : "D";\n        sdf_cond : "D == 1\'b1";\n') == 1
+
+
+def test_sdf_cond_without_when_fails(tmp_path):
+    cell = load("dfrbp")
+    arc = next(arc for arc in cell["timing"] if arc["timing_type"] == "rising_edge")
+    arc["sdf_cond"] = "D == 1'b1"
+    assert_cell_rejected(cell, tmp_path, "sdf_cond is written only beside a when")
+
+
+def test_written_tables_key_a_conditional_arc_by_its_condition(tmp_path):
+    parts = tmp_path / "parts"
+    liberty.write_header(load("header"), load("corner"), "umsel_tt", parts / "header.lib", "make lib")
+    cell = load("dfrbp")
+    arc = next(arc for arc in cell["timing"] if arc["timing_type"] == "rising_edge")
+    conditional = json.loads(json.dumps({**arc, "when": "D", "sdf_cond": "D == 1'b1"}))
+    for table in conditional["tables"].values():
+        table["values"] = [[value + 1 for value in row] for row in table["values"]]
+    cell["timing"].append(conditional)
+    liberty.write_cell(cell, parts / "case.lib")
+    merged = tmp_path / "merged.lib"
+    liberty.merge(parts / "header.lib", [parts / "case.lib"], merged)
+    tables = liberty.written_tables(merged, "case_dfrbp", delays=True)
+    plain = tables[(arc["pin"], arc["related_pin"], "rising_edge", "cell_rise")]
+    when = tables[(arc["pin"], arc["related_pin"], "rising_edge when D", "cell_rise")]
+    assert when["values"][0][0] == plain["values"][0][0] + 1

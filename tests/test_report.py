@@ -153,6 +153,16 @@ def test_missing_table_corner_fails(build, tmp_path):
     fails(build, tmp_path / "reports", r"no search results at the table corner \(2.5074, 2.5074\)")
 
 
+def test_a_conditional_arc_names_its_condition(build, tmp_path):
+    def add(data):
+        data["delay"].append({**json.loads(json.dumps(data["delay"][0])), "when": "SCE"})
+    edit(build / DFRBP, add)
+    markdown = report.build_report("tt", build, tmp_path / "reports")[0].read_text()
+    names = [row[0] for row in rows(markdown, "Numerical convergence")]
+    assert names.count("sg13g2_dfrbp_1.CLK.Q.rising_edge when SCE.cell_rise") == 1
+    assert names.count("sg13g2_dfrbp_1.CLK.Q.rising_edge.cell_rise") == 1
+
+
 def test_missing_delay_convergence_fails(build, tmp_path):
     edit(build / DFRBP, lambda data: data["delay"][0]["convergence"].pop("rise_transition"))
     fails(build, tmp_path / "reports", "convergence: no rise_transition")

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from umsel.cache import Cache
-from umsel.spice import Job, SpiceError, kit_spiceinit, ngspice_version, parse_values, run, run_all, worker_count, _first_failure
+from umsel.spice import Job, SpiceError, kit_spiceinit, ngspice_version, parse_values, run, run_all, worker_count, _exit_accepted, _first_failure
 
 CASES = Path(__file__).parent / "cases" / "spice"
 
@@ -237,3 +237,29 @@ def test_a_failed_step_without_its_stop_time_or_another_error_still_fails(text):
 def test_the_stop_time_of_the_run_that_failed_is_the_one_compared():
     text = "stop time 3.158e-09\nstop time 4.2e-09\n" + LATE.format("3.158e-09") + "\n"
     assert _first_failure(text) is not None
+
+
+@pytest.mark.parametrize("status, text, accepted", [
+    (0, "", True),
+    (1, "stop time 3.158e-09\n" + LATE.format("3.158e-09") + "\n", True),
+    (1, "stop time 3.158e-09\n" + LATE.format("3.158e-09") + "\nError: incomplete or empty netlist\n", True),
+    (1, "stop time 3.158e-09\nError: incomplete or empty netlist\n", False),
+    (1, "stop time 3.158e-09\n" + LATE.format("3.157e-09") + "\n", False),
+    (1, "stop time 3.158e-09\n" + LATE.format("3.158e-09") + "\nError: no such vector x\n", False),
+    (1, "", False),
+    (2, "stop time 3.158e-09\n" + LATE.format("3.158e-09") + "\n", False),
+])
+def test_a_nonzero_exit_is_accepted_only_after_a_late_step_at_the_last_stop(status, text, accepted):
+    assert _exit_accepted(status, text) == accepted
+
+
+def test_a_deck_whose_last_run_ends_in_a_late_step_gives_its_values(tmp_path):
+    result = run(Job("late_step", deck("late_step.sp"), ["rise_transition", "settle_rise"]), tmp_path)
+    assert result.values["rise_transition"] == pytest.approx(1.618924e-10)
+    assert result.values["settle_rise"] == pytest.approx(1.2)
+
+
+def test_the_same_late_step_without_its_echoed_stop_time_fails(tmp_path):
+    text = deck("late_step.sp").replace('echo "stop time 5.55e-09"\n', "")
+    with pytest.raises(SpiceError, match="exited with status 1"):
+        run(Job("late_step", text, ["rise_transition", "settle_rise"]), tmp_path)

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import itertools
 import re
 import tomllib
@@ -102,6 +103,9 @@ class Arc:
     # the kind of the cell and whether it has a scan mux, which set how long its outputs take to settle
     kind: str = ""
     scan: bool = False
+    # a conditional arc, as a scan flip-flop has in scan mode: the Liberty when and its SDF condition
+    when: str | None = None
+    sdf_cond: str | None = None
 
     @property
     def label(self) -> str:
@@ -270,6 +274,12 @@ def flipflop_arcs(cell: Cell) -> list[Arc]:
             arcs.append(Arc(cell.name, cell.clock, output, "rising_edge", "non_unate", side,
                             ["rise", "fall"] if rises else ["fall", "rise"], data=data, clock=cell.clock,
                             kind=cell.kind, scan=cell.scan is not None))
+
+    # scan mode: the same clock arcs again, with only the states in which scan enable is high
+    if cell.scan:
+        enable = cell.scan["enable"]
+        arcs += [dataclasses.replace(arc, when=enable, sdf_cond=f"{enable} == 1'b1")
+                 for arc in list(arcs) if arc.timing_type == "rising_edge" and arc.side.get(enable) == 1]
 
     # clear and preset, with the other asynchronous pins inactive
     for item in cell.asyncs:

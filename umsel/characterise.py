@@ -10,7 +10,7 @@ from pathlib import Path
 
 from umsel import capacitance, cells, constraint, crosscheck, delay, kit, leakage, liberty, logic, scan
 from umsel.cache import Cache
-from umsel.liberty import written_tables
+from umsel.liberty import timing_key, written_tables
 from umsel.workspace import BUILD, CONSTRAINT_TEMPLATE, CORNERS, DELAY_TEMPLATE, prepare, probes_path
 
 
@@ -43,9 +43,9 @@ def report_dict(refined) -> dict:
 
 
 def delay_groups(cell: cells.Cell) -> list[list[cells.Arc]]:
-    groups: dict[tuple[str, str, str], list[cells.Arc]] = {}
+    groups: dict[tuple[str, str, str, str | None], list[cells.Arc]] = {}
     for arc in cells.arcs(cell):
-        groups.setdefault((arc.related, arc.output, arc.timing_type), []).append(arc)
+        groups.setdefault((arc.related, arc.output, arc.timing_type, arc.when), []).append(arc)
     return list(groups.values())
 
 
@@ -86,9 +86,9 @@ def delay_grids(written: dict, arc: cells.Arc, quantities: list[str], where: str
     """The grids of an arc's tables in a written library, which a seeded run keeps."""
     grids = {}
     for quantity in quantities:
-        key = (arc.output, arc.related, arc.timing_type, quantity)
+        key = (arc.output, arc.related, timing_key(arc.timing_type, arc.when), quantity)
         if key not in written:
-            raise CharacteriseError(f"{where}: no {arc.timing_type} {quantity} from {arc.related} to {arc.output} "
+            raise CharacteriseError(f"{where}: no {key[2]} {quantity} from {arc.related} to {arc.output} "
                                     f"on {arc.cell}")
         grids[quantity] = (written[key]["index_1"], written[key]["index_2"])
     return grids
@@ -136,23 +136,31 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                                         reltol=options.reltol, step_scale=options.step_scale,
                                         cache=cache, workers=options.workers)
 
+    # every table starts from the index of the kit's own table of that arc
+    indices = kit.cell_indices(cell.name, kit.kit_liberty(options.corner))
+
     def run_delay(group):
         first = group[0]
         setup = delay.Setup(**{**delay_setup.__dict__, "runs": [],
-                               "root": runs_root / f"delay_{first.related}_{first.output}_{first.timing_type}"})
+                               "root": runs_root / (f"delay_{first.related}_{first.output}_{first.timing_type}"
+                                                    + (f"_when_{first.when}" if first.when else ""))})
         arc_group = delay.ArcGroup(group, cell.inputs, setup)
+        index_1, index_2, source = kit.start_index(
+            indices, [(first.output, first.related, first.timing_type, first.when, quantity)
+                      for quantity in arc_group.quantities], delay_template)
         started = time.perf_counter()
         if options.seed:
             tables = arc_group.on_grids(delay_seed(first, arc_group.quantities))
         else:
-            tables = arc_group.tables(delay_template["index_1"], delay_template["index_2"], refine=options.refine)
+            tables = arc_group.tables(index_1, index_2, refine=options.refine)
         largest = max(tables.values(), key=lambda table: len(table.index_1) * len(table.index_2))
-        print(f"{cell.name}.{first.related}.{first.output}.{first.timing_type}: {len(largest.index_1)}x"
+        print(f"{cell.name}.{first.related}.{first.output}.{timing_key(first.timing_type, first.when)}: "
+              f"{len(largest.index_1)}x"
               f"{len(largest.index_2)} largest grid, {len(arc_group.points)} points, "
               f"{len(arc_group.points) * len(group)} runs, {time.perf_counter() - started:.0f} s", flush=True)
 
         # numerical convergence at the fastest slew and smallest load
-        point = (delay_template["index_1"][0], delay_template["index_2"][0])
+        point = (index_1[0], index_2[0])
         rerun = arc_group.rerun(point)
         converged = {}
         for quantity in arc_group.quantities:
@@ -162,7 +170,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                     f"{first.label} {quantity} at {point}: the tighter rerun moved {found.moved * 1e3:.2f} ps, "
                     f"more than the allowed {found.allowed * 1e3:.2f} ps")
             converged[quantity] = {"point": list(point), **found.__dict__}
-        return group, tables, setup.runs, converged
+        return group, tables, setup.runs, converged, source
 
     seeds = read_seed(options.seed, cell) if options.seed and cell.storing else {}
     written_delays = written_tables(options.seed, cell.name, delays=True) if options.seed else {}
@@ -175,24 +183,24 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                                     "root": runs_root})
         seed = seeds.get(check)
         table = constraint.Table(cell, check, setup, seed=seed["values"] if seed else None)
+        index_1, index_2, source = kit.start_index(
+            indices, [(check.pin, check.related, check.timing_type, None, check.table)], constraint_template)
         started = time.perf_counter()
         if seed:
             refined = table.refined(seed["index_1"], seed["index_2"], seed["probes"])
         elif options.refine:
-            refined = table.refined(constraint_template["index_1"], constraint_template["index_2"])
+            refined = table.refined(index_1, index_2)
         else:
-            table.simulate([(x, y) for x in constraint_template["index_1"] for y in constraint_template["index_2"]])
-            refined = constraint.grid.Refined(
-                list(constraint_template["index_1"]), list(constraint_template["index_2"]),
-                [[table.points[(x, y)].value for y in constraint_template["index_2"]]
-                 for x in constraint_template["index_1"]])
+            table.simulate([(x, y) for x in index_1 for y in index_2])
+            refined = constraint.grid.Refined(list(index_1), list(index_2),
+                                              [[table.points[(x, y)].value for y in index_2] for x in index_1])
         searched = [*table.points.values(), *table.held.values()]
         cost = {"grid": [len(refined.index_1), len(refined.index_2)], "points": len(table.points),
                 "held": len(table.held), "runs": sum(search.runs for search in searched),
                 "seconds": sum(result.seconds for name, result in setup.runs if name.startswith("constraint_")),
                 "jobs": sum(name.startswith("constraint_") for name, _ in setup.runs),
                 "cached": sum(name.startswith("constraint_") and result.cached for name, result in setup.runs),
-                "seeded": bool(seed)}
+                "seeded": bool(seed), "start": source}
         print(f"{check.label}: {cost['grid'][0]}x{cost['grid'][1]} grid, {len(searched)} points, {cost['runs']} runs, "
               f"{time.perf_counter() - started:.0f} s", flush=True)
 
@@ -275,15 +283,17 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
     # delay arcs
     timing = []
     report = {"cell": cell.name, "corner": options.corner, "delay": [], "constraint": [], "runs": {}}
-    for group, tables, runs, converged in delay_results:
+    for group, tables, runs, converged, source in delay_results:
         first = group[0]
         timing.append({
             "pin": first.output, "related_pin": first.related, "timing_type": first.timing_type,
             "timing_sense": first.timing_sense,
+            **({"when": first.when, "sdf_cond": first.sdf_cond} if first.when else {}),
             "tables": {name: table_dict(table) for name, table in tables.items()},
         })
         report["delay"].append({
             "related": first.related, "output": first.output, "timing_type": first.timing_type,
+            "when": first.when, "start": source,
             "states": [arc.label for arc in group],
             "tables": {name: report_dict(table) for name, table in tables.items()},
             "convergence": converged,
@@ -344,7 +354,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
     # the kit's layout class and flow marks, which no run measures
     marks = kit.cell_marks(cell.name, kit.kit_liberty(options.corner))
     model = {"name": cell.name, "area": kit.cell_area(cell.name), "pins": liberty_pins, "timing": timing,
-             "leakage": leaked.liberty(), "dont_use": marks["dont_use"]}
+             "leakage": leaked.liberty(), "dont_touch": marks["dont_touch"], "dont_use": marks["dont_use"]}
     if marks["footprint"]:
         model["footprint"] = marks["footprint"]
     report["leakage"] = leaked.report()

@@ -301,7 +301,7 @@ class ArcGroup:
             values = [[self.points[(x, y)][quantity] for y in index_2] for x in index_1]
             if refine:
                 tables[quantity] = grid.refine(index_1, index_2, self.measure(quantity),
-                                               DELAY_REL, DELAY_ABS, values=values)
+                                               DELAY_REL, DELAY_ABS, values=values, ends=True)
             else:
                 tables[quantity] = grid.Refined(list(index_1), list(index_2), values, [], 0, len(start))
         return tables

@@ -229,6 +229,7 @@ def refine(
     values=None,
     lines=None,
     judge=None,
+    ends: bool = False,
 ) -> Refined:
     """Add grid points where bilinear interpolation misses the measured value.
 
@@ -250,6 +251,10 @@ def refine(
     lies below low, within [low, high] or above high, where [low, high] is the
     window of values that the interpolation holds within the bound. A judged
     probe misses when the answer lies outside it, and it keeps no value.
+
+    With ends, the two outer intervals of each axis are probed whenever they are candidates, what
+    their estimate says notwithstanding, because that estimate rests on the one inner point that
+    they share with their neighbour.
 
     passes counts the passes that added points. The pass that finds nothing
     more to add is run but not counted, so passes never exceeds max_passes.
@@ -290,6 +295,11 @@ def refine(
     while True:
         flagged_1 = _flagged(axis_1, table, candidates_1, rel, abs_)
         flagged_2 = _flagged(axis_2, table.T, candidates_2, rel, abs_)
+        if ends:
+            for axis, flagged, candidates, lines_count in ((axis_1, flagged_1, candidates_1, axis_2.size),
+                                                           (axis_2, flagged_2, candidates_2, axis_1.size)):
+                for k in {0, axis.size - 2} & set(candidates):
+                    flagged.setdefault(k, list(range(lines_count)))
 
         # Probes of this pass. With lines, the line of the largest estimate goes first, and the
         # other lines of an interval are probed only when it held: one miss adds the coordinate.

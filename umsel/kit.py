@@ -211,10 +211,84 @@ def cell_area(cell: str, lef_path=None) -> float:
     return round(width * height, 4)
 
 
+# index of each kit table
+
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
+
+
+def _cell_text(cell: str, lib_path: Path) -> str:
+    """The cell group of one cell, comments removed."""
+    text = re.sub(r"/\*.*?\*/", " ", _read(lib_path, "Liberty"), flags=re.DOTALL)
+    starts = [match for match in re.finditer(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text, re.MULTILINE)]
+    if len(starts) != 1:
+        raise KitError(f"{lib_path}: cell {cell} is defined {len(starts)} times, expected once")
+    depth = 1
+    for position in range(starts[0].end(), len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[starts[0].start():position + 1]
+    raise KitError(f"{lib_path}: cell {cell} is not closed")
+
+
+def cell_indices(cell: str, lib_path) -> dict[tuple[str, str, str, str | None, str], tuple[list[float], list[float]]]:
+    """index_1 and index_2 of every two-axis timing table of a kit cell, by (pin, related pin,
+    timing_type, when, table kind)."""
+    lib_path = Path(lib_path)
+    where = f"{lib_path}, cell {cell}"
+    try:
+        library = parse_liberty("library (kit) {\n" + _cell_text(cell, lib_path) + "\n}\n")
+    except KitError:
+        raise
+    except Exception as error:
+        raise KitError(f"{where}: does not parse: {error}") from None
+
+    indices = {}
+    for pin in library.get_groups("cell")[0].get_groups("pin"):
+        pin_name = str(_plain(pin.args[0]))
+        for timing in pin.get_groups("timing"):
+            values = _attributes(timing, f"{where}, pin {pin_name}")
+            related = _plain(_require(values, "related_pin", f"{where}, pin {pin_name}"))
+            timing_type = _plain(values.get("timing_type", "combinational"))
+            when = _plain(values["when"]) if "when" in values else None
+            for kind in TABLE_KINDS:
+                for table in timing.get_groups(kind):
+                    table_where = f"{where}, pin {pin_name}, {timing_type} {kind} from {related}"
+                    table_values = _attributes(table, table_where)
+                    if "index_2" not in table_values:
+                        continue
+                    key = (pin_name, str(related), str(timing_type), when, kind)
+                    if key in indices:
+                        raise KitError(f"{table_where}: the table is given twice")
+                    indices[key] = tuple(_index(_require(table_values, name, table_where), name, table_where)
+                                         for name in ("index_1", "index_2"))
+    if not indices:
+        raise KitError(f"{where}: no two-axis timing tables")
+    return indices
+
+
+def start_index(indices: dict, keys: list[tuple], template: dict) -> tuple[list[float], list[float], str]:
+    """The index that a table starts from: the kit's tables at `keys` when it has them, which must
+    agree, else the header template of the table's kind."""
+    found = {key: indices[key] for key in keys if key in indices}
+    if not found:
+        return list(template["index_1"]), list(template["index_2"]), "template"
+    if len(found) != len(keys):
+        missing = [key for key in keys if key not in found]
+        raise KitError(f"the kit has some of the tables {keys[0][:4]} but not {[key[4] for key in missing]}")
+    first = next(iter(found.values()))
+    if any(index != first for index in found.values()):
+        raise KitError(f"the kit's tables {keys[0][:4]} have different indices")
+    return list(first[0]), list(first[1]), "kit"
+
+
 # layout class and flow marks of a kit cell
 
 def cell_marks(cell: str, lib_path) -> dict:
-    """The kit's cell_footprint (None where it has none) and whether it marks the cell dont_use.
+    """The kit's cell_footprint (None where it has none) and whether it marks the cell dont_touch and
+    dont_use.
 
     Only the cell's own attributes are read, not those of its pins and tables."""
     lib_path = Path(lib_path)
@@ -243,7 +317,10 @@ def cell_marks(cell: str, lib_path) -> dict:
     footprints = re.findall(r"^\s*cell_footprint\s*:\s*\"?([^\";\s]+)\"?\s*;", own, re.MULTILINE)
     if len(footprints) > 1:
         raise KitError(f"{lib_path}: cell {cell} has {len(footprints)} cell_footprint attributes")
-    marks = re.findall(r"^\s*dont_use\s*:\s*(\w+)\s*;", own, re.MULTILINE)
-    if len(marks) > 1 or (marks and marks[0] not in ("true", "false")):
-        raise KitError(f"{lib_path}: cell {cell} has a garbled dont_use: {marks}")
-    return {"footprint": footprints[0] if footprints else None, "dont_use": marks == ["true"]}
+    found = {"footprint": footprints[0] if footprints else None}
+    for key in ("dont_touch", "dont_use"):
+        marks = re.findall(rf"^\s*{key}\s*:\s*(\w+)\s*;", own, re.MULTILINE)
+        if len(marks) > 1 or (marks and marks[0] not in ("true", "false")):
+            raise KitError(f"{lib_path}: cell {cell} has a garbled {key}: {marks}")
+        found[key] = marks == ["true"]
+    return found

@@ -46,8 +46,8 @@ NEXTSTATE_TYPES = {"data", "preset", "clear", "load", "scan_in", "scan_enable"}
 CLOCK_GATE_ROLES = {"clock": "input", "enable": "input", "test": "input", "out": "output"}
 CLOCK_GATING_TYPES = {"latch_posedge_precontrol", "latch_posedge", "latch_negedge", "latch_negedge_precontrol"}
 INPUT_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
-TIMING_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when", "tables"}
-CELL_KEYS = {"name", "area", "footprint", "dont_use", "pins", "ff", "latch", "timing", "leakage",
+TIMING_KEYS = {"pin", "related_pin", "timing_type", "timing_sense", "when", "sdf_cond", "tables"}
+CELL_KEYS = {"name", "area", "footprint", "dont_touch", "dont_use", "pins", "ff", "latch", "timing", "leakage",
              "clock_gating_integrated_cell", "test_cell"}
 
 # Every table names the template of its own shape, because ABC's reader stops on a table whose
@@ -182,6 +182,7 @@ def table(data, where):
     return {
         "shape": shape,
         "largest": (float(index_1[-1]), None if index_2 is None else float(index_2[-1])),
+        "smallest": (float(index_1[0]), None if index_2 is None else float(index_2[0])),
         "index_1": ", ".join(fmt(v) for v in index_1),
         "index_2": None if index_2 is None else ", ".join(fmt(v) for v in index_2),
         "rows": [", ".join(fmt(v) for v in row) for row in rows],
@@ -331,15 +332,20 @@ def timing_context(arc, pins, where):
         if (delay in tables) != (slew in tables):
             raise LibertyError(f"{where}.tables: {delay} and {slew} must be given together")
 
-    when = None
+    when = sdf_cond = None
     if "when" in arc:
         when = text(arc["when"], f"{where}.when")
+    if "sdf_cond" in arc:
+        if when is None:
+            raise LibertyError(f"{where}: sdf_cond is written only beside a when")
+        sdf_cond = text(arc["sdf_cond"], f"{where}.sdf_cond")
 
     return {
         "related_pin": related,
         "timing_type": timing_type,
         "timing_sense": sense,
         "when": when,
+        "sdf_cond": sdf_cond,
         "tables": [shaped(family, table(tables[kind], f"{where}.{kind}"), kind)
                    for kind in allowed if kind in tables],
     }
@@ -352,8 +358,8 @@ def shaped(family, written, kind):
 
 
 def design_rule_limits(pins):
-    """max_transition of each input and max_capacitance of each output: the largest slew or load
-    that the pin's own tables were characterised at."""
+    """max_transition of each input, and min_capacitance and max_capacitance of each output: the
+    largest slew, and the smallest and largest load, that the pin's own tables were characterised at."""
     slews = {pin: [] for pin, context in pins.items() if context["direction"] == "input"}
     loads = {pin: [] for pin, context in pins.items() if context["direction"] == "output"}
     for pin, context in pins.items():
@@ -363,7 +369,7 @@ def design_rule_limits(pins):
                 if arc["timing_type"] in DELAY_TYPES:
                     slews[arc["related_pin"]].append(first)
                     if second is not None:
-                        loads[pin].append(second)
+                        loads[pin] += [written["smallest"][1], second]
                 else:
                     slews[pin].append(first)
                     if second is not None:
@@ -373,7 +379,7 @@ def design_rule_limits(pins):
             pins[pin]["limits"].append(("max_transition", fmt(max(found))))
     for pin, found in loads.items():
         if found:
-            pins[pin]["limits"].append(("max_capacitance", fmt(max(found))))
+            pins[pin]["limits"] += [("min_capacitance", fmt(min(found))), ("max_capacitance", fmt(max(found)))]
 
 
 def sequential_context(kind, data, where):
@@ -494,9 +500,11 @@ def cell_context(cell):
     footprint = None
     if cell.get("footprint") is not None:
         footprint = text(cell["footprint"], f"{where}.footprint")
-    dont_use = cell.get("dont_use", False)
-    if not isinstance(dont_use, bool):
-        raise LibertyError(f"{where}.dont_use: expected true or false, got {dont_use!r}")
+    marks = {}
+    for key in ("dont_touch", "dont_use"):
+        marks[key] = cell.get(key, False)
+        if not isinstance(marks[key], bool):
+            raise LibertyError(f"{where}.{key}: expected true or false, got {marks[key]!r}")
 
     sequential = [sequential_context(kind, cell[kind], f"{where}.{kind}")
                   for kind in ("ff", "latch") if cell.get(kind) is not None]
@@ -540,7 +548,7 @@ def cell_context(cell):
         "name": cell_name,
         "area": fmt(area),
         "footprint": footprint,
-        "dont_use": dont_use,
+        **marks,
         "leakage": leakage,
         "clock_gating": gating,
         "pins": list(pins.values()),
@@ -671,9 +679,15 @@ def merge(header_path, cell_paths, out_path):
 
 # reading written tables
 
+def timing_key(timing_type: str, when: str | None = None) -> str:
+    """The timing type by which written tables are looked up, with the condition of a conditional arc."""
+    return timing_type if when is None else f"{timing_type} when {when}"
+
+
 def written_tables(liberty_path: Path, cell: str, delays: bool = False) -> dict[tuple[str, str, str, str], dict]:
     """Constraint tables of one cell in a written library, or with `delays` its delay and slew
-    tables, by (pin, related pin, timing_type, table) with their indices and values."""
+    tables, by (pin, related pin, timing_type, table) with their indices and values. The timing type
+    of a conditional arc carries its condition (`timing_key`)."""
     found = library_tables(liberty_path, delays, [cell])
     if cell not in found:
         raise LibertyError(f"{liberty_path}: no cell {cell}")
@@ -703,11 +717,16 @@ def library_tables(liberty_path: Path, delays: bool = False,
                 timing_type = str(timing["timing_type"]).strip('"')
                 if timing_type.startswith(("setup", "hold")) == delays:
                     continue
+                when = timing["when"]
+                timing_type = timing_key(timing_type, None if when is None else str(when).strip('"'))
                 related = str(timing["related_pin"]).strip('"')
                 for name in names:
                     table = timing.get_groups(name)
                     if not table:
                         continue
+                    if (pin_name, related, timing_type, name) in tables:
+                        raise LibertyError(f"{liberty_path}: {cell} has two {timing_type} {name} tables from "
+                                           f"{related} to {pin_name}")
                     tables[(pin_name, related, timing_type, name)] = {
                         "index_1": [float(value) for value in table[0].get_array("index_1")[0]],
                         "index_2": [float(value) for value in table[0].get_array("index_2")[0]],

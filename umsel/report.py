@@ -282,6 +282,9 @@ def read_delay_convergence(source: Source) -> list[tuple[str, dict]]:
     for position, raw in enumerate(arcs):
         where = f"{source.path}: delay {position}"
         names = [text(entry(raw, key, where), f"{where} {key}") for key in ("related", "output", "timing_type")]
+        # the condition of a conditional arc
+        if raw.get("when") is not None:
+            names[-1] += f" when {text(raw['when'], f'{where} when')}"
         label = ".".join([cell, *names])
         where = f"{source.path}: {label}"
         converged = mapping(entry(raw, "convergence", where), f"{where} convergence")

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import itertools
+import re
 
 from umsel.cells import Cell, CellError, evaluate
 
@@ -32,9 +33,14 @@ def data_pin(cell: Cell) -> str:
 
 
 def nextstate_types(cell: Cell) -> dict[str, str]:
-    """The nextstate_type of each input that next_state reads, as DFT tools take it beside the test_cell."""
-    if cell.scan is None:
+    """The nextstate_type of each input that next_state reads, as DFT tools take it beside the test_cell:
+    the one data pin of a flip-flop without scan, and the data, scan-in and scan-enable pins of a scan
+    flip-flop."""
+    if cell.kind != "flipflop":
         return {}
+    if cell.scan is None:
+        pins = [pin for pin in cell.inputs if re.search(rf"\b{re.escape(pin)}\b", cell.ff["next_state"])]
+        return {pins[0]: "data"} if len(pins) == 1 else {}
     return {data_pin(cell): "data", cell.scan["in"]: "scan_in", cell.scan["enable"]: "scan_enable"}
 
 

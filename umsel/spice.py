@@ -99,9 +99,12 @@ def parse_values(text: str) -> dict[str, float]:
 
 # ngspice 45 can fail a step after a run has reached its stop time, with "Timestep too small"
 # at exactly that time: the run is complete, so a deck that echoes "stop time T" before each
-# transient may end so. Any other failure, or one before the stop time, stops the job.
+# transient may end so. Any other failure, or one before the stop time, stops the job. When it
+# is the last transient of the deck that ends so, ngspice says that no simulation ran and exits
+# with status 1.
 _STOP_TIME = re.compile(r"^\s*stop time (\S+)\s*$")
 _LATE_STEP = re.compile(r"timestep too small; time = (\S+?),", re.IGNORECASE)
+_BATCH_END = re.compile(r"^\s*Error: incomplete or empty netlist\s*$")
 
 
 def _at_stop(line: str, stop: float | None) -> bool:
@@ -111,16 +114,32 @@ def _at_stop(line: str, stop: float | None) -> bool:
     return math.isclose(float(match.group(1)), stop, rel_tol=_SAME_FIGURE)
 
 
-def _first_failure(text: str) -> str | None:
+def _failures(text: str) -> list[tuple[str, bool]]:
+    """Every failure line of a log, and whether it is a late step at the echoed stop time, or the
+    batch-mode note right after one."""
     stop = None
+    found = []
     for line in text.splitlines():
         echoed = _STOP_TIME.match(line)
         if echoed:
             stop = float(echoed.group(1)) if _NUMBER.fullmatch(echoed.group(1)) else None
             continue
-        if _FAILURE.search(line) and not _at_stop(line, stop):
-            return line.strip()
-    return None
+        if _FAILURE.search(line):
+            after_late = bool(found) and found[-1][1] and _LATE_STEP.search(found[-1][0]) is not None
+            found.append((line.strip(), _at_stop(line, stop) or (after_late and bool(_BATCH_END.match(line)))))
+    return found
+
+
+def _first_failure(text: str) -> str | None:
+    return next((line for line, late in _failures(text) if not late), None)
+
+
+def _exit_accepted(status: int, text: str) -> bool:
+    """Status 0, or status 1 after a log whose last failure is a late step at the stop time."""
+    if status == 0:
+        return True
+    failures = _failures(text)
+    return status == 1 and bool(failures) and failures[-1][1]
 
 
 def kit_spiceinit() -> str:
@@ -190,7 +209,7 @@ def run(job: Job, workdir: Path, cache: Cache | None = None) -> Result:
 
     # checks
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
+    if not _exit_accepted(done.returncode, text):
         raise SpiceError(f"ngspice exited with status {done.returncode}", deck, log)
     if (line := _first_failure(text)) is not None:
         raise SpiceError(f"ngspice reported '{line}'", deck, log)

@@ -20,6 +20,7 @@ cload {{ output|lower }} 0 1e-15
 alter @v{{ pin|lower }}[pwl] = [ {{ wave|join(' ') }} ]
 {% endfor %}
 alter cload = {{ point.load }}e-12
+echo "stop time {{ point.stop }}"
 tran 1e-12 {{ point.stop }} 0 {{ point.max_step }}
 {% for edge in point.edges %}
 meas tran cell_{{ edge.sense }}_{{ point.index }} trig at={{ edge.t50 }} targ v({{ output|lower }}) val={{ half }} {{ edge.sense }}=1 td={{ edge.start }}

@@ -3,6 +3,9 @@
 {% if cell.footprint %}
     cell_footprint : "{{ cell.footprint }}";
 {% endif %}
+{% if cell.dont_touch %}
+    dont_touch : true;
+{% endif %}
 {% if cell.dont_use %}
     dont_use : true;
 {% endif %}
@@ -55,6 +58,9 @@
 {% endif %}
 {% if arc.when %}
         when : "{{ arc.when }}";
+{% endif %}
+{% if arc.sdf_cond %}
+        sdf_cond : "{{ arc.sdf_cond }}";
 {% endif %}
 {% for table in arc.tables %}
         {{ table.kind }} ({{ table.template }}) {

@@ -19,6 +19,7 @@ alter @vclk[pwl] = [ 0 0 1e-10 0 1.31e-10 1.2 6.31e-10 1.2 6.62e-10 0 1.218e-09 
 alter @vd[pwl] = [ 0 0 6.87e-10 0 7.18e-10 1.2 2.105e-09 1.2 2.136e-09 0 ]
 alter @vreset_b[pwl] = [ 0 1.2 ]
 alter cload = 0.001e-12
+echo "stop time 3.192e-09"
 tran 1e-12 3.192e-09 0 1.25e-12
 meas tran cell_rise_0 trig at=1.2335e-09 targ v(q) val=0.6 rise=1 td=1.218e-09
 meas tran rise_transition_0 trig v(q) val=0.24 rise=1 td=1.218e-09 targ v(q) val=0.96 rise=1 td=1.218e-09
@@ -32,6 +33,7 @@ alter @vclk[pwl] = [ 0 0 1e-10 0 1.31e-10 1.2 6.31e-10 1.2 6.62e-10 0 8.693e-09 
 alter @vd[pwl] = [ 0 0 8.162e-09 0 8.193e-09 1.2 2.1203e-08 1.2 2.1234e-08 0 ]
 alter @vreset_b[pwl] = [ 0 1.2 ]
 alter cload = 0.3e-12
+echo "stop time 3.3913e-08"
 tran 1e-12 3.3913e-08 0 2e-11
 meas tran cell_rise_1 trig at=1.07825e-08 targ v(q) val=0.6 rise=1 td=8.693e-09
 meas tran rise_transition_1 trig v(q) val=0.24 rise=1 td=8.693e-09 targ v(q) val=0.96 rise=1 td=8.693e-09

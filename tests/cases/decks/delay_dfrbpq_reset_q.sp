@@ -19,6 +19,7 @@ alter @vclk[pwl] = [ 0 0 1e-10 0 1.31e-10 1.2 6.31e-10 1.2 6.62e-10 0 ]
 alter @vd[pwl] = [ 0 1.2 ]
 alter @vreset_b[pwl] = [ 0 1.2 1.574e-09 1.2 1.605e-09 0 ]
 alter cload = 0.001e-12
+echo "stop time 2.12e-09"
 tran 1e-12 2.12e-09 0 1.25e-12
 meas tran cell_fall_0 trig at=1.5895e-09 targ v(q) val=0.6 fall=1 td=1.574e-09
 meas tran fall_transition_0 trig v(q) val=0.96 fall=1 td=1.574e-09 targ v(q) val=0.24 fall=1 td=1.574e-09
@@ -29,6 +30,7 @@ alter @vclk[pwl] = [ 0 0 1e-10 0 1.31e-10 1.2 6.31e-10 1.2 6.62e-10 0 ]
 alter @vd[pwl] = [ 0 1.2 ]
 alter @vreset_b[pwl] = [ 0 1.2 1.6524e-08 1.2 2.0703e-08 0 ]
 alter cload = 0.3e-12
+echo "stop time 2.5703e-08"
 tran 1e-12 2.5703e-08 0 2e-11
 meas tran cell_fall_1 trig at=1.86135e-08 targ v(q) val=0.6 fall=1 td=1.6524e-08
 meas tran fall_transition_1 trig v(q) val=0.96 fall=1 td=1.6524e-08 targ v(q) val=0.24 fall=1 td=1.6524e-08

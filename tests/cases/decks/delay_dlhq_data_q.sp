@@ -17,6 +17,7 @@ cload q 0 1e-15
 alter @vd[pwl] = [ 0 0 1e-10 0 1.31e-10 1.2 6.81e-10 1.2 7.12e-10 0 ]
 alter @vgate[pwl] = [ 0 1.2 ]
 alter cload = 0.001e-12
+echo "stop time 1.262e-09"
 tran 1e-12 1.262e-09 0 1.25e-12
 meas tran cell_rise_0 trig at=1.155e-10 targ v(q) val=0.6 rise=1 td=1e-10
 meas tran rise_transition_0 trig v(q) val=0.24 rise=1 td=1e-10 targ v(q) val=0.96 rise=1 td=1e-10
@@ -29,6 +30,7 @@ destroy all
 alter @vd[pwl] = [ 0 0 1e-10 0 4.279e-09 1.2 1.9779e-08 1.2 2.3958e-08 0 ]
 alter @vgate[pwl] = [ 0 1.2 ]
 alter cload = 0.3e-12
+echo "stop time 3.9458e-08"
 tran 1e-12 3.9458e-08 0 2e-11
 meas tran cell_rise_1 trig at=2.1895e-09 targ v(q) val=0.6 rise=1 td=1e-10
 meas tran rise_transition_1 trig v(q) val=0.24 rise=1 td=1e-10 targ v(q) val=0.96 rise=1 td=1e-10

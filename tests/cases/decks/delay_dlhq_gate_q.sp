@@ -17,6 +17,7 @@ cload q 0 1e-15
 alter @vd[pwl] = [ 0 0 7.12e-10 0 7.43e-10 1.2 2.155e-09 1.2 2.186e-09 0 ]
 alter @vgate[pwl] = [ 0 0 1e-10 0 1.31e-10 1.2 6.31e-10 1.2 6.62e-10 0 1.243e-09 0 1.274e-09 1.2 1.824e-09 1.2 1.855e-09 0 2.686e-09 0 2.717e-09 1.2 ]
 alter cload = 0.001e-12
+echo "stop time 3.267e-09"
 tran 1e-12 3.267e-09 0 1.25e-12
 meas tran cell_rise_0 trig at=1.2585e-09 targ v(q) val=0.6 rise=1 td=1.243e-09
 meas tran rise_transition_0 trig v(q) val=0.24 rise=1 td=1.243e-09 targ v(q) val=0.96 rise=1 td=1.243e-09
@@ -29,6 +30,7 @@ destroy all
 alter @vd[pwl] = [ 0 0 1.5662e-08 0 1.5693e-08 1.2 3.6203e-08 1.2 3.6234e-08 0 ]
 alter @vgate[pwl] = [ 0 0 1e-10 0 1.31e-10 1.2 6.31e-10 1.2 6.62e-10 0 1.6193e-08 0 2.0372e-08 1.2 3.5872e-08 1.2 3.5903e-08 0 3.6734e-08 0 4.0913e-08 1.2 ]
 alter cload = 0.3e-12
+echo "stop time 5.6413e-08"
 tran 1e-12 5.6413e-08 0 2e-11
 meas tran cell_rise_1 trig at=1.82825e-08 targ v(q) val=0.6 rise=1 td=1.6193e-08
 meas tran rise_transition_1 trig v(q) val=0.24 rise=1 td=1.6193e-08 targ v(q) val=0.96 rise=1 td=1.6193e-08

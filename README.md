@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine (Python 3.11, ngspice 45, Yosy
 | `make lib` | characterises every cell of `cells/sg13g2.toml` at tt from the kit's grids, writes `build/tt/umsel_tt.lib`, copies it to `liberty/umsel_tt.lib` with its refinement probes (`liberty/umsel_tt.probes.json`) and one single-cell library for each CI cell (`liberty/tt/`), writes `reports/method_tt.md` with the study's sweep plot, and runs the unseen constraint points and unseen leakage states on the committed library into `reports/checks_tt.json` (`make records`) |
 | `make check` | the tests: pytest, the CI sample (sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbpq_1) characterised afresh and seeded from the committed library, the own checks on the committed library (the setup and hold window, the record `reports/checks_tt.json` of its unseen constraint points and unseen leakage states checked for being fresh and passing, leakage against the kit, ABC's reader on every written library (it reads the combinational cells and skips the sequential ones), the mapping and the OpenSTA run through the clock gate), the unseen points and states of the fresh sample, each part with its wall time, and `signoff run` on `signoff/ci.toml` and `signoff/umsel.toml` |
 
-The cells are two combinational cells, three flip-flops with clear, the scan flip-flop sg13g2_sdfbbp_1 with set and clear, the latch sg13g2_dlhq_1 and the clock gate sg13g2_slgcp_1. `python -m umsel characterise --from liberty/umsel_tt.lib CELL` seeds a run from a written library: its grids are kept, its values and stored pass-fail points are the first guesses of the searches, and its stored probes are judged again, so an unchanged cell costs about two runs a point. `python -m umsel point --kind setup CELL PIN X Y` searches one grid point of both data edges from the study's bracket (`make latch-point` does so for the latch's plain testbench). `python -m umsel sweep sg13g2_dfrbp_1 D` runs the study's 300 ps to 0 sweep on its own, and `make report` turns the latest results into the method report. `python -m umsel.compare OLD NEW` gives the largest change of every table kind between two written libraries and fails when a grid differs or an entry moves by more than 0.05 ps. A characterisation prints a line as each table finishes. `UMSEL_JOBS` sets the number of ngspice processes (default: the cores the process may use). Results are cached under `build/cache`, keyed by each deck and every file it reaches, so a second `make lib` with nothing changed runs no simulation.
+The cells are three combinational cells (the buffer sg13g2_buf_1 among them, because ABC maps only with one), three flip-flops with clear, the scan flip-flop sg13g2_sdfbbp_1 with set and clear, the latch sg13g2_dlhq_1 and the clock gate sg13g2_slgcp_1. `python -m umsel characterise --from liberty/umsel_tt.lib CELL` seeds a run from a written library: its grids are kept, its values and stored pass-fail points are the first guesses of the searches, and its stored probes are judged again, so an unchanged cell costs about two runs a point. `python -m umsel point --kind setup CELL PIN X Y` searches one grid point of both data edges from the study's bracket (`make latch-point` does so for the latch's plain testbench). `python -m umsel sweep sg13g2_dfrbp_1 D` runs the study's 300 ps to 0 sweep on its own, and `make report` turns the latest results into the method report. `python -m umsel.compare OLD NEW` gives the largest change of every table kind between two written libraries and fails when a grid differs or an entry moves by more than 0.05 ps. A characterisation prints a line as each table finishes. `UMSEL_JOBS` sets the number of ngspice processes (default: the cores the process may use). Results are cached under `build/cache`, keyed by each deck and every file it reaches, so a second `make lib` with nothing changed runs no simulation.
 
 ## Where the library's entries come from
 
@@ -19,10 +19,13 @@ The cells are two combinational cells, three flip-flops with clear, the scan fli
 |---|---|
 | delay, slew, constraint, capacitance and leakage values | our own ngspice runs on the kit's CDL netlists |
 | `max_transition`, `max_capacitance` and the library defaults | the largest slew or load of each pin's own tables; the defaults are the smallest of those |
+| `min_capacitance` | the smallest load of each output pin's own tables |
+| the starting index of each table | the kit's table of the same cell, arc and kind at that corner (the header's template where the kit has no such table); refinement adds points to it |
 | one `lu_table_template` for each table shape | written by the merge, so that ABC's reader takes every table |
 | `area` | the kit's LEF |
-| `cell_footprint`, `dont_use` | the kit's Liberty of the same corner, read for these attributes only |
+| `cell_footprint`, `dont_touch`, `dont_use` | the kit's Liberty of the same corner, read for these attributes only |
 | `function`, `ff`, `latch`, `test_cell`, `nextstate_type` | `cells/sg13g2.toml`, checked by the logic pass |
+| `when` and `sdf_cond` of the scan-mode CLK arcs of sg13g2_sdfbbp_1 | the scan entry of `cells/sg13g2.toml`; their tables are our runs with SCE high |
 | units, thresholds, `slew_derate_from_library` | the kit's Liberty header |
 
 ## Sign-off
