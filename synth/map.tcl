@@ -16,13 +16,12 @@ yosys synth -top counter
 yosys dfflibmap -liberty $liberty
 
 # logic
-# ABC refuses a Liberty with fewer than three combinational cell classes, and
-# our first library has only the inverter and NAND2. We therefore map to
-# generic NAND and NOT gates and rename them to the library cells, whose pins
-# (A, B, Y) match the Yosys gates.
-yosys abc -g NAND
+# The library holds sg13g2_buf_1 for this step: ABC refuses a Liberty with
+# fewer than three combinational cell classes ("Library with only 2 cell
+# classes cannot be used"), and with an inverter, a NAND2 and a NOR2 but no
+# buffer its &nf mapper crashes.
+yosys abc -liberty $liberty
 yosys opt_clean
-yosys chtype -map {$_NAND_} sg13g2_nand2_1 -map {$_NOT_} sg13g2_inv_1
 
 # report and write
 yosys stat -liberty $liberty

@@ -7,7 +7,7 @@ from umsel.mapping import Mapped, MappingError, check, map_counter, read_cells, 
 
 CASES = Path(__file__).parent / "cases" / "mapping"
 TINY = CASES / "tiny.lib"
-LIBRARY = {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1"}
+LIBRARY = {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_buf_1", "sg13g2_dfrbp_1"}
 FLOPS = frozenset({"sg13g2_dfrbp_1"})
 
 
@@ -16,6 +16,28 @@ def without_flop(tmp_path: Path) -> Path:
     cut = text.index("  cell (sg13g2_dfrbp_1)")
     path = tmp_path / "no_flop.lib"
     path.write_text(text[:cut] + "}\n")
+    return path
+
+
+def cell_of(text: str, name: str) -> str:
+    start = text.index(f"  cell ({name})")
+    return text[start:text.index("  cell (", start + 1)]
+
+
+def without_buffer(tmp_path: Path) -> Path:
+    """The inverter, NAND2 and flip-flop alone: two combinational cell classes."""
+    text = TINY.read_text()
+    path = tmp_path / "no_buffer.lib"
+    path.write_text(text.replace(cell_of(text, "sg13g2_buf_1"), ""))
+    return path
+
+
+def nor_for_buffer(tmp_path: Path) -> Path:
+    """Three combinational cell classes with a NOR2 in place of the buffer."""
+    text = TINY.read_text()
+    nor = cell_of(text, "sg13g2_nand2_1").replace("sg13g2_nand2_1", "sg13g2_nor2_1").replace("!(A&B)", "!(A|B)")
+    path = tmp_path / "nor_for_buffer.lib"
+    path.write_text(text.replace(cell_of(text, "sg13g2_buf_1"), nor))
     return path
 
 
@@ -38,13 +60,23 @@ def test_garbled_liberty_fails():
 
 # Yosys runs
 
-def test_counter_maps_to_three_cells(tmp_path):
+def test_counter_maps_onto_the_library(tmp_path):
     result = map_counter(TINY, tmp_path)
     check(result, LIBRARY)
-    assert set(result.counts) == LIBRARY
+    assert {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbp_1"} <= set(result.counts) <= LIBRARY
     assert result.counts["sg13g2_dfrbp_1"] == 4
     assert result.flops == 4
     assert (tmp_path / "counter_mapped.v").is_file()
+
+
+def test_two_cell_classes_are_refused(tmp_path):
+    with pytest.raises(MappingError, match="ABC refused the library: Library with only 2 cell classes"):
+        map_counter(without_buffer(tmp_path), tmp_path / "out")
+
+
+def test_no_buffer_crashes_abc(tmp_path):
+    with pytest.raises(MappingError, match="ABC crashed: ERROR: ABC failed with status"):
+        map_counter(nor_for_buffer(tmp_path), tmp_path / "out")
 
 
 def test_library_without_flop_leaves_flops_unmapped(tmp_path):
@@ -63,10 +95,25 @@ def test_yosys_not_on_path_fails(tmp_path, monkeypatch):
         map_counter(TINY, tmp_path / "out")
 
 
-def test_main_prints_counts(tmp_path, capsys):
+def test_main_prints_counts_and_times_the_counter(tmp_path, capsys):
     assert mapping.main([str(TINY), str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "sg13g2_dfrbp_1  4" in out
+    assert f"counter STA: PASS ({tmp_path / 'sta_counter.txt'})" in out
+
+
+def test_main_fails_on_the_refusal(tmp_path, capsys):
+    assert mapping.main([str(without_buffer(tmp_path)), str(tmp_path / "out")]) == 1
+    assert "ABC refused the library" in capsys.readouterr().err
+
+
+def test_main_fails_on_an_unmapped_cell(tmp_path, capsys, monkeypatch):
+    # a run that left an inverter and a flip-flop to Yosys's generic cells
+    netlist = CASES / "unmapped.v"
+    monkeypatch.setattr(mapping, "map_counter", lambda liberty, out_dir: Mapped(
+        read_netlist(netlist), FLOPS, netlist, tmp_path / "yosys.log"))
+    assert mapping.main([str(TINY), str(tmp_path)]) == 1
+    assert "unmapped cells in" in capsys.readouterr().err
 
 
 def test_main_fails_on_missing_liberty(tmp_path, capsys):
@@ -185,14 +232,9 @@ def test_abc_read_fails_without_the_tool(written, tmp_path, monkeypatch):
         mapping.abc_reads(written)
 
 
-def test_abc_liberty_refusal_is_the_cell_count(written, tmp_path):
-    assert mapping.abc_liberty(written, tmp_path) == \
-        "refused: Library with only 1 cell classes cannot be used."
-
-
-def test_abc_liberty_crash_is_no_refusal(written, tmp_path):
-    with pytest.raises(MappingError, match="Assertion"):
-        mapping.abc_liberty(resized_template(written, tmp_path), tmp_path / "out")
+def test_mapping_fails_on_a_crash_of_abcs_reader(written, tmp_path):
+    with pytest.raises(MappingError, match=r"ABC crashed: .*Assertion"):
+        map_counter(resized_template(written, tmp_path), tmp_path / "out")
 
 
 def test_read_lib_command_fails_on_any_library(written, tmp_path, capsys):

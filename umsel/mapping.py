@@ -1,4 +1,4 @@
-"""Map the test counter onto a Liberty library with Yosys and check the result."""
+"""Map the test counter onto a Liberty library with Yosys, check the result and time it with OpenSTA."""
 
 from __future__ import annotations
 
@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +16,10 @@ from liberty.parser import parse_liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "synth" / "map.tcl"
+STA_SCRIPT = ROOT / "sta" / "counter.tcl"
 YOSYS_TIMEOUT_S = 300
+STA_TIMEOUT_S = 120
+STA_PASS = "counter STA: PASS"
 
 KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "parameter"}
 INSTANCE = re.compile(r"^\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(")
@@ -82,6 +86,19 @@ def read_netlist(netlist: Path) -> dict[str, int]:
     return dict(counts)
 
 
+def yosys_failure(output: str) -> str:
+    """What stopped Yosys: ABC's refusal of the library, a crash of ABC, or the last error line."""
+    refusal = ABC_CELL_COUNT.search(output)
+    if refusal:
+        return f"ABC refused the library: {refusal.group(0)}"
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    crash = [line for line in lines if ABC_CRASH.search(line)]
+    if crash:
+        return f"ABC crashed: {crash[0]}"
+    errors = [line for line in lines if "ERROR" in line]
+    return (errors or lines or ["no output"])[-1]
+
+
 def map_counter(liberty: Path, out_dir: Path) -> Mapped:
     liberty = Path(liberty).resolve()
     out_dir = Path(out_dir)
@@ -94,27 +111,28 @@ def map_counter(liberty: Path, out_dir: Path) -> Mapped:
     log = out_dir / "yosys.log"
     netlist.unlink(missing_ok=True)
 
-    # ABC hangs when TMPDIR is a long path, so Yosys gets /tmp.
-    env = dict(os.environ, TMPDIR="/tmp", UMSEL_LIBERTY=str(liberty), UMSEL_NETLIST=str(netlist))
-    try:
-        run = subprocess.run(
-            [yosys, "-c", str(SCRIPT)],
-            env=env,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=YOSYS_TIMEOUT_S,
-        )
-    except subprocess.TimeoutExpired as error:
-        log.write_text(error.stdout if isinstance(error.stdout, str) else "")
-        raise MappingError(f"yosys did not finish within {YOSYS_TIMEOUT_S} s") from error
+    # ABC hangs when TMPDIR is a long path, so Yosys gets a short one of its own under /tmp. Its
+    # own, because Yosys keeps ABC's converted library in TMPDIR keyed on the Liberty path and
+    # trusts it while it is not older than the file, to the second: a library written again in
+    # the same second, or by another run at the same path, would be mapped from the old copy.
+    with tempfile.TemporaryDirectory(prefix="umsel-yosys-", dir="/tmp") as scratch:
+        env = dict(os.environ, TMPDIR=scratch, UMSEL_LIBERTY=str(liberty), UMSEL_NETLIST=str(netlist))
+        try:
+            run = subprocess.run(
+                [yosys, "-c", str(SCRIPT)],
+                env=env,
+                stdout=subprocess.PIPE,
+                stderr=subprocess.STDOUT,
+                text=True,
+                timeout=YOSYS_TIMEOUT_S,
+            )
+        except subprocess.TimeoutExpired as error:
+            log.write_text(error.stdout if isinstance(error.stdout, str) else "")
+            raise MappingError(f"yosys did not finish within {YOSYS_TIMEOUT_S} s") from error
     log.write_text(run.stdout)
 
     if run.returncode != 0:
-        lines = [line.strip() for line in run.stdout.splitlines() if line.strip()]
-        errors = [line for line in lines if "ERROR" in line]
-        detail = (errors or lines or ["no output"])[-1]
-        raise MappingError(f"yosys exited with {run.returncode}: {detail} (log {log})")
+        raise MappingError(f"yosys exited with {run.returncode}: {yosys_failure(run.stdout)} (log {log})")
     if not netlist.is_file():
         raise MappingError(f"yosys wrote no netlist {netlist} (log {log})")
 
@@ -127,8 +145,9 @@ ABC_SUMMARY = re.compile(r'^Library "(\S+)" from "(.+)" has (\d+) cells \((\d+) 
 ABC_CELL_COUNT = re.compile(r"^Library with only \d+ cell classes cannot be used\.$", re.MULTILINE)
 # ABC goes on with exit status 0 after a file it cannot open
 ABC_FAILURE = re.compile(r"error|assert|abort|cannot open|segmentation", re.IGNORECASE)
-# a crash, as against ABC's "cmd error: aborting" after a refusal
-ABC_CRASH = re.compile(r"Assertion .* failed|\bAborted\b|core dumped|Segmentation fault")
+# a crash, as against ABC's "cmd error: aborting" after a refusal; Yosys 0.69 reports an ABC
+# that died on a signal (the segmentation fault of &nf without a buffer) as "ABC failed with status"
+ABC_CRASH = re.compile(r"Assertion .* failed|\bAborted\b|core dumped|Segmentation fault|ABC failed with status")
 
 
 @dataclass(frozen=True)
@@ -169,34 +188,6 @@ def abc_reads(liberty: Path) -> AbcRead:
     return AbcRead(summary.group(1), int(summary.group(3)), int(summary.group(4)), notes)
 
 
-def abc_liberty(liberty: Path, out_dir: Path) -> str:
-    """Yosys's abc -liberty on the counter: "mapped", or ABC's refusal for too few cell classes.
-
-    Any other failure, a crash of ABC's reader among them, raises."""
-    liberty = Path(liberty).resolve()
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    script = out_dir / "abc_liberty.ys"
-    script.write_text(f"read_verilog {SCRIPT.parent / 'counter.v'}\nsynth -top counter\n"
-                      f"dfflibmap -liberty {liberty}\nabc -liberty {liberty}\n")
-    log = out_dir / "abc_liberty.log"
-    env = dict(os.environ, TMPDIR="/tmp")
-    try:
-        run = subprocess.run([tool("yosys"), "-s", str(script)], env=env, stdout=subprocess.PIPE,
-                             stderr=subprocess.STDOUT, text=True, timeout=YOSYS_TIMEOUT_S)
-    except subprocess.TimeoutExpired as error:
-        raise MappingError(f"yosys abc -liberty did not finish within {YOSYS_TIMEOUT_S} s") from error
-    log.write_text(run.stdout)
-    if run.returncode == 0:
-        return "mapped"
-    refusal = ABC_CELL_COUNT.search(run.stdout)
-    if refusal and not ABC_CRASH.search(run.stdout):
-        return f"refused: {refusal.group(0)}"
-    lines = [line.strip() for line in run.stdout.splitlines() if line.strip()]
-    detail = ([line for line in lines if ABC_CRASH.search(line) or "ERROR" in line] or lines or ["no output"])[0]
-    raise MappingError(f"yosys abc -liberty exited with {run.returncode}: {detail} (log {log})")
-
-
 def check(mapped: Mapped, library_cells: set[str]) -> None:
     unmapped = {cell: n for cell, n in mapped.counts.items() if cell not in library_cells}
     if unmapped:
@@ -204,6 +195,26 @@ def check(mapped: Mapped, library_cells: set[str]) -> None:
         raise MappingError(f"unmapped cells in {mapped.netlist}: {listing}")
     if mapped.flops == 0:
         raise MappingError(f"no flip-flops in {mapped.netlist}")
+
+
+# OpenSTA on the mapped counter
+
+def time_counter(liberty: Path, netlist: Path, out_dir: Path) -> Path:
+    """sta/counter.tcl on the mapped counter; its last line decides. Returns the report."""
+    report = Path(out_dir) / "sta_counter.txt"
+    env = {key: value for key, value in os.environ.items() if not key.startswith("UMSEL_")}
+    env.update(UMSEL_LIBERTY=str(Path(liberty).resolve()), UMSEL_NETLIST=str(Path(netlist).resolve()))
+    try:
+        run = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], env=env,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=STA_TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        raise MappingError(f"sta did not time the counter within {STA_TIMEOUT_S} s") from error
+    report.write_text(run.stdout)
+    lines = run.stdout.strip().splitlines()
+    last = lines[-1] if lines else "no output"
+    if run.returncode != 0 or last != STA_PASS:
+        raise MappingError(f"sta exited with {run.returncode}: {last} (report {report})")
+    return report
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -219,7 +230,7 @@ def main(argv: list[str] | None = None) -> int:
         cells, _ = read_cells(liberty)
         mapped = map_counter(liberty, out_dir)
         check(mapped, cells)
-        refusal = abc_liberty(liberty, out_dir)
+        report = time_counter(liberty, mapped.netlist, out_dir)
     except MappingError as error:
         print(f"mapping failed: {error}", file=sys.stderr)
         return 1
@@ -228,7 +239,7 @@ def main(argv: list[str] | None = None) -> int:
     for cell, n in sorted(mapped.counts.items()):
         print(f"{cell:<{width}}  {n}")
     print(f"{'flip-flops':<{width}}  {mapped.flops}")
-    print(f"abc -liberty: {refusal}")
+    print(f"{STA_PASS} ({report})")
     return 0
 
 

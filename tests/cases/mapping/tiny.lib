@@ -1,4 +1,4 @@
-/* Test input for mapping only: hand-written cells with round numbers, not a characterised library. */
+/* Test input for the mapping and the counter's OpenSTA run: hand-written cells with round numbers, not a characterised library. */
 library (tiny) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -68,6 +68,26 @@ library (tiny) {
         cell_fall (scalar) { values ("0.03"); }
         rise_transition (scalar) { values ("0.03"); }
         fall_transition (scalar) { values ("0.03"); }
+      }
+    }
+  }
+
+  cell (sg13g2_buf_1) {
+    area : 6;
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (scalar) { values ("0.04"); }
+        cell_fall (scalar) { values ("0.04"); }
+        rise_transition (scalar) { values ("0.02"); }
+        fall_transition (scalar) { values ("0.02"); }
       }
     }
   }
