@@ -17,7 +17,7 @@ COMMITTED := liberty/umsel_$(CORNER).lib
 PROBES = $(patsubst %.lib,%.probes.json,$(1))
 STAMP := build/.installed
 
-.PHONY: lib ci merge singles report check test validate window records records-check mapping sta-gate pending signoff latch-point latch-plain latch-check fold-check leakage-check leakage-kit leakage-inv leakage-inv-check install clean
+.PHONY: lib ci merge singles report check test validate window records records-check mapping sta-gate sdf pending signoff latch-point latch-plain latch-check fold-check leakage-check leakage-kit leakage-inv leakage-inv-check install clean
 
 # unseeded: the kit's grids, refined; the committed library, its probes and the sample's single-cell files
 lib: $(STAMP)
@@ -79,9 +79,9 @@ check: $(STAMP)
 	$(call timed,validate,$(MAKE) validate JUDGED=$(LIB) VALIDATE_CELLS="$(CI_CELLS)")
 	$(call timed,leakage-check,$(MAKE) leakage-check JUDGED=$(LIB) LEAKAGE_CELLS="$(CI_CELLS)")
 	$(call timed,leakage-kit,$(MAKE) leakage-kit JUDGED=$(COMMITTED) REPORTS=$(BUILT)/report)
-	$(call timed,mapping,$(MAKE) mapping JUDGED=$(COMMITTED) ABC_LIBS="$(COMMITTED) $(LIB) \
-		$(foreach cell,$(CI_CELLS),liberty/$(CORNER)/$(cell).lib $(BUILT)/single/$(cell).lib)")
+	$(call timed,mapping,$(MAKE) mapping)
 	$(call timed,sta-gate,$(MAKE) sta-gate JUDGED=$(COMMITTED))
+	$(call timed,sdf,$(MAKE) sdf JUDGED=$(COMMITTED))
 	$(call timed,signoff ci,$(MAKE) signoff CONFIG=signoff/ci.toml)
 	$(call timed,signoff umsel,$(MAKE) signoff CONFIG=signoff/umsel.toml)
 
@@ -105,16 +105,26 @@ records: $(STAMP)
 records-check: $(STAMP)
 	$(PYTHON) -m umsel.records verify --corner $(CORNER) $(COMMITTED)
 
-# ABC's own reader on every written library, then the counter mapped with the judged one
-ABC_LIBS ?= $(JUDGED)
+# ABC's own reader on every written library, then the counter mapped with abc -liberty and timed in
+# OpenSTA on the library that CI has just written and on the committed one, each in its own folder;
+# both run, and either failing fails the target
+ABC_LIBS ?= $(COMMITTED) $(LIB) $(foreach cell,$(CI_CELLS),liberty/$(CORNER)/$(cell).lib $(BUILT)/single/$(cell).lib)
 mapping:
 	$(PYTHON) -m umsel.mapping read-lib $(ABC_LIBS)
-	$(PYTHON) -m umsel.mapping $(JUDGED) $(BUILT)/synth
+	$(PYTHON) -m umsel.mapping $(LIB) $(BUILT)/synth/sample; sample=$$?; \
+	$(PYTHON) -m umsel.mapping $(COMMITTED) $(BUILT)/synth/committed; committed=$$?; \
+	test $$sample -eq 0 -a $$committed -eq 0
 
 # a clock through sg13g2_slgcp_1 to a register in OpenSTA; the script's last line decides
 sta-gate:
 	mkdir -p $(BUILT)
 	UMSEL_LIBERTY=$(JUDGED) sta -no_init -no_splash -exit sta/clock_gate.tcl | tee $(BUILT)/sta_gate.txt; test $${PIPESTATUS[0]} -eq 0
+
+# one sg13g2_sdfbbp_1 in OpenSTA: its SDF written and read back, the scan mode's clock-to-output
+# delays under their COND; the script's last line decides
+sdf:
+	mkdir -p $(BUILT)
+	UMSEL_LIBERTY=$(JUDGED) UMSEL_SDF=$(BUILT)/scan_flop.sdf sta -no_init -no_splash -exit sta/sdf_round_trip.tcl | tee $(BUILT)/sdf.txt; test $${PIPESTATUS[0]} -eq 0
 
 pending:
 	$(PYTHON) -m umsel.pending signoff/pending
