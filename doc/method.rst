@@ -538,7 +538,7 @@ The constraint surfaces of dfrbp_1 are curved on both axes at the scale of a few
 The written library
 -------------------
 
-Refinement gives almost every table its own index, so the writer declares one ``lu_table_template`` for each table shape and every table names the template of its own shape (``delay_9x10``, ``constraint_10x12``, ``constraint_4`` for a one-axis table), its own index values kept. The merge writes these templates after the header, with the index of the first table of that shape. Liberty allows a table to override its template's index with another size, and OpenSTA takes it, but ABC's reader stops on it with an assertion in ``sclLiberty.c``, and ``abc -liberty`` is the step that every Yosys and ORFS flow runs. So ``make mapping`` runs ``yosys-abc -c "read_lib LIB"`` on the committed library, the built sample library and each single-cell library of the sample, and fails on an abort, an error line, a nonzero exit or a missing summary line. ABC's reader skips a sequential cell before it reads its tables (``yosys-abc -c "read_lib liberty/umsel_tt.lib"`` reports "2 cells (6 skipped: 6 seq ...)"), so this read covers the combinational cells only, and OpenSTA's clean read is what covers the tables of the flip-flops, the latch and the clock gate.
+Refinement gives almost every table its own index, so the writer declares one ``lu_table_template`` for each table shape and every table names the template of its own shape (``delay_9x10``, ``constraint_10x12``, ``constraint_4`` for a one-axis table), its own index values kept. The merge writes these templates after the header, with the index of the first table of that shape. Liberty allows a table to override its template's index with another size, and OpenSTA takes it, but ABC's reader stops on it with an assertion in ``sclLiberty.c``, and ``abc -liberty`` is the step that every Yosys and ORFS flow runs. So ``make mapping`` runs ``yosys-abc -c "read_lib LIB"`` on the committed library, the built sample library and each single-cell library of the sample, and fails on an abort, an error line, a nonzero exit or a missing summary line. ABC's reader skips a sequential cell before it reads its tables (``yosys-abc -c "read_lib liberty/umsel_tt.lib"`` reports "2 cells (6 skipped: 6 seq ...)"), so this read covers the combinational cells only, and so does the read of ``abc -liberty`` when it maps the counter (see Mapping). OpenSTA's clean read is what covers the tables of the flip-flops, the latch and the clock gate: the runs of the mapped counter, of the clock gate and of the SDF round trip all fail on any warning that OpenSTA prints while it reads the library.
 
 Every input pin carries ``max_transition``, the largest input slew that its own tables were characterised at (the slew axis of its delay arcs, the constrained axis of its constraint tables and the related axis of the constraints it clocks), and every output pin carries ``max_capacitance``, the largest load of its delay tables. The library's ``default_max_transition`` and ``default_max_capacitance`` are the smallest of these, so a pin without a limit of its own gets the narrowest range characterised. These are the characterised ranges, not the kit's limits, because beyond them a timer extrapolates our tables and no run of ours stands behind the number. The kit's limits happen to equal our largest index today (2.5074 ns and 0.3 pF), but a table that is refined or cut to another range must move its limit with it. ``tests/test_sta_limits.py`` runs ``sta/design_rules.tcl``, an inverter into a register with a 4 ns input slew and 1 pF loads, and requires OpenSTA to report each slew and load violation against the limit written for that pin.
 
@@ -547,7 +547,18 @@ Three attributes are not measured. ``cell_footprint`` is the kit's footprint str
 Mapping
 -------
 
-Yosys maps ``synth/counter.v`` with our library alone: ``dfflibmap`` for the flip-flops, then ``abc -g NAND`` and a rename of ``$_NAND_`` and ``$_NOT_`` to sg13g2_nand2_1 and sg13g2_inv_1. We do not map with ``abc -liberty`` because ABC refuses a library with fewer than three combinational cell classes, and ours has two. ``make mapping`` still runs ``abc -liberty`` on the counter and prints what it saw, which must be ABC's refusal ("Library with only 2 cell classes cannot be used.") or a mapped netlist. A crash of ABC's reader fails the check. The check fails on any instance that is not a library cell.
+Yosys maps ``synth/counter.v`` with our library alone: ``dfflibmap`` for the flip-flops, then ``abc -liberty`` for the logic. ABC refuses a library with fewer than three combinational cell classes ("Library with only 2 cell classes cannot be used." for the inverter and NAND2 alone), and with Yosys 0.69 a library of the inverter, NAND2 and NOR2 crashes ABC's ``&nf`` mapper, which finds no buffer in it, while the inverter, NAND2 and a buffer map the counter. So the library holds sg13g2_buf_1. ``tests/test_mapping.py`` keeps both failures, on the hand-written library of ``tests/cases/mapping/tiny.lib`` without its buffer and with a NOR2 in its place. Until then the counter was mapped with ``abc -g NAND`` and a rename of ``$_NAND_`` and ``$_NOT_`` to the library's cells.
+
+``make mapping`` maps the counter with the library that CI has just written (``build/tt/umsel_tt.lib``) and with the committed library, each into its own folder under ``build/tt/synth``, runs both and fails if either fails. A mapping fails on ABC's refusal, a crash of ABC, a nonzero exit of Yosys, any instance that is not a library cell and a netlist without a flip-flop. Yosys gets a TMPDIR of its own for each mapping, because it keeps ABC's converted library there under a name made from the Liberty path, and reuses it while the copy is not older than the Liberty file, to the second, so a library written again at the same path within a second would be mapped from the old copy.
+
+OpenSTA then times the mapped counter with ``sta/counter.tcl``, in the manner of the clock gate's run: every command's output is captured and searched, any warning or error fails the run, and its last line decides. The counter has one 5 ns clock on ``clk``, a 50 ps transition on every input, 5 fF on every output and 0.5 ns input and output delays. ``check_setup`` must warn of nothing (an unconstrained endpoint, an unclocked register, a port without a delay, a loop), ``report_checks`` for max and min and ``report_check_types`` go to the report, no pin may exceed its ``max_transition`` or ``max_capacitance``, and the run fails unless it finds a register-to-register setup path and hold path, each with a slack of at least zero. ``tests/test_sta_counter.py`` plants a library warning, a missing cell, a flip-flop without its checks and a flip-flop on another clock.
+
+SDF round trip
+--------------
+
+``make sdf`` (``sta/sdf_round_trip.tcl``) links one sg13g2_sdfbbp_1 driven from ports (``sta/scan_flop.v``) to the judged library, writes its SDF with ``write_sdf``, reads that file back with ``read_sdf``, and fails on a warning or an error in any step. The SDF must then hold, for Q and for Q_N, an IOPATH from CLK under ``(COND SCE == 1'b1 ...)`` beside the unconditional one. These entries come from the scan mode's clock-to-output arcs, which the written library is to carry beside the unconditional ones with ``when : "SCE"`` and ``sdf_cond : "SCE == 1'b1"``. On the hand-written test input ``tests/cases/sta/scan_flop.lib``, OpenSTA 3.1.0 writes the ``sdf_cond`` string as the COND expression, on its own line before the IOPATH, and an arc with a ``when`` but no ``sdf_cond`` as a second unconditional IOPATH, which the check rejects. The script enables the set and clear arcs (``sta_preset_clear_arcs_enabled``), which OpenSTA otherwise leaves out of its delay calculation and writes with a delay of zero. The committed library has no scan-mode arcs yet, so ``make sdf`` fails on it.
+
+The round trip does not carry the scan mode's delay. OpenSTA writes each conditional IOPATH before the unconditional one of the same pins, and on reading the file back the conditional arcs carry the unconditional delay: 0.30 ns on the test input, where 0.32 ns was written under the COND (``tests/test_sdf_round_trip.py`` keeps this). In a development run with the unconditional entries removed from the written file, the conditional arcs read their own delay. So the check judges that the COND entries are written and that the file reads back cleanly, not the delay that a reader of the file ends with.
 
 Changes to the plan
 -------------------
@@ -558,7 +569,7 @@ Changes to the plan
 * A point among measured points starts from a cubic estimate along its grid lines and steps out by 0.5 ps, doubling, as the Budgets section of the plan proposes. Once the bracket exists, the plan's bisection is replaced by a closing step aimed by the secant of the share, with halving as its fallback. The answer is still the passing end of a bracket of at most 0.1 ps whose two ends were simulated, and the bisection from a 300 ps bracket would have taken 14 or 15 runs where this takes 8 to 10 (``python -m umsel.budget``).
 * A refinement probe of a constraint table is judged by the two ends of its window and keeps no value unless it misses (the plan measured every probe to 0.1 ps). Probes go to the kit's lines and to every line that flagged the interval (the plan: the kit's lines and the most curved one, which lost a coordinate, see Refinement probes), and every pass looks at every interval (the plan: the last pass).
 * References are run once a table in their own deck and passed to the search decks.
-* The counter is mapped with ``abc -g NAND`` and a rename, not ``abc -liberty``.
+* The counter is mapped with ``abc -liberty``, for which the library holds sg13g2_buf_1 (see Mapping); until then it was mapped with ``abc -g NAND`` and a rename.
 * Nelder-Mead starts from the search's bracket once it is 50 ps wide, not from its first bracket, because the share objective is flat far from the knee at slow clock slews, and its simplex closes to 0.01 ps rather than 0.1 ps.
 * The constraint decks set a maximum step (5 ps, or 10 ps where both edges are slow), because the convergence rerun failed at 10 ps everywhere.
 * Constraint batches are planned in parts of four points whatever the number of cores, so that the answers do not depend on the machine, and one deck runs every part of a batch, each part starting as a deck of its own would.
