@@ -465,7 +465,7 @@ One transient per (input slew, load) point gives both output edges of an arc. In
 
 The preset gets the same settling time as a measured edge, 0.5 ns plus 50 ns/pF after the ramp. A shorter fixed rest left Q still moving from the preset at 0.3 pF, and the CLK to Q delay came out 17 % low at that load (a development run of the CLK to Q table before commit 9db1ea7). The clock arcs of the flip-flops without a scan mux take 25 ns/pF for both, and a reset arc takes 15 ns/pF after its measured edge, where only the settled check follows, and the full rule for its preset. The flip-flop outputs settle to within 0.1 % of the rail 4.5 ns after the ramp at 0.3 pF, where the full rule allots 15.5 ns. The latch's GATE to Q and the scan flip-flop's CLK to Q keep the full rule. At 25 ns/pF the latch's cell_rise moved by 0.1 ps and its rise_transition by 0.079 ps, because an internal node of the latch relaxes for tens of ns (see The latch), and the scan flip-flop's rise_transition moved by 0.092 ps and its fall_transition by 0.058 ps, against the 0.05 ps that a deck change may move an entry (the unseeded library build of commit d3c0bea against the library of commit af2552c, ``python -m umsel.compare``).
 
-The largest time step is a twentieth of the faster of the input ramp and an estimate of the output edge (20 ps plus 5 ns/pF), between 0.5 and 20 ps. With a fixed 20 ps step the rise transition of sg13g2_inv_1 at 96.6 ps and 1 fF moved by 6 ps when the step was divided by four (development runs before commit 9db1ea7). With this rule the same rerun, at ``reltol`` divided by 10 as well, moved no entry of the inv_1 tables by more than 0.26 of the allowed 1 % or 0.5 ps (a run made while choosing the rule, not repeated in CI). Note that ngspice 45 also stopped with "Timestep too small" at a PWL corner when no maximum step was given, which a maximum step avoids.
+The largest time step is a twentieth of the faster of the input ramp and an estimate of the output edge (20 ps plus 5 ns/pF), between 0.5 and 20 ps. With a fixed 20 ps step the rise transition of sg13g2_inv_1 at 96.6 ps and 1 fF moved by 6 ps when the step was divided by four (development runs before commit 9db1ea7). With this rule the same rerun, at ``reltol`` divided by 10 as well, moved no entry of the inv_1 tables by more than 0.26 of the allowed 1 % or 0.5 ps (a run made while choosing the rule, not repeated in CI). Note that ngspice 45 also stopped with "Timestep too small" at a PWL corner when no maximum step was given, which a maximum step avoids nearly always. One deck of the dfrbp_1 CLK to Q_N probes at 0.6408 ns and 2.4 fF still stopped so at the clock ramp's end (4.811 ns, a step of 2e-24 s), and the same point ran through at a maximum step of 1.5 ps instead of 1.6 ps. So a delay deck that ngspice stops short with "Timestep too small" runs again with every maximum step at 0.9 and then 0.8 of its rule, a smaller step only, and the report lists it under ``smaller_step``. Any other failure, or a third stop, fails the table.
 
 Pin capacitance is the charge that the driving source delivers over one full ramp at the smallest slew, divided by VDD, in every side state and stored value, and the largest is written. The charge includes the Miller charge of the switching stage, which a timer sees. As a second simulation, the AC admittance of dfrbp_1 D and inv_1 A is averaged over a bias sweep from 0 to VDD in ``tests/test_capacitance.py``. A plain average of the two rail points came out about 29 % low in development runs of those decks before commit b712b19, because the swing includes the inversion charge near mid-rail, so the sweep is used.
 
@@ -533,7 +533,7 @@ Grid refinement
 
 Every table starts from the index of the kit's table of the same cell, pin, related pin, timing type, condition and kind at that corner (``kit.cell_indices``), and only a table that the kit lacks starts from the header's template of its kind. The kit overrides its templates for stronger drives: the delay and slew tables of sg13g2_dfrbp_2 run to 0.6 pF, where ``TIMING_DELAY_7x7ds1`` stops at 0.3 pF. Of the nine listed cells at tt, dfrbp_2 is the only one whose kit index differs from the template, in all of its delay and slew tables (CLK to Q and Q_N, RESET_B to Q and Q_N), so those are the only tables that this rule changed. Second differences estimate the interpolation error of each interval (``|f''| h^2 / 8``). Where the estimate is above half the bound, the interval midpoint is probed along the whole other axis, and only the coordinates of probes that bilinear interpolation misses by more than the bound join the index. The bound is 2.5 % or 1 ps for delays and slews, 1.5 % or 1.5 ps for constraints. An axis may grow to 25 points in four passes.
 
-The estimate of an outer interval rests on the one inner point that it shares with its neighbour, so a bend inside the outer interval goes unseen. That happened at the small-load end of the dfrbp_2 tables, whose first load interval (1 to 46.8 fF) is twice the other cells': signoff's run between grid points found the Q_N rise_transition at 951.9 ps and 12.45 fF 2.65 ps above the table (5.5 %, 2.42 ps allowed), where the output slew turns from the cell's own to one set by the load. Delay and slew tables therefore probe the two outer intervals of each axis whenever they are candidates, whatever their estimate says. Constraint tables keep the estimate alone, because their unseen points lie in the first-by-first and last-by-last cells of the grid and judge exactly those intervals.
+The estimate of an outer interval rests on the one inner point that it shares with its neighbour, so a bend inside the outer interval goes unseen. That happened at the small-load end of the dfrbp_2 tables, whose first load interval (1 to 46.8 fF) is twice the other cells': signoff's run between grid points found the Q_N rise_transition at 951.9 ps and 12.45 fF 2.65 ps above the table (5.5 %, 2.42 ps allowed), where the output slew turns from the cell's own to one set by the load. Delay and slew tables therefore probe the two outer intervals of each axis whenever they are candidates, whatever their estimate says. The first build with this rule found the same bend inside the kit's own first load interval (1 to 23.4 fF) in most cells. The inverter's cell_fall at 2.5074 ns and 12.2 fF was 378.9 ps, where the kit's grid interpolates 334.8 ps (13 %), and the load axes of the inverter and NAND2 tables grew points at 3.8, 6.6 and 12.2 fF. Constraint tables keep the estimate alone, because their unseen points lie in the first-by-first and last-by-last cells of the grid and judge exactly those intervals.
 
 The constraint surfaces of dfrbp_1 are curved on both axes at the scale of a few ps, so the 4x4 kit grid grows to about 10x10 (see the budget below). That is the main cost of the library.
 

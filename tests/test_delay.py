@@ -460,3 +460,73 @@ def test_on_grids_simulates_the_union_once_and_reads_each_quantity_on_its_own_gr
     del grids["cell_fall"]
     with pytest.raises(delay.DelayError, match="no grid for cell_fall"):
         group.on_grids(grids)
+
+
+# a deck that ngspice stops short with "Timestep too small" runs again at a smaller maximum step
+
+def stand_in(failures):
+    """run_all in place of ngspice: each named job raises a step error as often as failures gives, and
+    every other job returns settled edges whose delay is the job's maximum step."""
+    from umsel.spice import Result, StepError
+
+    calls = []
+
+    def run(jobs, workers=None, root=None, cache=None):
+        calls.append([job.name for job in jobs])
+        for job in jobs:
+            if failures.get(job.name, 0) > 0:
+                failures[job.name] -= 1
+                raise StepError("ngspice reported 'Timestep too small'", Path(f"{job.name}.sp"))
+        results = []
+        for job in jobs:
+            step = float(job.deck.split("tran 1e-12 ")[1].split()[2])
+            values = {}
+            for name in job.expected:
+                values[name] = 1.2 if name.startswith("settle_rise") else 0.0 if name.startswith("settle") else step
+            results.append(Result(values, 1.0, cached=False))
+        return results
+
+    return run, calls
+
+
+def inverter_group(tmp_path):
+    arc = Arc("sg13g2_inv_1", "A", "Y", "combinational", "negative_unate", {}, ["fall", "rise"])
+    setup = delay.Setup(corner=CORNER, netlists={"sg13g2_inv_1": "sg13g2_inv_1.sp"},
+                        ports={"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}, preset_slew=0.0186, root=tmp_path)
+    return delay.ArcGroup([arc], ["A"], setup)
+
+
+def test_a_step_failure_runs_the_deck_again_at_a_smaller_step(tmp_path, monkeypatch):
+    group = inverter_group(tmp_path)
+    points = [(0.0186, 0.001), (2.5074, 0.3)]
+    run, calls = stand_in({})
+    monkeypatch.setattr(delay, "run_all", run)
+    group.simulate(points)
+    name = calls[0][0]
+    plain = group.points[(2.5074, 0.3)]["cell_fall"]
+
+    group = inverter_group(tmp_path)
+    run, calls = stand_in({name: 1})
+    monkeypatch.setattr(delay, "run_all", run)
+    group.simulate(points)
+    assert calls == [[name], [f"{name}_step1"]]
+    assert group.stepped == [name]
+    assert group.points[(2.5074, 0.3)]["cell_fall"] == pytest.approx(plain * 0.9, rel=0.02)
+
+
+def test_a_deck_that_fails_at_every_step_share_fails(tmp_path, monkeypatch):
+    from umsel.spice import StepError
+
+    group = inverter_group(tmp_path)
+    run, calls = stand_in({})
+    monkeypatch.setattr(delay, "run_all", run)
+    group.simulate([(0.0186, 0.001)])
+    name = calls[0][0]
+
+    group = inverter_group(tmp_path)
+    failures = {name: 1, f"{name}_step1": 1, f"{name}_step2": 1}
+    run, calls = stand_in(failures)
+    monkeypatch.setattr(delay, "run_all", run)
+    with pytest.raises(StepError):
+        group.simulate([(0.0186, 0.001)])
+    assert calls == [[name], [f"{name}_step1"], [f"{name}_step2"]]

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from umsel.cache import Cache
-from umsel.spice import Job, SpiceError, kit_spiceinit, ngspice_version, parse_values, run, run_all, worker_count, _exit_accepted, _first_failure
+from umsel.spice import Job, SpiceError, StepError, kit_spiceinit, ngspice_version, parse_values, run, run_all, worker_count, _exit_accepted, _first_failure
 
 CASES = Path(__file__).parent / "cases" / "spice"
 
@@ -263,3 +263,15 @@ def test_the_same_late_step_without_its_echoed_stop_time_fails(tmp_path):
     text = deck("late_step.sp").replace('echo "stop time 5.55e-09"\n', "")
     with pytest.raises(SpiceError, match="exited with status 1"):
         run(Job("late_step", text, ["rise_transition", "settle_rise"]), tmp_path)
+
+
+def test_a_step_failure_before_the_stop_time_is_a_step_error(tmp_path):
+    text = deck("late_step.sp").replace('echo "stop time 5.55e-09"', 'echo "stop time 6e-09"')
+    with pytest.raises(StepError, match="exited with status 1"):
+        run(Job("early_step", text, ["rise_transition", "settle_rise"]), tmp_path)
+
+
+def test_another_failure_is_no_step_error(tmp_path):
+    with pytest.raises(SpiceError) as raised:
+        run(Job("meas_fail", deck("meas_fail.sp"), ["t_rise"]), tmp_path)
+    assert not isinstance(raised.value, StepError)

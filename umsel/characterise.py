@@ -170,7 +170,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
                     f"{first.label} {quantity} at {point}: the tighter rerun moved {found.moved * 1e3:.2f} ps, "
                     f"more than the allowed {found.allowed * 1e3:.2f} ps")
             converged[quantity] = {"point": list(point), **found.__dict__}
-        return group, tables, setup.runs, converged, source
+        return group, tables, setup.runs, converged, source, arc_group.stepped
 
     seeds = read_seed(options.seed, cell) if options.seed and cell.storing else {}
     written_delays = written_tables(options.seed, cell.name, delays=True) if options.seed else {}
@@ -283,7 +283,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
     # delay arcs
     timing = []
     report = {"cell": cell.name, "corner": options.corner, "delay": [], "constraint": [], "runs": {}}
-    for group, tables, runs, converged, source in delay_results:
+    for group, tables, runs, converged, source, stepped in delay_results:
         first = group[0]
         timing.append({
             "pin": first.output, "related_pin": first.related, "timing_type": first.timing_type,
@@ -293,7 +293,7 @@ def characterise_cell(cell: cells.Cell, header: dict, ports: dict, options: Opti
         })
         report["delay"].append({
             "related": first.related, "output": first.output, "timing_type": first.timing_type,
-            "when": first.when, "start": source,
+            "when": first.when, "start": source, "smaller_step": stepped,
             "states": [arc.label for arc in group],
             "tables": {name: report_dict(table) for name, table in tables.items()},
             "convergence": converged,

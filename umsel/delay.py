@@ -9,7 +9,7 @@ from pathlib import Path
 from umsel import grid
 from umsel.cells import Arc
 from umsel.decks import render
-from umsel.spice import Job, run_all
+from umsel.spice import Job, StepError, run_all
 from umsel.waves import Waves, full_ramp
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -36,6 +36,10 @@ LAST_SETTLE_PER_PF = 15 * NS
 MAX_STEP = 20e-12
 MIN_STEP = 0.5e-12
 POINTS_PER_JOB = 7
+# shares of the maximum step at which a deck runs again after ngspice stopped it before its stop
+# time with "Timestep too small", which it does now and then as a step lands just short of a
+# ramp corner
+STEP_SHARES = (1.0, 0.9, 0.8)
 
 
 class DelayError(RuntimeError):
@@ -219,6 +223,8 @@ class ArcGroup:
         self.setup = setup
         self.points: dict[tuple[float, float], dict[str, float]] = {}
         self.worst: dict[tuple[float, float], dict[str, str]] = {}
+        # decks that ran again at a smaller maximum step
+        self.stepped: list[str] = []
 
     @property
     def first(self) -> Arc:
@@ -235,17 +241,35 @@ class ArcGroup:
         todo = [point for point in dict.fromkeys(points) if point not in self.points]
         if not todo:
             return
-        jobs, owners = [], []
         digest = hashlib.sha1(repr(todo).encode()).hexdigest()[:8]
-        for state, arc in enumerate(self.arcs):
-            for start in range(0, len(todo), POINTS_PER_JOB):
-                chunk = [(start + offset, slew, load)
-                         for offset, (slew, load) in enumerate(todo[start:start + POINTS_PER_JOB])]
-                text, expected = deck(arc, self.inputs, chunk, self.setup)
-                name = f"delay_{arc.cell}_{arc.related}_{arc.output}_{state}_{digest}_{start}"
-                jobs.append(Job(name=name, deck=text, expected=expected))
-                owners.append((arc, chunk))
-        results = run_all(jobs, workers=self.setup.workers, root=self.setup.root, cache=self.setup.cache)
+        # bounded by count: each pass either ends or moves one deck to its next share
+        shares: dict[str, int] = {}
+        while True:
+            jobs, owners = [], []
+            for state, arc in enumerate(self.arcs):
+                for start in range(0, len(todo), POINTS_PER_JOB):
+                    chunk = [(start + offset, slew, load)
+                             for offset, (slew, load) in enumerate(todo[start:start + POINTS_PER_JOB])]
+                    name = f"delay_{arc.cell}_{arc.related}_{arc.output}_{state}_{digest}_{start}"
+                    share = shares.get(name, 0)
+                    setup = self.setup
+                    if share:
+                        setup = Setup(**{**self.setup.__dict__,
+                                         "step_scale": self.setup.step_scale * STEP_SHARES[share]})
+                        name += f"_step{share}"
+                    text, expected = deck(arc, self.inputs, chunk, setup)
+                    jobs.append(Job(name=name, deck=text, expected=expected))
+                    owners.append((arc, chunk))
+            try:
+                results = run_all(jobs, workers=self.setup.workers, root=self.setup.root, cache=self.setup.cache)
+                break
+            except StepError as error:
+                name = Path(error.deck).stem
+                base = name.split("_step")[0]
+                shares[base] = shares.get(base, 0) + 1
+                if shares[base] == len(STEP_SHARES):
+                    raise
+                self.stepped.append(base)
         self.setup.runs += [(job.name, result) for job, result in zip(jobs, results)]
 
         found: dict[tuple[float, float], dict[str, float]] = {}

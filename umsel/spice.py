@@ -57,6 +57,10 @@ class SpiceError(RuntimeError):
         super().__init__(message)
 
 
+class StepError(SpiceError):
+    """ngspice stopped a transient before its stop time with "Timestep too small"."""
+
+
 @dataclass
 class Job:
     name: str
@@ -209,10 +213,12 @@ def run(job: Job, workdir: Path, cache: Cache | None = None) -> Result:
 
     # checks
     text = log.read_text(errors="replace")
+    line = _first_failure(text)
+    failure = StepError if line is not None and _LATE_STEP.search(line) else SpiceError
     if not _exit_accepted(done.returncode, text):
-        raise SpiceError(f"ngspice exited with status {done.returncode}", deck, log)
-    if (line := _first_failure(text)) is not None:
-        raise SpiceError(f"ngspice reported '{line}'", deck, log)
+        raise failure(f"ngspice exited with status {done.returncode}", deck, log)
+    if line is not None:
+        raise failure(f"ngspice reported '{line}'", deck, log)
     try:
         values = parse_values(text)
     except ValueError as exc:
