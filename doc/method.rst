@@ -540,7 +540,7 @@ The constraint surfaces of dfrbp_1 are curved on both axes at the scale of a few
 The written library
 -------------------
 
-Refinement gives almost every table its own index, so the writer declares one ``lu_table_template`` for each table shape and every table names the template of its own shape (``delay_9x10``, ``constraint_10x12``, ``constraint_4`` for a one-axis table), its own index values kept. The merge writes these templates after the header, with the index of the first table of that shape. Liberty allows a table to override its template's index with another size, and OpenSTA takes it, but ABC's reader stops on it with an assertion in ``sclLiberty.c``, and ``abc -liberty`` is the step that every Yosys and ORFS flow runs. So ``make mapping`` runs ``yosys-abc -c "read_lib LIB"`` on the committed library, the built sample library and each single-cell library of the sample, and fails on an abort, an error line, a nonzero exit or a missing summary line. ABC's reader skips a sequential cell before it reads its tables (``yosys-abc -c "read_lib liberty/umsel_tt.lib"`` reports "2 cells (6 skipped: 6 seq ...)"), so this read covers the combinational cells only, and so does the read of ``abc -liberty`` when it maps the counter (see Mapping). OpenSTA's clean read is what covers the tables of the flip-flops, the latch and the clock gate: the runs of the mapped counter, of the clock gate and of the SDF round trip all fail on any warning that OpenSTA prints while it reads the library.
+Refinement gives almost every table its own index, so the writer declares one ``lu_table_template`` for each table shape and every table names the template of its own shape (``delay_9x10``, ``constraint_10x12``, ``constraint_4`` for a one-axis table), its own index values kept. The merge writes these templates after the header, with the index of the first table of that shape. Liberty allows a table to override its template's index with another size, and OpenSTA takes it, but ABC's reader stops on it with an assertion in ``sclLiberty.c``, and ``abc -liberty`` is the step that every Yosys and ORFS flow runs. So ``make mapping`` runs ``yosys-abc -c "read_lib LIB"`` on the committed library, the built sample library and each single-cell library of the sample, and fails on an abort, an error line, a nonzero exit or a missing summary line. ABC's reader skips a sequential cell before it reads its tables (``yosys-abc -c "read_lib liberty/umsel_tt.lib"`` reports "3 cells (6 skipped: 6 seq ...)"), so this read covers the combinational cells only, and so does the read of ``abc -liberty`` when it maps the counter (see Mapping). OpenSTA's clean read is what covers the tables of the flip-flops, the latch and the clock gate: the runs of the mapped counter, of the clock gate and of the SDF round trip all fail on any warning that OpenSTA prints while it reads the library.
 
 Every input pin carries ``max_transition``, the largest input slew that its own tables were characterised at (the slew axis of its delay arcs, the constrained axis of its constraint tables and the related axis of the constraints it clocks), and every output pin carries ``max_capacitance``, the largest load of its delay tables, and ``min_capacitance``, the smallest. The library's ``default_max_transition`` and ``default_max_capacitance`` are the smallest of these, so a pin without a limit of its own gets the narrowest range characterised. These are the characterised ranges, not the kit's limits, because beyond them a timer extrapolates our tables and no run of ours stands behind the number. The kit's limits equal our largest index today (2.5074 ns, and 0.3 pF or 0.6 pF for dfrbp_2), but a table that is refined or cut to another range must move its limit with it. ``tests/test_sta_limits.py`` runs ``sta/design_rules.tcl``, an inverter into a register with a 4 ns input slew and 1 pF loads, and requires OpenSTA to report each slew and load violation against the limit written for that pin.
 
@@ -560,7 +560,7 @@ OpenSTA then times the mapped counter with ``sta/counter.tcl``, in the manner of
 SDF round trip
 --------------
 
-``make sdf`` (``sta/sdf_round_trip.tcl``) links one sg13g2_sdfbbp_1 driven from ports (``sta/scan_flop.v``) to the judged library, writes its SDF with ``write_sdf``, reads that file back with ``read_sdf``, and fails on a warning or an error in any step. The SDF must then hold, for Q and for Q_N, an IOPATH from CLK under ``(COND SCE == 1'b1 ...)`` beside the unconditional one. These entries come from the scan mode's clock-to-output arcs, which the written library is to carry beside the unconditional ones with ``when : "SCE"`` and ``sdf_cond : "SCE == 1'b1"``. On the hand-written test input ``tests/cases/sta/scan_flop.lib``, OpenSTA 3.1.0 writes the ``sdf_cond`` string as the COND expression, on its own line before the IOPATH, and an arc with a ``when`` but no ``sdf_cond`` as a second unconditional IOPATH, which the check rejects. The script enables the set and clear arcs (``sta_preset_clear_arcs_enabled``), which OpenSTA otherwise leaves out of its delay calculation and writes with a delay of zero. The committed library has no scan-mode arcs yet, so ``make sdf`` fails on it.
+``make sdf`` (``sta/sdf_round_trip.tcl``) links one sg13g2_sdfbbp_1 driven from ports (``sta/scan_flop.v``) to the judged library, writes its SDF with ``write_sdf``, reads that file back with ``read_sdf``, and fails on a warning or an error in any step. The SDF must then hold, for Q and for Q_N, an IOPATH from CLK under ``(COND SCE == 1'b1 ...)`` beside the unconditional one. These entries come from the scan mode's clock-to-output arcs, which the written library carries beside the unconditional ones with ``when : "SCE"`` and ``sdf_cond : "SCE == 1'b1"``. On the hand-written test input ``tests/cases/sta/scan_flop.lib``, OpenSTA 3.1.0 writes the ``sdf_cond`` string as the COND expression, on its own line before the IOPATH, and an arc with a ``when`` but no ``sdf_cond`` as a second unconditional IOPATH, which the check rejects. The script enables the set and clear arcs (``sta_preset_clear_arcs_enabled``), which OpenSTA otherwise leaves out of its delay calculation and writes with a delay of zero. On the committed library the SDF holds both COND entries and reads back with no warning (``make sdf``, run on the library of this release).
 
 The round trip does not carry the scan mode's delay. OpenSTA writes each conditional IOPATH before the unconditional one of the same pins, and on reading the file back the conditional arcs carry the unconditional delay: 0.30 ns on the test input, where 0.32 ns was written under the COND (``tests/test_sdf_round_trip.py`` keeps this). In a development run with the unconditional entries removed from the written file, the conditional arcs read their own delay. So the check judges that the COND entries are written and that the file reads back cleanly, not the delay that a reader of the file ends with.
 

@@ -2,7 +2,7 @@
 
 Our states in `liberty/umsel_tt.lib` against the states of the same meaning in the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The error is |ours - kit| / kit. A kit state matches one of ours when it gives the same level to every pin that both name, and the most specific match is taken.
 
-The median error over 76 states is 6.6 % (limit 50 %).
+The median error over 78 states is 6.6 % (limit 50 %).
 
 ## Worst states
 
