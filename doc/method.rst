@@ -836,50 +836,52 @@ CI must end within the hour on two cores of the slowest host seen, which gave 0.
 
 Run 7 was a clean clone of commit a10f509 with a copy of the shared folder beside it, ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``, green in 752 s. ``python -m umsel.budget`` on core 2 gave 0.245 to 0.753 s a run at the start and 0.251 to 0.771 s in the middle, so 0.245 to 0.771 s a run, and the projection factors are 0.612 / 0.245 = 2.50 and 2.131 / 0.771 = 2.76. A third call just after the run, with the machine otherwise idle, gave 0.360 to 1.197 s a run, which shows how much one host varies. Projected to the slow host with the factors of the calls during the run, run 7 takes 31.3 to 34.6 minutes, against 50 to 66 minutes for commit ee8ff56.
 
+Run 8 was the same on commit e5a4dd1, which adds sg13g2_buf_1 to the sample, the probed outer intervals of the delay tables, the mapping with ``abc -liberty`` on both libraries and the SDF round trip. It was green in 926 s. ``python -m umsel.budget`` on core 7 gave 0.331 to 0.937 s a run at the start and 0.307 to 0.950 s in the middle, so the factors are 0.612 / 0.307 = 1.99 and 2.131 / 0.950 = 2.24, and run 8 projects to 30.8 to 34.6 minutes on the slow host. A call just after the run gave 0.265 to 0.821 s a run.
+
 .. list-table::
    :header-rows: 1
 
-   * - part of run 7
+   * - part of run 8
      - this host
      - slow host
    * - install, lock and the pending list
-     - 4 s
+     - 6 s
      - 0.2 min
-   * - pytest (1,492 tests, 595 s) beside the seeded sample: inv_1 6 s, nand2_1 20 s, dfrbpq_1 561 s with 1,067 ngspice seconds
-     - 622 s
-     - 25.9 to 28.6 min
-   * - window and record checks of the committed library, unseen points (8 points of 4 tables) and leakage (21 figures) of the sample's library, kit leakage, ABC's reader on 8 libraries, mapping, OpenSTA through the gate
-     - 22 s
+   * - pytest (1,547 tests, 730 s) beside the seeded sample: inv_1 6 s, nand2_1 28 s, buf_1 10 s, dfrbpq_1 681 s with 1,293 ngspice seconds
+     - 764 s
+     - 25.4 to 28.6 min
+   * - window and record checks of the committed library, unseen points (8 points of 4 tables) and leakage of the sample's library, kit leakage, ABC's reader on 10 libraries, the counter mapped and timed on the sample's and the committed library, OpenSTA through the gate, the SDF round trip
+     - 27 s
      - 0.9 to 1.0 min
-   * - ``signoff run`` on ``ci.toml`` (11 s) and ``umsel.toml`` (89 s: logic 29 s, arcs 53 s, faults 36 s)
-     - 100 s
-     - 4.2 to 4.6 min
+   * - ``signoff run`` on ``ci.toml`` (13 s) and ``umsel.toml`` (111 s)
+     - 124 s
+     - 4.1 to 4.6 min
    * - whole ``.ci/run``
-     - 752 s
-     - 31.3 to 34.6 min
+     - 926 s
+     - 30.8 to 34.6 min
 
-The 1,067 ngspice seconds of the seeded dfrbpq_1 split into constraint grid points at two runs a point (461 s, one deck a table), delay and slew tables (240 s), stored probes judged again (218 s), references (95 s), pass-fail points from their stored values (22 s), convergence reruns of the two constraint tables (16 s), Nelder-Mead at two points (9 s) and leakage (7 s). pytest alone took 132 s on two cores of this host (cores 6 and 7 while other jobs ran on the rest), and beside the sample it shares the two cores with it.
+The 1,293 ngspice seconds of the seeded dfrbpq_1 in run 8 split into the constraint decks (784 s), delay and slew tables (315 s, 240 s in run 7, because the outer-interval probes grew the load axes), references (137 s), pass-fail points (24 s), convergence reruns (17 s), the sweep (8 s) and leakage (8 s). In run 7, the 1,067 ngspice seconds of the seeded dfrbpq_1 split into constraint grid points at two runs a point (461 s, one deck a table), delay and slew tables (240 s), stored probes judged again (218 s), references (95 s), pass-fail points from their stored values (22 s), convergence reruns of the two constraint tables (16 s), Nelder-Mead at two points (9 s) and leakage (7 s). pytest alone took 132 s on two cores of this host (cores 6 and 7 while other jobs ran on the rest), and beside the sample it shares the two cores with it.
 
-The end state adds two corners, recovery, removal and pulse widths, the timed paths, the custom cell and the shard test. The plan gives each part of the complete ``.ci/run`` an allowance on the slow host. The table holds run 7's measured part beside it where one is built, projected with the upper factor, and the allowance where the part is not built yet or only in part.
+The end state adds two corners, recovery, removal and pulse widths, the timed paths, the custom cell and the shard test. The plan gives each part of the complete ``.ci/run`` an allowance on the slow host. The table holds run 8's measured part beside it where one is built, projected with the upper factor, and the allowance where the part is not built yet or only in part.
 
 .. list-table::
    :header-rows: 1
 
    * - part at the end state
      - allowance
-     - run 7 on the slow host
+     - run 8 on the slow host
      - counted
    * - install, lock, pending list, OpenSTA, Yosys and ABC reads, the gate's STA run, window checks, record checks
      - 1 min
-     - 0.6 min (install, lock, pending list, window, records, kit leakage, ABC's reader, mapping, the gate's STA)
+     - 0.6 min (install, lock, pending list, window, records, kit leakage, ABC's reader, the gate's STA, the SDF round trip)
      - 1 min
    * - pytest beside the tt sample: inv_1, nand2_1, buf_1 and dfrbpq_1 seeded, every table kind, the sweep and the cross-checks at two points
      - 30 min
-     - 28.6 min, without buf_1 and without recovery, removal and pulse widths
+     - 28.6 min, without recovery, removal and pulse widths
      - 30 min
    * - on the fresh tt sample library: unseen points and leakage, the counter mapped with ``abc -liberty``, its timed paths
      - 4 min
-     - 0.6 min for the unseen points and leakage; mapping and timed paths not built
+     - 0.7 min for the unseen points, leakage and the mapping; timed paths not built
      - 4 min
    * - the ss and ff samples and their own checks
      - 1.5 min
@@ -902,4 +904,4 @@ The end state adds two corners, recovery, removal and pulse widths, the timed pa
      - 34.6 min
      - 55 min
 
-Every counted row is within its allowance, so the end state as planned fits in 55 minutes on the slow host, and today's CI projects to at most 34.6 minutes, within the 40 minutes that this change was to reach. The row ``budget:ci_hour:slow_host`` has left ``signoff/pending``. The tightest part is pytest beside the sample, which has 1.4 minutes left for buf_1 and the sample's new tables, so each of those must report its measured time against this row.
+Every counted row is within its allowance, so the end state as planned fits in 55 minutes on the slow host, and today's CI projects to at most 34.6 minutes (run 8, as run 7 before it). The tightest part is pytest beside the sample, which has 1.4 minutes left on the slow host for the sample's recovery, removal and pulse-width tables, so each of those must report its measured time against this row.
