@@ -17,7 +17,7 @@ COMMITTED := liberty/umsel_$(CORNER).lib
 PROBES = $(patsubst %.lib,%.probes.json,$(1))
 STAMP := build/.installed
 
-.PHONY: lib ci merge singles report check test validate window records records-check mapping sta-gate sdf pending signoff latch-point latch-plain latch-check fold-check leakage-check leakage-kit leakage-inv leakage-inv-check install clean
+.PHONY: lib ci merge singles report method-report release check test validate window records records-check mapping sta-gate sdf pending signoff latch-point latch-plain latch-check fold-check leakage-check leakage-kit leakage-inv leakage-inv-check install clean
 
 # unseeded: the kit's grids, refined; the committed library, its probes and the sample's single-cell files
 lib: $(STAMP)
@@ -30,9 +30,11 @@ lib: $(STAMP)
 	cp $(foreach cell,$(CI_CELLS),$(BUILT)/single/$(cell).lib) liberty/$(CORNER)/
 	mkdir -p tests/cases/fold
 	cp $(BUILT)/fold/$(FOLD_CASE).json tests/cases/fold/
-	$(MAKE) report REPORTS=reports
+	$(MAKE) method-report REPORTS=reports
 	$(MAKE) leakage-kit JUDGED=$(COMMITTED) REPORTS=reports
 	$(MAKE) records
+	$(MAKE) signoff CONFIG=signoff/umsel.toml
+	$(MAKE) release REPORTS=reports
 
 # seeded from the committed library: its grids, its values and pass-fail points as first guesses, its
 # probes as checks; Nelder-Mead and the convergence reruns at the slowest corner of one setup and one
@@ -42,14 +44,23 @@ ci: $(STAMP)
 		--generator "make ci" $(CI_CELLS)
 	$(MAKE) merge MERGE_CELLS="$(CI_CELLS)" GENERATOR="make ci"
 	$(MAKE) singles GENERATOR="make ci"
-	$(MAKE) report REPORTS=$(BUILT)/report SWEEP_CELL=sg13g2_dfrbpq_1
+	$(MAKE) method-report REPORTS=$(BUILT)/report SWEEP_CELL=sg13g2_dfrbpq_1
 
 # the study's sweep of a flip-flop's D and the method report
 REPORTS ?= reports
 SWEEP_CELL ?= sg13g2_dfrbp_1
-report:
+method-report:
 	$(PYTHON) -m umsel sweep --corner $(CORNER) $(SWEEP_CELL) D
 	$(PYTHON) -m umsel.report --corner $(CORNER) --build build --out $(REPORTS) --sweep $(SWEEP_CELL)_D
+
+# the release report of the committed library, from the signoff run on it, which must have judged
+# this very file and cell list
+release:
+	$(PYTHON) -m umsel.release --corner $(CORNER) --config signoff/umsel.toml \
+		--signoff build/signoff/umsel/report.json --reference build/signoff/umsel/models/reference.$(CORNER).csv \
+		--out $(REPORTS)
+
+report: method-report release
 
 GENERATOR ?= make lib
 merge:
@@ -84,6 +95,7 @@ check: $(STAMP)
 	$(call timed,sdf,$(MAKE) sdf JUDGED=$(COMMITTED))
 	$(call timed,signoff ci,$(MAKE) signoff CONFIG=signoff/ci.toml)
 	$(call timed,signoff umsel,$(MAKE) signoff CONFIG=signoff/umsel.toml)
+	$(call timed,release report,$(MAKE) release REPORTS=$(BUILT)/report)
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q

@@ -119,6 +119,10 @@ Third review
      - case
      - outcome
      - covered by
+   * - 14
+     - The release report could describe another library than the one it names: ``signoff/ci.toml`` and ``signoff/umsel.toml`` both said ``name = "umsel"``, so both runs wrote ``build/signoff/umsel/`` and each emptied it first.
+     - Fixed. ``signoff/ci.toml`` is named ``umsel-ci``. ``make lib`` runs ``signoff run signoff/umsel.toml`` on the library it has just written before ``make release``, and ``make check`` builds the release report after that run. The report takes the ``report.json`` it reads as an argument and fails unless that run has the configuration's name and judged the same library file (by SHA-256) and the same cell list. The corner samples have no configuration yet, because no corner is built.
+     - ``tests/test_release.py``: ``test_a_run_on_another_library_fails``, ``test_a_run_on_another_cell_list_fails``, ``test_a_run_of_another_configuration_fails`` and ``test_the_two_configurations_have_names_of_their_own``, and the ``release report`` part of ``make check`` in every CI run
    * - 18
      - The CI hour is already spent on the slow host, and each later item adds work: 36 min at 0.442 to 1.190 s a run is 50 to 65 min at 0.612 to 2.131 s, and the two corners, the new tables and the doubled unseen points would take it to 90 to 125 min.
      - The end-state budget is written first, in ``doc/method.rst`` (CI budget), with an allowance for every part of ``.ci/run`` at the slow host's unit cost, summing to at most 50 minutes. Unseen points are judged by the two-run window of a refinement probe and searched on only when it misses, so they cost about 2 runs a point instead of 8.
@@ -137,8 +141,8 @@ Fourth review
      - covered by
    * - 19
      - No library that CI writes could be mapped by ``abc -liberty``: with an inverter and a NAND2 ABC stops with "Library with only 2 cell classes cannot be used", so the mapping and the timed paths never judged fresh models.
-     - Not built yet. sg13g2_buf_1 joins the cell list and every sample, and the counter is mapped with ``abc -liberty`` on the library that CI has just written.
-     - ``signoff/pending``, row ``spec:cell_buf_1``
+     - Fixed. sg13g2_buf_1 is in the cell list and the tt sample, and ``make mapping`` maps the counter with ``abc -liberty`` on the library that CI has just written and on the committed library, then times it in OpenSTA. The timed paths are not built yet (``spec:timed_paths``), and no corner sample exists yet.
+     - ``tests/test_mapping.py`` (ABC's refusal and crash on libraries without a buffer) and the ``mapping`` part of ``make check`` in every CI run
    * - 20
      - A record of the own checks could stay fresh while the inputs of its verdict changed: a kit update of one cell's CDL, or a new side state in ``cells/sg13g2.toml``, changes neither the library, nor the check modules, nor the model files. A key built like the result cache's would also hold the absolute kit path.
      - Fixed. The key of ``reports/checks_CORNER.json`` hashes the library's probes file, the cell list, every module and deck template, the converted netlists and the kit CDL, the ``.spiceinit``, the model files and the ngspice version, with kit paths relative to ``PDK_ROOT``. The record lists the tables and states it judged, and CI compares that list with the library.
