@@ -163,6 +163,12 @@ fold-check:
 latch-check: latch-point
 	$(MAKE) latch-plain
 
+# the plain benches of the five constraint entries where signoff found the kit most optimistic,
+# each run settled, at the kit's value and at ours
+.PHONY: findings
+findings:
+	$(PYTHON) tests/findings_plain.py --out reports/findings_tt.json
+
 # the last line of signoff decides; only SIGNOFF PASS is signed off, SIGNOFF OPEN lists pending rows
 signoff:
 	mkdir -p build
