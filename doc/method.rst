@@ -564,6 +564,15 @@ SDF round trip
 
 The round trip does not carry the scan mode's delay. OpenSTA writes each conditional IOPATH before the unconditional one of the same pins, and on reading the file back the conditional arcs carry the unconditional delay: 0.30 ns on the test input, where 0.32 ns was written under the COND (``tests/test_sdf_round_trip.py`` keeps this). In a development run with the unconditional entries removed from the written file, the conditional arcs read their own delay. So the check judges that the COND entries are written and that the file reads back cleanly, not the delay that a reader of the file ends with.
 
+Release report
+--------------
+
+``make release`` (``umsel/release.py``) writes ``reports/tt.md`` and its histograms from the ``report.json`` and ``reference.tt.csv`` of ``signoff run signoff/umsel.toml``, from the committed library, the kit's Liberty, the record ``reports/checks_tt.json`` and ``signoff/pending``. It first checks that the signoff run is the configuration's own (``umsel``, where ``signoff/ci.toml`` is ``umsel-ci``), that it judged the library file on disk (the SHA-256 of its ``inputs``) and that its cells, the configuration's and the library's are the same list. ``make lib`` runs signoff on the library it has just written before the report, and ``make check`` builds the report again into ``build/tt/report/`` after its own signoff run, so a stale run or a missing input fails CI.
+
+The error is the kit's value minus ours, so a negative error is one on which the kit is optimistic for sign-off. Constraints are compared in ps and delays, slews and leakage in % of ours, class by class (setup, hold, latch setup and hold, clock-gate setup and hold, clock to output, clear and preset, and combinational delay and slew, and leakage). A kit constraint is a finding where it differs from ours by more than the unseen-point bound (5 % or 3 ps, whichever is larger), and a kit leakage state where it differs by more than 2 % or 1 pW. The coverage table lists each arc kind of each cell at each corner as built or by the pending row that keeps it out, and the report fails when an arc kind is neither.
+
+The five tables on which the kit is most optimistic were run again at their worst entry with plain testbenches, written apart from our templates and searches (``tests/findings_plain.py``, one deck each in ``tests/cases/findings/``, one pytest each in ``tests/test_findings_plain.py``, ``make findings`` writes ``reports/findings_tt.json``). Each deck runs the reference capture, the capture with the constrained pin moved at the kit's value, and the capture at ours, in the side state that set the written entry (D=1 and SCD=0 for both SCE tables of sg13g2_sdfbbp_1). At the kit's value the scan flip-flop stores the wrong value in both SCE cases, and the two dfrbp hold entries and the latch setup entry capture late, with pushouts of 31.9 %, 28.5 % and 22.9 % against the 10 % limit. At our value every bench passes with a worst pushout of 9.96 to 10.00 %, as the passing end of a 0.1 ps bracket should. With a quarter of the time step (``--step-scale 0.25``, a development run not repeated in CI) three of them end just above 10 % at our value (up to 10.25 %), which lies within the convergence bound of 1 % or 0.5 ps, and none of the verdicts at the kit's value changes. The report fails unless the benches ran at the entries that it picks and at the values that signoff's comparison gives.
+
 Changes to the plan
 -------------------
 

@@ -187,3 +187,19 @@ def test_a_run_of_another_configuration_fails(small_library):
 def test_the_two_configurations_have_names_of_their_own():
     names = {release.read_config(ROOT / "signoff" / f"{config}.toml")[0] for config in ("umsel", "ci")}
     assert names == {"umsel", "umsel-ci"}
+
+
+# what ran and what did not
+
+def test_an_arc_kind_neither_built_nor_pending_fails():
+    from umsel import cells
+
+    listed = {name: cells.load()[name] for name in ("sg13g2_inv_1", "sg13g2_dfrbp_1")}
+    rows = {"spec:corner_ss", "spec:corner_ff", "spec:recovery_removal", "spec:min_pulse_width"}
+    found = release.coverage(listed, LIBRARY, rows)
+    assert ["sg13g2_dfrbp_1", "recovery and removal", "pending (spec:recovery_removal)",
+            "pending (spec:corner_ss)", "pending (spec:corner_ff)"] in found
+    assert ["sg13g2_inv_1", "delay and slew", "built", "pending (spec:corner_ss)", "pending (spec:corner_ff)"] in found
+    for missing in sorted(rows):
+        with pytest.raises(ReleaseError, match="neither"):
+            release.coverage(listed, LIBRARY, rows - {missing})

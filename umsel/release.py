@@ -482,32 +482,44 @@ def build(corner: str, config: Path, report_path: Path, reference: Path, out: Pa
     # the benches at the kit's own values
     benched = most_optimistic(entries)
     findings_path = Path(findings_path or root / "reports" / f"findings_{corner}.json")
-    runs = listing(entry(read_json(findings_path).data, "findings", str(findings_path)), str(findings_path))
+    runs = mapping(entry(read_json(findings_path).data, "findings", str(findings_path)), str(findings_path))
     if len(runs) != len(benched):
         raise ReleaseError(f"{findings_path}: {len(runs)} bench runs for {len(benched)} most optimistic entries")
     bench_rows = []
-    for found, run in zip(benched, runs):
-        run_where = f"{findings_path}: {found.label}"
+    for found in benched:
         pin, related = found.pins
-        if (run.get("cell"), run.get("pin"), run.get("timing_type"), run.get("table")) != \
-                (found.cell, pin, found.timing_type, found.table):
-            raise ReleaseError(f"{run_where}: the bench ran {run.get('cell')} {run.get('pin')} "
-                               f"{run.get('timing_type')} {run.get('table')}, the report picks another entry")
-        if not (math.isclose(float(run.get("kit", math.nan)), found.kit, abs_tol=0.01) and
-                math.isclose(float(run.get("ours", math.nan)), found.ours, abs_tol=0.01)):
+        key = (found.cell, pin, related, found.timing_type, found.table)
+        matching = [(name, run) for name, run in runs.items()
+                    if isinstance(run, dict) and isinstance(run.get("row"), dict) and
+                    tuple(run["row"].get(field) for field in ("cell", "constrained_pin", "related_pin",
+                                                              "timing_type", "table")) == key]
+        if len(matching) != 1:
+            raise ReleaseError(f"{findings_path}: {len(matching)} bench runs of {found.label}, expected one")
+        name, run = matching[0]
+        run_where = f"{findings_path}: {name}"
+        row = mapping(entry(run, "row", run_where), run_where)
+        if not (math.isclose(float(entry(row, "kit_ps", run_where)), found.kit, abs_tol=0.01) and
+                math.isclose(float(entry(row, "ours_ps", run_where)), found.ours, abs_tol=0.01)):
             raise ReleaseError(f"{run_where}: the bench ran at other values than the comparison gives")
-        at_kit = mapping(entry(run, "at_kit", run_where), run_where)
-        at_ours = mapping(entry(run, "at_ours", run_where), run_where)
-        bench_rows.append([found.label, found.index, fmt(found.kit), str(at_kit.get("captured")),
-                           fmt(float(entry(at_kit, "pushout_pct", run_where))), fmt(found.ours),
-                           str(at_ours.get("captured")), fmt(float(entry(at_ours, "pushout_pct", run_where))),
-                           text(entry(run, "verdict", run_where), run_where)])
+        outcome = []
+        for side in ("kit", "ours"):
+            result = mapping(entry(run, side, run_where), f"{run_where} {side}")
+            pushout = result.get("worst_pushout_percent")
+            failures = listing(result.get("fails_by", []), f"{run_where} {side} fails_by")
+            outcome += [str(entry(result, "captured", run_where)),
+                        "no crossing" if pushout is None else fmt(float(pushout), 3),
+                        ", ".join(failures) or "passes"]
+        side_state = ", ".join(f"{pin_name}={level}" for pin_name, level in
+                               mapping(run.get("side_state", {}), run_where).items()) or "none"
+        bench_rows.append([found.label, found.index, side_state, fmt(found.kit), outcome[0], outcome[1], outcome[2],
+                           fmt(found.ours), outcome[3], outcome[4], outcome[5]])
     lines += [f"The {len(benched)} tables where the kit is most optimistic were run at their worst entry with a "
               f"plain testbench (`tests/findings_plain.py`, decks in `tests/cases/findings/`, one pytest each, "
               f"results in `{findings_path}`), once with the constrained pin moved at the kit's value and once "
               f"at ours.", ""]
-    lines += table(["table", "at (our index)", "kit (ps)", "captured at the kit's", "pushout (%)", "ours (ps)",
-                    "captured at ours", "pushout (%)", "at the kit's value"], bench_rows)
+    lines += table(["table", "at (our index)", "side state", "kit (ps)", "captured", "pushout (%)", "verdict",
+                    "ours (ps)", "captured", "pushout (%)", "verdict"], bench_rows)
+    lines += ["", f"The criterion is ours: {text(entry(read_json(findings_path).data, 'criterion', str(findings_path)), str(findings_path))}.", ""]
     lines += [""]
 
     # the leakage bias
