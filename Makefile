@@ -168,6 +168,11 @@ signoff:
 	mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff_$(notdir $(basename $(CONFIG))).txt; test $${PIPESTATUS[0]} -eq 0
 
+# CharLib 1.0.0 from PyPI beside the committed library, one run a cell, as a report outside check
+.PHONY: peer
+peer:
+	$(PYTHON) -m umsel.peer
+
 install: $(STAMP)
 
 $(STAMP): pyproject.toml
