@@ -609,8 +609,8 @@ def main(argv=None) -> int:
         spiceinit = spice.kit_spiceinit()
 
         WORK.mkdir(parents=True, exist_ok=True)
-        venv = WORK / "venv"
-        print(f"peer: making {venv} and installing {' '.join(extra_packages())} from PyPI", flush=True)
+        venv = (WORK / "venv").resolve()
+        print(f"peer: making {WORK / 'venv'} and installing {' '.join(extra_packages())} from PyPI", flush=True)
         install = make_venv(venv, extra_packages(), WORK / "pip.log")
         versions = probe_versions(venv, WORK)
         print(f"peer: {versions_line(versions)}", flush=True)
