@@ -142,6 +142,13 @@ def test_flip_flop_configuration():
 
     assert entry["clock"] == "posedge CLK" and entry["reset"] == "negedge RESET_B" and "set" not in entry
     assert entry["inputs"] == ["D"]
-    assert entry["functions"] == ["Q<=D", "Q_N<=!(D)"]
+    assert entry["functions"] == ["Q<=D", "Q_N<=(!(D))"]
     assert config["settings"]["cell_defaults"]["slews"] == [0.0186, 0.0966, 2.5074]
     assert config["settings"]["logic_thresholds"] == {"low": 0.2, "high": 0.8, "low_to_high": 0.5, "high_to_low": 0.5}
+
+
+def test_negations_are_grouped_as_in_charlibs_own_functions():
+    assert peer.expression("!(A&B)", "nand") == "(!(A&B))"
+    assert peer.expression("(D&!SCE)|(SCD&SCE)", "scan") == "(D&(!SCE))|(SCD&SCE)"
+    with pytest.raises(peer.PeerError):
+        peer.expression("A&!(B", "open")

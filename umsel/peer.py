@@ -39,6 +39,7 @@ TIME_LIMIT = 1800
 POINT_TOLERANCE = 1e-6
 TRACEBACK_FRAMES = 3
 OUTPUT_LINES = 5
+LOGGED_LINES = 3
 
 DELAY_KINDS = set(liberty.DELAY_TABLES)
 TABLE_KINDS = liberty.DELAY_TABLES + liberty.CONSTRAINT_TABLES
@@ -119,10 +120,36 @@ def probe_versions(venv: Path, folder: Path) -> dict:
 # CharLib configuration
 
 def expression(text: str, where: str) -> str:
+    """A function in the form of CharLib's own list, with every negation in parentheses. CharLib
+    evaluates a function by turning ! into Python's not, which is a syntax error after & or |."""
     text = text.replace("*", "&").replace("+", "|").replace(" ", "")
     if not text or re.search(r"[^A-Za-z0-9_()!&|^]", text):
         raise PeerError(f"{where}: CharLib cannot read the function {text!r}")
-    return text
+
+    grouped, position = [], 0
+    while position < len(text):
+        if text[position] != "!":
+            grouped.append(text[position])
+            position += 1
+            continue
+        start = position + 1
+        if text[start:start + 1] == "(":
+            depth = 0
+            for end, character in enumerate(text[start:], start):
+                depth += {"(": 1, ")": -1}.get(character, 0)
+                if depth == 0:
+                    break
+            if depth != 0:
+                raise PeerError(f"{where}: unbalanced parentheses in {text!r}")
+            end += 1
+        else:
+            name = re.match(r"\w+", text[start:])
+            if not name:
+                raise PeerError(f"{where}: nothing to negate at {text[position:]!r}")
+            end = start + name.end()
+        grouped.append(f"(!{expression(text[start:end], where)})")
+        position = end
+    return "".join(grouped)
 
 
 def edge_pin(text: str, where: str) -> tuple[str, str]:
@@ -144,7 +171,6 @@ def storing_form(cell: cell_list.Cell) -> dict:
     else:
         clock, data = cell.gating["clock"], cell.latch["data_in"]
     edge, clock_pin = edge_pin(clock, where)
-    data = expression(data, where)
     form = {"clock": f"{edge} {clock_pin}"}
     controls = {clock_pin}
     for key, role in (("clear", "reset"), ("preset", "set")):
@@ -158,9 +184,9 @@ def storing_form(cell: cell_list.Cell) -> dict:
     for output in cell.outputs:
         stored = cell.function[output]
         if stored == state or (cell.kind == "clock_gate" and output == cell.gating["out"]):
-            functions.append(f"{output}<={data}")
+            functions.append(f"{output}<={expression(data, where)}")
         elif stored == inverse:
-            functions.append(f"{output}<=!({data})")
+            functions.append(f"{output}<={expression(f'!({data})', where)}")
         else:
             raise PeerError(f"{where}: output {output} ({stored}) has no CharLib form")
     form.update({"inputs": [pin for pin in cell.inputs if pin not in controls], "functions": functions,
@@ -271,12 +297,17 @@ class Activity:
     capacitance: list[str] = field(default_factory=list)
     trials: dict[str, int] = field(default_factory=dict)
     last: str | None = None
+    # ngspice output that PySpice logged as an error, once each
+    logged: list[str] = field(default_factory=list)
 
 
 def activity(output: str) -> Activity:
     """What CharLib printed that it ran."""
     found = Activity()
     for line in output.splitlines():
+        logged = re.search(r"NgSpiceShared\._send_char - ERROR - (.*)$", re.sub(r"\x1b\[[0-9;]*m", "", line))
+        if logged and logged.group(1).strip() not in found.logged:
+            found.logged.append(logged.group(1).strip())
         if not line.startswith("Running "):
             continue
         found.last = line.strip()
@@ -472,8 +503,14 @@ def did(run: Run) -> str:
     else:
         sentence = "CharLib ran no simulation that it printed"
     if run.status is None:
-        return f"{sentence}, and was stopped by our limit of {run.limit:g} s."
-    return f"{sentence}, then exited with status {run.status}."
+        sentence += f", and was stopped by our limit of {run.limit:g} s."
+    else:
+        sentence += f", then exited with status {run.status}."
+    if found.logged:
+        shown = found.logged[-LOGGED_LINES:]
+        sentence += f" PySpice logged {'this ngspice line' if len(shown) == 1 else 'these ngspice lines'} as " \
+                    f"{'an error' if len(shown) == 1 else 'errors'}: {', '.join(f'`{line}`' for line in shown)}."
+    return sentence
 
 
 def failure(run: Run) -> list[str]:
