@@ -481,6 +481,10 @@ def compare(theirs: dict, ours: dict) -> Comparison:
 
 # report
 
+def listed(items: list[str]) -> str:
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
 def label(key: tuple) -> str:
     return f"{key[0]} from {key[1]} {key[2]} {key[3]}"
 
@@ -494,7 +498,7 @@ def did(run: Run) -> str:
     found = activity(run.output)
     parts = []
     if found.capacitance:
-        parts.append(f"began measuring the input capacitance of {', '.join(found.capacitance)}")
+        parts.append(f"began measuring the input capacitance of {listed(found.capacitance)}")
     for kind, count in found.trials.items():
         parts.append(f"started {count} {kind} trial{'s' if count != 1 else ''}")
     if parts:
@@ -509,7 +513,7 @@ def did(run: Run) -> str:
     if found.logged:
         shown = found.logged[-LOGGED_LINES:]
         sentence += f" PySpice logged {'this ngspice line' if len(shown) == 1 else 'these ngspice lines'} as " \
-                    f"{'an error' if len(shown) == 1 else 'errors'}: {', '.join(f'`{line}`' for line in shown)}."
+                    f"{'an error' if len(shown) == 1 else 'errors'}: {listed([f'`{line}`' for line in shown])}."
     return sentence
 
 
@@ -589,7 +593,7 @@ def render(commit: str, versions: dict, install: list[str], header: dict, runs: 
         for run in failed:
             groups.setdefault(tuple(failure(run)), []).append(run.cell)
         for text, names in groups.items():
-            lines.append(f"The output of {', '.join(names)} ({versions_line(versions)}) ends with:")
+            lines.append(f"The output of {listed(names)} ({versions_line(versions)}) ends with:")
             lines += ["", "```", *text, "```", ""]
 
     for run in runs:
