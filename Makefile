@@ -137,6 +137,13 @@ leakage-check:
 leakage-kit:
 	$(PYTHON) -m umsel leakage-kit --corner $(CORNER) --out $(REPORTS) $(JUDGED) $(LEAKAGE_CELLS)
 
+# each source's share of a few states of the committed library, beside the kit's figure and the
+# same states with the kit's 1 pS shunts; not part of check
+.PHONY: leakage-split
+leakage-split:
+	$(PYTHON) -m umsel.leakage_split --corner $(CORNER) --library $(COMMITTED) --generator "make leakage-split" \
+		--out reports/leakage_split_$(CORNER).json
+
 # sg13g2_inv_1 characterised alone into a library of its own, which the swapped-leakage fault's check reads
 INV_LIB := $(BUILT)/inv/umsel_$(CORNER).lib
 leakage-inv:
