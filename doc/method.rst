@@ -493,7 +493,7 @@ Two own checks judge the written library, and both are accuracy gates on the com
 
 As a hand calculation, ``tests/test_leakage.py`` runs a DC sweep of a lone NMOS and PMOS at the sizes of sg13g2_inv_1 and adds up the currents from VDD. With A low the off NMOS leaks 16.23 pA and the gate of the on PMOS 17.65 pA, 40.65 pW at 1.2 V, against 40.66 pW measured in the cell. With A high it is 46.04 pA and 20.20 pA, 79.49 pW against 79.53 pW. The gate tunnelling of the on device is as large as the off current here, so the off transistor alone would give only 48 % and 69 % of the state. The two states differ by a factor of 1.96, so the test catches swapped states and a factor of 2. These figures come from the test's own runs during development, on top of commit 1977143.
 
-The ``make lib`` run whose library commit df539e3 holds (eight cores, cached for the timing tables, uncached for leakage) measured these states. The unseen-leakage check then passed on 148 figures of the eight cells with a worst miss of 0.0005 pW, and the kit comparison gave a median error of 6.6 % over 76 matched states (``reports/leakage_kit_tt.md`` and the histogram ``reports/leakage_kit_tt.png``). Our states lie below the kit's in all but a few, and the worst is the clock gate's ``!CLK&!GATE&SCE&!GCLK`` at 22.6 %. Four clock-gate states with CLK high (GCLK unlike GATE or SCE) have no kit state of the same meaning and are left out of the median.
+The ``make lib`` run whose library commit df539e3 holds (eight cores, cached for the timing tables, uncached for leakage) measured these states. The unseen-leakage check then passed on 148 figures of the eight cells with a worst miss of 0.0005 pW, and the kit comparison gave a median error of 6.6 % over 76 matched states (``reports/leakage_kit_tt.md`` and the histogram ``reports/leakage_kit_tt.png``). Our states lie below the kit's in all but a few, and the worst is the clock gate's ``!CLK&!GATE&SCE&!GCLK`` at 22.6 %. Four clock-gate states with CLK high (GCLK unlike GATE or SCE) have no kit state of the same meaning and are left out of the median. The bias has a measured cause, given in ``doc/leakage_bias.md`` and quoted in the release report: the kit's figures hold a 1 pS shunt across drain-bulk, source-bulk and drain-source of every MOS finger, a simulator's default minimum conductance that ngspice's ``gmin`` does not place on the kit's PSP devices. With those shunts added (``make leakage-split``), 71 of the 78 matched states meet the kit within 0.074 %, and each of the other seven matches another of our states, so the kit's ``when`` strings, not the devices, differ there. We keep the states without the shunts, because they are no device current.
 
 .. list-table::
    :header-rows: 1
@@ -847,46 +847,51 @@ Run 7 was a clean clone of commit a10f509 with a copy of the shared folder besid
 
 Run 8 was the same on commit e5a4dd1, which adds sg13g2_buf_1 to the sample, the probed outer intervals of the delay tables, the mapping with ``abc -liberty`` on both libraries and the SDF round trip. It was green in 926 s. ``python -m umsel.budget`` on core 7 gave 0.331 to 0.937 s a run at the start and 0.307 to 0.950 s in the middle, so the factors are 0.612 / 0.307 = 1.99 and 2.131 / 0.950 = 2.24, and run 8 projects to 30.8 to 34.6 minutes on the slow host. A call just after the run gave 0.265 to 0.821 s a run.
 
+Run 9 was the same on commit fe144f6, which adds the release report to ``make check`` and the findings benches, the leakage split, the peer report and the release report to pytest (92 tests). It was green in 820 s. ``python -m umsel.budget`` on core 7 gave 0.278 to 0.822 s a run at the start and 0.260 to 0.803 s in the middle, so the factors are 0.612 / 0.260 = 2.35 and 2.131 / 0.822 = 2.59, and run 9 projects to 32.2 to 35.4 minutes on the slow host. The host was faster than in run 8, so the same work projects longer, and the table below holds run 9.
+
 .. list-table::
    :header-rows: 1
 
-   * - part of run 8
+   * - part of run 9
      - this host
      - slow host
    * - install, lock and the pending list
      - 6 s
-     - 0.2 min
-   * - pytest (1,547 tests, 730 s) beside the seeded sample: inv_1 6 s, nand2_1 28 s, buf_1 10 s, dfrbpq_1 681 s with 1,293 ngspice seconds
-     - 764 s
-     - 25.4 to 28.6 min
+     - 0.2 to 0.3 min
+   * - pytest (1,639 tests, 638 s) beside the seeded sample: inv_1 6 s, nand2_1 23 s, buf_1 9 s, dfrbpq_1 595 s with 1,136 ngspice seconds
+     - 668 s
+     - 26.2 to 28.9 min
    * - window and record checks of the committed library, unseen points (8 points of 4 tables) and leakage of the sample's library, kit leakage, ABC's reader on 10 libraries, the counter mapped and timed on the sample's and the committed library, OpenSTA through the gate, the SDF round trip
-     - 27 s
+     - 24 s
      - 0.9 to 1.0 min
-   * - ``signoff run`` on ``ci.toml`` (13 s) and ``umsel.toml`` (111 s)
-     - 124 s
-     - 4.1 to 4.6 min
+   * - ``signoff run`` on ``ci.toml`` (12 s) and ``umsel.toml`` (100 s)
+     - 112 s
+     - 4.4 to 4.8 min
+   * - the release report of the committed library
+     - 5 s
+     - 0.2 min
    * - whole ``.ci/run``
-     - 926 s
-     - 30.8 to 34.6 min
+     - 820 s
+     - 32.2 to 35.4 min
 
 The 1,293 ngspice seconds of the seeded dfrbpq_1 in run 8 split into the constraint decks (784 s), delay and slew tables (315 s, 240 s in run 7, because the outer-interval probes grew the load axes), references (137 s), pass-fail points (24 s), convergence reruns (17 s), the sweep (8 s) and leakage (8 s). In run 7, the 1,067 ngspice seconds of the seeded dfrbpq_1 split into constraint grid points at two runs a point (461 s, one deck a table), delay and slew tables (240 s), stored probes judged again (218 s), references (95 s), pass-fail points from their stored values (22 s), convergence reruns of the two constraint tables (16 s), Nelder-Mead at two points (9 s) and leakage (7 s). pytest alone took 132 s on two cores of this host (cores 6 and 7 while other jobs ran on the rest), and beside the sample it shares the two cores with it.
 
-The end state adds two corners, recovery, removal and pulse widths, the timed paths, the custom cell and the shard test. The plan gives each part of the complete ``.ci/run`` an allowance on the slow host. The table holds run 8's measured part beside it where one is built, projected with the upper factor, and the allowance where the part is not built yet or only in part.
+The end state adds two corners, recovery, removal and pulse widths, the timed paths, the custom cell and the shard test. The plan gives each part of the complete ``.ci/run`` an allowance on the slow host. The table holds run 9's measured part beside it where one is built, projected with the upper factor, and the allowance where the part is not built yet or only in part.
 
 .. list-table::
    :header-rows: 1
 
    * - part at the end state
      - allowance
-     - run 8 on the slow host
+     - run 9 on the slow host
      - counted
    * - install, lock, pending list, OpenSTA, Yosys and ABC reads, the gate's STA run, window checks, record checks
      - 1 min
-     - 0.6 min (install, lock, pending list, window, records, kit leakage, ABC's reader, the gate's STA, the SDF round trip)
+     - 0.8 min (install, lock, pending list, window, records, kit leakage, ABC's reader, the gate's STA, the SDF round trip, the release report)
      - 1 min
    * - pytest beside the tt sample: inv_1, nand2_1, buf_1 and dfrbpq_1 seeded, every table kind, the sweep and the cross-checks at two points
      - 30 min
-     - 28.6 min, without recovery, removal and pulse widths
+     - 28.9 min, without recovery, removal and pulse widths
      - 30 min
    * - on the fresh tt sample library: unseen points and leakage, the counter mapped with ``abc -liberty``, its timed paths
      - 4 min
@@ -898,7 +903,7 @@ The end state adds two corners, recovery, removal and pulse widths, the timed pa
      - 1.5 min
    * - ``signoff run`` on the tt sample, the corner samples and the committed library at three corners
      - 13 min
-     - 4.6 min at tt only
+     - 4.8 min at tt only
      - 13 min
    * - the custom cell: a small block placed and routed, ``signoff run signoff/custom.toml``
      - 4 min
@@ -910,7 +915,7 @@ The end state adds two corners, recovery, removal and pulse widths, the timed pa
      - 1.5 min
    * - whole ``.ci/run``
      - 55 min
-     - 34.6 min
+     - 35.4 min
      - 55 min
 
-Every counted row is within its allowance, so the end state as planned fits in 55 minutes on the slow host, and today's CI projects to at most 34.6 minutes (run 8, as run 7 before it). The tightest part is pytest beside the sample, which has 1.4 minutes left on the slow host for the sample's recovery, removal and pulse-width tables, so each of those must report its measured time against this row.
+Every counted row is within its allowance, so the end state as planned fits in 55 minutes on the slow host, and today's CI projects to at most 35.4 minutes (run 9). The tightest part is pytest beside the sample, which has 1.1 minutes left on the slow host for the sample's recovery, removal and pulse-width tables, so each of those must report its measured time against this row.
