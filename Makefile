@@ -141,6 +141,15 @@ sdf:
 pending:
 	$(PYTHON) -m umsel.pending signoff/pending
 
+# the counter mapped onto $(JUDGED) and simulated whole in ngspice: the Q_0 to D_3 arrival and the
+# shortest period that counts, against OpenSTA's; not part of check
+.PHONY: counter-sim
+COUNTER_SYNTH := $(BUILT)/synth/judged
+counter-sim:
+	$(PYTHON) -m umsel.mapping $(JUDGED) $(COUNTER_SYNTH)
+	$(PYTHON) -m umsel.counter_sim --corner $(CORNER) --liberty $(JUDGED) \
+		--netlist $(COUNTER_SYNTH)/counter_mapped.v --out $(BUILT)/counter_sim.json
+
 # every written leakage state run again from its when, and our states against the kit's
 LEAKAGE_CELLS ?= $(CELLS)
 leakage-check:
