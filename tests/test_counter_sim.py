@@ -84,6 +84,12 @@ def test_assigns_join_nets_under_the_port_name(library):
     assert nets.node("count[1]", "test") == "vss"
 
 
+def test_a_net_tied_both_ways_fails(tmp_path):
+    path = tiny_with(tmp_path, "assign count[2] = count[1];", "assign count[2] = count[1];\n  assign count[2] = 1'b1;")
+    with pytest.raises(CounterSimError, match="both 1'b0 and 1'b1"):
+        counter_sim.Nets(counter_sim.read_verilog(path))
+
+
 def test_cell_missing_from_the_library_fails(tmp_path, library):
     path = tiny_with(tmp_path, "sg13g2_inv_1 _3_", "sg13g2_nor2_1 _3_")
     with pytest.raises(CounterSimError, match="sg13g2_nor2_1 is not in the library"):
@@ -241,7 +247,7 @@ def test_missing_netlist_exits_1(tmp_path):
 
 # ngspice
 
-def test_the_mapped_counter_counts_in_ngspice(tmp_path, library):
+def test_the_mapped_counter_counts_in_ngspice_and_miscounts_too_fast(tmp_path, library):
     mapped = mapping.map_counter(COMMITTED, tmp_path / "synth")
     design = counter_sim.read_verilog(mapped.netlist)
     path = counter_sim.sensitised_path(design, library)
@@ -249,7 +255,9 @@ def test_the_mapped_counter_counts_in_ngspice(tmp_path, library):
     _, _, ports = workspace.prepare(cells, "tt")
     netlists = {cell: workspace.BUILD / "netlists" / f"{cell}.sp" for cell in cells}
 
-    (trial, _), = counter_sim.simulate(design, library, ports, netlists, CORNER, [(2.0, None)],
-                                       tmp_path / "runs", edges=3)
-    assert trial.passed, trial.detail
+    # 0.5 ns is well below the counter's period, so the check must catch a miscount there
+    (safe, _), (fast, _) = counter_sim.simulate(design, library, ports, netlists, CORNER,
+                                                [(2.0, None), (0.5, None)], tmp_path / "runs", edges=3)
+    assert safe.passed, safe.detail
+    assert not fast.passed
     assert path.launch != path.capture

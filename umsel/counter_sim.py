@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
 import subprocess
 import sys
@@ -91,24 +90,20 @@ def read_library(path: Path) -> dict[str, CellPins]:
         name = _word(group.args[0])
         inputs, outputs, data, state = [], [], None, None
         flops = group.get_groups("ff")
-        stored = {_word(arg) for flop in flops for arg in flop.args}
         for pin in group.get_groups("pin"):
             pin_name = _word(pin.args[0])
-            direction = _word(pin["direction"])
+            direction = _word(pin.get("direction"))
             if direction == "input":
                 inputs.append(pin_name)
             elif direction == "output":
                 outputs.append(pin_name)
                 function = pin.get("function")
-                if function is not None and _word(function) in stored and state is None:
-                    if _word(function) == _word(flops[0].args[0]):
-                        state = pin_name
+                if len(flops) == 1 and function is not None and _word(function) == _word(flops[0].args[0]):
+                    state = pin_name
             else:
                 raise CounterSimError(f"{path}: {name} pin {pin_name} has direction {direction}")
-        if len(flops) == 1:
-            next_state = _word(flops[0]["next_state"])
-            if next_state in inputs:
-                data = next_state
+        if len(flops) == 1 and _word(flops[0].get("next_state")) in inputs:
+            data = _word(flops[0]["next_state"])
         supplies = tuple(_word(pin.args[0]) for pin in group.get_groups("pg_pin"))
         found[name] = CellPins(tuple(inputs), tuple(outputs), supplies, data, state)
     if not found:
@@ -280,6 +275,8 @@ class Nets:
         first, second = self.find(first), self.find(second)
         if first == second:
             return
+        if first.startswith("1'b") and second.startswith("1'b"):
+            raise CounterSimError("assigns tie a net to both 1'b0 and 1'b1")
         # a constant, then a port, names the joined node
         def rank(net: str) -> tuple:
             return (not net.startswith("1'b"), net not in self.ports, net)
@@ -599,7 +596,7 @@ def simulate(design: Design, library: dict[str, CellPins], ports: dict[str, list
              corner: dict, runs: list[tuple[float, Registers | None]], root: Path,
              edges: int = EDGES) -> list[tuple[Trial, dict]]:
     """Runs of the counter at these periods, each with or without the path's measures, at most two at once."""
-    jobs = [spice.Job(f"counter_{round(period * 1000)}ps",
+    jobs = [spice.Job(f"counter_{period * 1000:.3f}ps",
                       deck(design, library, ports, netlists, period, corner, path, edges), [])
             for period, path in runs]
     try:
@@ -681,7 +678,6 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--corner", default="tt", choices=sorted(workspace.CORNERS))
     args = parser.parse_args(argv)
-    os.environ.setdefault("PDK", spice.PDK)
 
     try:
         found = characterise(args.liberty, args.netlist, args.out, args.corner)
