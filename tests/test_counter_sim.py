@@ -261,3 +261,16 @@ def test_the_mapped_counter_counts_in_ngspice_and_miscounts_too_fast(tmp_path, l
     assert safe.passed, safe.detail
     assert not fast.passed
     assert path.launch != path.capture
+
+
+def test_an_optimistic_sta_exits_1(tmp_path, monkeypatch):
+    arrival = {"launch_pin": "_46_/Q", "capture": "_49_", "d_arrival_ns": 0.666, "launch_edge": 7,
+               "counts": "0110 to 0111"}
+    found = {"arrival": arrival, "ngspice_period_ns": 1.0, "sta_period_ns": 0.85, "difference_ns": -0.15,
+             "difference_share": -0.15, "search": [], "seconds": 1.0}
+    for sta, status in ((0.85, 1), (0.95, 0)):
+        result = dict(found, sta_period_ns=sta, passed=counter_sim.gate(1.0, sta))
+        monkeypatch.setattr(counter_sim, "characterise", lambda *args: result)
+        out = tmp_path / f"{sta}.json"
+        assert counter_sim.main(["--liberty", "any.lib", "--netlist", "any.v", "--out", str(out)]) == status
+        assert out.is_file()
