@@ -17,7 +17,7 @@ COMMITTED := liberty/umsel_$(CORNER).lib
 PROBES = $(patsubst %.lib,%.probes.json,$(1))
 STAMP := build/.installed
 
-.PHONY: lib ci merge singles report method-report release check test validate window records records-check mapping sta-gate sdf pending signoff latch-point latch-plain latch-check fold-check leakage-check leakage-kit leakage-inv leakage-inv-check install clean
+.PHONY: lib ci merge singles report method-report release check test validate window records records-check mapping sta-gate sdf pending signoff latch-point latch-plain latch-check fold-check paths leakage-check leakage-kit leakage-inv leakage-inv-check install clean
 
 # unseeded: the kit's grids, refined; the committed library, its probes and the sample's single-cell files
 lib: $(STAMP)
@@ -137,6 +137,13 @@ sta-gate:
 sdf:
 	mkdir -p $(BUILT)
 	UMSEL_LIBERTY=$(JUDGED) UMSEL_SDF=$(BUILT)/scan_flop.sdf sta -no_init -no_splash -exit sta/sdf_round_trip.tcl | tee $(BUILT)/sdf.txt; test $${PIPESTATUS[0]} -eq 0
+
+# every register-to-register path of the counter, mapped on the judged library, and the clock-gate
+# netlist in OpenSTA against ngspice runs of the same paths; build/tt/paths.md lists them
+paths:
+	$(PYTHON) -m umsel.mapping $(JUDGED) $(BUILT)/synth/paths
+	$(PYTHON) -m umsel.paths --liberty $(JUDGED) --out $(BUILT)/paths --corner $(CORNER) \
+		--design $(BUILT)/synth/paths/counter_mapped.v counter --design sta/clock_gate.v clock_gate
 
 pending:
 	$(PYTHON) -m umsel.pending signoff/pending

@@ -475,8 +475,19 @@ def judge(liberty: Path, designs: list[tuple[Path, str]], out: Path, corner: str
             jobs.append(spice.Job(path.name, prepared, ["before", "arrival"]))
         paths.extend(found)
 
+    rows = compare(paths, measure(paths, jobs, out / "runs", vdd))
+    for row in rows:
+        row.sides = sides[row.path.name]
+    return rows, {top: asdict(sdc) for top, sdc in sdcs.items()}
+
+
+def measure(paths: list[Path_], jobs: list[spice.Job], root: Path, vdd: float,
+            cache: Cache | None = None) -> dict[str, float]:
+    """The ngspice arrival of every path in ns; a deck that fails or a path that does not switch stops."""
+    if cache is None:
+        cache = Cache(workspace.BUILD / "cache")
     try:
-        results = spice.run_all(jobs, workers=WORKERS, root=out / "runs", cache=Cache(workspace.BUILD / "cache"))
+        results = spice.run_all(jobs, workers=WORKERS, root=root, cache=cache)
     except spice.SpiceError as error:
         name = error.deck.stem if error.deck is not None else "?"
         raise PathsError(f"path {name} cannot be measured in ngspice: {error.reason} (log {error.log})") from None
@@ -489,10 +500,7 @@ def judge(liberty: Path, designs: list[tuple[Path, str]], out: Path, corner: str
             raise PathsError(f"path {path.name} is not sensitised in ngspice: {path.pin} is at {before:.3f} V "
                              f"before the launching edge, so it cannot {path.edge}")
         measured[path.name] = result.values["arrival"] * 1e9
-    rows = compare(paths, measured)
-    for row in rows:
-        row.sides = sides[row.path.name]
-    return rows, {top: asdict(sdc) for top, sdc in sdcs.items()}
+    return measured
 
 
 # report
