@@ -48,7 +48,7 @@ class Arc:
 
 
 @dataclass(frozen=True)
-class Path_:
+class TimedPath:
     design: str
     name: str
     kind: str
@@ -71,7 +71,7 @@ class Sdc:
 
 @dataclass
 class Row:
-    path: Path_
+    path: TimedPath
     spice: float
     error: float
     sides: list[str] = field(default_factory=list)
@@ -79,7 +79,7 @@ class Row:
 
 # path list of sta/paths.tcl
 
-def read_paths(text: str, design: str, where: str) -> tuple[Sdc, list[Path_]]:
+def read_paths(text: str, design: str, where: str) -> tuple[Sdc, list[TimedPath]]:
     """The SDC line and the paths of a path list; any line that is not one of them fails."""
     sdc = None
     paths = []
@@ -111,7 +111,7 @@ def read_paths(text: str, design: str, where: str) -> tuple[Sdc, list[Path_]]:
                 raise PathsError(f"{place}: garbled arc of path {values['name']}: '{word}'")
             instance, cell, from_pin, to_pin, edge, slew, load = match.groups()
             arcs.append(Arc(instance, cell, from_pin, to_pin, edge, float(slew), float(load)))
-        paths.append(Path_(design, values["name"], values["kind"], values["launch"], values["capture"],
+        paths.append(TimedPath(design, values["name"], values["kind"], values["launch"], values["capture"],
                            values["pin"], values["edge"], values["min_max"], float(values["arrival"]),
                            values["deck"], tuple(arcs)))
     if sdc is None:
@@ -135,7 +135,7 @@ def index_values(liberty: Path) -> set[float]:
 
 # comparison
 
-def compare(paths: list[Path_], measured: dict[str, float]) -> list[Row]:
+def compare(paths: list[TimedPath], measured: dict[str, float]) -> list[Row]:
     """Every path with its ngspice arrival and error, the worst first."""
     rows = []
     for path in paths:
@@ -264,7 +264,7 @@ def rising_edges(points: list[tuple[float, float]], vdd: float) -> list[tuple[fl
     return edges
 
 
-def prepare_deck(text: str, path: Path_, sdc: Sdc, roles: dict[str, Roles], ports: dict,
+def prepare_deck(text: str, path: TimedPath, sdc: Sdc, roles: dict[str, Roles], ports: dict,
                  instances: dict[str, str], models: Path, cells_file: Path, vdd: float) -> tuple[str, list[str]]:
     """An OpenSTA path deck made ready to run and measure; returns it and the side inputs changed."""
     lines = text.splitlines()
@@ -371,7 +371,7 @@ def _instance_cell(lines: list[str], instance: str) -> str:
     return ""
 
 
-def _launch_data(path: Path_, role: Roles, first: float, launch_time: float, sdc: Sdc, vdd: float) -> str:
+def _launch_data(path: TimedPath, role: Roles, first: float, launch_time: float, sdc: Sdc, vdd: float) -> str:
     """The launching register's data: the old value through the first clock edge, the new one after."""
     arc = path.arcs[0]
     if arc.instance != path.launch:
@@ -386,7 +386,7 @@ def _launch_data(path: Path_, role: Roles, first: float, launch_time: float, sdc
             f"{switch + ramp:.6e} {new * vdd:.3f})")
 
 
-def _capture_lines(path: Path_, cell: str, role: Roles, ports: tuple, clock: str, vdd: float) -> list[str]:
+def _capture_lines(path: TimedPath, cell: str, role: Roles, ports: tuple, clock: str, vdd: float) -> list[str]:
     order, directions = ports
     if role.clock is None or role.data is None:
         raise PathsError(f"{path.name}: {cell} of {path.capture} is no register")
@@ -481,7 +481,7 @@ def judge(liberty: Path, designs: list[tuple[Path, str]], out: Path, corner: str
     return rows, {top: asdict(sdc) for top, sdc in sdcs.items()}
 
 
-def measure(paths: list[Path_], jobs: list[spice.Job], root: Path, vdd: float,
+def measure(paths: list[TimedPath], jobs: list[spice.Job], root: Path, vdd: float,
             cache: Cache | None = None) -> dict[str, float]:
     """The ngspice arrival of every path in ns; a deck that fails or a path that does not switch stops."""
     if cache is None:

@@ -1,0 +1,129 @@
+from pathlib import Path
+
+import pytest
+
+from umsel import paths, spice
+from umsel.grid import bilinear
+from umsel.liberty import library_tables
+from umsel.mapping import map_counter
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "paths"
+COMMITTED = ROOT / "liberty" / "umsel_tt.lib"
+AROUND_LIMIT = CASES / "around_limit.txt"
+VDD = 1.2
+
+
+def case_paths(text=None):
+    text = AROUND_LIMIT.read_text() if text is None else text
+    return paths.read_paths(text, "case", "case")
+
+
+def edited(old, new):
+    text = AROUND_LIMIT.read_text()
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+# limit and worst path
+
+def test_a_path_just_past_the_limit_fails_and_one_just_inside_passes():
+    _, found = case_paths()
+    rows = paths.compare(found, {"case.a.b.rise.max": 1.0, "case.a.c.fall.min": 1.0})
+    assert [row.path.name for row in rows] == ["case.a.b.rise.max", "case.a.c.fall.min"]
+    assert rows[0].error == pytest.approx(0.1001) and rows[1].error == pytest.approx(0.0999)
+    assert paths.failures(rows) == ["path case.a.b.rise.max: error 10.01% over 10%"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_report_puts_the_worse_path_first(order, tmp_path):
+    _, found = case_paths()
+    # errors of 4 % and 9 %
+    measured = {"case.a.b.rise.max": 1.1001 / 1.04, "case.a.c.fall.min": 0.9001 / 0.91}
+    rows = paths.compare(found[::order], measured)
+    assert rows[0].path.name == "case.a.c.fall.min"
+    assert rows[0].error == pytest.approx(0.09) and rows[1].error == pytest.approx(0.04)
+    markdown, _ = paths.write_report(rows, {}, COMMITTED, tmp_path / "paths")
+    table = [line for line in markdown.read_text().splitlines() if line.startswith("| `")]
+    assert table[0].startswith("| `case.a.c.fall.min` (worst)")
+    assert paths.failures(rows) == []
+
+
+# inputs that must stop the run
+
+def test_a_path_without_an_ngspice_arrival_fails():
+    _, found = case_paths()
+    with pytest.raises(paths.PathsError, match="case.a.c.fall.min has no ngspice arrival"):
+        paths.compare(found, {"case.a.b.rise.max": 1.0})
+
+
+def test_a_path_line_without_its_arrival_fails():
+    with pytest.raises(paths.PathsError, match="case.a.b.rise.max has no arrival"):
+        case_paths(edited("\tmax\t1.10010\t", "\tmax\t\t"))
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("g sg13g2_inv_1 A Y fall 0.03000", "g sg13g2_inv_1 A Y fal 0.03000", "garbled arc of path case.a.b.rise.max"),
+    ("\tfall\tmin\t", "\tfall min\t", "garbled path line"),
+    ("sdc\t5.0\t0.1\t0.005", "sdc\t5.0\t0.1", "garbled sdc line"),
+])
+def test_a_garbled_line_fails(old, new, says):
+    with pytest.raises(paths.PathsError, match=says):
+        case_paths(edited(old, new))
+
+
+# one real path against a hand sum of the library's arcs
+
+@pytest.fixture(scope="module")
+def counter_paths(tmp_path_factory):
+    """sta/paths.tcl on the counter mapped onto the committed library."""
+    folder = tmp_path_factory.mktemp("paths")
+    netlist = map_counter(COMMITTED, folder / "synth").netlist
+    ports_file = folder / "cell_ports.sp"
+    ports_file.write_text("".join(f".subckt {cell} A Y VDD VSS\n.ends {cell}\n" for cell in
+                                  ("sg13g2_inv_1", "sg13g2_nand2_1")) +
+                          ".subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS\n.ends sg13g2_dfrbpq_1\n")
+    models = folder / "models.sp"
+    models.write_text(".lib cornerMOSlv.lib mos_tt\n")
+    text = paths.run_sta(COMMITTED, netlist, "counter", folder / "counter", ports_file, models)
+    return paths.read_paths(text, "counter", "counter")
+
+
+@pytest.mark.parametrize("name", ["counter._49_._49_.rise.max", "counter._49_._49_.fall.max"])
+def test_a_short_path_is_the_sum_of_its_arcs(counter_paths, name):
+    sdc, found = counter_paths
+    assert sdc.transition not in paths.index_values(COMMITTED)
+    path = next(path for path in found if path.name == name)
+    assert path.arcs[0].instance == "_49_" and path.arcs[-1].to_pin == "Y" and len(path.arcs) > 1
+    tables = library_tables(COMMITTED, delays=True)
+
+    # OpenSTA keeps the worst slew of a pin over every arc into it, so the sum takes the reported slews.
+    assert path.arcs[0].slew == sdc.transition
+    arrival = 0.0
+    for arc in path.arcs:
+        timing = "rising_edge" if arc.from_pin == "CLK" else "combinational"
+        delay = tables[arc.cell][(arc.to_pin, arc.from_pin, timing, f"cell_{arc.edge}")]
+        arrival += bilinear(delay["index_1"], delay["index_2"], delay["values"], arc.slew, arc.load)
+    assert path.arcs[-1].edge == path.edge
+    # within the rounding of the report; one arc of the other edge moves the sum by 2.6 ps or more
+    assert path.arrival == pytest.approx(arrival, abs=0.2e-3)
+
+
+# a deck that cannot switch
+
+def test_a_path_that_does_not_switch_in_ngspice_fails(tmp_path, spice_cache):
+    path = paths.TimedPath("case", "case.clk.reg.rise.max", "clock", "clk", "reg", "reg/CLK", "rise", "max", 0.1,
+                       "deck.sp", ())
+    # the clock reaches no node of the deck, so reg/CLK stays low
+    deck = "\n".join([
+        "* a path whose end is held low",
+        f"v1 clk 0 pwl(0 0 0.4167n 0 0.5833n {VDD} 3n {VDD} 3.1n 0 5.4167n 0 5.5833n {VDD})",
+        "R1 reg/CLK 0 1k",
+        ".tran 1p 8n",
+        ".meas tran before find v(reg/CLK) at=5.5n",
+        ".meas tran arrival trig v(clk) val=0.6 rise=2 targ v(reg/CLK) val=0.6 rise=1 td=5.5n",
+        ".end",
+    ]) + "\n"
+    with pytest.raises(paths.PathsError, match="path case.clk.reg.rise.max cannot be measured in ngspice"):
+        paths.measure([path], [spice.Job(path.name, deck, ["before", "arrival"])], tmp_path / "runs", VDD,
+                      spice_cache)
