@@ -333,7 +333,8 @@ def prepare_deck(text: str, path: TimedPath, sdc: Sdc, roles: dict[str, Roles], 
     if path.kind == "data" and launch_roles is None:
         raise PathsError(f"{path.name}: the deck holds no data source of {path.launch}")
 
-    # capturing register, which write_path_spice leaves out
+    # capturing register, which write_path_spice leaves out; its clock pin takes the clock source
+    # even where a gate drives it, which changes only the load of its data pin while it settles
     if path.capture not in instances:
         raise PathsError(f"{path.name}: no instance {path.capture} in {path.design}")
     capture_cell = instances[path.capture]
@@ -353,8 +354,8 @@ def prepare_deck(text: str, path: TimedPath, sdc: Sdc, roles: dict[str, Roles], 
     end = len(prepared) - 1 - prepared[::-1].index(".end") if ".end" in prepared else None
     if end is None:
         raise PathsError(f"{path.name}: no .end line")
-    # The run ends half a period after the launching edge. OpenSTA's 0.1 ps step gives the same arrival
-    # as 1 ps to 0.01 ps in ten times the time.
+    # The run ends half a period after the launching edge. On counter._46_._47_.rise.max OpenSTA's step
+    # of 0.1 ps moved the arrival by 0.01 ps against 1 ps and took ten times as long.
     stop = launch_time + sdc.period * 1e-9 / 2
     tran = [number for number, line in enumerate(prepared) if line.startswith(".tran ")]
     if len(tran) != 1:
@@ -518,6 +519,10 @@ def write_report(rows: list[Row], sdcs: dict, liberty: Path, out: Path) -> tuple
         f"OpenSTA on `{liberty}` against ngspice on the same paths, arrival at the capturing pin from the 50 % "
         f"crossing of the clock source. The error is |STA - ngspice| / ngspice and must be at most "
         f"{LIMIT:.0%} on every path.",
+        "",
+        *(f"The SDC of `{top}` has a {sdc['period']} ns clock, a {sdc['transition']} ns transition on the clock "
+          f"and every input (on no index of the library) and {sdc['load'] * 1000:g} fF on every output, with "
+          f"no parasitics." for top, sdc in sdcs.items()),
         "",
         f"Worst path: `{worst.path.name}`, STA {worst.path.arrival:.4f} ns, ngspice {worst.spice:.4f} ns, "
         f"error {worst.error:.2%}. Verdict: {'FAIL' if bad else 'PASS'} over {len(rows)} paths.",
