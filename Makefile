@@ -33,6 +33,8 @@ lib: $(STAMP)
 	$(MAKE) method-report REPORTS=reports
 	$(MAKE) leakage-kit JUDGED=$(COMMITTED) REPORTS=reports
 	$(MAKE) records
+	$(MAKE) paths
+	cp $(BUILT)/paths.md reports/paths_$(CORNER).md
 	$(MAKE) signoff CONFIG=signoff/umsel.toml
 	$(MAKE) release REPORTS=reports
 
@@ -91,6 +93,7 @@ check: $(STAMP)
 	$(call timed,leakage-check,$(MAKE) leakage-check JUDGED=$(LIB) LEAKAGE_CELLS="$(CI_CELLS)")
 	$(call timed,leakage-kit,$(MAKE) leakage-kit JUDGED=$(COMMITTED) REPORTS=$(BUILT)/report)
 	$(call timed,mapping,$(MAKE) mapping)
+	$(call timed,paths,$(MAKE) paths JUDGED=$(COMMITTED))
 	$(call timed,sta-gate,$(MAKE) sta-gate JUDGED=$(COMMITTED))
 	$(call timed,sdf,$(MAKE) sdf JUDGED=$(COMMITTED))
 	$(call timed,signoff ci,$(MAKE) signoff CONFIG=signoff/ci.toml)

@@ -557,6 +557,19 @@ Yosys maps ``synth/counter.v`` with our library alone: ``dfflibmap`` for the fli
 
 OpenSTA then times the mapped counter with ``sta/counter.tcl``, in the manner of the clock gate's run: every command's output is captured and searched, any warning or error fails the run, and its last line decides. The counter has one 5 ns clock on ``clk``, a 50 ps transition on every input, 5 fF on every output and 0.5 ns input and output delays. ``check_setup`` must warn of nothing (an unconstrained endpoint, an unclocked register, a port without a delay, a loop), ``report_checks`` for max and min and ``report_check_types`` go to the report, no pin may exceed its ``max_transition`` or ``max_capacitance``, and the run fails unless it finds a register-to-register setup path and hold path, each with a slack of at least zero. ``tests/test_sta_counter.py`` plants a library warning, a missing cell, a flip-flop without its checks and a flip-flop on another clock.
 
+Timed paths
+-----------
+
+``make paths`` (``sta/paths.tcl`` and ``umsel/paths.py``) times every register-to-register path of the counter as ``synth/map.tcl`` maps it onto the judged library, and the paths of ``sta/clock_gate.v`` with the clock arrival at the gated register, in OpenSTA and in ngspice. The SDC has one 2 ns clock, a 0.1 ns transition on the clock and the inputs, which lies on no index value of the library (the run checks this), 5 fF on every output and no wires. OpenSTA reports, for each pair of launching and capturing register and each edge at the data pin, the latest and the earliest arrival from the clock source, and writes a deck of each path with ``write_path_spice``. The period only sets how long a deck runs, and at 2 ns every arrival lands inside the clock's high phase.
+
+The decks need three changes before ngspice runs them. ``write_path_spice`` takes the last word of every X line of a subcircuit for a cell name, and our MOS lines end in ``m=1``, so OpenSTA reads a file of port lists and the decks include our full converted netlists. OpenSTA holds RESET_B low and the clock gate's GATE low, which blocks the path, so every clear or preset pin is set to its inactive level and every ``clock_gate_enable_pin`` high, and the launching register's D holds the old value over the first clock edge and takes the new one half a period later. The 0.1 mΩ wire resistors become 1 Ω, because ngspice finds no operating point with them, and the 5 fF port loads and a copy of the capturing register on the end pin are added. OpenSTA drives the clock source with a linear ramp of slew / 0.6 centred on each 50 % point, which the run checks on the first two edges. The arrival is taken from the clock source's 50 % crossing at the second rising edge to the first 50 % crossing of the path's edge at the end pin, and the end pin must sit at the other rail at that clock crossing, or the path counts as not sensitised and the run fails naming it. A 5 ps maximum step moved the 46 arrivals by at most 0.50 ps against a 1 ps step. A min and a max path through the same arcs make the same deck, which runs once.
+
+The error of a path is |STA - ngspice| / ngspice over the whole arrival, and the run fails when any path exceeds the specification's 10 %. On the committed library all 46 paths pass, and the worst is counter._46_._49_.rise.max (Q_0 rising to D_3 rising through nine arcs) with OpenSTA at 0.6976 ns and ngspice at 0.6427 ns, 8.54 % (the ``make paths`` run whose report is ``reports/paths_tt.md``). OpenSTA is slower than ngspice on every path, and the gap grows with the length of the path. One cause seen in the report is that OpenSTA keeps the worst slew at a pin over every arc into it (0.02926 ns at ``_45_/B`` against 0.02586 ns along the path); how much of the error it explains was not measured.
+
+A simulation of the whole counter while it counts cannot stand in for the path decks, because the counter computes D_i = Q_i xor (en and Q_0 ... Q_(i-1)), so every edge at D_1 to D_3 is launched by Q_0 rising and six of the ten launch and capture pairs never produce an edge at the capture pin. The whole counter is instead the second simulation of the one path that counting sensitises (``umsel/counter_sim.py``). The mapped netlist becomes one deck of our subcircuits with ideal PWL sources on clk, rst_n and en (0.1 ns from 20 to 80 %, as in the STA runs) and 5 fF on each output. After a reset pulse the clock runs 16 edges at a 50 % duty cycle, and the count is read just before every next edge and must go 0, 1 ... 15 and wrap to 0. At a 2 ns period the arrival of Q_0 rising at D_3, launched at 0110 to 0111, is 665.9 ps, against 642.7 ps from its path deck (3.5 %) and 697.6 ps from OpenSTA, and ``tests/test_paths.py`` requires the path deck within 5 % of it while the deck of the other edge is further off.
+
+The smallest period at which the counter counts is searched to 1 ps in the bracket from half of OpenSTA's period to OpenSTA's period over 0.9, two periods a round at the thirds of the bracket, with at most 40 runs. OpenSTA's period is 5 ns less the worst register-to-register setup slack at a 5 ns clock. The check fails when OpenSTA's period is below ngspice's by more than 10 % of it, because that is the case in which a signed-off design fails on silicon. On the committed library ngspice counts down to 0.741 ns and OpenSTA allows 0.7896 ns, so OpenSTA is pessimistic by 48 ps (6.5 %). This check runs about 80 s on two cores of this host, which the CI budget has no room for, so ``make records`` runs it on the committed library and CI judges its record (see Committed records), whose key also holds ``synth/`` and the versions of Yosys and OpenSTA. The paths themselves run in every CI run.
+
 SDF round trip
 --------------
 

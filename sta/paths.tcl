@@ -4,7 +4,9 @@
 # UMSEL_PATHS_OUT the folder for the path list and decks, UMSEL_PATHS_SUBCKT
 # and UMSEL_PATHS_MODEL the files that write_path_spice reads.
 
-set period 5.0
+# The period sets only how long each path deck runs, and at 2 ns every
+# arrival lands inside the clock's high phase.
+set period 2.0
 # Neither value lies on an index of the library, so every lookup on the
 # first stage interpolates.
 set transition 0.1

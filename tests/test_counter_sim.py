@@ -191,9 +191,9 @@ def test_an_unsettled_bit_fails():
 # period search
 
 def threshold(smallest: float):
-    def trial(period: float) -> Trial:
-        return Trial(period, period >= smallest, "")
-    return trial
+    def batch(periods: list[float]) -> list[Trial]:
+        return [Trial(period, period >= smallest, "") for period in periods]
+    return batch
 
 
 @pytest.mark.parametrize("first, second", [(0.8123, 3.2071), (3.2071, 0.8123)])
@@ -207,10 +207,26 @@ def test_search_finds_each_threshold_within_a_picosecond(first, second):
 def test_search_widens_upwards_and_downwards():
     found, trials = counter_sim.smallest_period(threshold(7.3))
     assert 7.3 <= found < 7.301
-    assert [trial.period for trial in trials[:2]] == [5.0, 10.0]
+    assert [trial.period for trial in trials[:3]] == [5.0, 0.5, 10.0]
     found, trials = counter_sim.smallest_period(threshold(0.41))
     assert 0.41 <= found < 0.411
     assert [trial.period for trial in trials[:3]] == [5.0, 0.5, round(counter_sim.SHORTEST_PERIOD, 6)]
+
+
+def test_search_runs_two_periods_a_round_at_the_thirds():
+    calls = []
+
+    def batch(periods):
+        calls.append(periods)
+        return [Trial(period, period >= 0.7411, "") for period in periods]
+
+    found, trials = counter_sim.smallest_period(batch, low=0.395, high=0.877)
+    assert 0.7411 <= found < 0.7421
+    assert calls[0] == [0.877, 0.395]
+    assert all(len(periods) == 2 for periods in calls[1:-1])
+    assert calls[1] == [round(0.395 + 0.482 / 3, 6), round(0.395 + 2 * 0.482 / 3, 6)]
+    # a threefold shrink a round: about log3(482) rounds after the first
+    assert len(calls) <= 9
 
 
 def test_search_stops_at_its_run_limit():

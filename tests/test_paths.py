@@ -127,3 +127,41 @@ def test_a_path_that_does_not_switch_in_ngspice_fails(tmp_path, spice_cache):
     with pytest.raises(paths.PathsError, match="path case.clk.reg.rise.max cannot be measured in ngspice"):
         paths.measure([path], [spice.Job(path.name, deck, ["before", "arrival"])], tmp_path / "runs", VDD,
                       spice_cache)
+
+
+# one path deck against the whole counter
+
+@pytest.fixture(scope="module")
+def counter_decks(tmp_path_factory):
+    """sta/paths.tcl on the counter mapped onto the committed library, with the real cell files."""
+    folder = tmp_path_factory.mktemp("decks")
+    netlist = map_counter(COMMITTED, folder / "synth").netlist
+    instances = paths.instance_cells(netlist)
+    models, cells_file, ports_file, ports = paths.cell_files(set(instances.values()), "tt", folder)
+    text = paths.run_sta(COMMITTED, netlist, "counter", folder / "counter", ports_file, models)
+    sdc, found = paths.read_paths(text, "counter", "counter")
+    roles = paths.cell_roles(COMMITTED, set(instances.values()))
+
+    def arrival(name, spice_cache):
+        path = next(path for path in found if path.name == name)
+        prepared, _ = paths.prepare_deck((folder / "counter" / path.deck).read_text(), path, sdc, roles, ports,
+                                         instances, models, cells_file, VDD)
+        measured = paths.measure([path], [spice.Job(name, prepared, ["before", "arrival"])], folder / "runs", VDD,
+                                 spice_cache)
+        return measured[name]
+    return arrival
+
+
+def test_the_path_deck_meets_the_whole_counter_run_of_the_same_path(counter_decks, spice_cache):
+    """Q_0 rising to D_3 rising, launched at 0110 to 0111, is the path that counting sensitises; the
+    committed record holds its arrival from the whole counter."""
+    import json
+
+    record = json.loads((ROOT / "reports" / "checks_tt.json").read_text())["checks"]["counter_period"]["arrival"]
+    assert (record["launch_pin"], record["capture"], record["capture_edge"]) == ("_46_/Q", "_49_", "rise")
+    whole = record["d_arrival_ns"]
+    rise = counter_decks("counter._46_._49_.rise.max", spice_cache)
+    fall = counter_decks("counter._46_._49_.fall.max", spice_cache)
+    # the same edge within 5 %, and the other edge further off than that
+    assert abs(rise - whole) <= 0.05 * whole
+    assert abs(fall - whole) > 0.05 * whole

@@ -57,12 +57,20 @@ def project(tmp_path, monkeypatch):
     shutil.copytree(ROOT / "umsel", root / "umsel", ignore=shutil.ignore_patterns("__pycache__"))
     monkeypatch.setenv("PDK_ROOT", str(copy_kit(tmp_path / "pdk_a")))
     monkeypatch.setattr(spice, "ngspice_version", lambda: VERSION)
+    monkeypatch.setattr(records, "tool_versions", lambda: {"yosys": "Yosys 0.69", "sta": "3.1.0"})
+    (root / "synth").mkdir()
+    for name in ("map.tcl", "counter.v"):
+        shutil.copy(ROOT / "synth" / name, root / "synth")
     monkeypatch.chdir(root)
     return SimpleNamespace(tmp=tmp_path, root=root, package=root / "umsel", library=root / "liberty" / "umsel_tt.lib",
                            record=root / "reports" / "checks_tt.json")
 
 
-def stub_checks(monkeypatch, *, skip_table=None, skip_state=None, constraint_miss=False, leakage_miss=False):
+PERIODS = {"ngspice_period_ns": 0.741, "sta_period_ns": 0.7896}
+
+
+def stub_checks(monkeypatch, *, skip_table=None, skip_state=None, constraint_miss=False, leakage_miss=False,
+                sta_period=PERIODS["sta_period_ns"]):
     """Both checks answer from the written library, without a deck: every window holds, and every
     figure is met again within 0.01 pW, unless told otherwise."""
     def run_constraints(library, names, corner):
@@ -84,8 +92,13 @@ def stub_checks(monkeypatch, *, skip_table=None, skip_state=None, constraint_mis
             rows[0].measured = rows[0].written * 1.5
         return rows, unit
 
+    def run_period(library, corner):
+        return {**PERIODS, "sta_period_ns": sta_period, "search": [{}] * 14,
+                "arrival": {"launch_pin": "_46_/Q", "capture": "_49_", "d_arrival_ns": 0.666}}
+
     monkeypatch.setattr(validate, "run", run_constraints)
     monkeypatch.setattr(leakage_check, "run_unseen", run_leakage)
+    monkeypatch.setattr(records, "counter_period", run_period)
 
 
 def make(project, monkeypatch, **stubs) -> int:
@@ -189,6 +202,7 @@ def test_run_names_the_commit_and_changes_other_than_the_record(tmp_path):
     ("cells/sg13g2.toml", b"characterised by umsel", b"characterised by umseL", "cells/sg13g2.toml changed"),
     ("build/netlists/sg13g2_inv_1.sp", b"converted", b"Converted", "build/netlists/sg13g2_inv_1.sp changed"),
     ("umsel/decks/leakage.sp.j2", b".lib", b".LIB", "umsel/decks/leakage.sp.j2 changed"),
+    ("synth/map.tcl", b"dfflibmap", b"dffLibmap", "synth/map.tcl changed"),
 ])
 def test_one_changed_byte_makes_the_record_stale(made, capsys, where, old, new, named):
     flip_byte(made.root / where, old, new)
@@ -339,6 +353,31 @@ def test_failing_leakage_verdict_fails(project, monkeypatch):
     found = problems(project)
     assert len(found) == 1 and found[0].startswith("failing: the unseen leakage check has verdict 'fail': "
                                                    "sg13g2_inv_1 !A: written 40, rerun 60")
+
+
+@pytest.mark.parametrize("sta_period, verdict", [(0.6670, "pass"), (0.6668, "fail")])
+def test_counter_period_just_inside_and_past_the_gate(project, monkeypatch, sta_period, verdict):
+    # 0.741 ns in ngspice allows OpenSTA down to 0.6669 ns
+    assert make(project, monkeypatch, sta_period=sta_period) == (0 if verdict == "pass" else 1)
+    record = json.loads(project.record.read_text())
+    assert record["checks"]["counter_period"]["verdict"] == verdict
+    found = problems(project)
+    if verdict == "pass":
+        assert found == []
+    else:
+        assert len(found) == 1 and found[0].startswith("failing: the counter period check has verdict 'fail': "
+                                                       "OpenSTA's period 0.6668 ns is optimistic")
+
+
+def test_a_passing_period_whose_figures_miss_the_gate_fails(made):
+    edit_record(made, lambda record: record["checks"]["counter_period"]["worst"].update(sta_period_ns=0.6))
+    found = problems(made)
+    assert len(found) == 1 and "OpenSTA's period 0.6 ns is optimistic" in found[0]
+
+
+def test_another_yosys_makes_the_record_stale(made, monkeypatch):
+    monkeypatch.setattr(records, "tool_versions", lambda: {"yosys": "Yosys 0.70", "sta": "3.1.0"})
+    assert any("version of yosys" in line for line in problems(made))
 
 
 def test_pass_with_a_worst_figure_past_its_allowance_fails(made):

@@ -43,6 +43,9 @@ WORKERS = 2
 # period search (ns)
 START_LOW = 0.5
 START_HIGH = 5.0
+# The path is measured at a period whose clock high phase outlasts it, so the falling clock edge
+# never lands inside the path.
+ARRIVAL_PERIOD = 2.0
 RESOLUTION = 0.001
 MAX_RUNS = 40
 
@@ -487,32 +490,49 @@ class Trial:
     detail: str
 
 
-def smallest_period(trial: Callable[[float], Trial], low: float = START_LOW, high: float = START_HIGH,
+def smallest_period(batch: Callable[[list[float]], list[Trial]], low: float = START_LOW, high: float = START_HIGH,
                     resolution: float = RESOLUTION, limit: int = MAX_RUNS) -> tuple[float, list[Trial]]:
-    """Bisection between a failing low and a passing high period, widened by halving and doubling."""
+    """The smallest passing period between a failing low and a passing high end, widened by halving and
+    doubling. Each round runs two periods at once, at the thirds of the bracket, so two workers
+    shrink it threefold a round."""
     trials: list[Trial] = []
 
-    def run(period: float) -> bool:
-        if len(trials) >= limit:
+    def run(periods: list[float]) -> list[bool]:
+        if len(trials) + len(periods) > limit:
             raise CounterSimError(f"no period found within {limit} runs: "
                                   + ", ".join(f"{t.period:g} {'pass' if t.passed else 'fail'}" for t in trials))
-        trials.append(trial(round(period, 6)))
-        return trials[-1].passed
+        found = batch([round(period, 6) for period in periods])
+        trials.extend(found)
+        return [trial.passed for trial in found]
 
     if not low < high:
         raise CounterSimError(f"the bracket {low:g} to {high:g} ns is empty")
-    while not run(high):
+    high_passes, low_passes = run([high, low])
+    while not high_passes:
         low, high = high, 2 * high
-    while run(low):
+        high_passes, = run([high])
+    while low_passes:
         if low <= SHORTEST_PERIOD:
             raise CounterSimError(f"counts at {low:g} ns, the shortest period that can be drawn")
         high, low = low, max(low / 2, SHORTEST_PERIOD)
+        low_passes, = run([low])
     while high - low > resolution:
-        middle = round((low + high) / 2, 6)
-        if run(middle):
-            high = middle
+        step = (high - low) / 3
+        first, second = round(low + step, 6), round(low + 2 * step, 6)
+        if not low < first < second < high:
+            middle = round((low + high) / 2, 6)
+            if run([middle])[0]:
+                high = middle
+            else:
+                low = middle
+            continue
+        first_passes, second_passes = run([first, second])
+        if first_passes:
+            high = first
+        elif second_passes:
+            low, high = first, second
         else:
-            low = middle
+            low = second
     return high, trials
 
 
@@ -629,34 +649,39 @@ def characterise(liberty: Path, netlist: Path, out: Path, corner_name: str = "tt
     work = out.parent / "counter_sim"
     work.mkdir(parents=True, exist_ok=True)
 
-    # Both ends of the first bracket run at once, and the passing end measures the path as well.
-    first = simulate(design, library, ports, netlists, corner, [(START_HIGH, path), (START_LOW, None)], work)
-    (safe, values), (low, _) = first
+    # The path is measured at a relaxed period, in the same batch as both ends of the first bracket.
+    sta = sta_period(liberty, netlist, design, library, path, out.parent)
+    bracket = [round(sta["period_ns"] / (1 - GATE), 3), round(sta["period_ns"] / 2, 3)]
+    first = simulate(design, library, ports, netlists, corner,
+                     [(ARRIVAL_PERIOD, path), *((period, None) for period in bracket)], work)
+    safe, values = first[0]
     if not safe.passed:
-        raise CounterSimError(f"the counter does not count at {START_HIGH:g} ns: {safe.detail}")
-    launch = edge_time(LAUNCH_COUNT + 1, START_HIGH)
+        raise CounterSimError(f"the counter does not count at {ARRIVAL_PERIOD:g} ns: {safe.detail}")
+    launch = edge_time(LAUNCH_COUNT + 1, ARRIVAL_PERIOD)
     for name in ("launch_q_rise", "capture_d_rise"):
         if name not in values:
-            raise CounterSimError(f"no {name} measured at {START_HIGH:g} ns")
+            raise CounterSimError(f"no {name} measured at {ARRIVAL_PERIOD:g} ns")
     arrival = {
         "launch": path.launch, "capture": path.capture, "launch_pin": f"{path.launch}/{path.launch_output}",
-        "capture_net": path.capture_data, "period_ns": START_HIGH,
+        "capture_net": path.capture_data, "period_ns": ARRIVAL_PERIOD,
         "launch_edge": LAUNCH_COUNT + 1, "launch_edge_ns": launch,
         "counts": f"{LAUNCH_COUNT:04b} to {LAUNCH_COUNT + 1:04b}",
         "capture_edge": "rise", "q_arrival_ns": values["launch_q_rise"] / NS - launch,
         "d_arrival_ns": values["capture_d_rise"] / NS - launch,
     }
 
-    # period search
-    known = {START_HIGH: safe, START_LOW: low}
+    # period search, in the bracket that the gate needs: STA's period over 0.9 must pass, half of it
+    # is far below what the cells allow
+    known = {low_end: trial for (trial, _), low_end in zip(first[1:], bracket)}
 
-    def trial(period: float) -> Trial:
-        if period in known:
-            return known[period]
-        return simulate(design, library, ports, netlists, corner, [(period, None)], work)[0][0]
+    def batch(periods: list[float]) -> list[Trial]:
+        todo = [period for period in periods if period not in known]
+        for (found, _), period in zip(simulate(design, library, ports, netlists, corner,
+                                               [(period, None) for period in todo], work), todo):
+            known[period] = found
+        return [known[period] for period in periods]
 
-    period, trials = smallest_period(trial)
-    sta = sta_period(liberty, netlist, design, library, path, out.parent)
+    period, trials = smallest_period(batch, low=bracket[1], high=bracket[0])
     difference = sta["period_ns"] - period
     passed = gate(period, sta["period_ns"])
     return {

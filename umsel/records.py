@@ -14,7 +14,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from umsel import cache, cells, kit, leakage_check, liberty, netlist, spice, validate
+from umsel import cache, cells, counter_sim, kit, leakage_check, liberty, mapping, netlist, spice, validate
 from umsel.workspace import BUILD, CORNERS, probes_path
 
 PACKAGE = Path(__file__).resolve().parent
@@ -25,7 +25,11 @@ MODELS = ".lib cornerMOSlv.lib {section}\n"
 KIT_ROOT = "$PDK_ROOT"
 CONSTRAINTS = "unseen_constraints"
 LEAKAGE = "unseen_leakage"
-TITLES = {CONSTRAINTS: "unseen constraint check", LEAKAGE: "unseen leakage check"}
+PERIOD = "counter_period"
+TITLES = {CONSTRAINTS: "unseen constraint check", LEAKAGE: "unseen leakage check",
+          PERIOD: "counter period check"}
+# what the counter period check maps and times besides the package
+SYNTH = ("synth/map.tcl", "synth/counter.v")
 # a cell group as umsel.window finds it
 _CELL = re.compile(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)\s*\{", re.MULTILINE)
 
@@ -106,6 +110,7 @@ def inputs(library: Path, names: list[str], corner: str, root: Path = Path("."),
             netlist.convert(cdl, name, path)
         files.append(path)
     files += [cdl, kit.kit_path() / "libs.tech" / "ngspice" / ".spiceinit"]
+    files += [root / name for name in SYNTH]
 
     found = {}
     for path in files:
@@ -119,7 +124,48 @@ def inputs(library: Path, names: list[str], corner: str, root: Path = Path("."),
     reached = cache.reached_files(deck, spice.kit_spiceinit(), root / BUILD / "runs" / corner)
     for path, digest in reached.items():
         found[_name(path, root, kit_root)] = digest
+    for tool, line in tool_versions().items():
+        found[f"version of {tool}"] = line
     return dict(sorted(found.items()))
+
+
+def tool_versions() -> dict[str, str]:
+    """The version lines of Yosys and OpenSTA, which map and time the counter."""
+    found = {}
+    for tool, flag in (("yosys", "-V"), ("sta", "-version")):
+        try:
+            done = subprocess.run([mapping.tool(tool), flag], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        except (OSError, mapping.MappingError) as error:
+            raise RecordError(f"cannot read the version of {tool}: {error}") from None
+        line = (done.stdout.strip().splitlines() or [""])[0]
+        if done.returncode != 0 or not line:
+            raise RecordError(f"{tool} {flag} printed no version (exit {done.returncode})")
+        found[tool] = line
+    return found
+
+
+def counter_period(library: Path, corner: str) -> dict:
+    """The counter mapped onto the library and simulated whole: its smallest period against OpenSTA's."""
+    out = BUILD / corner / "synth" / "record"
+    try:
+        mapped = mapping.map_counter(Path(library), out)
+        mapping.check(mapped, mapping.read_cells(Path(library))[0])
+    except mapping.MappingError as error:
+        raise RecordError(f"the counter does not map onto {library}: {error}") from None
+    found = counter_sim.characterise(Path(library), mapped.netlist, BUILD / corner / "counter_sim.json", corner)
+    (BUILD / corner / "counter_sim.json").write_text(json.dumps(found, indent=2) + "\n")
+    return found
+
+
+def period_summary(found: dict) -> dict:
+    ngspice, sta = found["ngspice_period_ns"], found["sta_period_ns"]
+    passed = counter_sim.gate(ngspice, sta)
+    return {"verdict": "pass" if passed else "fail", "points": len(found["search"]),
+            "worst": {"ngspice_period_ns": _figure(ngspice), "sta_period_ns": _figure(sta),
+                      "difference_share": _figure((sta - ngspice) / ngspice), "allowed_share": counter_sim.GATE},
+            "failures": [] if passed else [f"OpenSTA's period {sta:g} ns is optimistic by more than "
+                                           f"{counter_sim.GATE:.0%} of ngspice's {ngspice:g} ns"],
+            "arrival": found["arrival"]}
 
 
 def key(found: dict[str, str], version: str) -> str:
@@ -206,7 +252,7 @@ def run_info(command: str, root: Path = Path("."), record: Path | None = None) -
 
 def build(library: Path, corner: str, names: list[str], constraint_rows: list[validate.Unseen],
           leakage_rows: list[leakage_check.Unseen], unit: str, found: dict[str, str], version: str,
-          run: dict, root: Path = Path(".")) -> dict:
+          run: dict, root: Path = Path("."), period: dict | None = None) -> dict:
     return {
         "generated": GENERATED,
         "corner": corner,
@@ -215,7 +261,8 @@ def build(library: Path, corner: str, names: list[str], constraint_rows: list[va
         "key": key(found, version),
         "ngspice": version,
         "inputs": dict(sorted(found.items())),
-        "checks": {CONSTRAINTS: constraint_summary(constraint_rows), LEAKAGE: leakage_summary(leakage_rows, unit)},
+        "checks": {CONSTRAINTS: constraint_summary(constraint_rows), LEAKAGE: leakage_summary(leakage_rows, unit),
+                   PERIOD: period_summary(period)},
         "run": run,
     }
 
@@ -242,6 +289,9 @@ FIELDS = [
     (f"checks.{LEAKAGE}.worst", dict), (f"checks.{LEAKAGE}.worst.error", NUMBER),
     (f"checks.{LEAKAGE}.worst.allowed", NUMBER), (f"checks.{LEAKAGE}.failures", list),
     (f"checks.{LEAKAGE}.judged", dict),
+    (f"checks.{PERIOD}", dict), (f"checks.{PERIOD}.verdict", str), (f"checks.{PERIOD}.points", int),
+    (f"checks.{PERIOD}.worst", dict), (f"checks.{PERIOD}.worst.ngspice_period_ns", NUMBER),
+    (f"checks.{PERIOD}.worst.sta_period_ns", NUMBER), (f"checks.{PERIOD}.failures", list),
     ("run", dict), ("run.command", str), ("run.commit", (str, type(None))),
     ("run.uncommitted_changes", (bool, type(None))), ("run.date", str),
 ]
@@ -301,7 +351,7 @@ def _lists(what: str, recorded: list[str], now: list[str]) -> list[str]:
 def _verdicts(checks: dict) -> list[str]:
     found = []
     constraints, leakage_record = checks[CONSTRAINTS], checks[LEAKAGE]
-    for name, check in ((CONSTRAINTS, constraints), (LEAKAGE, leakage_record)):
+    for name, check in ((CONSTRAINTS, constraints), (LEAKAGE, leakage_record), (PERIOD, checks[PERIOD])):
         if check["verdict"] != "pass":
             reasons = "; ".join(str(reason) for reason in check["failures"]) or "no reason given"
             found.append(f"failing: the {TITLES[name]} has verdict '{check['verdict']}': {reasons}")
@@ -317,6 +367,12 @@ def _verdicts(checks: dict) -> list[str]:
         elif error > allowed:
             found.append(f"failing: the {TITLES[CONSTRAINTS]} passed, but its worst point {worst.get('table')} "
                          f"is {error:g} ps off, allowed {allowed:g} ps")
+    worst = checks[PERIOD]["worst"]
+    if checks[PERIOD]["verdict"] == "pass" and not counter_sim.gate(worst["ngspice_period_ns"],
+                                                                    worst["sta_period_ns"]):
+        found.append(f"failing: the {TITLES[PERIOD]} passed, but OpenSTA's period {worst['sta_period_ns']:g} ns "
+                     f"is optimistic by more than {counter_sim.GATE:.0%} of ngspice's "
+                     f"{worst['ngspice_period_ns']:g} ns")
     worst = leakage_record["worst"]
     if leakage_record["verdict"] == "pass" and worst["error"] > worst["allowed"]:
         found.append(f"failing: the {TITLES[LEAKAGE]} passed, but its worst figure {worst.get('cell')} "
@@ -422,6 +478,7 @@ def make(library: Path, corner: str, path: Path, command: str, root: Path = Path
         found = inputs(library, names, corner, root, package)
         constraint_rows, _ = validate.run(library, names, corner)
         leakage_rows, unit = leakage_check.run_unseen(library, names, corner)
+        period = counter_period(library, corner)
         after = inputs(library, names, corner, root, package)
         if _sha256(library) != before:
             raise RecordError(f"{library} changed while the checks ran")
@@ -430,7 +487,7 @@ def make(library: Path, corner: str, path: Path, command: str, root: Path = Path
                               + ", ".join(_differences(found, after, "", "")))
         version = spice.ngspice_version()
         record = build(library, corner, names, constraint_rows, leakage_rows, unit, found, version,
-                       run_info(command, root, path), root)
+                       run_info(command, root, path), root, period)
     except Exception as error:
         print(f"{what} FAILED: {type(error).__name__}: {error}")
         return 1
@@ -464,7 +521,9 @@ def verify(library: Path, corner: str, path: Path, root: Path = Path("."), packa
     checks = record["checks"]
     print(f"records check passed: {shown} holds passing checks of exactly {_display(library)} "
           f"({len(record['cells'])} cells, {checks[CONSTRAINTS]['points']} unseen constraint points, "
-          f"{checks[LEAKAGE]['points']} unseen leakage figures) with the current code and kit")
+          f"{checks[LEAKAGE]['points']} unseen leakage figures, the counter period "
+          f"{checks[PERIOD]['worst']['ngspice_period_ns']:g} ns against OpenSTA's "
+          f"{checks[PERIOD]['worst']['sta_period_ns']:g} ns) with the current code and kit")
     return 0
 
 

@@ -452,9 +452,16 @@ def build(corner: str, config: Path, report_path: Path, reference: Path, out: Pa
         check_rows.append([f"{part.replace('_', ' ')} (record `{records_path.name}`)",
                            text(entry(found, "verdict", str(records_path)), str(records_path)),
                            f"{entry(found, 'points', str(records_path))} points"])
+    period = mapping(entry(mapping(entry(record, "checks", str(records_path)), str(records_path)),
+                           "counter_period", str(records_path)), str(records_path))
+    figures = mapping(entry(period, "worst", str(records_path)), str(records_path))
+    check_rows.append([f"counter period (record `{records_path.name}`)",
+                       text(entry(period, "verdict", str(records_path)), str(records_path)),
+                       f"ngspice {entry(figures, 'ngspice_period_ns', str(records_path)):g} ns, OpenSTA "
+                       f"{entry(figures, 'sta_period_ns', str(records_path)):g} ns"])
     lines += table(["check", "verdict", "what"], check_rows)
-    lines += ["", "The mapping of the counter, OpenSTA through the clock gate and the SDF round trip are "
-              "parts of `make check` on this library and not repeated here.", ""]
+    lines += ["", "The mapping of the counter, its timed paths (`make paths`), OpenSTA through the clock gate and "
+              "the SDF round trip are parts of `make check` on this library and not repeated here.", ""]
 
     # findings
     findings = constraint_findings(entries)

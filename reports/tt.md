@@ -89,8 +89,9 @@ Each arc kind of each cell is built at a corner by `make lib`, or it is left out
 | leakage against the kit (median) | pass | 6.6 % over 78 states, limit 50 % |
 | unseen constraints (record `checks_tt.json`) | pass | 72 points |
 | unseen leakage (record `checks_tt.json`) | pass | 151 points |
+| counter period (record `checks_tt.json`) | pass | ngspice 0.741458 ns, OpenSTA 0.7896 ns |
 
-The mapping of the counter, OpenSTA through the clock gate and the SDF round trip are parts of `make check` on this library and not repeated here.
+The mapping of the counter, its timed paths (`make paths`), OpenSTA through the clock gate and the SDF round trip are parts of `make check` on this library and not repeated here.
 
 ## Shipped-library findings
 
