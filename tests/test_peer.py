@@ -6,6 +6,8 @@ import pytest
 from umsel import cells, peer
 
 CASES = Path(__file__).parent / "cases" / "peer"
+# CharLib's own output of the make peer run that the committed report names, as it printed it
+CAPTURED = Path(__file__).parent / "fixtures" / "peer"
 RISE = ("Y", "A", "combinational", "cell_rise")
 FALL = ("Y", "A", "combinational", "cell_fall")
 
@@ -92,7 +94,7 @@ def test_garbled_charlib_output_fails(case, tmp_path):
 # report of failed runs
 
 def captured_run(cell):
-    log = CASES / f"charlib_{cell.removeprefix('sg13g2_')}.out"
+    log = CAPTURED / f"charlib_{cell.removeprefix('sg13g2_')}.out"
     return peer.Run(cell, 1, 3.2, log.read_text(), log, peer.TIME_LIMIT)
 
 

@@ -13,7 +13,7 @@ from umsel.cells import Cell
 from umsel.leakage_check import Unseen, against_kit
 from umsel.spice import Job, run_all
 
-# states with a large gap to the kit, and the inverter as the one to check by hand
+# states with a large gap to the kit, and the inverter, whose split a test sets against single devices
 STATES = (
     ("sg13g2_inv_1", "!A"),
     ("sg13g2_inv_1", "A"),
