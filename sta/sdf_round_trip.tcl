@@ -7,52 +7,10 @@ set top scan_flop
 set instance flop
 # the sdf_cond of the library's scan-mode arcs, which OpenSTA writes as the COND of an IOPATH
 set scan_cond "SCE == 1'b1"
-set problems {}
 
-# verdict
-
-proc fail {reason} {
-    global problems
-    lappend problems $reason
-    puts "FAIL: $reason"
-}
-
-proc verdict {} {
-    global problems
-    if {[llength $problems] == 0} {
-        puts "SDF round trip: PASS"
-        exit 0
-    }
-    set line "SDF round trip: FAIL: [lindex $problems 0]"
-    set more [expr {[llength $problems] - 1}]
-    if {$more > 0} {
-        append line " (and $more more)"
-    }
-    puts $line
-    exit 1
-}
-
-# OpenSTA prints a warning and carries on with exit status 0, so every
-# command runs with its output captured, echoed and searched for warnings.
-# An error in any step ends the run, because nothing after it can be trusted.
-proc guarded {step body} {
-    puts "== $step"
-    flush stdout
-    sta::redirect_string_begin
-    set code [catch {uplevel 1 $body} result]
-    set captured [sta::redirect_string_end]
-    puts -nonewline $captured
-    foreach line [split $captured "\n"] {
-        if {[regexp {^(Warning|Error)} $line]} {
-            fail "$step: $line"
-        }
-    }
-    if {$code == 1} {
-        fail "$step: $result"
-        verdict
-    }
-    return $result
-}
+# verdict and guarded steps
+set check_name "SDF round trip"
+source [file join [file dirname [file normalize [info script]]] verdict.tcl]
 
 # library, netlist and the file to write
 
