@@ -465,7 +465,7 @@ One transient per (input slew, load) point gives both output edges of an arc. In
 
 The preset gets the same settling time as a measured edge, 0.5 ns plus 50 ns/pF after the ramp. A shorter fixed rest left Q still moving from the preset at 0.3 pF, and the CLK to Q delay came out 17 % low at that load (a development run of the CLK to Q table before commit 9db1ea7). The clock arcs of the flip-flops without a scan mux take 25 ns/pF for both, and a reset arc takes 15 ns/pF after its measured edge, where only the settled check follows, and the full rule for its preset. The flip-flop outputs settle to within 0.1 % of the rail 4.5 ns after the ramp at 0.3 pF, where the full rule allots 15.5 ns. The latch's GATE to Q and the scan flip-flop's CLK to Q keep the full rule. At 25 ns/pF the latch's cell_rise moved by 0.1 ps and its rise_transition by 0.079 ps, because an internal node of the latch relaxes for tens of ns (see The latch), and the scan flip-flop's rise_transition moved by 0.092 ps and its fall_transition by 0.058 ps, against the 0.05 ps that a deck change may move an entry (the unseeded library build of commit d3c0bea against the library of commit af2552c, ``python -m umsel.compare``).
 
-The largest time step is a twentieth of the faster of the input ramp and an estimate of the output edge (20 ps plus 5 ns/pF), between 0.5 and 20 ps. With a fixed 20 ps step the rise transition of sg13g2_inv_1 at 96.6 ps and 1 fF moved by 6 ps when the step was divided by four (development runs before commit 9db1ea7). With this rule the same rerun, at ``reltol`` divided by 10 as well, moved no entry of the inv_1 tables by more than 0.26 of the allowed 1 % or 0.5 ps (a run made while choosing the rule, not repeated in CI). Note that ngspice 45 also stopped with "Timestep too small" at a PWL corner when no maximum step was given, which a maximum step avoids nearly always. One deck of the dfrbp_1 CLK to Q_N probes at 0.6408 ns and 2.4 fF still stopped so at the clock ramp's end (4.811 ns, a step of 2e-24 s), and the same point ran through at a maximum step of 1.5 ps instead of 1.6 ps. So a delay deck that ngspice stops short with "Timestep too small" runs again with every maximum step at 0.9 and then 0.8 of its rule, a smaller step only, and the report lists it under ``smaller_step``. Any other failure, or a third stop, fails the table.
+The largest time step is a twentieth of the faster of the input ramp and an estimate of the output edge (20 ps plus 5 ns/pF), between 0.5 and 20 ps. With a fixed 20 ps step the rise transition of sg13g2_inv_1 at 96.6 ps and 1 fF moved by 6 ps when the step was divided by four (development runs before commit 9db1ea7). With this rule the same rerun, at ``reltol`` divided by 10 as well, moved no entry of the inv_1 tables by more than 0.26 of the allowed 1 % or 0.5 ps (a run made while choosing the rule, not repeated in CI). Note that ngspice 45 also stopped with "Timestep too small" at a PWL corner when no maximum step was given, which a maximum step avoids nearly always. In the ``make lib`` run whose library commit e5a4dd1 holds, one deck of the dfrbp_1 CLK to Q_N probes at 0.6408 ns and 2.4 fF still stopped so at the clock ramp's end (4.811 ns, a step of 2e-24 s), and the same point ran through at a maximum step of 1.5 ps instead of 1.6 ps. So a delay deck that ngspice stops short with "Timestep too small" runs again with every maximum step at 0.9 and then 0.8 of its rule, a smaller step only, and the report lists it under ``smaller_step``. Any other failure, or a third stop, fails the table.
 
 Pin capacitance is the charge that the driving source delivers over one full ramp at the smallest slew, divided by VDD, in every side state and stored value, and the largest is written. The charge includes the Miller charge of the switching stage, which a timer sees. As a second simulation, the AC admittance of dfrbp_1 D and inv_1 A is averaged over a bias sweep from 0 to VDD in ``tests/test_capacitance.py``. A plain average of the two rail points came out about 29 % low in development runs of those decks before commit b712b19, because the swing includes the inversion charge near mid-rail, so the sweep is used.
 
@@ -533,7 +533,7 @@ Grid refinement
 
 Every table starts from the index of the kit's table of the same cell, pin, related pin, timing type, condition and kind at that corner (``kit.cell_indices``), and only a table that the kit lacks starts from the header's template of its kind. The kit overrides its templates for stronger drives: the delay and slew tables of sg13g2_dfrbp_2 run to 0.6 pF, where ``TIMING_DELAY_7x7ds1`` stops at 0.3 pF. Of the nine listed cells at tt, dfrbp_2 is the only one whose kit index differs from the template, in all of its delay and slew tables (CLK to Q and Q_N, RESET_B to Q and Q_N), so those are the only tables that this rule changed. Second differences estimate the interpolation error of each interval (``|f''| h^2 / 8``). Where the estimate is above half the bound, the interval midpoint is probed along the whole other axis, and only the coordinates of probes that bilinear interpolation misses by more than the bound join the index. The bound is 2.5 % or 1 ps for delays and slews, 1.5 % or 1.5 ps for constraints. An axis may grow to 25 points in four passes.
 
-The estimate of an outer interval rests on the one inner point that it shares with its neighbour, so a bend inside the outer interval goes unseen. That happened at the small-load end of the dfrbp_2 tables, whose first load interval (1 to 46.8 fF) is twice the other cells': signoff's run between grid points found the Q_N rise_transition at 951.9 ps and 12.45 fF 2.65 ps above the table (5.5 %, 2.42 ps allowed), where the output slew turns from the cell's own to one set by the load. Delay and slew tables therefore probe the two outer intervals of each axis whenever they are candidates, whatever their estimate says. The first build with this rule found the same bend inside the kit's own first load interval (1 to 23.4 fF) in most cells. The inverter's cell_fall at 2.5074 ns and 12.2 fF was 378.9 ps, where the kit's grid interpolates 334.8 ps (13 %), and the load axes of the inverter and NAND2 tables grew points at 3.8, 6.6 and 12.2 fF. Constraint tables keep the estimate alone, because their unseen points lie in the first-by-first and last-by-last cells of the grid and judge exactly those intervals.
+The estimate of an outer interval rests on the one inner point that it shares with its neighbour, so a bend inside the outer interval goes unseen. That happened at the small-load end of the dfrbp_2 tables, whose first load interval (1 to 46.8 fF) is twice the other cells': ``signoff run signoff/umsel.toml`` on the library of the first ``make lib`` with the kit's per-cell grids (not committed) found, between grid points, the Q_N rise_transition at 951.9 ps and 12.45 fF 2.65 ps above the table (5.5 %, 2.42 ps allowed), where the output slew turns from the cell's own to one set by the load. Delay and slew tables therefore probe the two outer intervals of each axis whenever they are candidates, whatever their estimate says. The first build with this rule (the ``make lib`` run whose library commit e5a4dd1 holds) found the same bend inside the kit's own first load interval (1 to 23.4 fF) in most cells. The inverter's cell_fall at 2.5074 ns and 12.2 fF was 378.9 ps, where the kit's grid interpolates 334.8 ps (13 %), and the load axes of the inverter and NAND2 tables grew points at 3.8, 6.6 and 12.2 fF. Constraint tables keep the estimate alone, because their unseen points lie in the first-by-first and last-by-last cells of the grid and judge exactly those intervals.
 
 The constraint surfaces of dfrbp_1 are curved on both axes at the scale of a few ps, so the 4x4 kit grid grows to about 10x10 (see the budget below). That is the main cost of the library.
 
@@ -562,13 +562,13 @@ Timed paths
 
 ``make paths`` (``sta/paths.tcl`` and ``umsel/paths.py``) times every register-to-register path of the counter as ``synth/map.tcl`` maps it onto the judged library, and the paths of ``sta/clock_gate.v`` with the clock arrival at the gated register, in OpenSTA and in ngspice. The SDC has one 2 ns clock, a 0.1 ns transition on the clock and the inputs, which lies on no index value of the library (the run checks this), 5 fF on every output and no wires. OpenSTA reports, for each pair of launching and capturing register and each edge at the data pin, the latest and the earliest arrival from the clock source, and writes a deck of each path with ``write_path_spice``. The period only sets how long a deck runs, and at 2 ns every arrival lands inside the clock's high phase.
 
-The decks need three changes before ngspice runs them. ``write_path_spice`` takes the last word of every X line of a subcircuit for a cell name, and our MOS lines end in ``m=1``, so OpenSTA reads a file of port lists and the decks include our full converted netlists. OpenSTA holds RESET_B low and the clock gate's GATE low, which blocks the path, so every clear or preset pin is set to its inactive level and every ``clock_gate_enable_pin`` high, and the launching register's D holds the old value over the first clock edge and takes the new one half a period later. The 0.1 mΩ wire resistors become 1 Ω, because ngspice finds no operating point with them, and the 5 fF port loads and a copy of the capturing register on the end pin are added. OpenSTA drives the clock source with a linear ramp of slew / 0.6 centred on each 50 % point, which the run checks on the first two edges. The arrival is taken from the clock source's 50 % crossing at the second rising edge to the first 50 % crossing of the path's edge at the end pin, and the end pin must sit at the other rail at that clock crossing, or the path counts as not sensitised and the run fails naming it. A 5 ps maximum step moved the 46 arrivals by at most 0.50 ps against a 1 ps step. A min and a max path through the same arcs make the same deck, which runs once.
+The decks need three changes before ngspice runs them. ``write_path_spice`` takes the last word of every X line of a subcircuit for a cell name, and our MOS lines end in ``m=1``, so OpenSTA reads a file of port lists and the decks include our full converted netlists. OpenSTA holds RESET_B low and the clock gate's GATE low, which blocks the path, so every clear or preset pin is set to its inactive level and every ``clock_gate_enable_pin`` high, and the launching register's D holds the old value over the first clock edge and takes the new one half a period later. The 0.1 mΩ wire resistors become 1 Ω, because ngspice finds no operating point with them, and the 5 fF port loads and a copy of the capturing register on the end pin are added. OpenSTA drives the clock source with a linear ramp of slew / 0.6 centred on each 50 % point, which the run checks on the first two edges. The arrival is taken from the clock source's 50 % crossing at the second rising edge to the first 50 % crossing of the path's edge at the end pin, and the end pin must sit at the other rail at that clock crossing, or the path counts as not sensitised and the run fails naming it. A 5 ps maximum step moved the 46 arrivals by at most 0.50 ps against a 1 ps step (two ``make paths`` runs during development, not repeated in CI). A min and a max path through the same arcs make the same deck, which runs once.
 
 The error of a path is |STA - ngspice| / ngspice over the whole arrival, and the run fails when any path exceeds the specification's 10 %. On the committed library all 46 paths pass, and the worst is counter._46_._49_.rise.max (Q_0 rising to D_3 rising through nine arcs) with OpenSTA at 0.6976 ns and ngspice at 0.6427 ns, 8.54 % (the ``make paths`` run whose report is ``reports/paths_tt.md``). OpenSTA is slower than ngspice on every path, and the gap grows with the length of the path. One cause seen in the report is that OpenSTA keeps the worst slew at a pin over every arc into it (0.02926 ns at ``_45_/B`` against 0.02586 ns along the path); how much of the error it explains was not measured.
 
-A simulation of the whole counter while it counts cannot stand in for the path decks, because the counter computes D_i = Q_i xor (en and Q_0 ... Q_(i-1)), so every edge at D_1 to D_3 is launched by Q_0 rising and six of the ten launch and capture pairs never produce an edge at the capture pin. The whole counter is instead the second simulation of the one path that counting sensitises (``umsel/counter_sim.py``). The mapped netlist becomes one deck of our subcircuits with ideal PWL sources on clk, rst_n and en (0.1 ns from 20 to 80 %, as in the STA runs) and 5 fF on each output. After a reset pulse the clock runs 16 edges at a 50 % duty cycle, and the count is read just before every next edge and must go 0, 1 ... 15 and wrap to 0. At a 2 ns period the arrival of Q_0 rising at D_3, launched at 0110 to 0111, is 665.9 ps, against 642.7 ps from its path deck (3.5 %) and 697.6 ps from OpenSTA, and ``tests/test_paths.py`` requires the path deck within 5 % of it while the deck of the other edge is further off.
+A simulation of the whole counter while it counts cannot stand in for the path decks, because the counter computes D_i = Q_i xor (en and Q_0 ... Q_(i-1)), so every edge at D_1 to D_3 is launched by Q_0 rising and six of the ten launch and capture pairs never produce an edge at the capture pin. The whole counter is instead the second simulation of the one path that counting sensitises (``umsel/counter_sim.py``). The mapped netlist becomes one deck of our subcircuits with ideal PWL sources on clk, rst_n and en (0.1 ns from 20 to 80 %, as in the STA runs) and 5 fF on each output. After a reset pulse the clock runs 16 edges at a 50 % duty cycle, and the count is read just before every next edge and must go 0, 1 ... 15 and wrap to 0. At a 2 ns period the arrival of Q_0 rising at D_3, launched at 0110 to 0111, is 665.9 ps (``make records``, ``reports/checks_tt.json``), against 642.7 ps from its path deck (3.5 %) and 697.6 ps from OpenSTA (``make paths``, ``reports/paths_tt.md``), and ``tests/test_paths.py`` requires the path deck within 5 % of it while the deck of the other edge is further off.
 
-The smallest period at which the counter counts is searched to 1 ps in the bracket from half of OpenSTA's period to OpenSTA's period over 0.9, two periods a round at the thirds of the bracket, with at most 40 runs. OpenSTA's period is 5 ns less the worst register-to-register setup slack at a 5 ns clock. The check fails when OpenSTA's period is below ngspice's by more than 10 % of it, because that is the case in which a signed-off design fails on silicon. On the committed library ngspice counts down to 0.741 ns and OpenSTA allows 0.7896 ns, so OpenSTA is pessimistic by 48 ps (6.5 %). This check runs about 80 s on two cores of this host, which the CI budget has no room for, so ``make records`` runs it on the committed library and CI judges its record (see Committed records), whose key also holds ``synth/`` and the versions of Yosys and OpenSTA. The paths themselves run in every CI run.
+The smallest period at which the counter counts is searched to 1 ps in the bracket from half of OpenSTA's period to OpenSTA's period over 0.9, two periods a round at the thirds of the bracket, with at most 40 runs. OpenSTA's period is 5 ns less the worst register-to-register setup slack at a 5 ns clock. The check fails when OpenSTA's period is below ngspice's by more than 10 % of it, because that is the case in which a signed-off design fails on silicon. On the committed library ngspice counts down to 0.741 ns and OpenSTA allows 0.7896 ns (``make records``, ``reports/checks_tt.json``), so OpenSTA is pessimistic by 48 ps (6.5 %). This check runs about 80 s on two cores of this host, which the CI budget has no room for, so ``make records`` runs it on the committed library and CI judges its record (see Committed records), whose key also holds ``synth/`` and the versions of Yosys and OpenSTA. The paths themselves run in every CI run.
 
 SDF round trip
 --------------
