@@ -141,12 +141,13 @@ sdf:
 	mkdir -p $(BUILT)
 	UMSEL_LIBERTY=$(JUDGED) UMSEL_SDF=$(BUILT)/scan_flop.sdf sta -no_init -no_splash -exit sta/sdf_round_trip.tcl | tee $(BUILT)/sdf.txt; test $${PIPESTATUS[0]} -eq 0
 
-# every register-to-register path of the counter, mapped on the judged library, and the clock-gate
-# netlist in OpenSTA against ngspice runs of the same paths; build/tt/paths.md lists them
+# every path into a register of the counter, mapped on the judged library, and of the clock-gate,
+# fan-out and chain netlists in OpenSTA against ngspice runs of the same paths; build/tt/paths.md lists them
 paths:
 	$(PYTHON) -m umsel.mapping $(JUDGED) $(BUILT)/synth/paths
 	$(PYTHON) -m umsel.paths --liberty $(JUDGED) --out $(BUILT)/paths --corner $(CORNER) \
-		--design $(BUILT)/synth/paths/counter_mapped.v counter --design sta/clock_gate.v clock_gate
+		--design $(BUILT)/synth/paths/counter_mapped.v counter --design sta/clock_gate.v clock_gate \
+		--design sta/fanout.v fanout --design sta/chain.v chain
 
 pending:
 	$(PYTHON) -m umsel.pending signoff/pending

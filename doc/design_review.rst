@@ -126,7 +126,7 @@ Third review
    * - 17
      - A whole-netlist simulation cannot sensitise most register pairs of the counter: every edge at D_1 to D_3 is launched by Q_0 rising, so six of the ten launch and capture pairs never produce an edge at the capture pin.
      - Fixed. Each path that OpenSTA reports runs in ngspice from its own ``write_path_spice`` deck, with the side inputs at sensitising levels and our converted cells, and a path that does not switch fails the run with its name. The whole counter is simulated once, as the second simulation of Q_0 rising to D_3 at 0110 to 0111, and for the smallest period that counts.
-     - ``make paths`` in every CI run (46 paths, worst 8.54 %), ``tests/test_paths.py`` (``test_a_path_that_does_not_switch_in_ngspice_fails``, ``test_the_path_deck_meets_the_whole_counter_run_of_the_same_path``), and the counter period in the record ``reports/checks_tt.json``, checked by ``make records-check``
+     - ``make paths`` in every CI run, ``tests/test_paths.py`` (``test_a_path_that_does_not_switch_in_ngspice_fails``, ``test_the_path_deck_meets_the_whole_counter_run_of_the_same_path``), and the counter period in the record ``reports/checks_tt.json``, checked by ``make records-check``
    * - 18
      - The CI hour is already spent on the slow host, and each later item adds work: 36 min at 0.442 to 1.190 s a run is 50 to 65 min at 0.612 to 2.131 s, and the two corners, the new tables and the doubled unseen points would take it to 90 to 125 min.
      - The end-state budget is written first, in ``doc/method.rst`` (CI budget), with an allowance for every part of ``.ci/run`` at the slow host's unit cost, summing to at most 50 minutes. Unseen points are judged by the two-run window of a refinement probe and searched on only when it misses, so they cost about 2 runs a point instead of 8.

@@ -560,11 +560,27 @@ OpenSTA then times the mapped counter with ``sta/counter.tcl``, in the manner of
 Timed paths
 -----------
 
-``make paths`` (``sta/paths.tcl`` and ``umsel/paths.py``) times every register-to-register path of the counter as ``synth/map.tcl`` maps it onto the judged library, and the paths of ``sta/clock_gate.v`` with the clock arrival at the gated register, in OpenSTA and in ngspice. The SDC has one 2 ns clock, a 0.1 ns transition on the clock and the inputs, which lies on no index value of the library (the run checks this), 5 fF on every output and no wires. OpenSTA reports, for each pair of launching and capturing register and each edge at the data pin, the latest and the earliest arrival from the clock source, and writes a deck of each path with ``write_path_spice``. The period only sets how long a deck runs, and at 2 ns every arrival lands inside the clock's high phase.
+``make paths`` (``sta/paths.tcl`` and ``umsel/paths.py``) times, in OpenSTA and in ngspice, every path into a register's data pin, from a register or from an input port, and every clock path that passes a cell on its way to a register. It runs on four designs.
 
-The decks need three changes before ngspice runs them. ``write_path_spice`` takes the last word of every X line of a subcircuit for a cell name, and our MOS lines end in ``m=1``, so OpenSTA reads a file of port lists and the decks include our full converted netlists. OpenSTA holds RESET_B low and the clock gate's GATE low, which blocks the path, so every clear or preset pin is set to its inactive level and every ``clock_gate_enable_pin`` high, and the launching register's D holds the old value over the first clock edge and takes the new one half a period later. The 0.1 mΩ wire resistors become 1 Ω, because ngspice finds no operating point with them, and the 5 fF port loads and a copy of the capturing register on the end pin are added. OpenSTA drives the clock source with a linear ramp of slew / 0.6 centred on each 50 % point, which the run checks on the first two edges. The arrival is taken from the clock source's 50 % crossing at the second rising edge to the first 50 % crossing of the path's edge at the end pin, and the end pin must sit at the other rail at that clock crossing, or the path counts as not sensitised and the run fails naming it. A 5 ps maximum step moved the 46 arrivals by at most 0.50 ps against a 1 ps step (two ``make paths`` runs during development, not repeated in CI). A min and a max path through the same arcs make the same deck, which runs once.
+.. list-table::
+   :header-rows: 1
 
-The error of a path is |STA - ngspice| / ngspice over the whole arrival, and the run fails when any path exceeds the specification's 10 %. On the committed library all 46 paths pass, and the worst is counter._46_._49_.rise.max (Q_0 rising to D_3 rising through nine arcs) with OpenSTA at 0.6976 ns and ngspice at 0.6427 ns, 8.54 % (the ``make paths`` run whose report is ``reports/paths_tt.md``). OpenSTA is slower than ngspice on every path, and the gap grows with the length of the path. One cause seen in the report is that OpenSTA keeps the worst slew at a pin over every arc into it (0.02926 ns at ``_45_/B`` against 0.02586 ns along the path); how much of the error it explains was not measured.
+   * - design
+     - contents
+   * - ``counter``
+     - ``synth/counter.v`` as ``synth/map.tcl`` maps it onto the judged library
+   * - ``clock_gate``
+     - ``sta/clock_gate.v``, a register clocked through sg13g2_slgcp_1
+   * - ``fanout``
+     - ``sta/fanout.v``, one sg13g2_buf_1 from the clock port into the CLK pins of eight flip-flops (one each of dfrbp_1, dfrbp_2 and sdfbbp_1 and five dfrbpq_1), and one from a data port into their D pins
+   * - ``chain``
+     - ``sta/chain.v``, a dfrbp_1 through inv_1, nand2_1, buf_1, nand2_1 and inv_1 into a dfrbpq_1, with three more copies of the driven cell on every net, its clock and its data each through a buf_1
+
+The SDC has one 2 ns clock, a 0.1 ns transition on the clock and the inputs, which lies on no index value of the library (the run checks this), inputs that change at the clock edge, 5 fF on every output and no wires. OpenSTA reports, for each start, capturing register and edge at the data pin, the latest and the earliest arrival from the clock source or the input port, and writes a deck of each path with ``write_path_spice``. The period only sets how long a deck runs, and at 2 ns every arrival lands inside the clock's high phase. Paths that pass the same arcs into another pin of the same net make the same deck, so only the first is timed and the others are listed with it. An input wired to a register with no cell between (``clock_gate``) has no delay to time and is listed as such.
+
+The decks need three changes before ngspice runs them. ``write_path_spice`` takes the last word of every X line of a subcircuit for a cell name, and our MOS lines end in ``m=1``, so OpenSTA reads a file of port lists and the decks include our full converted netlists. OpenSTA holds RESET_B low and the clock gate's GATE low, which blocks the path, so every clear or preset pin is set to its inactive level and every ``clock_gate_enable_pin`` high, and the launching register's D holds the old value over the first clock edge and takes the new one half a period later. The 0.1 mΩ wire resistors become 1 Ω, because ngspice finds no operating point with them, and the 5 fF port loads and a copy of the capturing register on the end pin are added. OpenSTA drives the clock source with a linear ramp of slew / 0.6 centred on each 50 % point, which the run checks on the first two edges. The arrival is taken from the clock source's 50 % crossing at the second rising edge to the first 50 % crossing of the path's edge at the end pin, and the end pin must sit at the other rail at that clock crossing, or the path counts as not sensitised and the run fails naming it. The deck of an input path ramps its port once, the arrival is taken from the port's 50 % crossing, and the capturing register's clock is held low. A 5 ps maximum step moved the 46 arrivals by at most 0.50 ps against a 1 ps step (two ``make paths`` runs during development, not repeated in CI). A min and a max path through the same arcs make the same deck, which runs once.
+
+The error of a path is |STA - ngspice| / ngspice over the whole arrival, and the run fails when any path exceeds the specification's 10 %. On the library of commit 502870c, 11 of the 78 timed paths fail (``make paths`` with the benches of this commit, whose report was not committed). The clock nets of ``fanout`` and ``chain`` arrive at 0.1613 ns in OpenSTA against 0.1394 ns in ngspice (15.7 %), the data net of ``fanout`` at 0.1173 ns against 0.1051 ns (11.7 %), and five input paths of the counter from ``en`` are 10.1 to 12.6 % late. The chain itself holds at 3.5 %. OpenSTA is slower than ngspice on every path.
 
 A simulation of the whole counter while it counts cannot stand in for the path decks, because the counter computes D_i = Q_i xor (en and Q_0 ... Q_(i-1)), so every edge at D_1 to D_3 is launched by Q_0 rising and six of the ten launch and capture pairs never produce an edge at the capture pin. The whole counter is instead the second simulation of the one path that counting sensitises (``umsel/counter_sim.py``). The mapped netlist becomes one deck of our subcircuits with ideal PWL sources on clk, rst_n and en (0.1 ns from 20 to 80 %, as in the STA runs) and 5 fF on each output. After a reset pulse the clock runs 16 edges at a 50 % duty cycle, and the count is read just before every next edge and must go 0, 1 ... 15 and wrap to 0. At a 2 ns period the arrival of Q_0 rising at D_3, launched at 0110 to 0111, is 665.9 ps (``make records``, ``reports/checks_tt.json``), against 642.7 ps from its path deck (3.5 %) and 697.6 ps from OpenSTA (``make paths``, ``reports/paths_tt.md``), and ``tests/test_paths.py`` requires the path deck within 5 % of it while the deck of the other edge is further off.
 

@@ -1,4 +1,4 @@
-# Register-to-register paths of a netlist and a SPICE deck of each (sta -no_init -no_splash -exit)
+# Paths into the registers of a netlist and a SPICE deck of each (sta -no_init -no_splash -exit)
 #
 # UMSEL_LIBERTY names the library, UMSEL_NETLIST and UMSEL_TOP the design,
 # UMSEL_PATHS_OUT the folder for the path list and decks, UMSEL_PATHS_SUBCKT
@@ -63,6 +63,9 @@ proc read_report {text} {
                 set arrival $time
                 set section capture
             }
+            continue
+        }
+        if {[regexp "^\\s*(?:$number\\s+)*$number\\s+(\\^|v) input external delay$" $line]} {
             continue
         }
         if {[regexp "^\\s*(?:$number\\s+)*$number\\s+data required time$" $line]} {
@@ -150,15 +153,19 @@ guarded "netlist $env(UMSEL_NETLIST)" {
 # constraints
 
 # The clock is propagated, so that a gated register's clock arrival holds
-# the gate's delay. No wire load and no parasitics are set.
+# the gate's delay. Data inputs change at the clock source's edge. No wire
+# load and no parasitics are set.
 guarded "constraints" {
     create_clock -name clk -period $period [get_ports clk]
     set_propagated_clock [all_clocks]
     set_input_transition $transition [all_inputs]
+    set_input_delay 0 -clock clk [all_inputs -no_clocks]
     set_load $port_load [all_outputs]
 }
 
 set clock_pins [guarded "register clock pins" { names [all_registers -edge_triggered -clock_pins] }]
+set input_ports [guarded "input ports" { names [all_inputs -no_clocks] }]
+set registers [guarded "registers" { names [all_registers -edge_triggered -cells] }]
 set data_pins [guarded "register data pins" { names [all_registers -edge_triggered -data_pins] }]
 if {[llength $clock_pins] == 0 || [llength $data_pins] == 0} {
     fail "no edge-triggered register in $top"
@@ -187,13 +194,27 @@ proc path_line {name kind launch capture pin edge min_max arrival deck arcs} {
     return [join $fields "\t"]
 }
 
-set gated {}
+# Data paths start at a register's clock pin or at an input port; the
+# launching clock edge of an input is the clock source's.
+set starts {}
 foreach launch_pin $clock_pins {
+    lappend starts [list data [instance_of $launch_pin] [get_pins $launch_pin]]
+}
+foreach port $input_ports {
+    lappend starts [list input $port [get_ports $port]]
+}
+
+set gated {}
+set wires {}
+set timed [dict create]
+set repeats {}
+foreach start $starts {
+    lassign $start kind launch from
     foreach data_pin $data_pins {
         foreach edge {rise fall} {
             foreach min_max {max min} {
-                set args [list -from [get_pins $launch_pin] -${edge}_to [get_pins $data_pin] -path_delay $min_max]
-                set ends [guarded "paths $launch_pin to $data_pin $edge $min_max" {
+                set args [list -from $from -${edge}_to [get_pins $data_pin] -path_delay $min_max]
+                set ends [guarded "paths $launch to $data_pin $edge $min_max" {
                     find_timing_paths {*}$args
                 }]
                 if {[llength $ends] == 0} {
@@ -201,14 +222,11 @@ foreach launch_pin $clock_pins {
                 }
                 set end [lindex $ends 0]
                 if {![$end is_check] || [$end is_unconstrained]} {
-                    fail "$launch_pin to $data_pin is not a checked path"
+                    fail "$launch to $data_pin is not a checked path"
                     continue
                 }
-                set launch [instance_of $launch_pin]
                 set capture [instance_of $data_pin]
                 set name "$top.$launch.$capture.$edge.$min_max"
-                # path ends live only until the next search or report
-                set deck [write_deck [$end path] $name]
                 guarded "report $name" {
                     report_checks {*}$args -format full_clock_expanded -fields {cap slew input_pin} -digits $digits
                 }
@@ -231,8 +249,36 @@ foreach launch_pin $clock_pins {
                     fail "$name: $arcs"
                     continue
                 }
-                lappend lines [path_line $name data $launch $capture $data_pin $edge $min_max \
-                                   [format %.${digits}f $arrival] $deck $arcs]
+                # a register inside an input's path is reached through its clear or preset arc
+                set passed {}
+                foreach arc $arcs {
+                    if {$kind eq "input" && [lsearch -exact $registers [lindex $arc 0]] >= 0} {
+                        lappend passed [lindex $arc 0]
+                    }
+                }
+                if {[llength $passed] > 0} {
+                    fail "$name: the input's path passes the register [lindex $passed 0]"
+                    continue
+                }
+                # An input wired straight to the pin has no cell to time, and
+                # write_path_spice crashes on it.
+                if {[llength $arcs] == 0} {
+                    lappend wires $name
+                    continue
+                }
+                # The same arcs into another pin of the same net make the same
+                # deck, which is timed once.
+                set key [list $kind $launch $edge $min_max $arcs]
+                if {[dict exists $timed $key]} {
+                    lappend repeats [list $name [dict get $timed $key]]
+                } else {
+                    dict set timed $key $name
+                    # path ends live only until the next search or report
+                    set end [lindex [guarded "path $name" { find_timing_paths {*}$args }] 0]
+                    set deck [write_deck [$end path] $name]
+                    lappend lines [path_line $name $kind $launch $capture $data_pin $edge $min_max \
+                                       [format %.${digits}f $arrival] $deck $arcs]
+                }
 
                 # A clock that passes a cell on its way to the capturing
                 # register is timed as a path of its own. The setup check
@@ -255,6 +301,12 @@ foreach launch_pin $clock_pins {
                     continue
                 }
                 lappend gated $clock_name
+                set key [list clock $clock_min_max $clock_arcs]
+                if {[dict exists $timed $key]} {
+                    lappend repeats [list $clock_name [dict get $timed $key]]
+                    continue
+                }
+                dict set timed $key $clock_name
                 set clock_last [lindex $clock_rows end]
                 if {[dict get $clock_last edge] ne "rise"} {
                     fail "$clock_name: the capture clock falls at $capture/CLK"
@@ -281,6 +333,12 @@ puts $file "# an arc is: instance cell from_pin to_pin edge input_slew_ns load_p
 puts $file [join [list sdc $period $transition $port_load] "\t"]
 foreach line $lines {
     puts $file $line
+}
+foreach name $wires {
+    puts $file [join [list wire $name] "\t"]
+}
+foreach repeat $repeats {
+    puts $file [join [list same {*}$repeat] "\t"]
 }
 close $file
 puts "== [llength $lines] paths written to [file join $out paths.txt]"

@@ -1,4 +1,4 @@
-"""Whole register-to-register paths in OpenSTA against the same paths run in ngspice."""
+"""Whole paths into registers in OpenSTA against the same paths run in ngspice."""
 
 from __future__ import annotations
 
@@ -26,6 +26,8 @@ STEP = "1e-12"
 MAX_STEP = "5e-12"
 WIRE_OHMS = 1
 
+# a register's data from a register or from an input port, and a capture clock through cells
+KINDS = ("data", "input", "clock")
 HEADER = ("name", "kind", "launch", "capture", "pin", "edge", "min_max", "arrival", "deck")
 ARC_WORDS = 7
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][+-]?\d+)?"
@@ -80,15 +82,35 @@ class Row:
 
 # path list of sta/paths.tcl
 
-def read_paths(text: str, design: str, where: str) -> tuple[Sdc, list[TimedPath]]:
-    """The SDC line and the paths of a path list; any line that is not one of them fails."""
+@dataclass
+class PathList:
+    sdc: Sdc
+    paths: list[TimedPath]
+    # input paths through no cell, and paths timed by another of the same arcs (name, timed as)
+    wires: list[str] = field(default_factory=list)
+    repeats: list[tuple[str, str]] = field(default_factory=list)
+
+
+def read_paths(text: str, design: str, where: str) -> PathList:
+    """The SDC line and every path line of a path list; any other line fails."""
     sdc = None
     paths = []
+    wires, repeats = [], []
     for number, line in enumerate(text.splitlines(), 1):
         place = f"{where}:{number}"
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split("\t")
+        if fields[0] == "wire":
+            if len(fields) != 2 or not fields[1]:
+                raise PathsError(f"{place}: garbled wire line: {line}")
+            wires.append(fields[1])
+            continue
+        if fields[0] == "same":
+            if len(fields) != 3 or not all(fields[1:]):
+                raise PathsError(f"{place}: garbled same line: {line}")
+            repeats.append((fields[1], fields[2]))
+            continue
         if fields[0] == "sdc":
             if len(fields) != 4 or sdc is not None:
                 raise PathsError(f"{place}: garbled sdc line: {line}")
@@ -100,7 +122,7 @@ def read_paths(text: str, design: str, where: str) -> tuple[Sdc, list[TimedPath]
         if fields[0] != "path" or len(fields) < len(HEADER) + 2:
             raise PathsError(f"{place}: garbled path line: {line}")
         values = dict(zip(HEADER, fields[1:len(HEADER) + 1]))
-        if values["kind"] not in ("data", "clock") or values["edge"] not in ("rise", "fall") \
+        if values["kind"] not in KINDS or values["edge"] not in ("rise", "fall") \
                 or values["min_max"] not in ("max", "min"):
             raise PathsError(f"{place}: garbled path line: {line}")
         if not re.fullmatch(NUMBER, values["arrival"]):
@@ -123,7 +145,10 @@ def read_paths(text: str, design: str, where: str) -> tuple[Sdc, list[TimedPath]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise PathsError(f"{where}: paths listed twice: {', '.join(repeated)}")
-    return sdc, paths
+    unknown = sorted({first for _, first in repeats if first not in names})
+    if unknown:
+        raise PathsError(f"{where}: paths timed as {', '.join(unknown)}, which is not listed")
+    return PathList(sdc, paths, wires, repeats)
 
 
 def index_values(liberty: Path) -> set[float]:
@@ -276,22 +301,26 @@ def prepare_deck(text: str, path: TimedPath, sdc: Sdc, roles: dict[str, Roles], 
     lines[includes[1]] = f'.include "{cells_file.resolve()}"'
     lines = [line for line in lines if not line.startswith(".print")]
 
-    # clock source
+    # the path's source: the clock, or the input port of an input path
     source = re.search(r"^v1 (\S+) 0 pwl\($", text, re.MULTILINE)
     if source is None:
-        raise PathsError(f"{path.name}: no clock source")
-    clock = source.group(1)
-    edges = rising_edges(_pwl(text, clock), vdd)
-    if len(edges) < 2:
-        raise PathsError(f"{path.name}: the clock source rises {len(edges)} times, not at least twice")
-    for middle, ramp in edges[:2]:
-        # OpenSTA writes a 0-100 % ramp of slew / (0.8 - 0.2) with times printed to four digits, so the
-        # ramp holds the SDC's slew to one unit in the last place of its end time.
-        unit = 10 ** (math.floor(math.log10(middle)) - 3)
-        if abs(0.6 * ramp - sdc.transition * 1e-9) > 0.6 * unit:
-            raise PathsError(f"{path.name}: the clock ramps 20-80 % in {0.6 * ramp * 1e9:.4f} ns, "
-                             f"not the SDC's {sdc.transition} ns")
-    first, launch_time = edges[0][0], edges[1][0]
+        raise PathsError(f"{path.name}: no source")
+    node = source.group(1)
+    if path.kind == "input":
+        clock = None
+        start, ramp, source_edge = input_edge(_pwl(text, node), vdd, path.name)
+        _check_ramp(path, sdc, start + ramp, ramp)
+        first = launch_time = start
+        trigger = f"trig v({node}) val={vdd / 2:.4f} {source_edge}=1"
+    else:
+        clock = node
+        edges = rising_edges(_pwl(text, clock), vdd)
+        if len(edges) < 2:
+            raise PathsError(f"{path.name}: the clock source rises {len(edges)} times, not at least twice")
+        for middle, ramp in edges[:2]:
+            _check_ramp(path, sdc, middle + ramp / 2, ramp)
+        first, launch_time = edges[0][0], edges[1][0]
+        trigger = f"trig v({clock}) val={vdd / 2:.4f} rise=2"
 
     # end of the path
     stages = [line.split() for line in lines if re.match(r"^xstage\d+ ", line)]
@@ -335,7 +364,8 @@ def prepare_deck(text: str, path: TimedPath, sdc: Sdc, roles: dict[str, Roles], 
         raise PathsError(f"{path.name}: the deck holds no data source of {path.launch}")
 
     # capturing register, which write_path_spice leaves out; its clock pin takes the clock source
-    # even where a gate drives it, which changes only the load of its data pin while it settles
+    # even where a gate drives it, which changes only the load of its data pin while it settles, and
+    # is held low on an input path, which has no clock source
     if path.capture not in instances:
         raise PathsError(f"{path.name}: no instance {path.capture} in {path.design}")
     capture_cell = instances[path.capture]
@@ -347,10 +377,10 @@ def prepare_deck(text: str, path: TimedPath, sdc: Sdc, roles: dict[str, Roles], 
     tail = [
         "* capturing register",
         *capture,
+        "* arrival from the input port's edge" if clock is None else
         "* arrival from the clock source, at its second rising edge",
         f".meas tran before find v({path.pin}) at={launch_time:.6e}",
-        f".meas tran arrival trig v({clock}) val={half:.4f} rise=2 "
-        f"targ v({path.pin}) val={half:.4f} {direction}=1 td={launch_time:.6e}",
+        f".meas tran arrival {trigger} targ v({path.pin}) val={half:.4f} {direction}=1 td={launch_time:.6e}",
     ]
     end = len(prepared) - 1 - prepared[::-1].index(".end") if ".end" in prepared else None
     if end is None:
@@ -358,11 +388,31 @@ def prepare_deck(text: str, path: TimedPath, sdc: Sdc, roles: dict[str, Roles], 
     # The run ends half a period after the launching edge. A 5 ps maximum step moved the 46 arrivals by
     # at most 0.50 ps against a 1 ps step, and ran three times as fast.
     stop = launch_time + sdc.period * 1e-9 / 2
+    if clock is None:
+        stop += ramp
     tran = [number for number, line in enumerate(prepared) if line.startswith(".tran ")]
     if len(tran) != 1:
         raise PathsError(f"{path.name}: {len(tran)} .tran lines, not 1")
     prepared[tran[0]] = f".tran {STEP} {stop:.6e} 0 {MAX_STEP}"
     return "\n".join(prepared[:end] + tail + prepared[end:]) + "\n", sides
+
+
+def _check_ramp(path: TimedPath, sdc: Sdc, end: float, ramp: float) -> None:
+    # OpenSTA writes a 0-100 % ramp of slew / (0.8 - 0.2) with times printed to four digits, so the
+    # ramp holds the SDC's slew to one unit in the last place of its end time.
+    unit = 10 ** (math.floor(math.log10(end)) - 3)
+    if abs(0.6 * ramp - sdc.transition * 1e-9) > 0.6 * unit:
+        raise PathsError(f"{path.name}: the source ramps 20-80 % in {0.6 * ramp * 1e9:.4f} ns, "
+                         f"not the SDC's {sdc.transition} ns")
+
+
+def input_edge(points: list[tuple[float, float]], vdd: float, name: str) -> tuple[float, float, str]:
+    """Start, 0-100 % duration and direction of the one edge of an input port's pwl."""
+    ramps = [(t0, t1 - t0, "rise" if v1 > v0 else "fall")
+             for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+    if len(ramps) != 1 or {points[0][1], points[-1][1]} != {0.0, vdd}:
+        raise PathsError(f"{name}: the input source makes {len(ramps)} edges, not one from rail to rail")
+    return ramps[0]
 
 
 def _instance_cell(lines: list[str], instance: str) -> str:
@@ -375,9 +425,10 @@ def _instance_cell(lines: list[str], instance: str) -> str:
 
 def _launch_data(path: TimedPath, role: Roles, first: float, launch_time: float, sdc: Sdc, vdd: float) -> str:
     """The launching register's data: the old value through the first clock edge, the new one after."""
-    arc = path.arcs[0]
-    if arc.instance != path.launch:
-        raise PathsError(f"{path.name}: the first arc is not of {path.launch}")
+    # a clock buffer's arcs come first where the launching clock passes one
+    arc = next((arc for arc in path.arcs if arc.instance == path.launch), None)
+    if arc is None:
+        raise PathsError(f"{path.name}: no arc of {path.launch}")
     new = 1 if arc.edge == "rise" else 0
     if arc.to_pin in role.inverted:
         new = 1 - new
@@ -388,17 +439,22 @@ def _launch_data(path: TimedPath, role: Roles, first: float, launch_time: float,
             f"{switch + ramp:.6e} {new * vdd:.3f})")
 
 
-def _capture_lines(path: TimedPath, cell: str, role: Roles, ports: tuple, clock: str, vdd: float) -> list[str]:
+def _capture_lines(path: TimedPath, cell: str, role: Roles, ports: tuple, clock: str | None,
+                   vdd: float) -> list[str]:
     order, directions = ports
     if role.clock is None or role.data is None:
         raise PathsError(f"{path.name}: {cell} of {path.capture} is no register")
+    # the end pin names the data pin, which a scan flip-flop's next_state does not
+    end_pin = path.pin.rsplit("/", 1)[-1]
     nodes, sources = [], []
     for pin in order:
         node = f"capture_{pin}"
-        if path.kind == "data" and pin == role.data:
+        if path.kind in ("data", "input") and pin == end_pin:
             node = path.pin
-        elif pin == role.clock:
+        elif pin == role.clock and clock is not None:
             node = path.pin if path.kind == "clock" else clock
+        elif pin == role.clock:
+            sources.append(f"vcapture_{pin} {node} 0 0.000")
         elif pin == "VDD":
             sources.append(f"vcapture_{pin} {node} 0 {vdd:.3f}")
         elif directions[pin] == "I" or pin == "VSS":
@@ -462,10 +518,11 @@ def judge(liberty: Path, designs: list[tuple[Path, str]], out: Path, corner: str
     for netlist, top in designs:
         folder = out / top
         text = run_sta(liberty, netlist, top, folder, ports_file, models)
-        sdc, found = read_paths(text, top, str(folder / "paths.txt"))
+        listed = read_paths(text, top, str(folder / "paths.txt"))
+        sdc, found = listed.sdc, listed.paths
         if sdc.transition in indices:
             raise PathsError(f"the input transition {sdc.transition} ns lies on an index of {liberty}")
-        sdcs[top] = sdc
+        sdcs[top] = {**asdict(sdc), "wires": listed.wires, "repeats": listed.repeats}
         for path in found:
             deck = folder / path.deck
             if not deck.is_file():
@@ -480,7 +537,7 @@ def judge(liberty: Path, designs: list[tuple[Path, str]], out: Path, corner: str
     rows = compare(paths, measure(paths, jobs, out / "runs", vdd))
     for row in rows:
         row.sides = sides[row.path.name]
-    return rows, {top: asdict(sdc) for top, sdc in sdcs.items()}
+    return rows, sdcs
 
 
 def circuit(deck: str) -> str:
@@ -532,12 +589,18 @@ def write_report(rows: list[Row], sdcs: dict, liberty: Path, out: Path) -> tuple
         "# Timed paths",
         "",
         f"OpenSTA on `{liberty}` against ngspice on the same paths, arrival at the capturing pin from the 50 % "
-        f"crossing of the clock source. The error is |STA - ngspice| / ngspice and must be at most "
-        f"{LIMIT:.0%} on every path.",
+        f"crossing of the clock source, or of the input port for an input path. The error is "
+        f"|STA - ngspice| / ngspice and must be at most {LIMIT:.0%} on every path.",
         "",
         *(f"The SDC of `{top}` has a {sdc['period']} ns clock, a {sdc['transition']} ns transition on the clock "
-          f"and every input (on no index of the library) and {sdc['load'] * 1000:g} fF on every output, with "
-          f"no parasitics." for top, sdc in sdcs.items()),
+          f"and every input (on no index of the library), inputs that change at the clock edge and "
+          f"{sdc['load'] * 1000:g} fF on every output, with no parasitics." for top, sdc in sdcs.items()),
+        "",
+        *(f"In `{top}`, an input reaches {', '.join(f'`{name}`' for name in sdc['wires'])} through no cell, "
+          f"so those paths have no delay to time." for top, sdc in sdcs.items() if sdc.get("wires")),
+        "",
+        *(f"{len(sdc['repeats'])} paths of `{top}` pass the same arcs as a timed path into another pin of "
+          f"the same net, and are listed at the end with it." for top, sdc in sdcs.items() if sdc.get("repeats")),
         "",
         f"Worst path: `{worst.path.name}`, STA {worst.path.arrival:.4f} ns, ngspice {worst.spice:.4f} ns, "
         f"error {worst.error:.2%}. Verdict: {'FAIL' if bad else 'PASS'} over {len(rows)} paths.",
@@ -557,7 +620,12 @@ def write_report(rows: list[Row], sdcs: dict, liberty: Path, out: Path) -> tuple
               "the levels on the right:", ""]
     lines += [f"- {side}" for side in changed] or ["None."]
     lines += ["", "The launching register's D is a pwl source that holds the old value over the first clock edge "
-              "and takes the new one half a period later, so that Q makes the path's edge at the second."]
+              "and takes the new one half a period later, so that Q makes the path's edge at the second. The port "
+              "of an input path makes one edge, and the capturing register's clock is held low."]
+    repeats = [(name, first) for sdc in sdcs.values() for name, first in sdc.get("repeats", [])]
+    if repeats:
+        lines += ["", "## Paths timed with another", "", "| Path | Timed as |", "|---|---|"]
+        lines += [f"| `{name}` | `{first}` |" for name, first in repeats]
     markdown = out.with_suffix(".md")
     markdown.write_text("\n".join(lines) + "\n")
     record = {
