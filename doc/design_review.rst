@@ -163,3 +163,7 @@ Fourth review
      - Sharding by job could not finish a cell whose tables share a grid or a fold, because the shared-grid decks exist only once jobs on other shards have finished.
      - Not built yet. The shard unit is a group that shares a grid or a fold, and the Slurm test includes a flip-flop whose setup and hold share a grid.
      - ``signoff/pending``, row ``spec:shard``
+   * - 24
+     - A buffer into eight CLK or D pins was timed 12 to 16 % late: each pin capacitance was the charge settled 0.5 ns after its ramp.
+     - Fixed: the charge over one 40 ps ramp.
+     - ``make paths`` (``fanout``, ``chain``)

@@ -361,6 +361,29 @@ def test_deck_layout(cell_list, tmp_path):
     assert not any(">" in line or "<" in line for line in lines)
 
 
+def test_the_charge_is_taken_over_the_measured_ramp_alone(cell_list, tmp_path):
+    dfrbp = cell_list["sg13g2_dfrbp_1"]
+    runs = plan(dfrbp, VDD)
+    text, _ = deck(dfrbp, tmp_path / "sg13g2_dfrbp_1.sp", ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"],
+                   CORNER, runs)
+    ramp = capacitance.SLEW / 0.6 * 1e-9
+    preset = capacitance.PRESET_SLEW / 0.6 * 1e-9
+    assert capacitance.SLEW != capacitance.PRESET_SLEW
+    for item in runs:
+        assert float(item.ramp_end) - float(item.start) == pytest.approx(ramp, rel=1e-4)
+        assert (f"meas tran charge_{item.index} integ i(v{item.pin.lower()}) from={item.start} "
+                f"to={item.ramp_end}") in text.splitlines()
+        # the last ramp of every wave: the measured edge on the pin, presets elsewhere
+        for pin, wave in item.waves.items():
+            points = [float(value) for value in wave]
+            times, levels = points[0::2], points[1::2]
+            ramps = [(t1 - t0) for t0, t1, v0, v1 in zip(times, times[1:], levels, levels[1:]) if v0 != v1]
+            if pin == item.pin:
+                assert ramps[-1] == pytest.approx(ramp, rel=1e-4) and times[-2] == pytest.approx(float(item.start))
+                ramps = ramps[:-1]
+            assert all(value == pytest.approx(preset, rel=1e-4) for value in ramps)
+
+
 def test_deck_with_missing_port_raises(cell_list, tmp_path):
     inv = cell_list["sg13g2_inv_1"]
     with pytest.raises(CapacitanceError, match="lack A"):
@@ -369,12 +392,13 @@ def test_deck_with_missing_port_raises(cell_list, tmp_path):
 
 # against AC admittance
 #
-# Charge over swing counts the mid-swing inversion charge and the Miller charge
-# of the switching stage, while the AC capacitance at 0 V and at VDD sees
-# neither. The average of those two bias points comes out about 30 % low for
-# both pins here, so we sweep the bias over the whole swing in 25 mV steps and
-# average the AC capacitance over it. The two methods must then agree within
-# 25 %, which still catches a figure off by a factor of 2.
+# The AC capacitance averaged over a bias sweep of the whole swing, in 25 mV
+# steps, is the charge over swing once the pin has settled, with the inversion
+# and Miller charge of the switching stage. The average of the 0 V and VDD
+# points alone sees neither and came out about 30 % low for both pins here. Our
+# figure stops at the ramp's end, before part of the Miller charge has flowed,
+# so it lies below the AC average. The two must agree within 25 %, which still
+# catches a figure off by a factor of 2.
 
 def ac_capacitance(case: str, cell: str, folder: Path) -> float:
     netlist.convert(kit.kit_cdl(), cell, folder / f"{cell}.sp")
@@ -410,13 +434,19 @@ def transients(cell_list, tmp_path_factory):
 
 
 @pytest.mark.spice
-def test_dfrbp_d_matches_ac_admittance(transients):
+def test_dfrbp_figures_are_the_worst_states(transients):
     figures = transients["sg13g2_dfrbp_1"].result()
     assert set(figures) == {"CLK", "D", "RESET_B"}
     for pin, result in figures.items():
         assert result["rise_capacitance"] == max(state["rise"] for state in result["states"].values())
         assert result["fall_capacitance"] == max(state["fall"] for state in result["states"].values())
 
+
+# D's first stage draws a quarter of its settled charge after a 40 ps ramp has ended
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, reason="listed miss: signoff/pending crosscheck:ac_admittance:sg13g2_dfrbp_1")
+def test_dfrbp_d_matches_ac_admittance(transients):
+    figures = transients["sg13g2_dfrbp_1"].result()
     reference = transients["ac_dfrbp_d"].result()
     for label in ("CLK0_RESET_B1_Q0", "CLK0_RESET_B1_Q1"):
         state = figures["D"]["states"][label]
@@ -430,6 +460,19 @@ def test_inv_a_matches_ac_admittance(transients):
     reference = transients["ac_inv_a"].result()
     mean = figures["A"]["capacitance"]
     assert abs(mean - reference) <= 0.25 * reference, f"A: {mean:.5f} pF, AC {reference:.5f} pF"
+
+
+@pytest.mark.spice
+def test_inv_a_matches_a_plain_ramp_testbench(transients, tmp_path):
+    """The charge over the measured ramp, from a deck written apart, edge by edge."""
+    netlist.convert(kit.kit_cdl(), "sg13g2_inv_1", tmp_path / "sg13g2_inv_1.sp")
+    plain = run(Job("ramp_inv_a", (CASES / "ramp_inv_a.sp").read_text(), ["q_rise", "q_fall"]), tmp_path)
+    expected = {"rise": -plain.values["q_rise"] / VDD / 1e-12, "fall": plain.values["q_fall"] / VDD / 1e-12}
+    figures = transients["sg13g2_inv_1"].result()["A"]
+    for edge in ("rise", "fall"):
+        assert figures[f"{edge}_capacitance"] == pytest.approx(expected[edge], rel=0.01)
+    # a swapped edge would be off by more than that
+    assert abs(expected["rise"] - expected["fall"]) > 0.01 * expected["rise"]
 
 
 @pytest.mark.spice

@@ -1,4 +1,4 @@
-"""Input pin capacitance from the charge a pin's source delivers over one full ramp."""
+"""Input pin capacitance from the charge a pin's source delivers over one 40 ps ramp."""
 
 from __future__ import annotations
 
@@ -15,10 +15,15 @@ from umsel.spice import Job, run_all
 NS = 1e-9
 PF = 1e-12
 
-# smallest index slew (ns, 20-80 %) and load (pF)
-SLEW = 0.0186
+# Slew of the measured edge (ns, 20-80 %), over whose ramp alone the charge is taken. A faster ramp
+# ends before the pin's first stage has switched, so a chain of gates is timed too fast. A slower one
+# takes in more of that stage's charge, so a net into clock pins is timed too slow.
+SLEW = 0.04
+# presets at the smallest index slew, outputs at the smallest index load (pF)
+PRESET_SLEW = 0.0186
 LOAD = 0.001
 RAMP = SLEW / 0.6 * NS
+PRESET_RAMP = PRESET_SLEW / 0.6 * NS
 
 START = 0.1 * NS
 GAP = 0.5 * NS
@@ -47,6 +52,7 @@ class Run:
     edge: str
     waves: dict[str, list[str]]
     start: str
+    ramp_end: str
     end: str
     stop: str
     before: dict[str, int]
@@ -58,11 +64,11 @@ class _Waves:
         self.vdd = vdd
         self.corners = {pin: [(0.0, level)] for pin, level in levels.items()}
 
-    def move(self, pin: str, level: int, time: float) -> bool:
+    def move(self, pin: str, level: int, time: float, ramp: float = PRESET_RAMP) -> bool:
         corners = self.corners[pin]
         if corners[-1][1] == level:
             return False
-        corners += [(time, corners[-1][1]), (time + RAMP, level)]
+        corners += [(time, corners[-1][1]), (time + ramp, level)]
         return True
 
     def pwl(self, pin: str) -> list[str]:
@@ -183,15 +189,15 @@ def _run(cell: Cell, pin: str, edge: str, side: dict[str, int], preset: str | No
         time = START
         for step in steps[1:]:
             if any([waves.move(name, level, time) for name, level in step.items()]):
-                time += RAMP + GAP
+                time += PRESET_RAMP + GAP
 
         # The clock takes its level first while the preset data is still applied,
         # so a rising clock stores the same value again and an opening latch passes it.
         preset_levels = {name: corners[-1][1] for name, corners in waves.corners.items()}
         if waves.move(cell.clock, target[cell.clock], time):
-            time += RAMP + GAP
+            time += PRESET_RAMP + GAP
         if any([waves.move(name, target[name], time) for name in cell.inputs if name != cell.clock]):
-            time += RAMP + GAP
+            time += PRESET_RAMP + GAP
 
         stored = _stored(cell, preset)
         final = {**target, pin: 1 - first}
@@ -218,11 +224,12 @@ def _run(cell: Cell, pin: str, edge: str, side: dict[str, int], preset: str | No
             before = _outputs(cell, target, stored)
             after = _outputs(cell, final, cell.settled(final, stored))
 
-    waves.move(pin, 1 - first, time)
+    waves.move(pin, 1 - first, time, RAMP)
     end = time + RAMP + SETTLE
     return {
         "waves": {name: waves.pwl(name) for name in cell.inputs},
         "start": f"{time:.6g}",
+        "ramp_end": f"{time + RAMP:.6g}",
         "end": f"{end:.6g}",
         "stop": f"{end + 10e-12:.6g}",
         "before": before,

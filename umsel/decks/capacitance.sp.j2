@@ -1,5 +1,5 @@
 {{ title }}
-* {{ cell }} input pins, charge drawn from each pin source over one ramp
+* {{ cell }} input pins, charge drawn from each pin source over its measured ramp
 .lib cornerMOSlv.lib {{ corner.section }}
 .include {{ netlist }}
 .temp {{ corner.temperature }}
@@ -22,7 +22,7 @@ cl_{{ output|lower }} {{ output|lower }} 0 {{ load }}p
 alter @v{{ pin|lower }}[pwl] = [ {{ wave|join(' ') }} ]
 {% endfor %}
 tran {{ step }} {{ run.stop }} 0 {{ max_step }}
-meas tran charge_{{ run.index }} integ i(v{{ run.pin|lower }}) from={{ run.start }} to={{ run.end }}
+meas tran charge_{{ run.index }} integ i(v{{ run.pin|lower }}) from={{ run.start }} to={{ run.ramp_end }}
 {% for output in outputs %}
 meas tran before_{{ run.index }}_{{ output|lower }} find v({{ output|lower }}) at={{ run.start }}
 meas tran after_{{ run.index }}_{{ output|lower }} find v({{ output|lower }}) at={{ run.end }}

@@ -484,54 +484,54 @@ Runs are the search runs of a table's grid points and probes. A probe whose wind
 
 | table | seeded | grid | points searched | windows held | search runs | runs a point | seconds | jobs | from cache |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 69 | 679 | 4.02 | 579.8 | 12 | 12 |
-| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | no | 10 x 12 | 120 | 66 | 784 | 4.22 | 593.1 | 11 | 11 |
-| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | no | 11 x 9 | 99 | 80 | 718 | 4.01 | 647.2 | 12 | 12 |
-| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 83 | 787 | 3.88 | 780.1 | 10 | 10 |
-| sg13g2_dfrbp_2.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 68 | 677 | 4.03 | 568.1 | 12 | 12 |
-| sg13g2_dfrbp_2.D.setup.fall.RESET_B1 | no | 10 x 11 | 112 | 65 | 737 | 4.16 | 675.2 | 11 | 11 |
-| sg13g2_dfrbp_2.D.hold.rise.RESET_B1 | no | 12 x 10 | 120 | 84 | 783 | 3.84 | 621.0 | 14 | 14 |
-| sg13g2_dfrbp_2.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 81 | 787 | 3.92 | 788.2 | 10 | 10 |
-| sg13g2_dfrbpq_1.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 68 | 684 | 4.07 | 540.8 | 12 | 12 |
-| sg13g2_dfrbpq_1.D.setup.fall.RESET_B1 | no | 10 x 12 | 120 | 62 | 762 | 4.19 | 550.6 | 11 | 11 |
-| sg13g2_dfrbpq_1.D.hold.rise.RESET_B1 | no | 11 x 9 | 99 | 73 | 671 | 3.90 | 620.3 | 12 | 12 |
-| sg13g2_dfrbpq_1.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 87 | 811 | 3.92 | 760.5 | 10 | 10 |
-| sg13g2_dlhq_1.D.setup.rise.none | no | 8 x 8 | 64 | 67 | 477 | 3.64 | 221.7 | 14 | 14 |
-| sg13g2_dlhq_1.D.setup.fall.none | no | 11 x 12 | 132 | 106 | 910 | 3.82 | 443.8 | 11 | 11 |
-| sg13g2_dlhq_1.D.hold.rise.none | no | 10 x 8 | 80 | 66 | 720 | 4.93 | 355.0 | 14 | 14 |
-| sg13g2_dlhq_1.D.hold.fall.none | no | 11 x 12 | 132 | 111 | 1391 | 5.72 | 608.6 | 11 | 11 |
-| sg13g2_sdfbbp_1.D.setup.rise.RESET_B1_SCD0_SCE0_SET_B1 | no | 9 x 9 | 81 | 60 | 602 | 4.27 | 591.9 | 11 | 11 |
-| sg13g2_sdfbbp_1.D.setup.fall.RESET_B1_SCD0_SCE0_SET_B1 | no | 9 x 12 | 108 | 61 | 653 | 3.86 | 657.4 | 10 | 10 |
-| sg13g2_sdfbbp_1.D.hold.rise.RESET_B1_SCD0_SCE0_SET_B1 | no | 10 x 9 | 90 | 47 | 616 | 4.50 | 619.6 | 11 | 11 |
-| sg13g2_sdfbbp_1.D.hold.fall.RESET_B1_SCD0_SCE0_SET_B1 | no | 11 x 11 | 121 | 82 | 789 | 3.89 | 772.6 | 9 | 9 |
-| sg13g2_sdfbbp_1.D.setup.rise.RESET_B1_SCD1_SCE0_SET_B1 | no | 9 x 9 | 81 | 60 | 606 | 4.30 | 541.5 | 11 | 11 |
-| sg13g2_sdfbbp_1.D.setup.fall.RESET_B1_SCD1_SCE0_SET_B1 | no | 9 x 12 | 108 | 61 | 661 | 3.91 | 557.9 | 10 | 10 |
-| sg13g2_sdfbbp_1.D.hold.rise.RESET_B1_SCD1_SCE0_SET_B1 | no | 10 x 9 | 90 | 47 | 613 | 4.47 | 619.0 | 11 | 11 |
-| sg13g2_sdfbbp_1.D.hold.fall.RESET_B1_SCD1_SCE0_SET_B1 | no | 11 x 11 | 121 | 82 | 793 | 3.91 | 798.9 | 9 | 9 |
-| sg13g2_sdfbbp_1.SCD.setup.rise.D0_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 46 | 574 | 4.52 | 515.9 | 11 | 11 |
-| sg13g2_sdfbbp_1.SCD.setup.fall.D0_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 52 | 649 | 4.01 | 654.1 | 8 | 8 |
-| sg13g2_sdfbbp_1.SCD.hold.rise.D0_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 31 | 534 | 4.77 | 530.0 | 11 | 11 |
-| sg13g2_sdfbbp_1.SCD.hold.fall.D0_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 57 | 682 | 4.08 | 659.8 | 9 | 9 |
-| sg13g2_sdfbbp_1.SCD.setup.rise.D1_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 46 | 560 | 4.41 | 520.2 | 11 | 11 |
-| sg13g2_sdfbbp_1.SCD.setup.fall.D1_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 54 | 659 | 4.02 | 581.4 | 8 | 8 |
-| sg13g2_sdfbbp_1.SCD.hold.rise.D1_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 35 | 540 | 4.66 | 617.7 | 11 | 11 |
-| sg13g2_sdfbbp_1.SCD.hold.fall.D1_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 57 | 688 | 4.12 | 697.4 | 9 | 9 |
-| sg13g2_sdfbbp_1.SCE.setup.rise.D0_RESET_B1_SCD1_SET_B1 | no | 9 x 9 | 81 | 52 | 584 | 4.39 | 559.6 | 11 | 11 |
-| sg13g2_sdfbbp_1.SCE.setup.fall.D0_RESET_B1_SCD1_SET_B1 | no | 10 x 12 | 120 | 67 | 725 | 3.88 | 604.2 | 9 | 9 |
-| sg13g2_sdfbbp_1.SCE.hold.rise.D0_RESET_B1_SCD1_SET_B1 | no | 10 x 9 | 90 | 45 | 605 | 4.48 | 579.5 | 11 | 11 |
-| sg13g2_sdfbbp_1.SCE.hold.fall.D0_RESET_B1_SCD1_SET_B1 | no | 11 x 11 | 121 | 75 | 760 | 3.88 | 725.0 | 9 | 9 |
-| sg13g2_sdfbbp_1.SCE.setup.rise.D1_RESET_B1_SCD0_SET_B1 | no | 9 x 11 | 99 | 95 | 697 | 3.59 | 574.7 | 11 | 11 |
-| sg13g2_sdfbbp_1.SCE.setup.fall.D1_RESET_B1_SCD0_SET_B1 | no | 10 x 9 | 90 | 77 | 690 | 4.13 | 622.3 | 11 | 11 |
-| sg13g2_sdfbbp_1.SCE.hold.rise.D1_RESET_B1_SCD0_SET_B1 | no | 11 x 11 | 121 | 103 | 858 | 3.83 | 803.2 | 11 | 11 |
-| sg13g2_sdfbbp_1.SCE.hold.fall.D1_RESET_B1_SCD0_SET_B1 | no | 10 x 9 | 90 | 68 | 657 | 4.16 | 641.8 | 11 | 11 |
-| sg13g2_slgcp_1.GATE.setup.rise.SCE0 | no | 8 x 8 | 64 | 62 | 492 | 3.90 | 179.3 | 14 | 14 |
-| sg13g2_slgcp_1.GATE.setup.fall.SCE0 | no | 10 x 9 | 91 | 77 | 820 | 4.88 | 336.0 | 11 | 11 |
-| sg13g2_slgcp_1.GATE.hold.rise.SCE0 | no | 10 x 9 | 90 | 65 | 1013 | 6.54 | 423.1 | 14 | 14 |
-| sg13g2_slgcp_1.GATE.hold.fall.SCE0 | no | 10 x 10 | 100 | 70 | 830 | 4.88 | 348.4 | 8 | 8 |
-| sg13g2_slgcp_1.SCE.setup.rise.GATE0 | no | 8 x 8 | 64 | 60 | 486 | 3.92 | 197.7 | 14 | 14 |
-| sg13g2_slgcp_1.SCE.setup.fall.GATE0 | no | 11 x 9 | 99 | 83 | 844 | 4.64 | 347.3 | 11 | 11 |
-| sg13g2_slgcp_1.SCE.hold.rise.GATE0 | no | 9 x 8 | 72 | 60 | 901 | 6.83 | 367.9 | 11 | 11 |
-| sg13g2_slgcp_1.SCE.hold.fall.GATE0 | no | 11 x 10 | 110 | 68 | 882 | 4.96 | 353.1 | 11 | 11 |
+| sg13g2_dfrbp_1.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 69 | 679 | 4.02 | 451.2 | 12 | 12 |
+| sg13g2_dfrbp_1.D.setup.fall.RESET_B1 | no | 10 x 12 | 120 | 66 | 784 | 4.22 | 493.1 | 11 | 11 |
+| sg13g2_dfrbp_1.D.hold.rise.RESET_B1 | no | 11 x 9 | 99 | 80 | 718 | 4.01 | 526.0 | 12 | 12 |
+| sg13g2_dfrbp_1.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 83 | 787 | 3.88 | 604.3 | 10 | 10 |
+| sg13g2_dfrbp_2.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 68 | 677 | 4.03 | 463.2 | 12 | 12 |
+| sg13g2_dfrbp_2.D.setup.fall.RESET_B1 | no | 10 x 11 | 112 | 65 | 737 | 4.16 | 461.5 | 11 | 11 |
+| sg13g2_dfrbp_2.D.hold.rise.RESET_B1 | no | 12 x 10 | 120 | 84 | 783 | 3.84 | 515.5 | 14 | 14 |
+| sg13g2_dfrbp_2.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 81 | 787 | 3.92 | 563.1 | 10 | 10 |
+| sg13g2_dfrbpq_1.D.setup.rise.RESET_B1 | no | 10 x 10 | 100 | 68 | 684 | 4.07 | 361.4 | 12 | 12 |
+| sg13g2_dfrbpq_1.D.setup.fall.RESET_B1 | no | 10 x 12 | 120 | 62 | 762 | 4.19 | 387.4 | 11 | 11 |
+| sg13g2_dfrbpq_1.D.hold.rise.RESET_B1 | no | 11 x 9 | 99 | 73 | 671 | 3.90 | 391.7 | 12 | 12 |
+| sg13g2_dfrbpq_1.D.hold.fall.RESET_B1 | no | 12 x 10 | 120 | 87 | 811 | 3.92 | 496.7 | 10 | 10 |
+| sg13g2_dlhq_1.D.setup.rise.none | no | 8 x 8 | 64 | 67 | 477 | 3.64 | 142.7 | 14 | 14 |
+| sg13g2_dlhq_1.D.setup.fall.none | no | 11 x 12 | 132 | 106 | 910 | 3.82 | 257.1 | 11 | 11 |
+| sg13g2_dlhq_1.D.hold.rise.none | no | 10 x 8 | 80 | 66 | 720 | 4.93 | 213.0 | 14 | 14 |
+| sg13g2_dlhq_1.D.hold.fall.none | no | 11 x 12 | 132 | 111 | 1391 | 5.72 | 378.7 | 11 | 11 |
+| sg13g2_sdfbbp_1.D.setup.rise.RESET_B1_SCD0_SCE0_SET_B1 | no | 9 x 9 | 81 | 60 | 602 | 4.27 | 512.6 | 11 | 11 |
+| sg13g2_sdfbbp_1.D.setup.fall.RESET_B1_SCD0_SCE0_SET_B1 | no | 9 x 12 | 108 | 61 | 653 | 3.86 | 520.8 | 10 | 10 |
+| sg13g2_sdfbbp_1.D.hold.rise.RESET_B1_SCD0_SCE0_SET_B1 | no | 10 x 9 | 90 | 47 | 616 | 4.50 | 558.8 | 11 | 11 |
+| sg13g2_sdfbbp_1.D.hold.fall.RESET_B1_SCD0_SCE0_SET_B1 | no | 11 x 11 | 121 | 82 | 789 | 3.89 | 695.0 | 9 | 9 |
+| sg13g2_sdfbbp_1.D.setup.rise.RESET_B1_SCD1_SCE0_SET_B1 | no | 9 x 9 | 81 | 60 | 606 | 4.30 | 556.3 | 11 | 11 |
+| sg13g2_sdfbbp_1.D.setup.fall.RESET_B1_SCD1_SCE0_SET_B1 | no | 9 x 12 | 108 | 61 | 661 | 3.91 | 553.7 | 10 | 10 |
+| sg13g2_sdfbbp_1.D.hold.rise.RESET_B1_SCD1_SCE0_SET_B1 | no | 10 x 9 | 90 | 47 | 613 | 4.47 | 620.2 | 11 | 11 |
+| sg13g2_sdfbbp_1.D.hold.fall.RESET_B1_SCD1_SCE0_SET_B1 | no | 11 x 11 | 121 | 82 | 793 | 3.91 | 665.7 | 9 | 9 |
+| sg13g2_sdfbbp_1.SCD.setup.rise.D0_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 46 | 574 | 4.52 | 527.3 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCD.setup.fall.D0_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 52 | 649 | 4.01 | 552.8 | 8 | 8 |
+| sg13g2_sdfbbp_1.SCD.hold.rise.D0_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 31 | 534 | 4.77 | 500.1 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCD.hold.fall.D0_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 57 | 682 | 4.08 | 622.0 | 9 | 9 |
+| sg13g2_sdfbbp_1.SCD.setup.rise.D1_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 46 | 560 | 4.41 | 494.3 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCD.setup.fall.D1_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 54 | 659 | 4.02 | 525.8 | 8 | 8 |
+| sg13g2_sdfbbp_1.SCD.hold.rise.D1_RESET_B1_SCE1_SET_B1 | no | 9 x 9 | 81 | 35 | 540 | 4.66 | 557.8 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCD.hold.fall.D1_RESET_B1_SCE1_SET_B1 | no | 10 x 11 | 110 | 57 | 688 | 4.12 | 654.3 | 9 | 9 |
+| sg13g2_sdfbbp_1.SCE.setup.rise.D0_RESET_B1_SCD1_SET_B1 | no | 9 x 9 | 81 | 52 | 584 | 4.39 | 519.1 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCE.setup.fall.D0_RESET_B1_SCD1_SET_B1 | no | 10 x 12 | 120 | 67 | 725 | 3.88 | 553.2 | 9 | 9 |
+| sg13g2_sdfbbp_1.SCE.hold.rise.D0_RESET_B1_SCD1_SET_B1 | no | 10 x 9 | 90 | 45 | 605 | 4.48 | 625.9 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCE.hold.fall.D0_RESET_B1_SCD1_SET_B1 | no | 11 x 11 | 121 | 75 | 760 | 3.88 | 625.4 | 9 | 9 |
+| sg13g2_sdfbbp_1.SCE.setup.rise.D1_RESET_B1_SCD0_SET_B1 | no | 9 x 11 | 99 | 95 | 697 | 3.59 | 543.7 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCE.setup.fall.D1_RESET_B1_SCD0_SET_B1 | no | 10 x 9 | 90 | 77 | 690 | 4.13 | 577.9 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCE.hold.rise.D1_RESET_B1_SCD0_SET_B1 | no | 11 x 11 | 121 | 103 | 858 | 3.83 | 789.5 | 11 | 11 |
+| sg13g2_sdfbbp_1.SCE.hold.fall.D1_RESET_B1_SCD0_SET_B1 | no | 10 x 9 | 90 | 68 | 657 | 4.16 | 575.8 | 11 | 11 |
+| sg13g2_slgcp_1.GATE.setup.rise.SCE0 | no | 8 x 8 | 64 | 62 | 492 | 3.90 | 152.5 | 14 | 14 |
+| sg13g2_slgcp_1.GATE.setup.fall.SCE0 | no | 10 x 9 | 91 | 77 | 820 | 4.88 | 260.0 | 11 | 11 |
+| sg13g2_slgcp_1.GATE.hold.rise.SCE0 | no | 10 x 9 | 90 | 65 | 1013 | 6.54 | 311.0 | 14 | 14 |
+| sg13g2_slgcp_1.GATE.hold.fall.SCE0 | no | 10 x 10 | 100 | 70 | 830 | 4.88 | 265.5 | 8 | 8 |
+| sg13g2_slgcp_1.SCE.setup.rise.GATE0 | no | 8 x 8 | 64 | 60 | 486 | 3.92 | 152.5 | 14 | 14 |
+| sg13g2_slgcp_1.SCE.setup.fall.GATE0 | no | 11 x 9 | 99 | 83 | 844 | 4.64 | 258.7 | 11 | 11 |
+| sg13g2_slgcp_1.SCE.hold.rise.GATE0 | no | 9 x 8 | 72 | 60 | 901 | 6.83 | 298.5 | 11 | 11 |
+| sg13g2_slgcp_1.SCE.hold.fall.GATE0 | no | 11 x 10 | 110 | 68 | 882 | 4.96 | 279.8 | 11 | 11 |
 
 ## Side-state folds
 
@@ -570,12 +570,12 @@ Seconds are the ngspice time of the runs that made every job's values, whether t
 
 | cell | jobs | from cache | seconds |
 |---|---|---|---|
-| sg13g2_buf_1 | 18 | 18 | 35.6 |
-| sg13g2_dfrbp_1 | 560 | 560 | 4549.8 |
-| sg13g2_dfrbp_2 | 550 | 550 | 4871.2 |
-| sg13g2_dfrbpq_1 | 477 | 477 | 3796.8 |
-| sg13g2_dlhq_1 | 418 | 418 | 2309.8 |
-| sg13g2_inv_1 | 33 | 33 | 37.1 |
-| sg13g2_nand2_1 | 62 | 62 | 82.6 |
-| sg13g2_sdfbbp_1 | 2650 | 2650 | 30366.8 |
-| sg13g2_slgcp_1 | 800 | 800 | 3958.6 |
+| sg13g2_buf_1 | 18 | 18 | 30.2 |
+| sg13g2_dfrbp_1 | 560 | 560 | 4342.9 |
+| sg13g2_dfrbp_2 | 550 | 550 | 4329.2 |
+| sg13g2_dfrbpq_1 | 477 | 477 | 2895.1 |
+| sg13g2_dlhq_1 | 418 | 418 | 1536.0 |
+| sg13g2_inv_1 | 33 | 33 | 30.5 |
+| sg13g2_nand2_1 | 62 | 62 | 86.8 |
+| sg13g2_sdfbbp_1 | 2650 | 2650 | 31058.4 |
+| sg13g2_slgcp_1 | 800 | 800 | 3138.6 |
