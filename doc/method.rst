@@ -505,7 +505,7 @@ A timer takes two things from this one figure, and they want different charges. 
      - 1.68
      - 1.72
 
-The timed paths (see Timed paths) show both needs. A buffer into eight CLK pins arrives on time in OpenSTA with the charge to mid-swing and 15.7 % late with the settled charge, while the chain with four pins on every net comes out 11.3 % early with the charge over an 18.6 ps ramp, because every net then slews too fast for the cells it drives. Between the two, one error grows as the other shrinks. The slew of the ramp was chosen where the two are about equal, from ``make paths`` on trial libraries that differed from the committed one in their pin capacitances alone (development runs, not repeated in CI). The table gives the worst error of each group of paths, OpenSTA against ngspice, with three designs that are not part of ``make paths``: the chain without its copies, a buffered clock into eight sg13g2_slgcp_1 that each clock one dfrbpq_1, and a chain with fanouts of two and three from a dfrbp_2 into an sdfbbp_1 and a dfrbp_1. The charge to 80 % of the swing, tried at 50 to 100 ps, gave the same pairs of errors on the chain's clock and data paths as the ramp.
+The timed paths (see Timed paths) show both needs. A buffer into eight CLK pins arrives within 0.6 % in OpenSTA with the charge over an 18.6 ps ramp, which lies close to the charge to mid-swing, and 15.7 % late with the settled charge, while the chain with four pins on every net comes out 11.3 % early with the charge over an 18.6 ps ramp, because every net then slews too fast for the cells it drives. Between the two, one error grows as the other shrinks. The slew of the ramp was chosen where the two are about equal, from ``make paths`` on trial libraries that differed from the committed one in their pin capacitances alone (development runs, not repeated in CI). The table gives the worst error of each group of paths, OpenSTA against ngspice, with three designs that are not part of ``make paths``: the chain without its copies, a buffered clock into eight sg13g2_slgcp_1 that each clock one dfrbpq_1, and a chain with fanouts of two and three from a dfrbp_2 into an sdfbbp_1 and a dfrbp_1. The charge to 80 % of the swing, tried at 50 to 100 ps, gave the same pairs of errors on the chain's clock and data paths as the ramp.
 
 .. list-table::
    :header-rows: 1
